@@ -1,0 +1,178 @@
+# ------------------------------------------------------------------------------
+# spice.py    ngspice runs and raw file reading
+# ------------------------------------------------------------------------------
+
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+NGSPICE = "ngspice"
+SEED = 1
+RUN_TIMEOUT = 1800
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def ngspice_version():
+    path = shutil.which(NGSPICE)
+    if path is None:
+        raise SpiceError("ngspice not found on PATH")
+    result = subprocess.run([NGSPICE, "-v"], capture_output=True, text=True, timeout=60)
+    for line in (result.stdout + result.stderr).splitlines():
+        if "ngspice-" in line:
+            return line.strip()
+    raise SpiceError("ngspice printed no version line")
+
+
+def run_env():
+    env = dict(os.environ)
+    env["OMP_NUM_THREADS"] = "1"
+    env["OPENBLAS_NUM_THREADS"] = "1"
+    return env
+
+
+def run_deck(deck_text, folder, name="run"):
+    """Run one deck in batch mode in its own folder and return its stdout."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset rndseed={SEED}\n")
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(
+            [NGSPICE, "-b", deck.name], cwd=folder, capture_output=True, text=True,
+            timeout=RUN_TIMEOUT, env=run_env(),
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"ngspice timed out on {deck}") from error
+    log.write_text(result.stdout + "\n" + result.stderr)
+    failure = check_output(result.stdout + result.stderr)
+    if result.returncode != 0 or failure:
+        raise SpiceError(f"ngspice failed on {deck} ({failure or 'exit ' + str(result.returncode)}), see {log}")
+    return result.stdout
+
+
+FAILURE_PATTERNS = (
+    r"^Error",
+    r"\berror:",
+    r"Fatal",
+    r"doAnalyses: .*failed",
+    r"Timestep too small",
+    r"singular matrix",
+    r"simulation\(s\) aborted",
+    r"Unknown subckt",
+    r"unknown model",
+    r"could not find a valid modelname",
+)
+
+
+def check_output(text):
+    for pattern in FAILURE_PATTERNS:
+        match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+        if match:
+            line = text[text.rfind("\n", 0, match.start()) + 1: text.find("\n", match.end())]
+            return line.strip()
+    return ""
+
+
+def digest(*parts):
+    hasher = hashlib.sha256()
+    for part in parts:
+        data = part if isinstance(part, bytes) else str(part).encode()
+        hasher.update(hashlib.sha256(data).digest())
+    return hasher.hexdigest()
+
+
+# ==============================================================================
+# Raw files
+# ==============================================================================
+
+def read_raw(path):
+    """Every plot of an ngspice raw file (binary or ascii) as a list of dicts."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"missing raw file {path}")
+    data = path.read_bytes()
+    plots = []
+    position = 0
+    while position < len(data):
+        plot, position = read_plot(data, position, path)
+        plots.append(plot)
+    if not plots:
+        raise SpiceError(f"{path} holds no plot")
+    return plots
+
+
+def read_plot(data, position, path):
+    header = {}
+    names = []
+    while True:
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise SpiceError(f"{path}: raw header cut short")
+        line = data[position:end].decode("latin-1").rstrip("\r")
+        position = end + 1
+        if not line.strip():
+            continue
+        key, _, value = line.partition(":")
+        key = key.strip().lower()
+        if key == "variables":
+            count = int(header["no. variables"])
+            for _ in range(count):
+                end = data.find(b"\n", position)
+                words = data[position:end].decode("latin-1").split()
+                position = end + 1
+                if len(words) < 2:
+                    raise SpiceError(f"{path}: variable line not understood")
+                names.append(words[1].lower())
+            continue
+        if key in ("binary", "values"):
+            encoding = key
+            break
+        header[key] = value.strip()
+    for key in ("no. variables", "no. points", "flags"):
+        if key not in header:
+            raise SpiceError(f"{path}: raw header has no {key}")
+    count = int(header["no. variables"])
+    points = int(header["no. points"])
+    complex_data = "complex" in header["flags"].lower()
+    width = 2 if complex_data else 1
+    if encoding == "binary":
+        size = points * count * width * 8
+        block = np.frombuffer(data[position: position + size], dtype="<f8")
+        if block.size != points * count * width:
+            raise SpiceError(f"{path}: raw data cut short")
+        position += size
+        if complex_data:
+            block = block.view("<c16")
+        table = block.reshape(points, count)
+    else:
+        values = []
+        text_end = data.find(b"\nTitle:", position)
+        text_end = len(data) if text_end < 0 else text_end + 1
+        words = data[position:text_end].decode("latin-1").split()
+        position = text_end
+        index = 0
+        for _ in range(points):
+            index += 1
+            row = []
+            for _ in range(count):
+                word = words[index]
+                index += 1
+                if complex_data:
+                    real, imag = word.split(",")
+                    row.append(complex(float(real), float(imag)))
+                else:
+                    row.append(float(word))
+            values.append(row)
+        table = np.array(values)
+    plot = {"name": header.get("plotname", ""), "vectors": dict(zip(names, table.T.copy()))}
+    return plot, position
