@@ -30,4 +30,14 @@ ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice -o $output $cell
 
+# Magic marks capacitors to floating nodes with a trailing "**FLOATING", which
+# ngspice reads as a parameter and rejects, so the mark is removed.
+set handle [open $output r]
+set text [read $handle]
+close $handle
+regsub -all -line { \*\*FLOATING$} $text {} text
+set handle [open $output w]
+puts -nonewline $handle $text
+close $handle
+
 quit -noprompt

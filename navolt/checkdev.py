@@ -170,7 +170,10 @@ def instances_text(sizes, geometries):
 
 
 # (copy with the ac source, terminal whose current is read)
-AC_READS = (("s", "g"), ("d", "g"), ("b", "g"), ("g", "d"), ("d", "d"), ("g", "s"), ("s", "s"))
+AC_READS = (
+    ("s", "g"), ("d", "g"), ("b", "g"), ("g", "d"), ("d", "d"), ("s", "d"),
+    ("g", "s"), ("s", "s"), ("d", "s"),
+)
 
 
 def steps_text(sizes, points):
@@ -242,9 +245,11 @@ def parse_reference(stdout, sizes, count):
             caps["cgd_g"][number] = y[("d", "g")] / omega
             caps["cgb_g"][number] = y[("b", "g")] / omega
             caps["cgd_d"][number] = y[("g", "d")] / omega
-            caps["cdb_d"][number] = -y[("d", "d")] / omega - caps["cgd_d"][number]
+            caps["cds_d"][number] = y[("s", "d")] / omega
+            caps["cdb_d"][number] = -y[("d", "d")] / omega - caps["cgd_d"][number] - caps["cds_d"][number]
             caps["cgs_s"][number] = y[("g", "s")] / omega
-            caps["csb_s"][number] = -y[("s", "s")] / omega - caps["cgs_s"][number]
+            caps["cds_s"][number] = y[("d", "s")] / omega
+            caps["csb_s"][number] = -y[("s", "s")] / omega - caps["cgs_s"][number] - caps["cds_s"][number]
         result.append({"id": current, **caps})
     return result
 

@@ -21,7 +21,8 @@ CURRENT_UNIT = "uA"
 CAPACITANCE_UNIT = "fF"
 UNIT_SCALE = {"uA": 1e-6, "mA": 1e-3, "A": 1.0, "fF": 1e-15, "pF": 1e-12, "F": 1.0}
 
-CAPACITANCES = ("cgs_g", "cgd_g", "cgb_g", "cgd_d", "cdb_d", "cgs_s", "csb_s")
+# each capacitance at both of its terminals, and the drain-source transcapacitance
+CAPACITANCES = ("cgs_g", "cgd_g", "cgb_g", "cgd_d", "cdb_d", "cds_d", "cgs_s", "csb_s", "cds_s")
 JUNCTION_FACTORS = tuple("jd_" + name for name in CAPACITANCES) + tuple("js_" + name for name in CAPACITANCES)
 JUNCTION_SHIFTS = ("jd_shift", "js_shift")
 
@@ -42,6 +43,10 @@ class TableError(RuntimeError):
 # ==============================================================================
 # Grid
 # ==============================================================================
+
+def thermal_voltage(celsius):
+    return 1.380649e-23 * (celsius + 273.15) / 1.602176634e-19
+
 
 def segment(start, stop, step):
     count = int(round((stop - start) / step))
@@ -106,7 +111,7 @@ def instances_text(sizes, grid):
     return "\n".join(lines)
 
 
-OPERATING_POINT = ("vgs", "vds", "gm", "gds", "gmbs", "cgso", "cgdo", "cgbo")
+OPERATING_POINT = ("id", "vgs", "vds", "gm", "gds", "gmbs", "cgso", "cgdo", "cgbo")
 INTRINSIC = tuple(f"c{row}{column}" for row in "dgs" for column in "dgsb")
 
 
@@ -114,7 +119,6 @@ def sweep_vectors(sizes):
     names = ["v(gn)", "v(dn)"]
     for index, size in enumerate(sizes):
         path = device_path(f"x{index}", size)
-        names.append(f"i(vd{index})")
         names += [f"{path}[{name}]" for name in OPERATING_POINT + INTRINSIC]
     return names
 
@@ -122,8 +126,8 @@ def sweep_vectors(sizes):
 def junction_vectors(sizes):
     names = ["v(jn)"]
     for index, size in enumerate(sizes):
-        names += [f"{device_path('xja' + str(index), size)}[{name}]" for name in ("capbd", "capbs")]
-        names.append(f"{device_path('xjb' + str(index), size)}[capbd]")
+        names += [f"{device_path('xja' + str(index), size)}[{name}]" for name in ("capbd", "capbs", "ibd", "ibs")]
+        names += [f"{device_path('xjb' + str(index), size)}[{name}]" for name in ("capbd", "ibd")]
     return names
 
 
@@ -211,6 +215,7 @@ def collect(sizes, grid, stdout, runs, header):
         "vgs": grid.vgs, "vds": grid.vds, "vbs": grid.vbs, "vj": grid.vj,
     }
     sweep = collect_sweep(sizes, grid, runs / "sweep.raw")
+    tables["thermal_voltage"] = thermal_voltage(header.temperature)
     junction = collect_junction(sizes, grid, runs / "junction.raw")
     for index, size in enumerate(sizes):
         name = size_name(size)
@@ -219,6 +224,15 @@ def collect(sizes, grid, stdout, runs, header):
         for key, value in junction[index].items():
             tables[f"{name}/{key}"] = value
     return tables
+
+
+def take_vector(vectors, name, where):
+    """ngspice files device voltages and currents such as [vgs] and [id] under v() and i()."""
+    for key in (name, f"v({name})", f"i({name})"):
+        if key in vectors:
+            vectors[name] = vectors[key]
+            return
+    raise TableError(f"{where} lacks {name}")
 
 
 def grid_index(axis, values, label):
@@ -241,11 +255,7 @@ def collect_sweep(sizes, grid, path):
     for number, plot in enumerate(plots):
         vectors = plot["vectors"]
         for name in names:
-            # ngspice files device voltages such as [vgs] under v(...)
-            if name not in vectors and f"v({name})" in vectors:
-                vectors[name] = vectors[f"v({name})"]
-            if name not in vectors:
-                raise TableError(f"{path}: sweep {number} lacks {name}")
+            take_vector(vectors, name, f"{path}: sweep {number}")
         bulk = number // per_bulk
         gi = grid_index(grid.vgs, np.asarray(vectors["v(gn)"]), "vgs")
         drain = np.asarray(vectors["v(dn)"])
@@ -260,10 +270,9 @@ def collect_sweep(sizes, grid, path):
     result = []
     for index, size in enumerate(sizes):
         path_name = device_path(f"x{index}", size)
-        sign = -1.0 if device_polarity(size[0]) == "n" else 1.0
-        current = sign * raw[f"i(vd{index})"]
-        current[:, 0, :] = 0.0
         point = {name: raw[f"{path_name}[{name}]"] for name in OPERATING_POINT + INTRINSIC}
+        current = point["id"].copy()
+        current[:, 0, :] = 0.0
         result.append(terminal_tables(grid, current, point))
     return result
 
@@ -306,19 +315,27 @@ def fill_missing(values):
 
 
 def per_terminal(matrix):
-    """The five capacitances, each at both of its terminals, from a terminal matrix."""
+    """Per-terminal capacitances from a terminal matrix.
+
+    Each row keeps its own values, so the set is not reciprocal. Cdb and Csb are what is
+    left of the self term.
+    """
     cgs_g = -matrix[..., G, S]
     cgd_g = -matrix[..., G, D]
     cgd_d = -matrix[..., D, G]
+    cds_d = -matrix[..., D, S]
     cgs_s = -matrix[..., S, G]
+    cds_s = -matrix[..., S, D]
     return {
         "cgs_g": cgs_g,
         "cgd_g": cgd_g,
         "cgb_g": matrix[..., G, G] - cgs_g - cgd_g,
         "cgd_d": cgd_d,
-        "cdb_d": matrix[..., D, D] - cgd_d,
+        "cdb_d": matrix[..., D, D] - cgd_d - cds_d,
+        "cds_d": cds_d,
         "cgs_s": cgs_s,
-        "csb_s": matrix[..., S, S] - cgs_s,
+        "csb_s": matrix[..., S, S] - cgs_s - cds_s,
+        "cds_s": cds_s,
     }
 
 
@@ -387,8 +404,7 @@ def collect_junction(sizes, grid, path):
         raise TableError(f"{path}: {len(plots)} junction sweeps, expected 1")
     vectors = plots[0]["vectors"]
     for name in junction_vectors(sizes):
-        if name not in vectors:
-            raise TableError(f"{path}: junction sweep lacks {name}")
+        take_vector(vectors, name, f"{path}: junction sweep")
     index = grid_index(grid.vj, np.asarray(vectors["v(jn)"]), "junction voltage")
     if len(set(index.tolist())) != len(grid.vj):
         raise TableError(f"{path}: junction sweep does not cover its grid")
@@ -406,7 +422,20 @@ def collect_junction(sizes, grid, path):
         for column, data in enumerate(columns):
             measured[index, column] = np.asarray(data) * scale
         parts = np.linalg.solve(geometry, measured.T)
-        result.append({"cj0": parts[0], "cja": parts[1], "cjp": parts[2]})
+        entry = {"cj0": parts[0], "cja": parts[1], "cjp": parts[2]}
+
+        # junction current, bulk to drain in the device's own polarity, with ngspice's gmin
+        columns = [
+            vectors[f"{device_path('xja' + str(number), size)}[ibd]"],
+            vectors[f"{device_path('xja' + str(number), size)}[ibs]"],
+            vectors[f"{device_path('xjb' + str(number), size)}[ibd]"],
+        ]
+        measured = np.zeros((len(grid.vj), 3))
+        for column, data in enumerate(columns):
+            measured[index, column] = np.asarray(data) / UNIT_SCALE[CURRENT_UNIT]
+        parts = np.linalg.solve(geometry, measured.T)
+        entry.update({"ij0": parts[0], "ija": parts[1], "ijp": parts[2]})
+        result.append(entry)
     return result
 
 

@@ -9,6 +9,11 @@ import numpy as np
 
 from .devices import CAPACITANCES, JUNCTION_FACTORS, JUNCTION_SHIFTS, UNIT_SCALE
 
+CDB_D = CAPACITANCES.index("cdb_d")
+CDS_D = CAPACITANCES.index("cds_d")
+CSB_S = CAPACITANCES.index("csb_s")
+CDS_S = CAPACITANCES.index("cds_s")
+
 
 class OutOfGrid(ValueError):
     def __init__(self, axis, value, low, high, where=""):
@@ -148,6 +153,69 @@ class Table1:
         high = self.values[index + 1]
         return low + (high - low) * local[..., None]
 
+    def evaluate_with_gradient(self, x):
+        index, local, width = cell_index(self.axis, x, self.name)
+        low = self.values[index]
+        high = self.values[index + 1]
+        return low + (high - low) * local[..., None], (high - low) / width[..., None]
+
+
+# ==============================================================================
+# Channel current
+# ==============================================================================
+
+# knee of the asinh transform, below which the current is interpolated linearly
+CURRENT_KNEE = 1e-16
+
+
+class CurrentTable:
+    """Channel current, interpolated as asinh(I / (1 - exp(-vds/Vt)) / knee).
+
+    Subthreshold current is exponential in vgs and saturates in vds within a few Vt, so
+    the plain current cannot be interpolated to the pA level on which leakage-held nodes
+    settle. Divided by 1 - exp(-vds/Vt) and taken through asinh it is close to linear.
+    """
+
+    def __init__(self, axes, current, thermal_voltage):
+        self.vt = float(thermal_voltage)
+        vds = np.asarray(axes[1], dtype=float)
+        if vds[0] != 0.0 or len(vds) < 3:
+            raise ModelError("the drain axis must start at 0 V and hold three points or more")
+        shape = np.ones(3, dtype=int)
+        shape[1] = len(vds)
+        factor = -np.expm1(-vds / self.vt).reshape(shape)
+        factor[:, 0, :] = 1.0
+        transformed = np.arcsinh(np.asarray(current, dtype=float) / factor / CURRENT_KNEE)
+
+        # vds = 0 holds no current, so its row is extrapolated from the next two
+        share = (vds[1] - vds[0]) / (vds[2] - vds[1])
+        transformed[:, 0, :] = transformed[:, 1, :] - share * (transformed[:, 2, :] - transformed[:, 1, :])
+        self.table = Table3(axes, transformed)
+        self.axes = self.table.axes
+
+    def locate(self, vgs, vds, vbs):
+        return self.table.locate(vgs, vds, vbs)
+
+    def evaluate(self, located, vds):
+        transformed = self.table.evaluate(located)[:, 0]
+        return -np.expm1(-vds / self.vt) * CURRENT_KNEE * np.sinh(transformed)
+
+    def evaluate_with_gradient(self, located, vds):
+        transformed, gradient = self.table.evaluate_with_gradient(located)
+        transformed = transformed[:, 0]
+        gradient = gradient[:, 0, :]
+        factor = -np.expm1(-vds / self.vt)
+        slope = np.exp(-vds / self.vt) / self.vt
+        sinh = np.sinh(transformed)
+        value = factor * CURRENT_KNEE * sinh
+        result = (factor * CURRENT_KNEE * np.cosh(transformed))[:, None] * gradient
+        result[:, 1] += slope * CURRENT_KNEE * sinh
+        return value, result
+
+    def __call__(self, vgs, vds, vbs):
+        vds = np.asarray(vds, dtype=float)
+        return self.evaluate(self.locate(vgs, vds, vbs), vds.ravel())[:, None]
+
 
 # ==============================================================================
 # Device models
@@ -160,7 +228,7 @@ class DeviceModel:
     w: float
     l: float
     polarity: str
-    current: Table3
+    current: CurrentTable
     capacitance: Table3
     junction: Table1
 
@@ -168,10 +236,12 @@ class DeviceModel:
     def sign(self):
         return 1.0 if self.polarity == "n" else -1.0
 
-    def capacitances(self, vgs, vds, vbs, drain_geometry, source_geometry):
-        """The seven per-terminal capacitances in F, with the junctions of one geometry.
+    def capacitances(self, vgs, vds, vbs, drain_geometry, source_geometry, folded=False):
+        """Per-terminal capacitances in F, with the junctions of one geometry.
 
-        Each geometry is (area, perimeter) of that side, in the netlist's units.
+        Each geometry is (area, perimeter) of that side, in the netlist's units. Folded,
+        the drain-source transcapacitance goes into Cdb and Csb, which leaves the five
+        capacitances of the thesis' model.
         """
         values = self.capacitance(vgs, vds, vbs)
         count = len(CAPACITANCES)
@@ -182,7 +252,18 @@ class DeviceModel:
         source_shift = values[:, 3 * count + 1]
         drain = junction_value(self.junction(vbs - vds + drain_shift), drain_geometry)
         source = junction_value(self.junction(vbs + source_shift), source_geometry)
-        return base + drain[:, None] * drain_factor + source[:, None] * source_factor
+        caps = base + drain[:, None] * drain_factor + source[:, None] * source_factor
+        if folded:
+            caps[:, CDB_D] += caps[:, CDS_D]
+            caps[:, CSB_S] += caps[:, CDS_S]
+            caps[:, CDS_D] = 0.0
+            caps[:, CDS_S] = 0.0
+        return caps
+
+    def junction_current(self, vbj, geometry):
+        """Bulk-to-terminal junction current in A, own polarity, and its slope."""
+        values, slopes = self.junction.evaluate_with_gradient(vbj)
+        return junction_value(values[:, 3:], geometry), junction_value(slopes[:, 3:], geometry)
 
 
 def junction_value(parts, geometry):
@@ -221,15 +302,13 @@ def load_models(path):
             name = str(name)
             model = str(data["models"][number])
             size = (model, float(data["widths"][number]), float(data["lengths"][number]))
-            current = Table3(axes, data[f"{name}/id"] * current_scale)
+            current = CurrentTable(axes, data[f"{name}/id"] * current_scale, float(data["thermal_voltage"]))
             columns = [data[f"{name}/{key}"] * cap_scale for key in CAPACITANCES]
             columns += [data[f"{name}/{key}"] for key in JUNCTION_FACTORS + JUNCTION_SHIFTS]
             capacitance = Table3(axes, np.stack(columns, axis=-1))
-            junction = Table1(
-                data["vj"],
-                np.stack([data[f"{name}/{part}"] * cap_scale for part in ("cj0", "cja", "cjp")], axis=-1),
-                "vbj",
-            )
+            parts = [data[f"{name}/{part}"] * cap_scale for part in ("cj0", "cja", "cjp")]
+            parts += [data[f"{name}/{part}"] * current_scale for part in ("ij0", "ija", "ijp")]
+            junction = Table1(data["vj"], np.stack(parts, axis=-1), "vbj")
             polarity = "n" if "nfet" in model else "p"
             models[size] = DeviceModel(name, model, size[1], size[2], polarity, current, capacitance, junction)
     except KeyError as error:

@@ -1,0 +1,345 @@
+# ------------------------------------------------------------------------------
+# solver.py    transient solve of a stage by the simplified chord method
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .stage import DeviceOutOfGrid, StageError
+
+
+@dataclass
+class Options:
+    formula: str = "tr"
+    lte_volts: float = 0.25e-3
+    quantum: float = 0.05e-12
+    levels: int = 8
+    start_level: int = 2
+    chord_limit: int = 6
+    iteration_limit: int = 30
+    halving_limit: int = 10
+    step_limit: int = 50000
+    update_tolerance: float = 1e-6
+    residual_tolerance: float = 1e-9
+    capacitance_rounds: int = 4
+    settle: float = 1e-3
+    static_limit: float = 0.1
+    dc_iterations: int = 300
+
+    def step(self, level):
+        return self.quantum * 2 ** level
+
+
+@dataclass
+class Watch:
+    """Outputs that must switch, with their edge, and outputs that must hold a rail."""
+    switching: dict = field(default_factory=dict)
+    static: dict = field(default_factory=dict)
+    last_levels: dict = field(default_factory=dict)
+    middle: float = 0.5
+
+
+@dataclass
+class Result:
+    names: list
+    times: np.ndarray
+    voltages: np.ndarray
+    charges: np.ndarray
+    fixed_names: list
+    static_peaks: dict
+    steps: int
+    iterations: int
+    factorisations: int
+    rejections: int
+
+    def node(self, name):
+        return self.voltages[:, :, self.names.index(name)]
+
+    def charge(self, name):
+        return self.charges[:, :, self.fixed_names.index(name)]
+
+
+class SolveError(StageError):
+    pass
+
+
+# ==============================================================================
+# DC operating point
+# ==============================================================================
+
+def operating_point(stage, fixed, options, guess=None):
+    """Node voltages with every capacitor open, by damped Newton from mid-rail."""
+    unknown = slice(stage.fixed_count, stage.count)
+    voltages = np.zeros((stage.members, stage.count))
+    voltages[:, :stage.fixed_count] = fixed
+    voltages[:, unknown] = stage.vdd / 2.0 if guess is None else guess
+    for iteration in range(options.dc_iterations):
+        current, jacobian = stage.currents(voltages)
+        residual = current[:, unknown]
+        matrix = jacobian[:, unknown, unknown]
+        update = -np.linalg.solve(matrix, residual[..., None])[..., 0]
+        largest = np.max(np.abs(update), axis=1, keepdims=True)
+        update *= np.minimum(1.0, 0.2 / np.maximum(largest, 1e-30))
+        voltages[:, unknown] = np.clip(voltages[:, unknown] + update, stage.low, stage.high)
+        if np.max(np.abs(update)) < 1e-9 and np.max(np.abs(residual)) < 1e-14:
+            return voltages
+    raise SolveError(
+        f"{stage.cell.name}: operating point did not converge in {options.dc_iterations} iterations "
+        f"(residual {np.max(np.abs(residual)):.3g} A)"
+    )
+
+
+# ==============================================================================
+# Transient
+# ==============================================================================
+
+class Chord:
+    """Inverse of J = k C + G at the point where it was last factorised."""
+
+    def __init__(self):
+        self.key = None
+        self.inverse = None
+        self.count = 0
+
+    def factorise(self, stage, voltages, capacitance, coefficient, key):
+        unknown = slice(stage.fixed_count, stage.count)
+        _, jacobian = stage.currents(voltages)
+        matrix = coefficient * capacitance[:, unknown, unknown] + jacobian[:, unknown, unknown]
+        self.inverse = np.linalg.inv(matrix)
+        self.key = key
+        self.count += 1
+
+
+def lte_estimate(history, formula):
+    """Local truncation error of the last step from divided differences."""
+    times = np.array([entry[0] for entry in history])
+    values = np.stack([entry[1] for entry in history])
+    need = 4 if formula == "tr" else 3
+    if len(times) < need:
+        return None
+    times = times[-need:]
+    values = values[-need:]
+    first = (values[1:] - values[:-1]) / (times[1:] - times[:-1])[:, None, None]
+    second = (first[1:] - first[:-1]) / (times[2:] - times[:-2])[:, None, None]
+    step = times[-1] - times[-2]
+    if formula == "be":
+        return step ** 2 * np.max(np.abs(second[-1]))
+    third = (second[1:] - second[:-1]) / (times[3:] - times[:-3])[:, None, None]
+    return step ** 3 / 2.0 * np.max(np.abs(third[-1]))
+
+
+def crossed(values, level, edge):
+    return values >= level if edge == "rise" else values <= level
+
+
+def solve(stage, watch, options=Options(), start=None):
+    """Transient from the operating point at the first corner until every output settles."""
+    unknown = slice(stage.fixed_count, stage.count)
+    corners = stage.corners()
+    time = corners[0] if start is None else start
+    fixed = stage.fixed(time)
+    voltages = operating_point(stage, fixed, options)
+    current, _ = stage.currents(voltages, with_jacobian=False)
+
+    output_index = {pin: stage.index[pin] for pin in list(watch.switching) + list(watch.static)}
+    targets = {}
+    for pin, edge in watch.switching.items():
+        targets[pin] = stage.vdd if edge == "rise" else 0.0
+    for pin, rail in watch.static.items():
+        targets[pin] = rail
+    passed = {pin: np.zeros(stage.members, dtype=bool) for pin in watch.switching}
+    peaks = {pin: np.zeros(stage.members) for pin in watch.static}
+
+    times = [time]
+    stored = [voltages.copy()]
+    charges = [np.zeros((stage.members, stage.fixed_count))]
+    history = [(time, voltages[:, unknown].copy())]
+    chord = Chord()
+    level = options.start_level
+    formula = "be"
+    halvings = 0
+    steps = iterations = rejections = 0
+    pending = [c for c in corners if c > time]
+
+    while True:
+        if steps >= options.step_limit:
+            raise SolveError(f"{stage.cell.name}: step limit reached at {time * 1e12:.3f} ps")
+
+        step = options.step(level)
+        landing = bool(pending) and pending[0] <= time + step * (1.0 + 1e-9)
+        if landing:
+            step = pending[0] - time
+        next_time = time + step
+        next_fixed = stage.fixed(next_time)
+
+        # predictor from the last two points
+        guess = voltages.copy()
+        guess[:, :stage.fixed_count] = next_fixed
+        if len(history) >= 2 and formula == "tr":
+            previous_time, previous = history[-2]
+            slope = (voltages[:, unknown] - previous) / (time - previous_time)
+            guess[:, unknown] = np.clip(voltages[:, unknown] + slope * step, stage.low, stage.high)
+
+        coefficient = (2.0 if formula == "tr" else 1.0) / step
+        key = (round(step, 18), formula)
+        delta_fixed = next_fixed - fixed
+        history_term = current[:, unknown] if formula == "tr" else 0.0
+
+        outcome = chord_step(stage, chord, voltages, guess, delta_fixed, coefficient, key,
+                             history_term, options)
+        iterations += outcome["iterations"]
+        if outcome["converged"]:
+            new_voltages = outcome["voltages"]
+            candidate = history + [(next_time, new_voltages[:, unknown].copy())]
+            error = lte_estimate(candidate, formula)
+            if error is not None and error > options.lte_volts and level > 0 and not landing:
+                accepted = False
+            else:
+                accepted = True
+        else:
+            accepted = False
+
+        if not accepted:
+            rejections += 1
+            halvings += 1
+            if halvings > options.halving_limit or level == 0:
+                worst = outcome.get("residual", float("nan"))
+                raise SolveError(
+                    f"{stage.cell.name}: no convergence at {time * 1e12:.3f} ps after {halvings} halvings "
+                    f"(residual {worst:.3g} A)"
+                )
+            level -= 1
+            chord.key = None
+            continue
+
+        # accept
+        halvings = 0
+        steps += 1
+        new_current = outcome["current"]
+        capacitance = outcome["capacitance"]
+        delta = new_voltages - voltages
+        flow = np.einsum("mij,mj->mi", capacitance, delta)[:, :stage.fixed_count]
+        if formula == "tr":
+            flow += 0.5 * step * (current[:, :stage.fixed_count] + new_current[:, :stage.fixed_count])
+        else:
+            flow += step * new_current[:, :stage.fixed_count]
+        charges.append(charges[-1] + flow)
+        time, voltages, fixed, current = next_time, new_voltages, next_fixed, new_current
+        times.append(time)
+        stored.append(voltages.copy())
+
+        if landing:
+            pending.pop(0)
+            history = [(time, voltages[:, unknown].copy())]
+            formula = "be"
+            level = min(level, options.start_level)
+        else:
+            history.append((time, voltages[:, unknown].copy()))
+            history = history[-4:]
+            formula = options.formula
+            if error is not None and error * 16.0 < options.lte_volts and level < options.levels - 1:
+                level += 1
+
+        # outputs
+        for pin, edge in watch.switching.items():
+            value = voltages[:, output_index[pin]]
+            passed[pin] |= crossed(value, watch.last_levels[pin] * stage.vdd, edge)
+        for pin, rail in watch.static.items():
+            excursion = np.abs(voltages[:, output_index[pin]] - rail)
+            peaks[pin] = np.maximum(peaks[pin], excursion)
+            if np.any(excursion > abs(watch.middle * stage.vdd - rail) - 1e-12):
+                raise SolveError(f"{stage.cell.name}: static output {pin} crossed mid-rail at {time * 1e12:.2f} ps")
+
+        if not pending and all(np.all(flag) for flag in passed.values()):
+            settled = all(
+                np.all(np.abs(voltages[:, output_index[pin]] - target) <= options.settle * stage.vdd)
+                for pin, target in targets.items()
+            )
+            if settled:
+                break
+
+    for pin, peak in peaks.items():
+        if np.any(peak > options.static_limit * stage.vdd):
+            raise SolveError(
+                f"{stage.cell.name}: static output {pin} moved {np.max(peak):.3f} V from its rail"
+            )
+
+    return Result(
+        names=stage.names, times=np.array(times), voltages=np.stack(stored, axis=1),
+        charges=np.stack(charges, axis=1), fixed_names=stage.fixed_names,
+        static_peaks={pin: peak.copy() for pin, peak in peaks.items()},
+        steps=steps, iterations=iterations, factorisations=chord.count, rejections=rejections,
+    )
+
+
+def chord_step(stage, chord, voltages, guess, delta_fixed, coefficient, key, history_term, options):
+    """Solve one step. Capacitances are taken at the mid-step voltages and refreshed until stable."""
+    unknown = slice(stage.fixed_count, stage.count)
+    fixed_count = stage.fixed_count
+    iterate = guess.copy()
+    total = 0
+    residual_norm = float("nan")
+    try:
+        capacitance = stage.capacitance(0.5 * (voltages + iterate))
+    except DeviceOutOfGrid:
+        return {"converged": False, "iterations": 0}
+    if chord.key != key:
+        chord.factorise(stage, iterate, capacitance, coefficient, key)
+
+    for round_number in range(options.capacitance_rounds):
+        previous_update = np.inf
+        since_factor = 0
+        converged = False
+        for iteration in range(options.iteration_limit):
+            total += 1
+            try:
+                current, _ = stage.currents(iterate, with_jacobian=False)
+            except DeviceOutOfGrid:
+                chord.factorise(stage, voltages, capacitance, coefficient, key)
+                iterate = guess.copy()
+                continue
+            delta = iterate - voltages
+            residual = coefficient * (
+                np.einsum("mij,mj->mi", capacitance[:, unknown, unknown], delta[:, unknown])
+                + np.einsum("mij,mj->mi", capacitance[:, unknown, :fixed_count], delta_fixed)
+            ) + current[:, unknown] + history_term
+            update = -np.einsum("mij,mj->mi", chord.inverse, residual)
+            largest = float(np.max(np.abs(update)))
+            residual_norm = float(np.max(np.abs(residual)))
+            if largest < options.update_tolerance and residual_norm < options.residual_tolerance:
+                converged = True
+                break
+            candidate = iterate[:, unknown] + update
+            outside = np.any(candidate < stage.low) or np.any(candidate > stage.high)
+            iterate[:, unknown] = np.clip(candidate, stage.low, stage.high)
+            since_factor += 1
+            if outside or largest > previous_update or since_factor >= options.chord_limit:
+                try:
+                    chord.factorise(stage, iterate, capacitance, coefficient, key)
+                except DeviceOutOfGrid:
+                    return {"converged": False, "iterations": total, "residual": residual_norm}
+                since_factor = 0
+                previous_update = np.inf
+            else:
+                previous_update = largest
+        if not converged:
+            return {"converged": False, "iterations": total, "residual": residual_norm}
+
+        # refresh the mid-step capacitances and check that the balance still holds
+        try:
+            refreshed = stage.capacitance(0.5 * (voltages + iterate))
+        except DeviceOutOfGrid:
+            return {"converged": False, "iterations": total, "residual": residual_norm}
+        delta = iterate - voltages
+        balance = coefficient * (
+            np.einsum("mij,mj->mi", refreshed[:, unknown, unknown], delta[:, unknown])
+            + np.einsum("mij,mj->mi", refreshed[:, unknown, :fixed_count], delta_fixed)
+        ) + current[:, unknown] + history_term
+        capacitance = refreshed
+        if np.max(np.abs(balance)) < options.residual_tolerance:
+            return {
+                "converged": True, "iterations": total, "voltages": iterate,
+                "current": current, "capacitance": capacitance,
+            }
+    return {"converged": False, "iterations": total, "residual": residual_norm}
