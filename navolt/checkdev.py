@@ -262,7 +262,7 @@ def table_values(model, points, geometry):
     """STM current and per-terminal capacitances at points in the device's own polarity."""
     vgs, vds, vbs = points[:, 0], points[:, 1], points[:, 2]
     ad, pd, as_, ps = geometry
-    current = model.current(vgs, vds, vbs)[:, 0]
+    current = model.channel_current(vgs, vds, vbs)
     caps = model.capacitances(vgs, vds, vbs, (ad, pd), (as_, ps))
     values = {"id": current}
     for number, name in enumerate(CAPACITANCES):

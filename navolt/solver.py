@@ -13,8 +13,8 @@ from .stage import DeviceOutOfGrid, StageError
 class Options:
     formula: str = "tr"
     lte_volts: float = 0.25e-3
-    quantum: float = 0.05e-12
-    levels: int = 8
+    quantum: float = 10e-12 / 256
+    levels: int = 9
     start_level: int = 2
     chord_limit: int = 6
     iteration_limit: int = 30
@@ -23,6 +23,7 @@ class Options:
     update_tolerance: float = 1e-6
     residual_tolerance: float = 1e-9
     capacitance_rounds: int = 4
+    refresh_volts: float = 2e-3
     settle: float = 1e-3
     static_limit: float = 0.1
     dc_iterations: int = 300
@@ -326,7 +327,12 @@ def chord_step(stage, chord, voltages, guess, delta_fixed, coefficient, key, his
         if not converged:
             return {"converged": False, "iterations": total, "residual": residual_norm}
 
-        # refresh the mid-step capacitances and check that the balance still holds
+        # refresh the mid-step capacitances where the predictor was far off
+        if np.max(np.abs(iterate[:, unknown] - guess[:, unknown])) < options.refresh_volts:
+            return {
+                "converged": True, "iterations": total, "voltages": iterate,
+                "current": current, "capacitance": capacitance,
+            }
         try:
             refreshed = stage.capacitance(0.5 * (voltages + iterate))
         except DeviceOutOfGrid:

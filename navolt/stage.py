@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .netlist import SUPPLY_PORTS
-from .stm import OutOfGrid
+from .stm import Bank, OutOfGrid
 
 GROUND = "0"
 OVERSHOOT = 0.3
@@ -83,18 +83,6 @@ def pi_load(pin, near, resistance, far):
 # Stage
 # ==============================================================================
 
-@dataclass
-class DeviceGroup:
-    model: object
-    names: list
-    drain: np.ndarray
-    gate: np.ndarray
-    source: np.ndarray
-    bulk: np.ndarray
-    drain_geometry: np.ndarray
-    source_geometry: np.ndarray
-
-
 class Stage:
     def __init__(self, cell, models, vdd, drives, load, members=None, folded=False):
         self.cell = cell
@@ -143,27 +131,33 @@ class Stage:
             value = element.values if element.kind == "c" else 1.0 / element.values
             self.stamp(target, element.node1, element.node2, value)
 
-        # devices grouped by size
-        groups = {}
+        # every device in one bank
+        sizes = []
         for device in cell.devices:
             if device.mult != 1:
                 raise StageError(f"{cell.name}: device {device.name} has m={device.mult}, not handled")
             if device.size not in models:
                 raise StageError(f"{cell.name}: no table for {device.model} w={device.w} l={device.l}")
-            groups.setdefault(device.size, []).append(device)
-        self.groups = []
-        for size, devices in sorted(groups.items()):
-            self.groups.append(DeviceGroup(
-                model=models[size],
-                names=[d.name for d in devices],
-                drain=np.array([self.index[d.drain] for d in devices]),
-                gate=np.array([self.index[d.gate] for d in devices]),
-                source=np.array([self.index[d.source] for d in devices]),
-                bulk=np.array([self.index[d.bulk] for d in devices]),
-                drain_geometry=np.array([(d.ad, d.pd) for d in devices]),
-                source_geometry=np.array([(d.as_, d.ps) for d in devices]),
-            ))
-
+            if device.size not in sizes:
+                sizes.append(device.size)
+        self.bank = Bank([models[size] for size in sizes])
+        devices = cell.devices
+        self.device_names = [d.name for d in devices]
+        self.drain = np.array([self.index[d.drain] for d in devices])
+        self.gate = np.array([self.index[d.gate] for d in devices])
+        self.source = np.array([self.index[d.source] for d in devices])
+        self.bulk = np.array([self.index[d.bulk] for d in devices])
+        self.sign = np.array([models[d.size].sign for d in devices])
+        self.kinds = np.tile([sizes.index(d.size) for d in devices], members)
+        self.drain_geometry = np.array([(d.ad, d.pd) for d in devices])
+        self.source_geometry = np.array([(d.as_, d.ps) for d in devices])
+        shape = (members, len(devices))
+        self.gate_rows = np.ascontiguousarray(np.broadcast_to(self.gate, shape))
+        self.bulk_rows = np.ascontiguousarray(np.broadcast_to(self.bulk, shape))
+        self.drain_rows = np.ascontiguousarray(np.broadcast_to(self.drain, shape))
+        self.source_rows = np.ascontiguousarray(np.broadcast_to(self.source, shape))
+        self.member_offset = (np.arange(members) * self.count)[:, None]
+        self.matrix_offset = (np.arange(members) * self.count * self.count)[:, None]
         self.folded = folded
         self.low = -OVERSHOOT
         self.high = self.vdd + OVERSHOOT
@@ -196,116 +190,128 @@ class Stage:
     # Devices
     # ==========================================================================
 
-    def own_voltages(self, group, voltages):
+    def own_voltages(self, voltages):
         """Own-polarity voltages with drain and source swapped where vds is negative."""
-        sign = group.model.sign
-        vd = voltages[:, group.drain]
-        vs = voltages[:, group.source]
+        sign = self.sign
+        vd = voltages[:, self.drain]
+        vs = voltages[:, self.source]
         forward = sign * (vd - vs) >= 0.0
-        drain = np.where(forward, group.drain, group.source)
-        source = np.where(forward, group.source, group.drain)
+        drain = np.where(forward, self.drain, self.source)
+        source = np.where(forward, self.source, self.drain)
         v_drain = np.where(forward, vd, vs)
         v_source = np.where(forward, vs, vd)
-        vg = voltages[:, group.gate]
-        vb = voltages[:, group.bulk]
+        vg = voltages[:, self.gate]
+        vb = voltages[:, self.bulk]
         own = (sign * (vg - v_source), sign * (v_drain - v_source), sign * (vb - v_source))
         return forward, drain, source, own
 
-    def locate_error(self, group, voltages, error):
-        forward, drain, source, own = self.own_voltages(group, voltages)
-        names = {"vgs": 0, "vds": 1, "vbs": 2}
-        values = own[names.get(error.axis, 0)]
-        bad = np.argwhere((values < error.low) | (values > error.high))
+    def out_of_grid(self, voltages, error):
+        forward, drain, source, own = self.own_voltages(voltages)
+        axis = {"vgs": 0, "vds": 1, "vbs": 2}.get(error.axis)
+        if axis is None:
+            values = self.sign * (voltages[:, self.bulk] - voltages[:, self.drain])
+            node_of = self.drain
+        else:
+            values = own[axis]
+            node_of = source if axis != 1 else drain
+        bad = np.argwhere(~((values >= error.low) & (values <= error.high)))
         member, device = bad[0] if len(bad) else (0, 0)
-        node = self.names[int(drain[member, device] if error.axis == "vds" else source[member, device])]
+        node = self.names[int(np.broadcast_to(node_of, values.shape)[member, device])]
         return DeviceOutOfGrid(
-            f"{self.cell.name}: device {group.names[device]} at node {node}, "
+            f"{self.cell.name}: device {self.device_names[device]} at node {node}, "
             f"{error.axis} = {values[member, device]:.4f} V is outside the table"
         )
 
+    def scatter(self, rows, values):
+        """Sum values into a (members, nodes) array at per-member node indices."""
+        flat = (rows + self.member_offset).ravel()
+        total = np.bincount(flat, weights=values.ravel(), minlength=self.members * self.count)
+        return total.reshape(self.members, self.count)
+
+    def scatter_matrix(self, entries):
+        """Sum (row, column, value) entries into a (members, nodes, nodes) array."""
+        flat = np.concatenate([(row * self.count + column + self.matrix_offset).ravel()
+                               for row, column, _ in entries])
+        weights = np.concatenate([value.ravel() for _, _, value in entries])
+        total = np.bincount(flat, weights=weights, minlength=self.members * self.count * self.count)
+        return total.reshape(self.members, self.count, self.count)
+
     def currents(self, voltages, with_jacobian=True):
         """Current leaving every node into the devices and resistors, and its Jacobian."""
-        members = self.members
-        current = np.einsum("mij,mj->mi", self.linear_g, voltages)
-        jacobian = self.linear_g.copy() if with_jacobian else None
-        rows = np.arange(members)[:, None]
-        for group in self.groups:
-            forward, drain, source, own = self.own_voltages(group, voltages)
-            shape = own[0].shape
-            table = group.model.current
-            try:
-                located = table.locate(*(axis.ravel() for axis in own))
-            except OutOfGrid as error:
-                raise self.locate_error(group, voltages, error) from error
-            vds = own[1].ravel()
-            if with_jacobian:
-                value, gradient = table.evaluate_with_gradient(located, vds)
-                gradient = gradient.reshape(shape + (3,))
-            else:
-                value = table.evaluate(located, vds)
-            value = value.reshape(shape)
-            sign = group.model.sign
-            into_drain = sign * value
-            np.add.at(current, (rows, drain), into_drain)
-            np.add.at(current, (rows, source), -into_drain)
-            if with_jacobian:
-                d_gate, d_drain, d_bulk = gradient[..., 0], gradient[..., 1], gradient[..., 2]
-                d_source = -(d_gate + d_drain + d_bulk)
-                gate_columns = np.broadcast_to(group.gate, shape)
-                bulk_columns = np.broadcast_to(group.bulk, shape)
-                for column, slope in ((gate_columns, d_gate), (drain, d_drain), (source, d_source), (bulk_columns, d_bulk)):
-                    np.add.at(jacobian, (rows, drain, column), slope)
-                    np.add.at(jacobian, (rows, source, column), -slope)
+        shape = (self.members, len(self.sign))
+        forward, drain, source, own = self.own_voltages(voltages)
+        try:
+            located = self.bank.locate(own[0], own[1], own[2], self.kinds)
+            vbd = self.sign * (voltages[:, self.bulk] - voltages[:, self.drain])
+            vbs = self.sign * (voltages[:, self.bulk] - voltages[:, self.source])
+            vbj = np.concatenate([vbd.ravel(), vbs.ravel()])
+            geometry = np.concatenate([np.tile(self.drain_geometry, (self.members, 1)),
+                                       np.tile(self.source_geometry, (self.members, 1))])
+            diode, conductance = self.bank.junction_current(
+                vbj, np.concatenate([self.kinds, self.kinds]), (geometry[:, 0], geometry[:, 1]))
+        except OutOfGrid as error:
+            raise self.out_of_grid(voltages, error) from error
+        vds = own[1].ravel()
+        if with_jacobian:
+            value, gradient = self.bank.channel(located, vds, gradient=True)
+        else:
+            value = self.bank.channel(located, vds)
+        into_drain = self.sign * value.reshape(shape)
+        diode_d = (self.sign * diode[:shape[0] * shape[1]].reshape(shape))
+        diode_s = (self.sign * diode[shape[0] * shape[1]:].reshape(shape))
+        gate = self.gate_rows
+        bulk = self.bulk_rows
+        physical_drain = self.drain_rows
+        physical_source = self.source_rows
 
-            # junction diodes to bulk, on the physical terminals
-            bulk_columns = np.broadcast_to(group.bulk, shape)
-            for terminal, geometry in ((group.drain, group.drain_geometry), (group.source, group.source_geometry)):
-                terminal_columns = np.broadcast_to(terminal, shape)
-                vbj = sign * (voltages[:, group.bulk] - voltages[:, terminal])
-                try:
-                    diode, conductance = group.model.junction_current(
-                        vbj.ravel(), (np.tile(geometry[:, 0], members), np.tile(geometry[:, 1], members)))
-                except OutOfGrid as error:
-                    raise self.locate_error(group, voltages, error) from error
-                diode = diode.reshape(shape)
-                conductance = conductance.reshape(shape)
-                np.add.at(current, (rows, terminal_columns), -sign * diode)
-                np.add.at(current, (rows, bulk_columns), sign * diode)
-                if with_jacobian:
-                    np.add.at(jacobian, (rows, terminal_columns, terminal_columns), conductance)
-                    np.add.at(jacobian, (rows, terminal_columns, bulk_columns), -conductance)
-                    np.add.at(jacobian, (rows, bulk_columns, terminal_columns), -conductance)
-                    np.add.at(jacobian, (rows, bulk_columns, bulk_columns), conductance)
+        rows = np.concatenate([drain, source, physical_drain, bulk, physical_source, bulk], axis=1)
+        values = np.concatenate([into_drain, -into_drain, -diode_d, diode_d, -diode_s, diode_s], axis=1)
+        current = np.einsum("mij,mj->mi", self.linear_g, voltages) + self.scatter(rows, values)
+        if not with_jacobian:
+            return current, None
+
+        gradient = gradient.reshape(shape + (3,))
+        d_gate, d_drain, d_bulk = gradient[..., 0], gradient[..., 1], gradient[..., 2]
+        d_source = -(d_gate + d_drain + d_bulk)
+        g_d = conductance[:shape[0] * shape[1]].reshape(shape)
+        g_s = conductance[shape[0] * shape[1]:].reshape(shape)
+        entries = []
+        for column, slope in ((gate, d_gate), (drain, d_drain), (source, d_source), (bulk, d_bulk)):
+            entries.append((drain, column, slope))
+            entries.append((source, column, -slope))
+        for terminal, g in ((physical_drain, g_d), (physical_source, g_s)):
+            entries += [(terminal, terminal, g), (terminal, bulk, -g), (bulk, terminal, -g), (bulk, bulk, g)]
+        jacobian = self.linear_g + self.scatter_matrix(entries)
         return current, jacobian
 
     def capacitance(self, voltages):
         """Full node capacitance matrix at the given node voltages."""
-        matrix = self.linear_c.copy()
-        rows = np.arange(self.members)[:, None]
-        for group in self.groups:
-            forward, drain, source, own = self.own_voltages(group, voltages)
-            shape = own[0].shape
-            drain_geometry = np.where(forward[..., None], group.drain_geometry, group.source_geometry)
-            source_geometry = np.where(forward[..., None], group.source_geometry, group.drain_geometry)
-            try:
-                caps = group.model.capacitances(
-                    *(axis.ravel() for axis in own),
-                    drain_geometry.reshape(-1, 2).T, source_geometry.reshape(-1, 2).T, self.folded,
-                )
-            except OutOfGrid as error:
-                raise self.locate_error(group, voltages, error) from error
-            caps = caps.reshape(shape + (caps.shape[-1],))
-            cgs_g, cgd_g, cgb_g, cgd_d, cdb_d, cds_d, cgs_s, csb_s, cds_s = np.moveaxis(caps, -1, 0)
-            gate = np.broadcast_to(group.gate, shape)
-            bulk = np.broadcast_to(group.bulk, shape)
-            entries = (
-                (gate, gate, cgs_g + cgd_g + cgb_g), (gate, source, -cgs_g),
-                (gate, drain, -cgd_g), (gate, bulk, -cgb_g),
-                (drain, drain, cgd_d + cdb_d + cds_d), (drain, gate, -cgd_d),
-                (drain, bulk, -cdb_d), (drain, source, -cds_d),
-                (source, source, cgs_s + csb_s + cds_s), (source, gate, -cgs_s),
-                (source, bulk, -csb_s), (source, drain, -cds_s),
+        shape = (self.members, len(self.sign))
+        forward, drain, source, own = self.own_voltages(voltages)
+        flip = ~forward.ravel()[:, None]
+        drain_geometry = np.tile(self.drain_geometry, (self.members, 1))
+        source_geometry = np.tile(self.source_geometry, (self.members, 1))
+        drain_geometry, source_geometry = (np.where(flip, source_geometry, drain_geometry),
+                                           np.where(flip, drain_geometry, source_geometry))
+        try:
+            located = self.bank.locate(own[0], own[1], own[2], self.kinds)
+            caps = self.bank.capacitances(
+                located, own[1].ravel(), own[2].ravel(), self.kinds,
+                (drain_geometry[:, 0], drain_geometry[:, 1]),
+                (source_geometry[:, 0], source_geometry[:, 1]), self.folded,
             )
-            for row, column, value in entries:
-                np.add.at(matrix, (rows, row, column), value)
-        return matrix
+        except OutOfGrid as error:
+            raise self.out_of_grid(voltages, error) from error
+        caps = caps.reshape(shape + (caps.shape[-1],))
+        cgs_g, cgd_g, cgb_g, cgd_d, cdb_d, cds_d, cgs_s, csb_s, cds_s = np.moveaxis(caps, -1, 0)
+        gate = self.gate_rows
+        bulk = self.bulk_rows
+        entries = (
+            (gate, gate, cgs_g + cgd_g + cgb_g), (gate, source, -cgs_g),
+            (gate, drain, -cgd_g), (gate, bulk, -cgb_g),
+            (drain, drain, cgd_d + cdb_d + cds_d), (drain, gate, -cgd_d),
+            (drain, bulk, -cdb_d), (drain, source, -cds_d),
+            (source, source, cgs_s + csb_s + cds_s), (source, gate, -cgs_s),
+            (source, bulk, -csb_s), (source, drain, -cds_s),
+        )
+        return self.linear_c + self.scatter_matrix(entries)
