@@ -34,10 +34,13 @@ class Options:
 
 @dataclass
 class Watch:
-    """Outputs that must switch, with their edge, and outputs that must hold a rail."""
-    switching: dict = field(default_factory=dict)
-    static: dict = field(default_factory=dict)
-    last_levels: dict = field(default_factory=dict)
+    """Per output, the edge each member must make, or None where it must hold its rail.
+
+    last_levels gives, per edge, the share of the swing past which a switching output
+    has crossed all of its thresholds.
+    """
+    edges: dict = field(default_factory=dict)
+    last_levels: dict = field(default_factory=lambda: {"rise": 0.8, "fall": 0.2})
     middle: float = 0.5
 
 
@@ -49,6 +52,8 @@ class Result:
     charges: np.ndarray
     fixed_names: list
     static_peaks: dict
+    start_current: np.ndarray
+    end_current: np.ndarray
     steps: int
     iterations: int
     factorisations: int
@@ -142,15 +147,28 @@ def solve(stage, watch, options=Options(), start=None):
     fixed = stage.fixed(time)
     voltages = operating_point(stage, fixed, options)
     current, _ = stage.currents(voltages, with_jacobian=False)
+    start_current = current[:, :stage.fixed_count].copy()
 
-    output_index = {pin: stage.index[pin] for pin in list(watch.switching) + list(watch.static)}
-    targets = {}
-    for pin, edge in watch.switching.items():
-        targets[pin] = stage.vdd if edge == "rise" else 0.0
-    for pin, rail in watch.static.items():
-        targets[pin] = rail
-    passed = {pin: np.zeros(stage.members, dtype=bool) for pin in watch.switching}
-    peaks = {pin: np.zeros(stage.members) for pin in watch.static}
+    # per output and member: the target rail and whether it must switch
+    outputs = {}
+    for pin, edges in watch.edges.items():
+        edges = list(edges)
+        if len(edges) != stage.members:
+            raise SolveError(f"{stage.cell.name}: {len(edges)} edges given for {stage.members} members at {pin}")
+        start = voltages[:, stage.index[pin]]
+        switching = np.array([edge is not None for edge in edges])
+        rising = np.array([edge == "rise" for edge in edges])
+        rail = np.where(start > stage.vdd / 2.0, stage.vdd, 0.0)
+        target = np.where(switching, np.where(rising, stage.vdd, 0.0), rail)
+        last = np.where(rising, watch.last_levels["rise"], watch.last_levels["fall"]) * stage.vdd
+        for member, edge in enumerate(edges):
+            if edge is not None and abs(start[member] - (0.0 if edge == "rise" else stage.vdd)) > 0.1 * stage.vdd:
+                raise SolveError(f"{stage.cell.name}: {pin} does not start at the rail its {edge} needs")
+        outputs[pin] = {
+            "index": stage.index[pin], "switching": switching, "rising": rising,
+            "target": target, "last": last, "rail": rail,
+            "passed": ~switching, "peak": np.zeros(stage.members),
+        }
 
     times = [time]
     stored = [voltages.copy()]
@@ -243,33 +261,38 @@ def solve(stage, watch, options=Options(), start=None):
                 level += 1
 
         # outputs
-        for pin, edge in watch.switching.items():
-            value = voltages[:, output_index[pin]]
-            passed[pin] |= crossed(value, watch.last_levels[pin] * stage.vdd, edge)
-        for pin, rail in watch.static.items():
-            excursion = np.abs(voltages[:, output_index[pin]] - rail)
-            peaks[pin] = np.maximum(peaks[pin], excursion)
-            if np.any(excursion > abs(watch.middle * stage.vdd - rail) - 1e-12):
-                raise SolveError(f"{stage.cell.name}: static output {pin} crossed mid-rail at {time * 1e12:.2f} ps")
+        for pin, state in outputs.items():
+            value = voltages[:, state["index"]]
+            reached = np.where(state["rising"], value >= state["last"], value <= state["last"])
+            state["passed"] |= state["switching"] & reached
+            excursion = np.where(state["switching"], 0.0, np.abs(value - state["rail"]))
+            state["peak"] = np.maximum(state["peak"], excursion)
+            if np.any(excursion >= watch.middle * stage.vdd):
+                member = int(np.argmax(excursion))
+                raise SolveError(
+                    f"{stage.cell.name}: static output {pin} crossed mid-rail at {time * 1e12:.2f} ps "
+                    f"in member {member}"
+                )
 
-        if not pending and all(np.all(flag) for flag in passed.values()):
+        if not pending and all(np.all(state["passed"]) for state in outputs.values()):
             settled = all(
-                np.all(np.abs(voltages[:, output_index[pin]] - target) <= options.settle * stage.vdd)
-                for pin, target in targets.items()
+                np.all(np.abs(voltages[:, state["index"]] - state["target"]) <= options.settle * stage.vdd)
+                for state in outputs.values()
             )
             if settled:
                 break
 
-    for pin, peak in peaks.items():
-        if np.any(peak > options.static_limit * stage.vdd):
+    for pin, state in outputs.items():
+        if np.any(state["peak"] > options.static_limit * stage.vdd):
             raise SolveError(
-                f"{stage.cell.name}: static output {pin} moved {np.max(peak):.3f} V from its rail"
+                f"{stage.cell.name}: static output {pin} moved {np.max(state['peak']):.3f} V from its rail"
             )
 
     return Result(
         names=stage.names, times=np.array(times), voltages=np.stack(stored, axis=1),
         charges=np.stack(charges, axis=1), fixed_names=stage.fixed_names,
-        static_peaks={pin: peak.copy() for pin, peak in peaks.items()},
+        static_peaks={pin: state["peak"] for pin, state in outputs.items()},
+        start_current=start_current, end_current=current[:, :stage.fixed_count].copy(),
         steps=steps, iterations=iterations, factorisations=chord.count, rejections=rejections,
     )
 

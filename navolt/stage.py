@@ -10,7 +10,8 @@ from .netlist import SUPPLY_PORTS
 from .stm import Bank, OutOfGrid
 
 GROUND = "0"
-OVERSHOOT = 0.3
+# nodes may swing this far past the rails; inv_1 at a 5 ps edge into 0.5 fF reaches 0.37 V
+OVERSHOOT = 0.6
 
 
 class StageError(RuntimeError):
@@ -159,8 +160,9 @@ class Stage:
         self.member_offset = (np.arange(members) * self.count)[:, None]
         self.matrix_offset = (np.arange(members) * self.count * self.count)[:, None]
         self.folded = folded
-        self.low = -OVERSHOOT
-        self.high = self.vdd + OVERSHOOT
+        # a hair inside the overshoot, so that clipped iterates stay on the tables
+        self.low = -OVERSHOOT + 1e-9
+        self.high = self.vdd + OVERSHOOT - 1e-9
 
     def stamp(self, matrix, node1, node2, value):
         a = self.index[node1]

@@ -1,0 +1,282 @@
+# ------------------------------------------------------------------------------
+# characterise.py    NLDM tables, pin capacitance and power of a cell
+# ------------------------------------------------------------------------------
+
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, measure
+from .logic import function_text, pin_directions, sensitised_arcs, truth_table, vectors
+from .netlist import SUPPLY_PORTS, read_cell
+from .spice import run_deck
+from .stage import GROUND, Element, Pwl, Stage
+from .solver import Options, Watch, solve
+
+ROOT = Path(__file__).resolve().parent.parent
+GRIDS = ROOT / "cells" / "grids"
+EXTRACTED = ROOT / "build" / "extracted"
+LEAKAGE_DECK = ROOT / "decks" / "leakage_op.sp"
+
+EDGES = ("rise", "fall")
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# ==============================================================================
+# Grids
+# ==============================================================================
+
+@dataclass
+class Grid:
+    """Table indices in seconds and farads, stored in ns and pF as Liberty has them."""
+    slews: np.ndarray
+    loads: np.ndarray
+
+    def __post_init__(self):
+        self.slews = np.asarray(self.slews, dtype=float)
+        self.loads = np.asarray(self.loads, dtype=float)
+        for name, axis in (("input_net_transition", self.slews), ("total_output_net_capacitance", self.loads)):
+            if axis.ndim != 1 or len(axis) < 2 or np.any(np.diff(axis) <= 0.0) or axis[0] <= 0.0:
+                raise CharacteriseError(f"{name} must hold two or more increasing positive values")
+
+
+def grid_path(cell):
+    return GRIDS / f"{kit.short_name(cell)}.toml"
+
+
+def read_grid(cell, path=None):
+    path = Path(path) if path else grid_path(cell)
+    if not path.is_file():
+        raise CharacteriseError(f"missing grid {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+        slews = np.array(data["index"]["input_net_transition"], dtype=float) * 1e-9
+        loads = np.array(data["index"]["total_output_net_capacitance"], dtype=float) * 1e-12
+    except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"grid {path} is not readable: {error}") from error
+    return Grid(slews, loads)
+
+
+def write_grid(cell, grid, note, path=None):
+    path = Path(path) if path else grid_path(cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    slews = ", ".join(f"{value * 1e9:.6g}" for value in grid.slews)
+    loads = ", ".join(f"{value * 1e12:.6g}" for value in grid.loads)
+    rule = "# " + "-" * 78
+    path.write_text(
+        f"{rule}\n# {path.name:<18} table indices of {kit.short_name(cell)}\n{rule}\n"
+        f"# Written by navolt refine-grid. {note}\n\n"
+        f"[index]\n"
+        f"input_net_transition         = [{slews}]    # ns\n"
+        f"total_output_net_capacitance = [{loads}]    # pF\n"
+    )
+
+
+# ==============================================================================
+# Results
+# ==============================================================================
+
+@dataclass
+class ArcTables:
+    arc: object
+    delay: dict = field(default_factory=dict)
+    transition: dict = field(default_factory=dict)
+    energy: dict = field(default_factory=dict)
+
+
+@dataclass
+class CellModel:
+    name: str
+    area: float
+    inputs: list
+    outputs: list
+    functions: dict
+    grid: Grid
+    arcs: list
+    capacitance: dict
+    leakage: list
+    max_capacitance: float
+    notes: list = field(default_factory=list)
+
+
+# ==============================================================================
+# Solves
+# ==============================================================================
+
+def netlist_path(cell):
+    return EXTRACTED / f"{kit.short_name(cell)}.spice"
+
+
+def batch(cell, models, header, arcs, inputs, outputs, slew, edge, loads, options, folded=False):
+    """Every arc at one input slew and edge, over all loads, in one solve."""
+    vdd = header.vdd
+    members = [(arc, load) for arc in arcs for load in loads]
+    ramp = header.ramp_time(slew, edge)
+    times = np.array([0.0, ramp])
+    start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+
+    drives = {}
+    for pin in inputs:
+        rows = []
+        for arc, _ in members:
+            if pin == arc.pin:
+                rows.append([start, end])
+            else:
+                level = arc.side_values[pin] * vdd
+                rows.append([level, level])
+        drives[pin] = Pwl(times, np.array(rows))
+
+    load = []
+    for output in outputs:
+        values = np.array([value if arc.output == output else 0.0 for arc, value in members])
+        load.append(Element("c", output, GROUND, values))
+
+    stage = Stage(cell, models, vdd, drives, load, members=len(members), folded=folded)
+    edges = {output: [arc.edges(edge)[output] for arc, _ in members] for output in outputs}
+    result = solve(stage, Watch(edges=edges), options)
+    return stage, result, members
+
+
+def measure_batch(stage, result, members, header, edge):
+    vdd = header.vdd
+    supplies = [name for name in result.fixed_names if SUPPLY_PORTS.get(name) == "vdd"]
+    duration = result.times[-1] - result.times[0]
+    rows = []
+    for number, (arc, load) in enumerate(members):
+        out_edge = arc.output_edge(edge)
+        times = result.times
+        delay = measure.delay(times, result.node(arc.pin)[number], edge,
+                              times, result.node(arc.output)[number], out_edge, header, vdd)
+        transition = measure.slew(times, result.node(arc.output)[number], header, out_edge, vdd)
+
+        # supply energy less leakage and, on a rising output, the energy put into the load
+        charge = sum(result.charge(name)[number, -1] for name in supplies)
+        leak = sum(0.5 * (result.start_current[number, result.fixed_names.index(name)]
+                          + result.end_current[number, result.fixed_names.index(name)]) for name in supplies)
+        energy = vdd * (charge - leak * duration)
+        if out_edge == "rise":
+            energy -= load * vdd * vdd
+        pin_charge = abs(result.charge(arc.pin)[number, -1])
+        rows.append((delay, transition, energy, pin_charge / vdd))
+    return rows
+
+
+# ==============================================================================
+# Leakage and area
+# ==============================================================================
+
+def leakage(cell, header, inputs, runs):
+    """Supply power of every input vector, from ngspice operating points of the extracted cell."""
+    if not LEAKAGE_DECK.is_file():
+        raise CharacteriseError(f"missing deck template {LEAKAGE_DECK}")
+    rows = vectors(inputs)
+    sources = []
+    for port in cell.ports:
+        if port in SUPPLY_PORTS:
+            level = header.vdd if SUPPLY_PORTS[port] == "vdd" else 0.0
+            sources.append(f"vs_{port.lower()} {port} 0 {level:g}")
+        elif port in inputs:
+            sources.append(f"vin_{port.lower()} {port} 0 0")
+    supplies = [p for p in cell.ports if SUPPLY_PORTS.get(p) == "vdd"]
+    steps = []
+    for number, row in enumerate(rows):
+        for pin, value in row.items():
+            steps.append(f"alter vin_{pin.lower()} dc = {value * header.vdd:g}")
+        steps.append("op")
+        fields = " ".join(f"$&i(vs_{p.lower()})" for p in supplies)
+        steps.append(f"echo navolt_leakage {number} {fields}")
+    text = LEAKAGE_DECK.read_text() % {
+        "model_library": kit.model_library(),
+        "netlist": netlist_path(cell.name).resolve(),
+        "temperature": f"{header.temperature:g}",
+        "sources": "\n".join(sources),
+        "instance": f"xdut {' '.join(cell.ports)} {cell.name}",
+        "steps": "\n".join(steps),
+    }
+    stdout = run_deck(text, runs, name="leakage")
+    found = {}
+    for match in re.finditer(r"^navolt_leakage (\d+) (.+)$", stdout, re.MULTILINE):
+        currents = [float(word) for word in match.group(2).split()]
+        # current enters each supply source at its + node, so leakage is its negative
+        found[int(match.group(1))] = -header.vdd * sum(currents)
+    if len(found) != len(rows):
+        raise CharacteriseError(f"{cell.name}: leakage run gave {len(found)} of {len(rows)} states")
+    return [(row, found[number]) for number, row in enumerate(rows)]
+
+
+def layout_area(cell):
+    """Area of the cell boundary in um2, from the FIXED_BBOX of the kit layout."""
+    path = kit.layout_dir() / f"{kit.full_name(cell)}.mag"
+    text = path.read_text()
+    scale = re.search(r"^magscale\s+(\d+)\s+(\d+)", text, re.MULTILINE)
+    box = re.search(r"FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)", text)
+    if box is None:
+        raise CharacteriseError(f"{path} has no FIXED_BBOX")
+    numerator, denominator = (int(scale.group(1)), int(scale.group(2))) if scale else (1, 1)
+    # sky130A draws in 10 nm lambda; magscale divides it further
+    unit = 0.01 * numerator / denominator
+    x0, y0, x1, y1 = (int(value) for value in box.groups())
+    return (x1 - x0) * unit * (y1 - y0) * unit
+
+
+# ==============================================================================
+# Cell
+# ==============================================================================
+
+def characterise(cell_name, models, header, grid=None, options=Options(), runs=None, folded=False,
+                 log=print):
+    full = kit.full_name(cell_name)
+    cell = read_cell(netlist_path(full), full)
+    grid = grid or read_grid(full)
+    inputs, outputs = pin_directions(cell)
+    table = truth_table(cell, models, header.vdd, inputs, outputs)
+    functions = {output: function_text(table, inputs, output) for output in outputs}
+    arcs = sensitised_arcs(table, inputs, outputs)
+    if not arcs:
+        raise CharacteriseError(f"{full}: no input reaches an output")
+
+    results = {arc: ArcTables(arc) for arc in arcs}
+    shape = (len(grid.slews), len(grid.loads))
+    for arc in arcs:
+        for edge in EDGES:
+            results[arc].delay[edge] = np.zeros(shape)
+            results[arc].transition[edge] = np.zeros(shape)
+            results[arc].energy[edge] = np.zeros(shape)
+    pin_caps = {(pin, edge): [] for pin in inputs for edge in EDGES}
+    middle = (len(grid.slews) // 2, len(grid.loads) // 2)
+
+    for edge in EDGES:
+        for slew_index, slew in enumerate(grid.slews):
+            stage, result, members = batch(cell, models, header, arcs, inputs, outputs, slew, edge,
+                                           grid.loads, options, folded)
+            rows = measure_batch(stage, result, members, header, edge)
+            for (arc, load), (delay, transition, energy, cap) in zip(members, rows):
+                load_index = int(np.flatnonzero(grid.loads == load)[0])
+                out_edge = arc.output_edge(edge)
+                results[arc].delay[out_edge][slew_index, load_index] = delay
+                results[arc].transition[out_edge][slew_index, load_index] = transition
+                results[arc].energy[out_edge][slew_index, load_index] = energy
+                if (slew_index, load_index) == middle:
+                    pin_caps[(arc.pin, edge)].append(cap)
+            log(f"{kit.short_name(full)}: {edge} slew {slew * 1e12:.1f} ps, {len(members)} members, "
+                f"{result.steps} steps, {result.iterations} iterations")
+
+    capacitance = {}
+    for pin in inputs:
+        rise = max(pin_caps[(pin, "rise")])
+        fall = max(pin_caps[(pin, "fall")])
+        capacitance[pin] = {"rise": rise, "fall": fall, "mean": 0.5 * (rise + fall)}
+
+    runs = Path(runs) if runs else ROOT / "build" / "runs" / f"leakage_{kit.short_name(full)}"
+    leak = leakage(cell, header, inputs, runs)
+    return CellModel(
+        name=full, area=layout_area(full), inputs=inputs, outputs=outputs, functions=functions,
+        grid=grid, arcs=[results[arc] for arc in arcs], capacitance=capacitance, leakage=leak,
+        max_capacitance=float(grid.loads[-1]),
+    )
