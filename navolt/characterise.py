@@ -110,7 +110,7 @@ class CellModel:
 # ==============================================================================
 
 def netlist_path(cell):
-    return EXTRACTED / f"{kit.short_name(cell)}.spice"
+    return EXTRACTED / f"{kit.full_name(cell)}.spice"
 
 
 def batch(cell, models, header, arcs, inputs, outputs, slew, edge, loads, options, folded=False):

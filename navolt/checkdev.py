@@ -22,6 +22,7 @@ SEED = 20261219
 FREQUENCY = 1e6
 RANDOM_POINTS = 200
 LOCAL_MARGIN = 0.05
+CANDIDATES = 1000
 
 CURRENT_PCT = 5.0
 CURRENT_FLOOR = 1e-6
@@ -97,21 +98,22 @@ def random_points(grid, count, seed):
         forced[number * share:(number + 1) * share, number] = len(axis) - 2
     forced[3 * share:4 * share, :] = [len(axis) - 2 for axis in axes]
 
+    # draw candidates in blocks until one is reachable, keeping the forced cells
     points = np.empty((count, 3))
     for row in range(count):
-        for attempt in range(1000):
-            point = np.empty(3)
+        for attempt in range(100):
+            block = np.empty((CANDIDATES, 3))
             for number, axis in enumerate(axes):
                 cell = forced[row, number]
-                if cell < 0:
-                    cell = rng.integers(0, len(axis) - 1)
-                local = rng.uniform(LOCAL_MARGIN, 1.0 - LOCAL_MARGIN)
-                point[number] = axis[cell] + local * (axis[cell + 1] - axis[cell])
-            if reachable(point[None], grid)[0]:
+                cells = np.full(CANDIDATES, cell) if cell >= 0 else rng.integers(0, len(axis) - 1, CANDIDATES)
+                local = rng.uniform(LOCAL_MARGIN, 1.0 - LOCAL_MARGIN, CANDIDATES)
+                block[:, number] = axis[cells] + local * (axis[cells + 1] - axis[cells])
+            good = np.flatnonzero(reachable(block, grid))
+            if len(good):
+                points[row] = block[good[0]]
                 break
         else:
             raise CheckError("no reachable point found for a forced interval")
-        points[row] = point
     return points
 
 

@@ -31,7 +31,7 @@ def extracted_cells():
     from .netlist import read_cell
     cells = []
     for name in cell_list("extracted"):
-        path = EXTRACTED / f"{name}.spice"
+        path = EXTRACTED / f"{kit.full_name(name)}.spice"
         if not path.is_file():
             raise UsageError(f"missing extracted netlist {path}; run make extract")
         cells.append(read_cell(path, kit.full_name(name)))

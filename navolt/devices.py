@@ -199,6 +199,10 @@ def tabulate(sizes, header, grid=Grid(), cache=CACHE, runs=None):
     tables = collect(sizes, grid, stdout, runs, header)
     cache.mkdir(parents=True, exist_ok=True)
     write_tables(tables, target)
+
+    # the raw sweeps are some hundred MB and every fault run copies build/
+    for raw in runs.glob("*.raw"):
+        raw.unlink()
     return target
 
 

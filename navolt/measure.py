@@ -25,20 +25,17 @@ def crossing(times, values, level, edge, after=None):
         raise MeasureError("waveform holds a value that is not a number")
     if np.any(np.diff(times) <= 0.0):
         raise MeasureError("waveform times must increase")
-    start = 0 if after is None else max(0, int(np.searchsorted(times, after, side="left")) - 1)
     if edge == "rise":
-        beyond = values[start + 1:] >= level
-        before = values[start:-1] < level
+        hits = np.flatnonzero((values[1:] >= level) & (values[:-1] < level))
     else:
-        beyond = values[start + 1:] <= level
-        before = values[start:-1] > level
-    hits = np.flatnonzero(beyond & before)
-    if len(hits) == 0:
-        raise MeasureError(f"waveform never {'rises' if edge == 'rise' else 'falls'} through {level:.4g} V")
-    index = start + hits[0]
-    t0, t1 = times[index], times[index + 1]
-    v0, v1 = values[index], values[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        hits = np.flatnonzero((values[1:] <= level) & (values[:-1] > level))
+    for index in hits:
+        t0, t1 = times[index], times[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        time = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if after is None or time >= after:
+            return time
+    raise MeasureError(f"waveform never {'rises' if edge == 'rise' else 'falls'} through {level:.4g} V")
 
 
 def edge_times(times, values, header, edge, side, vdd, after=None):

@@ -14,7 +14,7 @@ class Options:
     formula: str = "tr"
     lte_volts: float = 0.25e-3
     quantum: float = 10e-12 / 256
-    levels: int = 9
+    levels: int = 16
     start_level: int = 2
     chord_limit: int = 6
     iteration_limit: int = 30

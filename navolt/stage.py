@@ -211,18 +211,23 @@ class Stage:
         forward, drain, source, own = self.own_voltages(voltages)
         axis = {"vgs": 0, "vds": 1, "vbs": 2}.get(error.axis)
         if axis is None:
-            values = self.sign * (voltages[:, self.bulk] - voltages[:, self.drain])
-            node_of = self.drain
+            # a junction: bulk to the physical drain, then to the physical source
+            candidates = (
+                (self.sign * (voltages[:, self.bulk] - voltages[:, self.drain]), self.drain),
+                (self.sign * (voltages[:, self.bulk] - voltages[:, self.source]), self.source),
+            )
         else:
-            values = own[axis]
-            node_of = source if axis != 1 else drain
-        bad = np.argwhere(~((values >= error.low) & (values <= error.high)))
-        member, device = bad[0] if len(bad) else (0, 0)
-        node = self.names[int(np.broadcast_to(node_of, values.shape)[member, device])]
-        return DeviceOutOfGrid(
-            f"{self.cell.name}: device {self.device_names[device]} at node {node}, "
-            f"{error.axis} = {values[member, device]:.4f} V is outside the table"
-        )
+            candidates = ((own[axis], drain if axis == 1 else source),)
+        for values, node_of in candidates:
+            bad = np.argwhere(~((values >= error.low) & (values <= error.high)))
+            if len(bad):
+                member, device = bad[0]
+                node = self.names[int(np.broadcast_to(node_of, values.shape)[member, device])]
+                return DeviceOutOfGrid(
+                    f"{self.cell.name}: device {self.device_names[device]} at node {node}, "
+                    f"{error.axis} = {values[member, device]:.4f} V is outside the table"
+                )
+        return DeviceOutOfGrid(f"{self.cell.name}: {error}")
 
     def scatter(self, rows, values):
         """Sum values into a (members, nodes) array at per-member node indices."""

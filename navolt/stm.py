@@ -340,9 +340,15 @@ def load_models(path):
         keys = set(data.files)
     except Exception as error:
         raise ModelError(f"cannot read device tables {path}: {error}") from error
-    current_scale = read_unit(data, "unit_current", "current")
-    cap_scale = read_unit(data, "unit_capacitance", "capacitance")
-    if "unit_voltage" not in keys or str(data["unit_voltage"]) != "V":
+    try:
+        current_scale = read_unit(data, "unit_current", "current")
+        cap_scale = read_unit(data, "unit_capacitance", "capacitance")
+        voltage = str(data["unit_voltage"]) if "unit_voltage" in keys else None
+    except ModelError:
+        raise
+    except Exception as error:
+        raise ModelError(f"device tables {path} are garbled: {error}") from error
+    if voltage != "V":
         raise ModelError(f"device tables {path} have no voltage unit of V")
 
     models = {}
@@ -365,6 +371,6 @@ def load_models(path):
                 name, model, size[1], size[2], polarity, thermal, current, capacitance, junction)
     except KeyError as error:
         raise ModelError(f"device tables {path} lack {error}") from error
-    except ValueError as error:
+    except Exception as error:
         raise ModelError(f"device tables {path} are garbled: {error}") from error
     return models

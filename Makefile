@@ -1,0 +1,91 @@
+# ------------------------------------------------------------------------------
+# Makefile    navolt library build, tests and sign-off
+# ------------------------------------------------------------------------------
+
+SHELL      := /bin/bash
+PYTHON     ?= python3
+VENV       := .venv
+NAVOLT     := $(VENV)/bin/python -m navolt
+PDK_ROOT   ?= /opt/pdk
+KIT        := $(PDK_ROOT)/sky130A
+LIBRARY    := sky130_fd_sc_hd
+MAGICRC    := $(KIT)/libs.tech/magic/sky130A.magicrc
+LAYOUTS    := $(KIT)/libs.ref/$(LIBRARY)/mag
+
+EXTRACTED  := a221oi_1 mux2i_2 fa_1 nor3_4 o2bb2ai_1 buf_8 inv_1 nand2_1
+CELLS      := inv_1 nor3_4
+
+NETLISTS   := $(EXTRACTED:%=build/extracted/$(LIBRARY)__%.spice)
+FULL       := $(CELLS:%=build/lib/full/tt/%.lib)
+TABLES     := build/devices/tables.done
+
+export PDK_ROOT
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+
+.PHONY: lib test extract tables check-devices unit signoff bench clean
+.DELETE_ON_ERROR:
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+# navolt itself is run from the source tree with python -m, so that a patched copy of
+# the project runs its own code
+$(VENV)/done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python -c 'import tomllib; print("\n".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))' \
+	    | xargs $(VENV)/bin/python -m pip install --quiet
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Extraction, one cell a file
+# ------------------------------------------------------------------------------
+extract: $(NETLISTS)
+
+build/extracted/$(LIBRARY)__%.spice: cells/extract.tcl
+	mkdir -p build/extract/$* build/extracted
+	cd build/extract/$* && NAVOLT_CELL=$(LIBRARY)__$* NAVOLT_OUTPUT=$(CURDIR)/$@ \
+	    NAVOLT_LAYOUTS=$(LAYOUTS) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/cells/extract.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	test -s $@
+
+# ------------------------------------------------------------------------------
+# Device tables
+# ------------------------------------------------------------------------------
+tables: $(TABLES)
+
+$(TABLES): $(VENV)/done $(NETLISTS) decks/device_sweep.sp navolt/devices.py
+	$(NAVOLT) tabulate
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Characterisation and Liberty
+# ------------------------------------------------------------------------------
+lib: build/navolt_tt.lib
+
+build/lib/full/tt/%.lib: $(TABLES) cells/grids/%.toml signoff/pending decks/leakage_op.sp $(wildcard navolt/*.py)
+	$(NAVOLT) characterise $*
+
+build/navolt_tt.lib: $(FULL)
+	$(NAVOLT) merge $@ $(wildcard $(CELLS:%=build/lib/tt/%.lib))
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test: lib unit check-devices signoff
+
+unit: $(VENV)/done $(NETLISTS) $(TABLES)
+	$(VENV)/bin/python -m pytest -q tests
+
+check-devices: $(TABLES)
+	$(NAVOLT) check-devices
+
+signoff: lib
+	signoff run signoff/navolt.toml
+
+bench: $(TABLES)
+	$(NAVOLT) bench
+
+clean:
+	rm -rf build

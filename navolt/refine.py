@@ -1,0 +1,117 @@
+# ------------------------------------------------------------------------------
+# refine.py    table indices refined where interpolation misses
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from . import kit
+from .characterise import EDGES, Grid, batch, measure_batch, netlist_path, read_grid, write_grid
+from .logic import pin_directions, sensitised_arcs, truth_table
+from .netlist import read_cell
+from .solver import Options
+
+INTERPOLATION_PCT = 2.0
+INTERPOLATION_PS = 0.4
+TARGET_SLEW = 1.5e-9
+TOP_SLEW_PCT = 10.0
+
+
+def solve_points(cell, models, header, arcs, inputs, outputs, slews, loads):
+    """Delay and transition of every arc and input edge on a slew-by-load grid."""
+    tables = {}
+    for edge in EDGES:
+        for slew_index, slew in enumerate(slews):
+            stage, result, members = batch(cell, models, header, arcs, inputs, outputs, slew, edge,
+                                           loads, Options())
+            rows = measure_batch(stage, result, members, header, edge)
+            for (arc, load), (delay, transition, _, _) in zip(members, rows):
+                load_index = int(np.flatnonzero(loads == load)[0])
+                for name, value in (("delay", delay), ("transition", transition)):
+                    key = (arc.label, edge, name)
+                    tables.setdefault(key, np.zeros((len(slews), len(loads))))
+                    tables[key][slew_index, load_index] = value
+    return tables
+
+
+def misses(exact, estimate):
+    allowance = np.maximum(np.abs(exact) * INTERPOLATION_PCT / 100.0, INTERPOLATION_PS * 1e-12)
+    return np.abs(estimate - exact) / allowance
+
+
+def top_transition(tables):
+    """Worst output transition at the fastest input slew and the top load."""
+    return max(values[0, -1] for key, values in tables.items() if key[2] == "transition")
+
+
+def refine(cell_name, rounds, log=print):
+    from .cli import device_tables
+    from .stm import load_models
+    header = kit.read_header()
+    models = load_models(device_tables(header))
+    full = kit.full_name(cell_name)
+    cell = read_cell(netlist_path(full), full)
+    inputs, outputs = pin_directions(cell)
+    arcs = sensitised_arcs(truth_table(cell, models, header.vdd, inputs, outputs), inputs, outputs)
+    grid = read_grid(full)
+
+    for number in range(rounds):
+        slews, loads = grid.slews, grid.loads
+        slew_mid = 0.5 * (slews[:-1] + slews[1:])
+        load_mid = 0.5 * (loads[:-1] + loads[1:])
+        all_slews = np.sort(np.concatenate([slews, slew_mid]))
+        all_loads = np.sort(np.concatenate([loads, load_mid]))
+        tables = solve_points(cell, models, header, arcs, inputs, outputs, all_slews, all_loads)
+
+        on_slew = np.isin(all_slews, slews)
+        on_load = np.isin(all_loads, loads)
+        split_slew = np.zeros(len(slews) - 1, dtype=bool)
+        split_load = np.zeros(len(loads) - 1, dtype=bool)
+        worst_before = 0.0
+        for values in tables.values():
+            corners = values[np.ix_(on_slew, on_load)]
+
+            # along the slew axis, at grid loads
+            exact = values[np.ix_(~on_slew, on_load)]
+            ratio = misses(exact, 0.5 * (corners[:-1] + corners[1:]))
+            split_slew |= np.any(ratio > 1.0, axis=1)
+            worst_before = max(worst_before, float(ratio.max()))
+
+            # along the load axis, at grid slews
+            exact = values[np.ix_(on_slew, ~on_load)]
+            ratio = misses(exact, 0.5 * (corners[:, :-1] + corners[:, 1:]))
+            split_load |= np.any(ratio > 1.0, axis=0)
+            worst_before = max(worst_before, float(ratio.max()))
+
+            # cell centres, split the axis whose edge midpoints miss more
+            exact = values[np.ix_(~on_slew, ~on_load)]
+            estimate = 0.25 * (corners[:-1, :-1] + corners[1:, :-1] + corners[:-1, 1:] + corners[1:, 1:])
+            ratio = misses(exact, estimate)
+            worst_before = max(worst_before, float(ratio.max()))
+            for i, j in np.argwhere(ratio > 1.0):
+                along_slew = misses(values[np.ix_(~on_slew, on_load)][i, j:j + 2],
+                                    0.5 * (corners[i, j:j + 2] + corners[i + 1, j:j + 2])).max()
+                along_load = misses(values[np.ix_(on_slew, ~on_load)][i:i + 2, j],
+                                    0.5 * (corners[i:i + 2, j] + corners[i:i + 2, j + 1])).max()
+                if along_slew >= along_load:
+                    split_slew[i] = True
+                else:
+                    split_load[j] = True
+
+        top = top_transition({k: v[np.ix_(on_slew, on_load)] for k, v in tables.items()})
+        log(f"{full}: round {number + 1}, worst interpolation error {worst_before:.2f} of its allowance "
+            f"({INTERPOLATION_PCT:g} % or {INTERPOLATION_PS:g} ps), top-load transition {top * 1e12:.0f} ps, "
+            f"{int(split_slew.sum())} slew and {int(split_load.sum())} load intervals to split")
+        if not split_slew.any() and not split_load.any():
+            break
+        grid = Grid(np.sort(np.concatenate([slews, slew_mid[split_slew]])),
+                    np.sort(np.concatenate([loads, load_mid[split_load]])))
+        write_grid(full, grid, f"Round {number + 1}: worst interpolation error before it was "
+                               f"{worst_before:.2f} of {INTERPOLATION_PCT:g} % or {INTERPOLATION_PS:g} ps.")
+    return 0
+
+
+def check_top_load(cell_name, tables):
+    """The committed top load must still give a transition within 10 % of 1.5 ns."""
+    top = top_transition(tables)
+    error = 100.0 * (top - TARGET_SLEW) / TARGET_SLEW
+    return top, error, abs(error) <= TOP_SLEW_PCT

@@ -1,0 +1,90 @@
+# ------------------------------------------------------------------------------
+# test_decks.py    temperature of every generated ngspice deck
+# ------------------------------------------------------------------------------
+
+import re
+
+import numpy as np
+import pytest
+
+from navolt import characterise, checkdev, devices, kit, reference
+from navolt.kit import Header
+from navolt.netlist import parse_cell
+from navolt.stage import Element
+
+NFET = ("sky130_fd_pr__nfet_01v8", 0.65, 0.15)
+PFET = ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)
+
+INVERTER = """
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15
+.ends
+"""
+
+
+@pytest.fixture(scope="module")
+def kit_header():
+    try:
+        header = kit.read_header()
+        kit.model_library()
+    except kit.KitError as error:
+        pytest.skip(f"kit not available: {error}")
+    return header
+
+
+# the kit corner, and one far from it so that a fixed 25 in a deck shows
+@pytest.fixture(params=[None, -40.0], ids=["kit", "minus40"])
+def header(request, kit_header):
+    if request.param is None:
+        return kit_header
+    return Header(values={**kit_header.values, "nom_temperature": request.param}, source="")
+
+
+def deck_temperatures(text):
+    return [float(value) for value in re.findall(r"^\.temp\s+(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)]
+
+
+# ==============================================================================
+# Decks
+# ==============================================================================
+
+def test_device_sweep_deck(header):
+    text = devices.deck_text([NFET, PFET], header)
+    assert deck_temperatures(text) == [header.temperature]
+
+
+def test_device_check_deck(header):
+    points = [np.array([[0.9, 0.9, 0.0], [1.2, 0.05, -0.5]])] * 2
+    geometries = [(0.169, 1.82, 0.169, 1.82), (0.26, 2.52, 0.26, 2.52)]
+    text = checkdev.deck_text([NFET, PFET], geometries, points, header)
+    assert deck_temperatures(text) == [header.temperature]
+
+
+def test_stage_transient_deck(header, tmp_path):
+    netlist = tmp_path / "sky130_fd_sc_hd__inv_1.spice"
+    netlist.write_text(INVERTER)
+    cell = parse_cell(INVERTER)
+    drives = {"A": (np.array([0.0, 10e-12]), np.array([0.0, header.vdd]))}
+    load = [Element("c", "Y", "0", 2e-15)]
+    text = reference.deck_text(cell, netlist, header, drives, load, 200e-12, ["A", "Y"])
+    assert deck_temperatures(text) == [header.temperature]
+
+
+def test_leakage_deck(header, tmp_path, monkeypatch):
+    decks = []
+
+    def capture(text, folder, name="run"):
+        decks.append(text)
+        # both vdd ports (VPWR, VPB) are echoed for each input state
+        return "navolt_leakage 0 -1.0e-12 -0.5e-12\nnavolt_leakage 1 -2.0e-12 0.0\n"
+
+    monkeypatch.setattr(characterise, "run_deck", capture)
+    cell = parse_cell(INVERTER)
+    result = characterise.leakage(cell, header, ["A"], tmp_path)
+
+    assert len(decks) == 1
+    assert deck_temperatures(decks[0]) == [header.temperature]
+    assert [row for row, _ in result] == [{"A": 0}, {"A": 1}]
+    np.testing.assert_allclose([power for _, power in result],
+                               [header.vdd * 1.5e-12, header.vdd * 2.0e-12], rtol=1e-12)
