@@ -141,7 +141,7 @@ class Stage:
                 raise StageError(f"{cell.name}: no table for {device.model} w={device.w} l={device.l}")
             if device.size not in sizes:
                 sizes.append(device.size)
-        self.bank = Bank([models[size] for size in sizes])
+        self.bank = Bank([models[size] for size in sizes]) if sizes else None
         devices = cell.devices
         self.device_names = [d.name for d in devices]
         self.drain = np.array([self.index[d.drain] for d in devices])
@@ -245,6 +245,9 @@ class Stage:
 
     def currents(self, voltages, with_jacobian=True):
         """Current leaving every node into the devices and resistors, and its Jacobian."""
+        if self.bank is None:
+            current = np.einsum("mij,mj->mi", self.linear_g, voltages)
+            return current, (self.linear_g.copy() if with_jacobian else None)
         shape = (self.members, len(self.sign))
         forward, drain, source, own = self.own_voltages(voltages)
         try:
@@ -293,6 +296,8 @@ class Stage:
 
     def capacitance(self, voltages):
         """Full node capacitance matrix at the given node voltages."""
+        if self.bank is None:
+            return self.linear_c.copy()
         shape = (self.members, len(self.sign))
         forward, drain, source, own = self.own_voltages(voltages)
         flip = ~forward.ravel()[:, None]

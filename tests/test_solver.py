@@ -1,0 +1,138 @@
+# ------------------------------------------------------------------------------
+# test_solver.py    stage solver against hand values and ngspice
+# ------------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from navolt import kit, measure, solver
+from navolt.netlist import parse_cell, read_cell
+from navolt.reference import run_stage
+from navolt.solver import Options, SolveError, Watch, solve
+from navolt.stage import GROUND, Element, Pwl, Stage
+
+ROOT = Path(__file__).resolve().parent.parent
+RC_CELL = """
+.subckt rc_stage A Y
+.ends
+"""
+
+
+@pytest.fixture(scope="module")
+def header():
+    return kit.read_header()
+
+
+@pytest.fixture(scope="module")
+def models(header):
+    from navolt.cli import device_tables
+    from navolt.stm import load_models
+    return load_models(device_tables(header))
+
+
+def rc_solve(header, options, resistance=1e3, capacitance=10e-15):
+    cell = parse_cell(RC_CELL)
+    edge = 1e-16
+    drive = {"A": Pwl([0.0, edge], [[0.0, header.vdd]])}
+    load = [Element("r", "A", "Y", resistance), Element("c", "Y", GROUND, capacitance)]
+    stage = Stage(cell, {}, header.vdd, drive, load)
+    return solve(stage, Watch(edges={"Y": ["rise"]}), options)
+
+
+# ==============================================================================
+# Linear RC stage
+# ==============================================================================
+
+def test_rc_step_matches_the_analytic_response(header):
+    tau = 1e3 * 10e-15
+    result = rc_solve(header, Options())
+    times = result.times
+    output = result.node("Y")[0]
+    delay = measure.crossing(times, output, 0.5 * header.vdd, "rise")
+    slew = measure.slew(times, output, header, "rise", header.vdd)
+    assert delay == pytest.approx(math.log(2.0) * tau, rel=0.005)
+    assert slew == pytest.approx(math.log(4.0) * tau, rel=0.005)
+
+
+def test_rc_step_with_backward_euler(header):
+    tau = 1e3 * 10e-15
+    result = rc_solve(header, Options(formula="be", lte_volts=0.05e-3))
+    delay = measure.crossing(result.times, result.node("Y")[0], 0.5 * header.vdd, "rise")
+    assert delay == pytest.approx(math.log(2.0) * tau, rel=0.01)
+
+
+def test_a_rejected_step_is_refactorised_at_the_new_step(header, monkeypatch):
+    calls = []
+    original = solver.chord_step
+
+    def recording(stage, chord, voltages, guess, delta_fixed, coefficient, key, *rest):
+        entry = chord.key
+        outcome = original(stage, chord, voltages, guess, delta_fixed, coefficient, key, *rest)
+        calls.append((key, entry, chord.key))
+        return outcome
+
+    monkeypatch.setattr(solver, "chord_step", recording)
+    result = rc_solve(header, Options(lte_volts=1e-9, start_level=8, halving_limit=20))
+    assert result.rejections > 0
+    halved = [(key, entry, after) for (previous, _, _), (key, entry, after) in zip(calls, calls[1:])
+              if key[0] < previous[0]]
+    assert halved
+    for key, entry, after in halved:
+        assert entry != key
+        assert after == key
+
+
+def test_step_limit_fails_with_the_time_reached(header):
+    with pytest.raises(SolveError, match="step limit reached at"):
+        rc_solve(header, Options(step_limit=5))
+
+
+# ==============================================================================
+# Cells
+# ==============================================================================
+
+def test_static_output_that_switches_fails_by_name(header, models):
+    cell = read_cell(ROOT / "build" / "extracted" / "sky130_fd_sc_hd__inv_1.spice")
+    times, values = measure.ramp(0.0, 100e-12, "rise", header, header.vdd)
+    stage = Stage(cell, models, header.vdd, {"A": Pwl(times, [values])},
+                  [Element("c", "Y", GROUND, 10e-15)])
+    with pytest.raises(SolveError, match="static output Y"):
+        solve(stage, Watch(edges={"Y": [None]}), Options())
+
+
+def test_full_adder_sum_with_static_carry_ends(header, models):
+    cell = read_cell(ROOT / "build" / "extracted" / "sky130_fd_sc_hd__fa_1.spice")
+    times, values = measure.ramp(0.0, 100e-12, "rise", header, header.vdd)
+    drives = {"A": Pwl(times, [values]), "B": Pwl([0.0], [[0.0]]), "CIN": Pwl([0.0], [[0.0]])}
+    stage = Stage(cell, models, header.vdd, drives, [Element("c", "SUM", GROUND, 5e-15)])
+    result = solve(stage, Watch(edges={"SUM": ["rise"], "COUT": [None]}), Options())
+    assert result.steps < 1000
+    assert result.static_peaks["COUT"][0] < 0.1 * header.vdd
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_inverter_against_ngspice(header, models, edge, tmp_path):
+    path = ROOT / "build" / "extracted" / "sky130_fd_sc_hd__inv_1.spice"
+    cell = read_cell(path)
+    loads = np.array([1e-15, 10e-15, 50e-15])
+    times, values = measure.ramp(0.0, 100e-12, edge, header, header.vdd)
+    stage = Stage(cell, models, header.vdd, {"A": Pwl(times, np.tile(values, (3, 1)))},
+                  [Element("c", "Y", GROUND, loads)])
+    out_edge = "fall" if edge == "rise" else "rise"
+    result = solve(stage, Watch(edges={"Y": [out_edge] * 3}), Options())
+    for member, load in enumerate(loads):
+        wave = run_stage(cell, path, header, {"A": (times, values)}, [Element("c", "Y", GROUND, load)],
+                         1.3 * result.times[-1], ["A", "Y"], tmp_path / f"run{member}")
+        for kind in ("delay", "slew"):
+            if kind == "delay":
+                ours = measure.delay(result.times, result.node("A")[member], edge, result.times,
+                                     result.node("Y")[member], out_edge, header, header.vdd)
+                theirs = measure.delay(wave["time"], wave["A"], edge, wave["time"], wave["Y"], out_edge,
+                                       header, header.vdd)
+            else:
+                ours = measure.slew(result.times, result.node("Y")[member], header, out_edge, header.vdd)
+                theirs = measure.slew(wave["time"], wave["Y"], header, out_edge, header.vdd)
+            assert abs(ours - theirs) <= max(0.05 * abs(theirs), 2e-12), (kind, load, ours, theirs)
