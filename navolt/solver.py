@@ -22,8 +22,6 @@ class Options:
     step_limit: int = 50000
     update_tolerance: float = 1e-6
     residual_tolerance: float = 1e-9
-    capacitance_rounds: int = 4
-    refresh_volts: float = 2e-3
     settle: float = 1e-3
     static_limit: float = 0.1
     dc_iterations: int = 300
@@ -298,11 +296,14 @@ def solve(stage, watch, options=Options(), start=None):
 
 
 def chord_step(stage, chord, voltages, guess, delta_fixed, coefficient, key, history_term, options):
-    """Solve one step. Capacitances are taken at the mid-step voltages and refreshed until stable."""
+    """Solve one step by chord iteration.
+
+    Capacitances are taken once, at the mid-step voltages of the predictor, so their
+    error is of the order of the predictor's and the local truncation error bounds it.
+    """
     unknown = slice(stage.fixed_count, stage.count)
     fixed_count = stage.fixed_count
     iterate = guess.copy()
-    total = 0
     residual_norm = float("nan")
     try:
         capacitance = stage.capacitance(0.5 * (voltages + iterate))
@@ -310,65 +311,40 @@ def chord_step(stage, chord, voltages, guess, delta_fixed, coefficient, key, his
         return {"converged": False, "iterations": 0}
     if chord.key != key:
         chord.factorise(stage, iterate, capacitance, coefficient, key)
+    inner = capacitance[:, unknown, unknown]
+    fixed_part = np.einsum("mij,mj->mi", capacitance[:, unknown, :fixed_count], delta_fixed)
 
-    for round_number in range(options.capacitance_rounds):
-        previous_update = np.inf
-        since_factor = 0
-        converged = False
-        for iteration in range(options.iteration_limit):
-            total += 1
-            try:
-                current, _ = stage.currents(iterate, with_jacobian=False)
-            except DeviceOutOfGrid:
-                chord.factorise(stage, voltages, capacitance, coefficient, key)
-                iterate = guess.copy()
-                continue
-            delta = iterate - voltages
-            residual = coefficient * (
-                np.einsum("mij,mj->mi", capacitance[:, unknown, unknown], delta[:, unknown])
-                + np.einsum("mij,mj->mi", capacitance[:, unknown, :fixed_count], delta_fixed)
-            ) + current[:, unknown] + history_term
-            update = -np.einsum("mij,mj->mi", chord.inverse, residual)
-            largest = float(np.max(np.abs(update)))
-            residual_norm = float(np.max(np.abs(residual)))
-            if largest < options.update_tolerance and residual_norm < options.residual_tolerance:
-                converged = True
-                break
-            candidate = iterate[:, unknown] + update
-            outside = np.any(candidate < stage.low) or np.any(candidate > stage.high)
-            iterate[:, unknown] = np.clip(candidate, stage.low, stage.high)
-            since_factor += 1
-            if outside or largest > previous_update or since_factor >= options.chord_limit:
-                try:
-                    chord.factorise(stage, iterate, capacitance, coefficient, key)
-                except DeviceOutOfGrid:
-                    return {"converged": False, "iterations": total, "residual": residual_norm}
-                since_factor = 0
-                previous_update = np.inf
-            else:
-                previous_update = largest
-        if not converged:
-            return {"converged": False, "iterations": total, "residual": residual_norm}
-
-        # refresh the mid-step capacitances where the predictor was far off
-        if np.max(np.abs(iterate[:, unknown] - guess[:, unknown])) < options.refresh_volts:
-            return {
-                "converged": True, "iterations": total, "voltages": iterate,
-                "current": current, "capacitance": capacitance,
-            }
+    previous_update = np.inf
+    since_factor = 0
+    for iteration in range(options.iteration_limit):
         try:
-            refreshed = stage.capacitance(0.5 * (voltages + iterate))
+            current, _ = stage.currents(iterate, with_jacobian=False)
         except DeviceOutOfGrid:
-            return {"converged": False, "iterations": total, "residual": residual_norm}
-        delta = iterate - voltages
-        balance = coefficient * (
-            np.einsum("mij,mj->mi", refreshed[:, unknown, unknown], delta[:, unknown])
-            + np.einsum("mij,mj->mi", refreshed[:, unknown, :fixed_count], delta_fixed)
-        ) + current[:, unknown] + history_term
-        capacitance = refreshed
-        if np.max(np.abs(balance)) < options.residual_tolerance:
+            chord.factorise(stage, voltages, capacitance, coefficient, key)
+            iterate = guess.copy()
+            continue
+        delta = iterate[:, unknown] - voltages[:, unknown]
+        residual = (coefficient * (np.einsum("mij,mj->mi", inner, delta) + fixed_part)
+                    + current[:, unknown] + history_term)
+        update = -np.einsum("mij,mj->mi", chord.inverse, residual)
+        largest = float(np.max(np.abs(update)))
+        residual_norm = float(np.max(np.abs(residual)))
+        if largest < options.update_tolerance and residual_norm < options.residual_tolerance:
             return {
-                "converged": True, "iterations": total, "voltages": iterate,
+                "converged": True, "iterations": iteration + 1, "voltages": iterate,
                 "current": current, "capacitance": capacitance,
             }
-    return {"converged": False, "iterations": total, "residual": residual_norm}
+        candidate = iterate[:, unknown] + update
+        outside = np.any(candidate < stage.low) or np.any(candidate > stage.high)
+        iterate[:, unknown] = np.clip(candidate, stage.low, stage.high)
+        since_factor += 1
+        if outside or largest > previous_update or since_factor >= options.chord_limit:
+            try:
+                chord.factorise(stage, iterate, capacitance, coefficient, key)
+            except DeviceOutOfGrid:
+                return {"converged": False, "iterations": iteration + 1, "residual": residual_norm}
+            since_factor = 0
+            previous_update = np.inf
+        else:
+            previous_update = largest
+    return {"converged": False, "iterations": options.iteration_limit, "residual": residual_norm}

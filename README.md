@@ -1,0 +1,51 @@
+# navolt
+
+navolt is a transistor-level delay calculator for standard cells. Every transistor of a Magic-extracted cell is replaced by a simplified transistor model built from ngspice tables, the nodal equations of the cell and its load are integrated in time, and delays, slews and energies are read from the resulting waveforms. The Liberty files it writes are read by OpenSTA and Yosys and are judged against fresh ngspice runs by the `signoff` command. The method follows *Transistor-Level Statistical Timing Analysis: Solving Random Differential Equations Directly*, Sections 2.2.1 and 2.3.
+
+## 1 Design
+
+The flow runs in the steps below. Each step reads only the files of the step before it, so that every step can be rerun alone.
+
+| step | output                              | code                                  |
+|------|-------------------------------------|---------------------------------------|
+| 1    | build/extracted/CELL.spice          | cells/extract.tcl (Magic, C only)     |
+| 2    | build/devices/HASH.npz              | decks/device_sweep.sp, navolt/devices.py |
+| 3    | node waveforms of a stage           | navolt/stm.py, stage.py, solver.py    |
+| 4    | delays, slews, energies             | navolt/measure.py, characterise.py    |
+| 5    | build/lib/full/tt/CELL.lib, build/lib/tt/CELL.lib | navolt/liberty.py       |
+| 6    | build/navolt_tt.lib                 | navolt merge                          |
+
+One ngspice session loads `libs.tech/combined/sky130.lib.spice` once and sweeps every transistor size found in the extracted netlists over gate, drain and bulk voltage. It stores the channel current and the terminal capacitance matrix of each device. ngspice reports BSIM4's capacitances at the inner drain and source nodes, behind the series resistances, so navolt moves them to the terminals with the channel conductances before they are stored. Each capacitance is kept at both of its terminals, and the drain-source transcapacitance is kept as a sixth element beside the five capacitances of the thesis' model, because folding it into Cdb and Csb misses 5 % on the pfet stack of nor3_4 (doc/design_review.rst, row N3). Junction capacitance and junction current, including ngspice's gmin, are separate one-dimensional tables scaled by each instance's AD, AS, PD and PS.
+
+A stage is one cell with piecewise-linear inputs and an RC load. It is integrated with the trapezoidal rule (backward Euler on the first step and after every input corner), each step is solved by the simplified chord method, and the step size follows the local truncation error in factors of two. Many stimuli of one cell are solved together as a batch.
+
+## 2 Setting up
+
+The tools below must be on the path. `.ci/run` checks their version lines and stops with the name of any that is missing.
+
+| tool     | used for                                        |
+|----------|-------------------------------------------------|
+| ngspice 45 | device tables, leakage, reference transients  |
+| Magic 8.3  | extraction of the kit layouts                 |
+| OpenSTA    | reading the Liberty files (through signoff)   |
+| Yosys      | reading the Liberty files (through signoff)   |
+| signoff    | sign-off of the written library               |
+
+`signoff` is a tool this project needs. It reads the library, compares it with the kit's tables and simulates its delays, slews, capacitances, leakage and energies again in ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off.
+
+The kit is read from `$PDK_ROOT/sky130A`. Python 3.11 with numpy, scipy, liberty-parser and pytest is installed into `.venv` on first use, and every package is taken from PyPI under its own name.
+
+## 3 Commands
+
+Two commands do all of the work on a fresh machine.
+
+| command     | does                                                                 |
+|-------------|----------------------------------------------------------------------|
+| `make lib`  | extraction, device tables, characterisation and the merged Liberty  |
+| `make test` | `make lib`, the unit tests, `navolt check-devices` and `signoff run` |
+
+`make bench` prints the cost per point of navolt and ngspice on the same nor3_4 stage. `python -m navolt refine-grid CELL` adds table points where bilinear interpolation misses and rewrites cells/grids/CELL.toml, which is committed.
+
+## 4 Open items
+
+signoff/pending lists every figure that is not met yet and every cell, arc, use case and fault that is not built yet, each with its reason. CI prints it at the end of every run.
