@@ -57,7 +57,7 @@ def segment(start, stop, step):
 class Grid:
     vgs_segments: tuple = ((-3.0, 0.2, 0.05), (0.2, 1.4, 0.0125), (1.4, 3.0, 0.05))
     vds_segments: tuple = ((0.0, 0.0125, 0.0025), (0.0125, 0.1, 0.0125), (0.1, 0.3, 0.025), (0.3, 3.0, 0.05))
-    vbs_segments: tuple = ((-2.4, 0.6, 0.1),)
+    vbs_segments: tuple = ((-2.4, 0.3, 0.1), (0.3, 0.6, 0.05))
     junction_segment: tuple = (-3.0, 0.8, 0.025)
 
     @staticmethod
@@ -111,7 +111,7 @@ def instances_text(sizes, grid):
     return "\n".join(lines)
 
 
-OPERATING_POINT = ("id", "vgs", "vds", "gm", "gds", "gmbs", "cgso", "cgdo", "cgbo")
+OPERATING_POINT = ("id", "ibd", "ibs", "vgs", "vds", "gm", "gds", "gmbs", "gbd", "gbs", "cgso", "cgdo", "cgbo")
 INTRINSIC = tuple(f"c{row}{column}" for row in "dgs" for column in "dgsb")
 
 
@@ -291,14 +291,21 @@ D, G, S, B = range(4)
 
 
 def series_resistances(grid, current, point):
-    """Drain and source series resistance from the drop between the outer and inner nodes."""
+    """Drain and source series resistance from the drop between the outer and inner nodes.
+
+    The channel current leaves through the source resistance together with the source
+    junction current, and enters through the drain resistance less the drain junction
+    current, which matters where a junction is forward biased.
+    """
     vgs, vds = np.meshgrid(grid.vgs, grid.vds, indexing="ij")
     vgs = vgs[..., None]
     vds = vds[..., None]
-    valid = np.abs(current) >= RESISTANCE_CURRENT
-    safe = np.where(valid, current, 1.0)
-    source = np.where(valid, (vgs - point["vgs"]) / safe, np.nan)
-    drain = np.where(valid, (vds - point["vds"]) / safe - source, np.nan)
+    through_source = current + point["ibs"]
+    through_drain = current - point["ibd"]
+    valid = (np.abs(through_source) >= RESISTANCE_CURRENT) & (np.abs(through_drain) >= RESISTANCE_CURRENT)
+    source = np.where(valid, (vgs - point["vgs"]) / np.where(valid, through_source, 1.0), np.nan)
+    drain = np.where(valid, (vds - point["vds"] - source * through_source)
+                     / np.where(valid, through_drain, 1.0), np.nan)
     return fill_missing(drain), fill_missing(source)
 
 
@@ -375,6 +382,11 @@ def terminal_tables(grid, current, point):
     conductance[..., D, S] = -(gds + gm + gmbs)
     conductance[..., D, B] = gmbs
     conductance[..., S, :] = -conductance[..., D, :]
+    for inner, name in ((D, "gbd"), (S, "gbs")):
+        conductance[..., inner, inner] += point[name]
+        conductance[..., inner, B] -= point[name]
+        conductance[..., B, inner] -= point[name]
+        conductance[..., B, B] += point[name]
 
     resistance = np.zeros(shape + (4, 4))
     resistance[..., D, D] = drain_r

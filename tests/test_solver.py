@@ -136,3 +136,43 @@ def test_inverter_against_ngspice(header, models, edge, tmp_path):
                 ours = measure.slew(result.times, result.node("Y")[member], header, out_edge, header.vdd)
                 theirs = measure.slew(wave["time"], wave["Y"], header, out_edge, header.vdd)
             assert abs(ours - theirs) <= max(0.05 * abs(theirs), 2e-12), (kind, load, ours, theirs)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_stacked_nor_against_ngspice(header, models, edge, tmp_path):
+    path = ROOT / "build" / "extracted" / "sky130_fd_sc_hd__nor3_4.spice"
+    cell = read_cell(path)
+    times, values = measure.ramp(0.0, 100e-12, edge, header, header.vdd)
+    drives = {"A": Pwl(times, [values]), "B": Pwl([0.0], [[0.0]]), "C": Pwl([0.0], [[0.0]])}
+    stage = Stage(cell, models, header.vdd, drives, [Element("c", "Y", GROUND, 1e-15)])
+    out_edge = "fall" if edge == "rise" else "rise"
+    result = solve(stage, Watch(edges={"Y": [out_edge]}), Options())
+    wave = run_stage(cell, path, header, {"A": (times, values), "B": ([0.0], [0.0]), "C": ([0.0], [0.0])},
+                     [Element("c", "Y", GROUND, 1e-15)], 1.3 * result.times[-1], ["A", "Y"], tmp_path)
+    ours = measure.delay(result.times, result.node("A")[0], edge, result.times, result.node("Y")[0],
+                         out_edge, header, header.vdd)
+    theirs = measure.delay(wave["time"], wave["A"], edge, wave["time"], wave["Y"], out_edge, header, header.vdd)
+    assert abs(ours - theirs) <= max(0.05 * theirs, 2e-12), (ours, theirs)
+
+
+def test_leakage_held_nodes_settle_where_ngspice_puts_them(header, models, tmp_path):
+    from navolt.solver import operating_point
+    from navolt.spice import run_deck
+    path = ROOT / "build" / "extracted" / "sky130_fd_sc_hd__nor3_4.spice"
+    cell = read_cell(path)
+    levels = {"A": header.vdd, "B": 0.0, "C": 0.0}
+    stage = Stage(cell, models, header.vdd, {p: Pwl([0.0], [[v]]) for p, v in levels.items()}, [])
+    ours = operating_point(stage, stage.fixed(0.0), Options())[0]
+    deck = "\n".join([
+        "* leakage-held nodes",
+        f'.lib "{kit.model_library()}" tt',
+        f'.include "{path}"',
+        f".temp {header.temperature:g}",
+        *(f"v{p.lower()} {p} 0 {v:g}" for p, v in levels.items()),
+        f"vpwr VPWR 0 {header.vdd:g}", f"vpb VPB 0 {header.vdd:g}", "vgnd VGND 0 0", "vnb VNB 0 0",
+        f"x1 {' '.join(cell.ports)} {cell.name}",
+        ".control", "op", "echo node $&v(x1.a_27_297#) $&v(x1.a_449_297#)", ".endc", ".end", "",
+    ])
+    words = [line for line in run_deck(deck, tmp_path).splitlines() if line.startswith("node ")][0].split()
+    for name, value in zip(("a_27_297#", "a_449_297#"), words[1:]):
+        assert ours[stage.index[name]] == pytest.approx(float(value), abs=0.01)
