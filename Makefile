@@ -23,7 +23,7 @@ export PDK_ROOT
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: lib test extract tables check-devices unit signoff bench clean
+.PHONY: lib test extract tables check-devices check-grid unit signoff bench clean
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -73,13 +73,16 @@ build/navolt_tt.lib: $(FULL)
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: lib unit check-devices signoff
+test: lib unit check-devices check-grid signoff
 
 unit: $(VENV)/done $(NETLISTS) $(TABLES)
 	$(VENV)/bin/python -m pytest -q tests
 
 check-devices: $(TABLES)
 	$(NAVOLT) check-devices
+
+check-grid: lib
+	$(NAVOLT) check-grid $(FULL)
 
 signoff: lib
 	signoff run signoff/navolt.toml

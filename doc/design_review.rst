@@ -177,9 +177,12 @@ changed the architecture.
      - inv_1 at a 5 ps edge into 0.5 fF reaches 2.156 V and -0.371 V in ngspice, beyond the
        0.3 V margin of the plan, so the solve left the tables.
      - high
-     - the tables cover every node 0.6 V past either rail (Vgs to 3 V, Vds to 3 V, Vbs from
-       -2.4 V to 0.6 V).
-     - characterisation of inv_1 at 5 ps and 0.5 fF; signoff arcs.
+     - the tables cover every node 0.5 V past either rail (Vgs to 2.8 V either way, Vds to
+       2.8 V, Vbs from -2.3 V to 0.5 V). A 0.6 V margin was tried first. It puts source
+       junctions 0.6 V into forward bias, where the terminal capacitances missed the check
+       (pfet W=0.42 at Vsg 2.78 V, Vsd 11 mV, Vbs 0.57 V, Cgs at the gate 6 % low).
+     - characterisation of inv_1 at 5 ps and 0.5 fF; ``navolt check-devices`` in the last
+       interval of every axis.
    * - N3
      - with the drain-source transcapacitance folded into Cdb and Csb, nor3_4 A falling at
        100 ps into 1 fF is 6.24 % early against ngspice, A rising 4.24 % early and C falling
@@ -225,7 +228,7 @@ changed the architecture.
        0.9 V past the rails let that build finish, but the source junctions are then
        forward biased by up to 0.9 V and check-devices missed 935 of 3,656 points.
      - medium
-     - the tables keep a 0.6 V margin. The step follows the truncation error up to 1.28 ns,
+     - the tables keep a 0.5 V margin. The step follows the truncation error up to 1.28 ns,
        so that a slow circuit takes no more steps than a fast one, and the mid-step
        capacitances come from the predictor. The first cap_units entry, which rebuilds
        nor3_4 for signoff's arcs check, stops instead of writing wrong values and is listed

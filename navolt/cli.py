@@ -139,6 +139,22 @@ def command_refine_grid(arguments):
     return refine(arguments.cell, arguments.rounds)
 
 
+def command_check_grid(arguments):
+    from .refine import GridCheckError, check_top_loads
+    paths = [Path(p) for p in arguments.libraries]
+    missing = [str(p) for p in paths if not p.is_file()]
+    if missing or not paths:
+        print(f"check-grid: FAIL, missing libraries {missing}")
+        return 1
+    try:
+        failures = check_top_loads(paths)
+    except GridCheckError as error:
+        print(f"check-grid: FAIL, {error}")
+        return 1
+    print("check-grid: " + ("FAIL" if failures else "pass"))
+    return 1 if failures else 0
+
+
 def command_bench(arguments):
     from .bench import bench
     return bench(arguments.cell)
@@ -164,6 +180,9 @@ def main(argv=None):
     sub.add_argument("cell")
     sub.add_argument("--rounds", type=int, default=3)
 
+    sub = commands.add_parser("check-grid", help="top loads of written libraries against 1.5 ns")
+    sub.add_argument("libraries", nargs="+")
+
     sub = commands.add_parser("bench", help="navolt against ngspice per point")
     sub.add_argument("--cell", default="nor3_4")
 
@@ -174,6 +193,7 @@ def main(argv=None):
         "characterise": command_characterise,
         "merge": command_merge,
         "refine-grid": command_refine_grid,
+        "check-grid": command_check_grid,
         "bench": command_bench,
     }
     try:

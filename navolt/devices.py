@@ -55,10 +55,10 @@ def segment(start, stop, step):
 
 @dataclass(frozen=True)
 class Grid:
-    vgs_segments: tuple = ((-3.0, 0.2, 0.05), (0.2, 1.4, 0.0125), (1.4, 3.0, 0.05))
-    vds_segments: tuple = ((0.0, 0.0125, 0.0025), (0.0125, 0.1, 0.0125), (0.1, 0.3, 0.025), (0.3, 3.0, 0.05))
-    vbs_segments: tuple = ((-2.4, 0.3, 0.1), (0.3, 0.6, 0.05))
-    junction_segment: tuple = (-3.0, 0.8, 0.025)
+    vgs_segments: tuple = ((-2.8, 0.2, 0.05), (0.2, 1.4, 0.0125), (1.4, 2.8, 0.05))
+    vds_segments: tuple = ((0.0, 0.0125, 0.0025), (0.0125, 0.1, 0.0125), (0.1, 0.3, 0.025), (0.3, 2.8, 0.05))
+    vbs_segments: tuple = ((-2.3, 0.3, 0.1), (0.3, 0.5, 0.05))
+    junction_segment: tuple = (-2.8, 0.7, 0.025)
 
     @staticmethod
     def axis(segments):

@@ -110,8 +110,50 @@ def refine(cell_name, rounds, log=print):
     return 0
 
 
-def check_top_load(cell_name, tables):
-    """The committed top load must still give a transition within 10 % of 1.5 ns."""
-    top = top_transition(tables)
-    error = 100.0 * (top - TARGET_SLEW) / TARGET_SLEW
-    return top, error, abs(error) <= TOP_SLEW_PCT
+# ==============================================================================
+# Top load of a written library
+# ==============================================================================
+
+class GridCheckError(RuntimeError):
+    pass
+
+
+def top_load_transition(text, source="library"):
+    """Worst output transition at the fastest input slew and the top load of every cell."""
+    from liberty.parser import parse_liberty
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise GridCheckError(f"{source} does not parse: {error}") from error
+    found = {}
+    for cell in library.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        worst = None
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for kind in ("rise_transition", "fall_transition"):
+                    for table in timing.get_groups(kind):
+                        values = table.get_array("values")
+                        if values.ndim != 2 or values.size == 0:
+                            raise GridCheckError(f"{source}: {name} {kind} has no value table")
+                        corner = float(values[0, -1]) * 1e-9
+                        worst = corner if worst is None else max(worst, corner)
+        if worst is None:
+            raise GridCheckError(f"{source}: {name} has no transition table")
+        found[name] = worst
+    if not found:
+        raise GridCheckError(f"{source} holds no cell")
+    return found
+
+
+def check_top_loads(paths, log=print):
+    """Each committed top load must still give a transition within 10 % of 1.5 ns."""
+    failures = 0
+    for path in paths:
+        for name, worst in top_load_transition(path.read_text(), str(path)).items():
+            error = 100.0 * (worst - TARGET_SLEW) / TARGET_SLEW
+            verdict = "pass" if abs(error) <= TOP_SLEW_PCT else "FAIL"
+            failures += verdict == "FAIL"
+            log(f"{verdict} {name}: top-load transition {worst * 1e12:.0f} ps, {error:+.1f} % from "
+                f"{TARGET_SLEW * 1e12:.0f} ps (at most {TOP_SLEW_PCT:g} %)")
+    return failures

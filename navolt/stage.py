@@ -10,8 +10,9 @@ from .netlist import SUPPLY_PORTS
 from .stm import Bank, OutOfGrid
 
 GROUND = "0"
-# nodes may swing this far past the rails; inv_1 at a 5 ps edge into 0.5 fF reaches 0.37 V
-OVERSHOOT = 0.6
+# Nodes may swing this far past the rails. inv_1 at a 5 ps edge into 0.5 fF reaches 0.37 V
+# in ngspice, and past 0.5 V the source junctions conduct enough to spoil the tables.
+OVERSHOOT = 0.5
 
 
 class StageError(RuntimeError):
