@@ -223,14 +223,15 @@ changed the architecture.
    * - N7
      - cap_units makes every device capacitance 1000 times too large. With the mid-step
        capacitance refresh of the first solver the patched nor3_4 build stopped at 6 ps
-       without convergence. With the refresh removed, a 5 ps edge pushes Y past 2.4 V by
-       Miller coupling, outside the tables, and the build still stops. Tables reaching
-       0.9 V past the rails let that build finish, but the source junctions are then
-       forward biased by up to 0.9 V and check-devices missed 935 of 3,656 points.
+       without convergence. With the refresh removed, a 5 ps edge still pushes Y past the
+       rail by Miller coupling, beyond the tables (Y held at 2.3 V), so characterise refuses
+       the patched tables instead of writing wrong values. Tables reaching 0.9 V past the
+       rails let that build finish, but forward-biased source junctions then made
+       check-devices miss 935 of 3,656 points.
      - medium
      - the tables keep a 0.5 V margin. The step follows the truncation error up to 1.28 ns,
        so that a slow circuit takes no more steps than a fast one, and the mid-step
-       capacitances come from the predictor. The first cap_units entry, which rebuilds
-       nor3_4 for signoff's arcs check, stops instead of writing wrong values and is listed
-       in signoff/pending. The second entry, check-devices, catches the fault by value.
-     - ``signoff run``, faults check.
+       capacitances come from the predictor. The cap_units entry that rebuilds nor3_4 is a
+       command entry, which must fail and say that a node is held at the table edge.
+       check-devices catches the same fault by value as the second entry.
+     - ``signoff run``, faults check (three entries).

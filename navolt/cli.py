@@ -196,11 +196,25 @@ def main(argv=None):
         "check-grid": command_check_grid,
         "bench": command_bench,
     }
+    from .characterise import CharacteriseError
+    from .checkdev import CheckError
+    from .devices import TableError
+    from .logic import LogicError
+    from .measure import MeasureError
+    from .netlist import NetlistError
+    from .spice import SpiceError
+    from .stage import StageError
+    from .stm import ModelError
+    known = (CharacteriseError, CheckError, TableError, LogicError, MeasureError, NetlistError,
+             SpiceError, StageError, ModelError)
     try:
         return handlers[arguments.command](arguments)
     except (kit.KitError, UsageError) as error:
         print(f"navolt: {error}", file=sys.stderr)
         return 2
+    except known as error:
+        print(f"navolt {arguments.command}: FAIL, {error}")
+        return 1
 
 
 if __name__ == "__main__":

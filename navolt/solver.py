@@ -222,9 +222,10 @@ def solve(stage, watch, options=Options(), start=None):
             halvings += 1
             if halvings > options.halving_limit or level == 0:
                 worst = outcome.get("residual", float("nan"))
+                reason = f", {outcome['clipped']}" if outcome.get("clipped") else ""
                 raise SolveError(
                     f"{stage.cell.name}: no convergence at {time * 1e12:.3f} ps after {halvings} halvings "
-                    f"(residual {worst:.3g} A)"
+                    f"(residual {worst:.3g} A{reason})"
                 )
             level -= 1
             chord.key = None
@@ -305,6 +306,7 @@ def chord_step(stage, chord, voltages, guess, delta_fixed, coefficient, key, his
     fixed_count = stage.fixed_count
     iterate = guess.copy()
     residual_norm = float("nan")
+    clipped = None
     try:
         capacitance = stage.capacitance(0.5 * (voltages + iterate))
     except DeviceOutOfGrid:
@@ -335,16 +337,25 @@ def chord_step(stage, chord, voltages, guess, delta_fixed, coefficient, key, his
                 "current": current, "capacitance": capacitance,
             }
         candidate = iterate[:, unknown] + update
-        outside = np.any(candidate < stage.low) or np.any(candidate > stage.high)
+        beyond = (candidate < stage.low) | (candidate > stage.high)
+        outside = bool(np.any(beyond))
+        if outside:
+            member, node = np.argwhere(beyond)[0]
+            edge = stage.high if candidate[member, node] > stage.high else stage.low
+            clipped = f"{stage.names[stage.fixed_count + node]} held at the table edge ({edge:.3f} V)"
+        else:
+            clipped = None
         iterate[:, unknown] = np.clip(candidate, stage.low, stage.high)
         since_factor += 1
         if outside or largest > previous_update or since_factor >= options.chord_limit:
             try:
                 chord.factorise(stage, iterate, capacitance, coefficient, key)
             except DeviceOutOfGrid:
-                return {"converged": False, "iterations": iteration + 1, "residual": residual_norm}
+                return {"converged": False, "iterations": iteration + 1, "residual": residual_norm,
+                        "clipped": clipped}
             since_factor = 0
             previous_update = np.inf
         else:
             previous_update = largest
-    return {"converged": False, "iterations": options.iteration_limit, "residual": residual_norm}
+    return {"converged": False, "iterations": options.iteration_limit, "residual": residual_norm,
+            "clipped": clipped if options.iteration_limit else None}
