@@ -185,7 +185,7 @@ def test_random_points_reach_every_last_interval():
 
 def test_random_points_with_another_seed():
     grid = Grid()
-    assert reachable(np.array([[1.0, 2.96, 0.59]]), grid)[0]
+    assert reachable(np.array([[1.0, grid.vds[-1] - 0.01, grid.vbs[-1] - 0.01]]), grid)[0]
     points = random_points(grid, 40, seed=11)
     assert np.all(reachable(points, grid))
 
