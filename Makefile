@@ -23,6 +23,12 @@ export PDK_ROOT
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
+# run a command and print its wall time, for the step times of CI
+define timed
+@start=$$(date +%s); $(1); status=$$?; \
+    echo "make: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
+endef
+
 .PHONY: lib test extract tables check-devices check-grid unit signoff bench clean
 .DELETE_ON_ERROR:
 
@@ -32,8 +38,8 @@ export OMP_NUM_THREADS := 1
 # navolt itself is run from the source tree with python -m, so that a patched copy of
 # the project runs its own code
 $(VENV)/done: pyproject.toml
+	@echo "make: python environment"
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --upgrade pip
 	$(VENV)/bin/python -c 'import tomllib; print("\n".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))' \
 	    | xargs $(VENV)/bin/python -m pip install --quiet
 	touch $@
@@ -56,7 +62,7 @@ build/extracted/$(LIBRARY)__%.spice: cells/extract.tcl
 tables: $(TABLES)
 
 $(TABLES): $(VENV)/done $(NETLISTS) decks/device_sweep.sp navolt/devices.py
-	$(NAVOLT) tabulate
+	$(call timed,$(NAVOLT) tabulate,device tables)
 	touch $@
 
 # ------------------------------------------------------------------------------
@@ -65,7 +71,7 @@ $(TABLES): $(VENV)/done $(NETLISTS) decks/device_sweep.sp navolt/devices.py
 lib: build/navolt_tt.lib
 
 build/lib/full/tt/%.lib: $(TABLES) cells/grids/%.toml signoff/pending decks/leakage_op.sp $(wildcard navolt/*.py)
-	$(NAVOLT) characterise $*
+	$(call timed,$(NAVOLT) characterise $*,characterise $*)
 
 build/navolt_tt.lib: $(FULL)
 	$(NAVOLT) merge $@ $(wildcard $(CELLS:%=build/lib/tt/%.lib))
@@ -76,16 +82,16 @@ build/navolt_tt.lib: $(FULL)
 test: lib unit check-devices check-grid signoff
 
 unit: $(VENV)/done $(NETLISTS) $(TABLES)
-	$(VENV)/bin/python -m pytest -q tests
+	$(call timed,$(VENV)/bin/python -m pytest -q tests,unit tests)
 
 check-devices: $(TABLES)
-	$(NAVOLT) check-devices
+	$(call timed,$(NAVOLT) check-devices,check-devices)
 
 check-grid: lib
-	$(NAVOLT) check-grid $(FULL)
+	$(call timed,$(NAVOLT) check-grid $(FULL),check-grid)
 
 signoff: lib
-	signoff run signoff/navolt.toml
+	$(call timed,signoff run signoff/navolt.toml,signoff run)
 
 bench: $(TABLES)
 	$(NAVOLT) bench

@@ -33,7 +33,7 @@ The tools below must be on the path. `.ci/run` checks their version lines and st
 
 `signoff` is a tool this project needs. It reads the library, compares it with the kit's tables and simulates its delays, slews, capacitances, leakage and energies again in ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
-The kit is read from `$PDK_ROOT/sky130A`. Python 3.11 with numpy, scipy, liberty-parser and pytest is installed into `.venv` on first use, and every package is taken from PyPI under its own name.
+The kit is read from `$PDK_ROOT/sky130A`. Python 3.11 with numpy, liberty-parser and pytest is installed into `.venv` on first use, each from PyPI under its own name. scipy, which the statement of work also names, is not installed, because nothing imports it. Every linear solve is a small dense system batched in numpy.
 
 ## 3 Commands
 
