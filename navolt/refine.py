@@ -102,6 +102,8 @@ def refine(cell_name, rounds, log=print):
             f"({INTERPOLATION_PCT:g} % or {INTERPOLATION_PS:g} ps), top-load transition {top * 1e12:.0f} ps, "
             f"{int(split_slew.sum())} slew and {int(split_load.sum())} load intervals to split")
         if not split_slew.any() and not split_load.any():
+            write_grid(full, grid, f"Round {number + 1} split nothing: worst interpolation error "
+                                   f"{worst_before:.2f} of {INTERPOLATION_PCT:g} % or {INTERPOLATION_PS:g} ps.")
             break
         grid = Grid(np.sort(np.concatenate([slews, slew_mid[split_slew]])),
                     np.sort(np.concatenate([loads, load_mid[split_load]])))

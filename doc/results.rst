@@ -1,0 +1,156 @@
+==============
+navolt results
+==============
+
+1 Library
+=========
+
+The tt library holds sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nor3_4, characterised at
+25 C and 1.8 V on their Magic extractions. The other six cells of the plan are extracted and
+their devices tabulated, and stand in signoff/pending. The table below gives the arcs and the
+committed indices of each cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - timing groups
+     - slew points
+     - load points
+     - slew range
+     - load range
+   * - inv_1
+     - 1
+     - 16
+     - 18
+     - 5 ps to 1.5 ns
+     - 0.5 fF to 141 fF
+   * - nor3_4
+     - 3
+     - 15
+     - 16
+     - 5 ps to 1.5 ns
+     - 0.5 fF to 180 fF
+
+The top load of each cell gives an output transition of 1,495 ps (inv_1) and 1,484 ps
+(nor3_4) at the fastest input slew, against the aim of 1.5 ns (``navolt check-grid``).
+
+2 Device tables
+===============
+
+Each device is checked at 3,656 points: 200 fixed-seed points off the grid, some in the last
+interval of every axis, and the threshold-band map. The table below gives the worst
+quantity of each device as its error over the allowance (current 5 % or 1 uA, capacitance
+5 % or 0.0046 fF). It comes from ``navolt check-devices`` in the CI run of commit 1e142c6,
+which found no point outside the bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - worst current
+     - worst capacitance
+     - at (Vgs, Vds, Vbs) in V
+   * - nfet_01v8 W=0.42
+     - 0.275
+     - 0.322 (Cds at the drain)
+     - 0.644, 0.019, -0.050
+   * - nfet_01v8 W=0.65
+     - 0.274
+     - 0.464 (Cds at the drain)
+     - 0.706, 0.019, -2.050
+   * - pfet_01v8_hvt W=0.42
+     - 0.065
+     - 0.350 (Cds at the drain)
+     - 0.681, 0.019, -0.050
+   * - pfet_01v8_hvt W=1.0
+     - 0.092
+     - 0.817 (Cds at the drain)
+     - 0.856, 0.019, -2.050
+
+3 Agreement with ngspice
+========================
+
+In the same CI run ``signoff run`` passed. Its 32 delay and slew items, at a grid point and
+between grid points of every table, lie within 0.97 % of ngspice, the worst being nor3_4
+A to Y falling between points (0.48 ps). Every unit test passed (251), among them the
+inverter at 1, 10 and 50 fF and the nor3_4 stack against ngspice within 5 % or 2 ps.
+
+4 Agreement with the kit
+========================
+
+signoff's median error against the kit's tt tables is 8.17 % over 3,600 entries, with inv_1
+furthest at 9.83 % (the same CI run). The limit is 10 %. Row N6 of doc/design_review.rst
+gives the reason the margin is thin: the output-rise tables run 17 % to 60 % longer than the
+kit's, because the present hvt pfet model is weaker than the one the kit was characterised
+with, while the fall tables agree within a few percent.
+
+5 Grid refinement
+=================
+
+``navolt refine-grid`` started from 8 geometric slew points and 7 geometric load points and
+split every interval whose midpoint or cell centre missed bilinear interpolation by 2 % or
+0.4 ps. The rounds below come from the refine-grid runs that wrote the committed indices,
+on the device tables with a 0.6 V margin. The worst error is the largest miss over its
+allowance before the round.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - round 1
+     - round 2
+     - round 3
+     - round 4
+   * - inv_1
+     - 8.76
+     - 2.29
+     - 1.02
+     - 0.85, nothing split
+   * - nor3_4
+     - 8.33
+     - 2.64
+     - 1.15
+     - 0.94, nothing split
+
+6 Speed
+=======
+
+``make bench`` solves nor3_4 with A falling at 1.5 ns, once for one point and once as a full
+batch of every timing group over every load, and runs ngspice on the same stages with a
+1 ps maximum step and reltol 1e-4, one session per arc. The model load of 9.3 s a session is
+left out of the ngspice figures. The table below comes from one run on this machine, one
+thread each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - points
+     - steps
+     - ms a step
+     - navolt s a point
+     - ngspice s a point
+     - ratio
+   * - one point
+     - 1
+     - 118
+     - 8.69
+     - 1.025
+     - 1.894
+     - 1.85
+   * - full batch
+     - 48
+     - 211
+     - 18.73
+     - 0.082
+     - 2.509
+     - 30.5
+
+7 CI
+====
+
+The CI run of commit 1e142c6 on two cores with an empty HOME took 12.4 minutes, 5.9 for
+``make lib`` (Python environment, extraction, device tables and characterisation) and 6.6
+for the rest of ``make test`` (unit tests, check-devices, check-grid and ``signoff run`` with
+its three planted faults).

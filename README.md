@@ -46,6 +46,11 @@ Two commands do all of the work on a fresh machine.
 
 `make bench` prints the cost per point of navolt and ngspice on the same nor3_4 stage. `python -m navolt refine-grid CELL` adds table points where bilinear interpolation misses and rewrites cells/grids/CELL.toml, which is committed.
 
-## 4 Open items
+## 4 Results
+
+doc/results.rst gives the measured figures, each with the run that made it, and
+doc/design_review.rst the review of the plan with the changes that later work made to it.
+
+## 5 Open items
 
 signoff/pending lists every figure that is not met yet and every cell, arc, use case and fault that is not built yet, each with its reason. CI prints it at the end of every run.
