@@ -133,10 +133,6 @@ def lte_estimate(history, formula):
     return step ** 3 / 2.0 * np.max(np.abs(third[-1]))
 
 
-def crossed(values, level, edge):
-    return values >= level if edge == "rise" else values <= level
-
-
 def solve(stage, watch, options=Options(), start=None):
     """Transient from the operating point at the first corner until every output settles."""
     unknown = slice(stage.fixed_count, stage.count)
@@ -153,14 +149,14 @@ def solve(stage, watch, options=Options(), start=None):
         edges = list(edges)
         if len(edges) != stage.members:
             raise SolveError(f"{stage.cell.name}: {len(edges)} edges given for {stage.members} members at {pin}")
-        start = voltages[:, stage.index[pin]]
+        initial = voltages[:, stage.index[pin]]
         switching = np.array([edge is not None for edge in edges])
         rising = np.array([edge == "rise" for edge in edges])
-        rail = np.where(start > stage.vdd / 2.0, stage.vdd, 0.0)
+        rail = np.where(initial > stage.vdd / 2.0, stage.vdd, 0.0)
         target = np.where(switching, np.where(rising, stage.vdd, 0.0), rail)
         last = np.where(rising, watch.last_levels["rise"], watch.last_levels["fall"]) * stage.vdd
         for member, edge in enumerate(edges):
-            if edge is not None and abs(start[member] - (0.0 if edge == "rise" else stage.vdd)) > 0.1 * stage.vdd:
+            if edge is not None and abs(initial[member] - (0.0 if edge == "rise" else stage.vdd)) > 0.1 * stage.vdd:
                 raise SolveError(f"{stage.cell.name}: {pin} does not start at the rail its {edge} needs")
         outputs[pin] = {
             "index": stage.index[pin], "switching": switching, "rising": rising,
@@ -210,7 +206,7 @@ def solve(stage, watch, options=Options(), start=None):
             new_voltages = outcome["voltages"]
             candidate = history + [(next_time, new_voltages[:, unknown].copy())]
             error = lte_estimate(candidate, formula)
-            if error is not None and error > options.lte_volts and level > 0 and not landing:
+            if error is not None and error > options.lte_volts and level > 0:
                 accepted = False
             else:
                 accepted = True
