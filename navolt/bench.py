@@ -8,9 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, measure
-from .characterise import batch, measure_batch, netlist_path, read_grid
-from .logic import pin_directions, sensitised_arcs, truth_table
-from .netlist import read_cell
+from .characterise import batch, measure_batch, netlist_path, prepare, read_grid
 from .spice import SpiceError, read_raw, run_deck
 from .solver import Options
 
@@ -79,9 +77,8 @@ def bench(cell_name, log=print):
     header = kit.read_header()
     models = load_models(device_tables(header))
     full = kit.full_name(cell_name)
-    cell = read_cell(netlist_path(full), full)
-    inputs, outputs = pin_directions(cell)
-    arcs = sensitised_arcs(truth_table(cell, models, header.vdd, inputs, outputs), inputs, outputs)
+    prepared = prepare(full, models, header)
+    cell, inputs, outputs, arcs = prepared.cell, prepared.inputs, prepared.outputs, prepared.arcs
     grid = read_grid(full)
     runs = ROOT / "build" / "runs" / "bench"
 

@@ -229,17 +229,35 @@ def layout_area(cell):
 # Cell
 # ==============================================================================
 
-def characterise(cell_name, models, header, grid=None, options=Options(), runs=None, folded=False,
-                 log=print):
+@dataclass
+class Prepared:
+    cell: object
+    inputs: list
+    outputs: list
+    functions: dict
+    arcs: list
+
+
+def prepare(cell_name, models, header):
+    """Netlist, pins, function and sensitised arcs of a cell, from DC solves."""
     full = kit.full_name(cell_name)
     cell = read_cell(netlist_path(full), full)
-    grid = grid or read_grid(full)
     inputs, outputs = pin_directions(cell)
     table = truth_table(cell, models, header.vdd, inputs, outputs)
-    functions = {output: function_text(table, inputs, output) for output in outputs}
     arcs = sensitised_arcs(table, inputs, outputs)
     if not arcs:
         raise CharacteriseError(f"{full}: no input reaches an output")
+    functions = {output: function_text(table, inputs, output) for output in outputs}
+    return Prepared(cell, inputs, outputs, functions, arcs)
+
+
+def characterise(cell_name, models, header, grid=None, options=Options(), runs=None, folded=False,
+                 log=print):
+    full = kit.full_name(cell_name)
+    grid = grid or read_grid(full)
+    prepared = prepare(full, models, header)
+    cell, inputs, outputs, arcs = prepared.cell, prepared.inputs, prepared.outputs, prepared.arcs
+    functions = prepared.functions
 
     results = {arc: ArcTables(arc) for arc in arcs}
     shape = (len(grid.slews), len(grid.loads))

@@ -425,33 +425,29 @@ def collect_junction(sizes, grid, path):
     if len(set(index.tolist())) != len(grid.vj):
         raise TableError(f"{path}: junction sweep does not cover its grid")
     result = []
-    scale = 1.0 / UNIT_SCALE[CAPACITANCE_UNIT]
     for number, size in enumerate(sizes):
         w = size[1]
         geometry = np.array([[1.0, area * w, perim * w] for area, perim in JUNCTION_GEOMETRY])
-        columns = [
-            vectors[f"{device_path('xja' + str(number), size)}[capbd]"],
-            vectors[f"{device_path('xja' + str(number), size)}[capbs]"],
-            vectors[f"{device_path('xjb' + str(number), size)}[capbd]"],
-        ]
-        measured = np.zeros((len(grid.vj), 3))
-        for column, data in enumerate(columns):
-            measured[index, column] = np.asarray(data) * scale
-        parts = np.linalg.solve(geometry, measured.T)
-        entry = {"cj0": parts[0], "cja": parts[1], "cjp": parts[2]}
 
-        # junction current, bulk to drain in the device's own polarity, with ngspice's gmin
-        columns = [
-            vectors[f"{device_path('xja' + str(number), size)}[ibd]"],
-            vectors[f"{device_path('xja' + str(number), size)}[ibs]"],
-            vectors[f"{device_path('xjb' + str(number), size)}[ibd]"],
-        ]
-        measured = np.zeros((len(grid.vj), 3))
-        for column, data in enumerate(columns):
-            measured[index, column] = np.asarray(data) / UNIT_SCALE[CURRENT_UNIT]
-        parts = np.linalg.solve(geometry, measured.T)
-        entry.update({"ij0": parts[0], "ija": parts[1], "ijp": parts[2]})
-        result.append(entry)
+        def split(drain, source, scale):
+            """Constant, area and perimeter parts from the three junction geometries."""
+            columns = [
+                vectors[f"{device_path('xja' + str(number), size)}[{drain}]"],
+                vectors[f"{device_path('xja' + str(number), size)}[{source}]"],
+                vectors[f"{device_path('xjb' + str(number), size)}[{drain}]"],
+            ]
+            measured = np.zeros((len(grid.vj), 3))
+            for column, data in enumerate(columns):
+                measured[index, column] = np.asarray(data) / scale
+            return np.linalg.solve(geometry, measured.T)
+
+        # capacitance, and current from bulk to the terminal in own polarity with ngspice's gmin
+        capacitance = split("capbd", "capbs", UNIT_SCALE[CAPACITANCE_UNIT])
+        current = split("ibd", "ibs", UNIT_SCALE[CURRENT_UNIT])
+        result.append({
+            "cj0": capacitance[0], "cja": capacitance[1], "cjp": capacitance[2],
+            "ij0": current[0], "ija": current[1], "ijp": current[2],
+        })
     return result
 
 

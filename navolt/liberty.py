@@ -98,18 +98,14 @@ def template_lines(writer, model):
     short = kit.short_name(model.name)
     slews = row(model.grid.slews, 1e9)
     loads = row(model.grid.loads, 1e12)
-    writer.open(f'lu_table_template ("navolt_delay_{short}")')
-    writer.attribute("variable_1", "input_net_transition")
-    writer.attribute("variable_2", "total_output_net_capacitance")
-    writer.line(f'index_1 ("{slews}");')
-    writer.line(f'index_2 ("{loads}");')
-    writer.close()
-    writer.open(f'power_lut_template ("navolt_power_{short}")')
-    writer.attribute("variable_1", "input_transition_time")
-    writer.attribute("variable_2", "total_output_net_capacitance")
-    writer.line(f'index_1 ("{slews}");')
-    writer.line(f'index_2 ("{loads}");')
-    writer.close()
+    for group, prefix, first in (("lu_table_template", "delay", "input_net_transition"),
+                                 ("power_lut_template", "power", "input_transition_time")):
+        writer.open(f'{group} ("navolt_{prefix}_{short}")')
+        writer.attribute("variable_1", first)
+        writer.attribute("variable_2", "total_output_net_capacitance")
+        writer.line(f'index_1 ("{slews}");')
+        writer.line(f'index_2 ("{loads}");')
+        writer.close()
 
 
 # ==============================================================================

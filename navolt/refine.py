@@ -5,9 +5,7 @@
 import numpy as np
 
 from . import kit
-from .characterise import EDGES, Grid, batch, measure_batch, netlist_path, read_grid, write_grid
-from .logic import pin_directions, sensitised_arcs, truth_table
-from .netlist import read_cell
+from .characterise import EDGES, Grid, batch, measure_batch, prepare, read_grid, write_grid
 from .solver import Options
 
 INTERPOLATION_PCT = 2.0
@@ -49,9 +47,8 @@ def refine(cell_name, rounds, log=print):
     header = kit.read_header()
     models = load_models(device_tables(header))
     full = kit.full_name(cell_name)
-    cell = read_cell(netlist_path(full), full)
-    inputs, outputs = pin_directions(cell)
-    arcs = sensitised_arcs(truth_table(cell, models, header.vdd, inputs, outputs), inputs, outputs)
+    prepared = prepare(full, models, header)
+    cell, inputs, outputs, arcs = prepared.cell, prepared.inputs, prepared.outputs, prepared.arcs
     grid = read_grid(full)
 
     for number in range(rounds):
