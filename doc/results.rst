@@ -41,7 +41,7 @@ The top load of each cell gives an output transition of 1,495 ps (inv_1) and 1,4
 Each device is checked at 3,656 points: 200 fixed-seed points off the grid, some in the last
 interval of every axis, and the threshold-band map. The table below gives the worst
 quantity of each device as its error over the allowance (current 5 % or 1 uA, capacitance
-5 % or 0.0046 fF). It comes from ``navolt check-devices`` in the CI run of commit 1e142c6,
+5 % or 0.0046 fF). It comes from ``navolt check-devices`` in the CI run of commit 11573c7,
 which found no point outside the bounds.
 
 .. list-table::
@@ -72,8 +72,8 @@ which found no point outside the bounds.
 ========================
 
 In the same CI run ``signoff run`` passed. Its 32 delay and slew items, at a grid point and
-between grid points of every table, lie within 0.97 % of ngspice, the worst being nor3_4
-A to Y falling between points (0.48 ps). Every unit test passed (251), among them the
+between grid points of every table, lie within 0.97 % of ngspice, the worst being the fall
+slew of nor3_4 A to Y between grid points (0.48 ps). The three planted faults were caught. Every unit test passed (251), among them the
 inverter at 1, 10 and 50 fF and the nor3_4 stack against ngspice within 5 % or 2 ps.
 
 4 Agreement with the kit
@@ -150,7 +150,30 @@ thread each.
 7 CI
 ====
 
-The CI run of commit 1e142c6 on two cores with an empty HOME took 12.4 minutes, 5.9 for
-``make lib`` (Python environment, extraction, device tables and characterisation) and 6.6
-for the rest of ``make test`` (unit tests, check-devices, check-grid and ``signoff run`` with
-its three planted faults).
+The CI run of commit 11573c7 on two cores (``taskset -c 0,1``) with an empty HOME took
+10.5 minutes. The table below gives its steps. The steps of ``make test`` run two at a time,
+so their times add up to more than its wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time
+   * - ``make lib`` (Python environment, extraction, tables, characterisation)
+     - 4.8 min
+   * - device tables, one ngspice session
+     - 140 s
+   * - characterise inv_1
+     - 53 s
+   * - characterise nor3_4
+     - 110 s
+   * - ``make test`` after ``make lib``
+     - 5.6 min
+   * - unit tests (251)
+     - 117 s
+   * - check-devices
+     - 64 s
+   * - check-grid
+     - 1 s
+   * - ``signoff run`` with its three planted faults
+     - 273 s
