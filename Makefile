@@ -12,8 +12,11 @@ LIBRARY    := sky130_fd_sc_hd
 MAGICRC    := $(KIT)/libs.tech/magic/sky130A.magicrc
 LAYOUTS    := $(KIT)/libs.ref/$(LIBRARY)/mag
 
-EXTRACTED  := a221oi_1 mux2i_2 fa_1 nor3_4 o2bb2ai_1 buf_8 inv_1 nand2_1
-CELLS      := inv_1 nor3_4
+CELL_LIST  = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("cells/cells.toml", "rb"))["$(1)"]))')
+EXTRACTED  := $(call CELL_LIST,extracted)
+CELLS      := $(call CELL_LIST,characterised)
+$(if $(EXTRACTED),,$(error cells/cells.toml gave no extracted cell, with $(PYTHON)))
+$(if $(CELLS),,$(error cells/cells.toml gave no characterised cell, with $(PYTHON)))
 
 NETLISTS   := $(EXTRACTED:%=build/extracted/$(LIBRARY)__%.spice)
 FULL       := $(CELLS:%=build/lib/full/tt/%.lib)
