@@ -71,11 +71,7 @@ def model_load_time(folder):
     return time.perf_counter() - started
 
 
-def bench(cell_name, log=print):
-    from .cli import device_tables
-    from .stm import load_models
-    header = kit.read_header()
-    models = load_models(device_tables(header))
+def bench(cell_name, header, models, log=print):
     full = kit.full_name(cell_name)
     prepared = prepare(full, models, header)
     cell, inputs, outputs, arcs = prepared.cell, prepared.inputs, prepared.outputs, prepared.arcs

@@ -41,11 +41,7 @@ def top_transition(tables):
     return max(values[0, -1] for key, values in tables.items() if key[2] == "transition")
 
 
-def refine(cell_name, rounds, log=print):
-    from .cli import device_tables
-    from .stm import load_models
-    header = kit.read_header()
-    models = load_models(device_tables(header))
+def refine(cell_name, rounds, header, models, log=print):
     full = kit.full_name(cell_name)
     prepared = prepare(full, models, header)
     cell, inputs, outputs, arcs = prepared.cell, prepared.inputs, prepared.outputs, prepared.arcs
