@@ -118,9 +118,10 @@ allowance before the round.
 
 ``make bench`` solves nor3_4 with A falling at 1.5 ns, once for one point and once as a full
 batch of every timing group over every load, and runs ngspice on the same stages with a
-1 ps maximum step and reltol 1e-4, one session per arc. The model load of 9.3 s a session is
-left out of the ngspice figures. The table below comes from one run on this machine, one
-thread each.
+1 ps maximum step and reltol 1e-4, one session per arc. The model load of 9.5 s a session is
+left out of the ngspice figures. The table below comes from one run of commit b9c42ac with
+the raw-file mend after it, on two free cores of this machine, one thread each. Its ratios
+move by some tens of percent from run to run with the load of the machine.
 
 .. list-table::
    :header-rows: 1
@@ -135,17 +136,17 @@ thread each.
    * - one point
      - 1
      - 118
-     - 8.69
-     - 1.025
-     - 1.894
-     - 1.85
+     - 7.85
+     - 0.926
+     - 2.670
+     - 2.88
    * - full batch
      - 48
      - 211
-     - 18.73
-     - 0.082
-     - 2.509
-     - 30.5
+     - 16.99
+     - 0.075
+     - 2.708
+     - 36.3
 
 7 CI
 ====

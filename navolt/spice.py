@@ -44,6 +44,10 @@ def run_deck(deck_text, folder, name="run"):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
+
+    # decks append their plots, so raw files of an earlier run in this folder must go
+    for stale in folder.glob("*.raw"):
+        stale.unlink()
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset rndseed={SEED}\n")
     log = folder / f"{name}.log"
     try:
@@ -104,7 +108,10 @@ def read_raw(path):
     plots = []
     position = 0
     while position < len(data):
-        plot, position = read_plot(data, position, path)
+        try:
+            plot, position = read_plot(data, position, path)
+        except (ValueError, IndexError, KeyError) as error:
+            raise SpiceError(f"{path}: raw file is garbled ({error})") from error
         plots.append(plot)
     if not plots:
         raise SpiceError(f"{path} holds no plot")
@@ -147,9 +154,9 @@ def read_plot(data, position, path):
     width = 2 if complex_data else 1
     if encoding == "binary":
         size = points * count * width * 8
-        block = np.frombuffer(data[position: position + size], dtype="<f8")
-        if block.size != points * count * width:
+        if len(data) - position < size:
             raise SpiceError(f"{path}: raw data cut short")
+        block = np.frombuffer(data[position: position + size], dtype="<f8")
         position += size
         if complex_data:
             block = block.view("<c16")

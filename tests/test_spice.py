@@ -1,0 +1,47 @@
+# ------------------------------------------------------------------------------
+# test_spice.py    ngspice runs and raw files
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from navolt.spice import SpiceError, read_raw, run_deck
+
+DECK = """navolt raw test
+v1 a 0 1
+r1 a 0 1k
+.control
+set filetype=binary
+set appendwrite
+op
+write out.raw
+.endc
+.end
+"""
+
+
+def test_a_rerun_does_not_append_to_an_earlier_raw(tmp_path):
+    run_deck(DECK, tmp_path)
+    run_deck(DECK, tmp_path)
+    assert len(read_raw(tmp_path / "out.raw")) == 1
+
+
+def test_a_failing_deck_fails(tmp_path):
+    with pytest.raises(SpiceError):
+        run_deck(DECK.replace("r1 a 0 1k", "x1 a 0 no_such_cell"), tmp_path)
+
+
+def test_missing_or_cut_raw_fails(tmp_path):
+    with pytest.raises(SpiceError, match="missing"):
+        read_raw(tmp_path / "absent.raw")
+    run_deck(DECK, tmp_path)
+    data = (tmp_path / "out.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[:-4])
+    with pytest.raises(SpiceError):
+        read_raw(tmp_path / "cut.raw")
+
+
+def test_garbled_header_fails(tmp_path):
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(b"Title: x\nPlotname: op\nFlags: real\nNo. Variables: two\nNo. Points: 1\n")
+    with pytest.raises(SpiceError):
+        read_raw(path)
