@@ -64,7 +64,7 @@ build/extracted/$(LIBRARY)__%.spice: cells/extract.tcl
 # ------------------------------------------------------------------------------
 tables: $(TABLES)
 
-$(TABLES): $(VENV)/done $(NETLISTS) decks/device_sweep.sp navolt/devices.py
+$(TABLES): $(VENV)/done $(NETLISTS) decks/device_sweep.sp navolt/devices/tables.py
 	$(call timed,$(NAVOLT) tabulate,device tables)
 	touch $@
 
@@ -73,7 +73,7 @@ $(TABLES): $(VENV)/done $(NETLISTS) decks/device_sweep.sp navolt/devices.py
 # ------------------------------------------------------------------------------
 lib: build/navolt_tt.lib
 
-build/lib/full/tt/%.lib: $(TABLES) cells/grids/%.toml signoff/pending decks/leakage_op.sp $(wildcard navolt/*.py)
+build/lib/full/tt/%.lib: $(TABLES) cells/grids/%.toml signoff/pending decks/leakage_op.sp $(wildcard navolt/*.py navolt/*/*.py)
 	$(call timed,$(NAVOLT) characterise $*,characterise $*)
 
 build/navolt_tt.lib: $(FULL)

@@ -2,7 +2,7 @@ navolt device sweep
 * ------------------------------------------------------------------------------
 * device_sweep.sp    device current and capacitance tables
 * ------------------------------------------------------------------------------
-* Template filled in by navolt/devices.py.
+* Template filled in by navolt/devices/tables.py.
 
 .lib "%(model_library)s" tt
 .temp %(temperature)s

@@ -2,7 +2,7 @@ navolt leakage
 * ------------------------------------------------------------------------------
 * leakage_op.sp    supply current of every input state
 * ------------------------------------------------------------------------------
-* Template filled in by navolt/characterise.py.
+* Template filled in by navolt/library/characterise.py.
 
 .lib "%(model_library)s" tt
 .include "%(netlist)s"

@@ -2,7 +2,7 @@ navolt stage transient
 * ------------------------------------------------------------------------------
 * stage_tran.sp    one extracted cell with PWL inputs and an RC load
 * ------------------------------------------------------------------------------
-* Template filled in by navolt/reference.py.
+* Template filled in by navolt/stage/reference.py.
 
 .lib "%(model_library)s" tt
 .include "%(netlist)s"

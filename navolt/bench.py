@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, measure
-from .characterise import batch, measure_batch, netlist_path, prepare, read_grid
+from . import kit
+from .library.characterise import batch, measure_batch, netlist_path, prepare, read_grid
 from .spice import SpiceError, read_raw, run_deck
-from .solver import Options
+from .stage import measure
+from .stage.solver import Options
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "decks" / "bench_tran.sp"
@@ -20,8 +21,8 @@ BENCH_EDGE = "fall"
 
 def ngspice_session(cell, header, arc, slew, edge, loads, stop, folder):
     """Delays of one arc over its loads in one ngspice session, and the session's time."""
-    from .netlist import SUPPLY_PORTS
-    from .reference import MAX_STEP, OPTIONS, pwl_text
+    from .devices.netlist import SUPPLY_PORTS
+    from .stage.reference import MAX_STEP, OPTIONS, pwl_text
     ramp = header.ramp_time(slew, edge)
     start, end = (0.0, header.vdd) if edge == "rise" else (header.vdd, 0.0)
     sources = []

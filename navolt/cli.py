@@ -28,7 +28,7 @@ def cell_list(key):
 
 
 def extracted_cells():
-    from .netlist import read_cell
+    from .devices.netlist import read_cell
     cells = []
     for name in cell_list("extracted"):
         path = EXTRACTED / f"{kit.full_name(name)}.spice"
@@ -40,18 +40,18 @@ def extracted_cells():
 
 def device_tables(header):
     """Path of the device tables of the present netlists, tabulating them if needed."""
-    from .devices import tabulate
-    from .netlist import device_sizes
+    from .devices.tables import tabulate
+    from .devices.netlist import device_sizes
     return tabulate(device_sizes(extracted_cells()), header)
 
 
 def fastest_slew():
-    from .characterise import read_grid
+    from .library.characterise import read_grid
     return min(read_grid(kit.full_name(name)).slews[0] for name in cell_list("characterised"))
 
 
 def load_device_models(header):
-    from .stm import load_models
+    from .devices.stm import load_models
     return load_models(device_tables(header))
 
 
@@ -67,7 +67,7 @@ def command_tabulate(arguments):
 
 
 def command_check_devices(arguments):
-    from .checkdev import report, run_check
+    from .devices.check import report, run_check
     header = kit.read_header()
     path = device_tables(header)
     results, floor = run_check(path, extracted_cells(), fastest_slew(), header,
@@ -82,10 +82,10 @@ def command_check_devices(arguments):
 
 
 def command_characterise(arguments):
-    from .characterise import characterise
-    from .liberty import cell_library
+    from .library.characterise import characterise
+    from .library.liberty import cell_library
     from .pending import left_out_arcs, read_rows
-    from .solver import Options
+    from .stage.solver import Options
     header = kit.read_header()
     models = load_device_models(header)
     started = time.time()
@@ -117,7 +117,7 @@ def command_characterise(arguments):
 
 
 def command_merge(arguments):
-    from .liberty import merge
+    from .library.liberty import merge
     note = "Merged by navolt merge from the per-cell files of this folder."
     paths = [Path(p) for p in arguments.inputs]
     Path(arguments.output).write_text(merge(paths, note))
@@ -125,13 +125,13 @@ def command_merge(arguments):
 
 
 def command_refine_grid(arguments):
-    from .refine import refine
+    from .library.refine import refine
     header = kit.read_header()
     return refine(arguments.cell, arguments.rounds, header, load_device_models(header))
 
 
 def command_check_grid(arguments):
-    from .refine import GridCheckError, check_top_loads
+    from .library.refine import GridCheckError, check_top_loads
     paths = [Path(p) for p in arguments.libraries]
     missing = [str(p) for p in paths if not p.is_file()]
     if missing or not paths:
@@ -204,16 +204,16 @@ def main(argv=None):
         "check-pending": command_check_pending,
         "bench": command_bench,
     }
-    from .characterise import CharacteriseError
-    from .checkdev import CheckError
-    from .devices import TableError
-    from .logic import LogicError
-    from .measure import MeasureError
-    from .netlist import NetlistError
+    from .library.characterise import CharacteriseError
+    from .devices.check import CheckError
+    from .devices.tables import TableError
+    from .library.logic import LogicError
+    from .stage.measure import MeasureError
+    from .devices.netlist import NetlistError
     from .pending import PendingError
     from .spice import SpiceError
-    from .stage import StageError
-    from .stm import ModelError
+    from .stage.network import StageError
+    from .devices.stm import ModelError
     known = (CharacteriseError, CheckError, TableError, LogicError, MeasureError, NetlistError,
              SpiceError, StageError, ModelError, PendingError)
     try:

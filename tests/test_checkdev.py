@@ -8,12 +8,12 @@ import numpy as np
 import pytest
 
 from navolt import kit
-from navolt.checkdev import (
+from navolt.devices.check import (
     AC_READS, CAPACITANCE_PCT, CURRENT_FLOOR, CURRENT_PCT, FREQUENCY, LOCAL_MARGIN, QUANTITIES,
     SEED, CheckError, band_map, capacitance_floor, compare, judge, parse_reference, random_points,
     reachable, worst,
 )
-from navolt.devices import Grid
+from navolt.devices.tables import Grid
 
 FASTEST_SLEW = 5e-12
 FLOOR_5PS    = 1e-6 * (5e-12 / 0.6) / 1.8

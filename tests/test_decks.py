@@ -7,10 +7,14 @@ import re
 import numpy as np
 import pytest
 
-from navolt import characterise, checkdev, devices, kit, reference
+from navolt import kit
+from navolt.devices import check as checkdev
+from navolt.devices import tables as devices
+from navolt.library import characterise
+from navolt.stage import reference
 from navolt.kit import Header
-from navolt.netlist import parse_cell
-from navolt.stage import Element
+from navolt.devices.netlist import parse_cell
+from navolt.stage.network import Element
 
 NFET = ("sky130_fd_pr__nfet_01v8", 0.65, 0.15)
 PFET = ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)

@@ -5,7 +5,7 @@
 import pytest
 
 from navolt.cli import main
-from navolt.refine import GridCheckError, check_top_loads, top_load_transition
+from navolt.library.refine import GridCheckError, check_top_loads, top_load_transition
 
 TEMPLATE = """library ("test") {{
     cell ("cell_a") {{

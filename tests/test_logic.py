@@ -4,7 +4,7 @@
 
 from collections import Counter
 
-from navolt.logic import function_text, minimum_cover, minterms, prime_implicants, sensitised_arcs, vectors
+from navolt.library.logic import function_text, minimum_cover, minterms, prime_implicants, sensitised_arcs, vectors
 
 
 def truth_table(inputs, functions):

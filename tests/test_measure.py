@@ -7,7 +7,7 @@ import pytest
 
 from navolt import kit
 from navolt.kit import Header
-from navolt.measure import MeasureError, crossing, delay, edge_times, ramp, slew
+from navolt.stage.measure import MeasureError, crossing, delay, edge_times, ramp, slew
 
 PS  = 1e-12
 VDD = 1.8

@@ -8,11 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from navolt import kit, measure, solver
-from navolt.netlist import parse_cell, read_cell
-from navolt.reference import run_stage
-from navolt.solver import Options, SolveError, Watch, solve
-from navolt.stage import GROUND, Element, Pwl, Stage
+from navolt import kit
+from navolt.stage import measure, solver
+from navolt.devices.netlist import parse_cell, read_cell
+from navolt.stage.reference import run_stage
+from navolt.stage.solver import Options, SolveError, Watch, solve
+from navolt.stage.network import GROUND, Element, Pwl, Stage
 
 ROOT = Path(__file__).resolve().parent.parent
 RC_CELL = """
@@ -29,7 +30,7 @@ def header():
 @pytest.fixture(scope="module")
 def models(header):
     from navolt.cli import device_tables
-    from navolt.stm import load_models
+    from navolt.devices.stm import load_models
     return load_models(device_tables(header))
 
 
@@ -156,7 +157,7 @@ def test_stacked_nor_against_ngspice(header, models, edge, tmp_path):
 
 
 def test_leakage_held_nodes_settle_where_ngspice_puts_them(header, models, tmp_path):
-    from navolt.solver import operating_point
+    from navolt.stage.solver import operating_point
     from navolt.spice import run_deck
     path = ROOT / "build" / "extracted" / "sky130_fd_sc_hd__nor3_4.spice"
     cell = read_cell(path)

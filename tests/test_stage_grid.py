@@ -5,10 +5,10 @@
 import numpy as np
 import pytest
 
-from navolt.devices import CAPACITANCES, JUNCTION_FACTORS, JUNCTION_SHIFTS
-from navolt.netlist import parse_cell
-from navolt.stage import DeviceOutOfGrid, Pwl, Stage
-from navolt.stm import DeviceModel, Table1, Table3
+from navolt.devices.tables import CAPACITANCES, JUNCTION_FACTORS, JUNCTION_SHIFTS
+from navolt.devices.netlist import parse_cell
+from navolt.stage.network import DeviceOutOfGrid, Pwl, Stage
+from navolt.devices.stm import DeviceModel, Table1, Table3
 
 NFET = ("sky130_fd_pr__nfet_01v8", 0.65, 0.15)
 PFET = ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)

@@ -8,8 +8,8 @@ import zipfile
 import numpy as np
 import pytest
 
-from navolt.devices import CAPACITANCES, JUNCTION_FACTORS, JUNCTION_SHIFTS
-from navolt.stm import ModelError, OutOfGrid, Table1, Table3, load_models
+from navolt.devices.tables import CAPACITANCES, JUNCTION_FACTORS, JUNCTION_SHIFTS
+from navolt.devices.stm import ModelError, OutOfGrid, Table1, Table3, load_models
 
 # non-uniform axes, the cube is the first cell of each
 X_AXIS = np.array([0.0, 0.3, 1.0])

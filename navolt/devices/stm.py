@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .devices import CAPACITANCES, JUNCTION_FACTORS, JUNCTION_SHIFTS, UNIT_SCALE
+from .tables import CAPACITANCES, JUNCTION_FACTORS, JUNCTION_SHIFTS, UNIT_SCALE
 
 CDB_D = CAPACITANCES.index("cdb_d")
 CDS_D = CAPACITANCES.index("cds_d")

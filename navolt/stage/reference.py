@@ -6,11 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
-from .netlist import SUPPLY_PORTS
-from .spice import SpiceError, read_raw, run_deck
+from .. import kit
+from ..devices.netlist import SUPPLY_PORTS
+from ..spice import SpiceError, read_raw, run_deck
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "decks" / "stage_tran.sp"
 
 MAX_STEP = 1e-12

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .stage import DeviceOutOfGrid, StageError
+from .network import DeviceOutOfGrid, StageError
 
 
 @dataclass

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from .kit import check_edge
+from ..kit import check_edge
 
 
 class MeasureError(ValueError):

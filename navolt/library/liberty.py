@@ -5,7 +5,7 @@
 import re
 from pathlib import Path
 
-from . import kit
+from .. import kit
 
 SUPPLIES = (
     ("VPWR", "primary_power", "vdd"),

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# devices.py    device tabulation in ngspice
+# tables.py     device tabulation in ngspice
 # ------------------------------------------------------------------------------
 
 import os
@@ -9,11 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from .. import kit
+from ..spice import digest, ngspice_version, read_raw, run_deck
 from .netlist import device_polarity, size_name
-from .spice import digest, ngspice_version, read_raw, run_deck
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "decks" / "device_sweep.sp"
 CACHE = ROOT / "build" / "devices"
 

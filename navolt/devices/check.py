@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# checkdev.py    device tables against direct ngspice runs
+# check.py       device tables against direct ngspice runs
 # ------------------------------------------------------------------------------
 
 import math
@@ -9,13 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
-from .devices import CAPACITANCES, Grid
+from .. import kit
+from ..spice import run_deck
 from .netlist import device_polarity, size_name
-from .spice import run_deck
 from .stm import load_models
+from .tables import CAPACITANCES, Grid
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "decks" / "device_check.sp"
 
 SEED = 20261219

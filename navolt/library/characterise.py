@@ -9,14 +9,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, measure
+from .. import kit
+from ..devices.netlist import SUPPLY_PORTS, read_cell
+from ..spice import run_deck
+from ..stage import measure
+from ..stage.network import GROUND, Element, Pwl, Stage
+from ..stage.solver import Options, Watch, solve
 from .logic import function_text, pin_directions, sensitised_arcs, truth_table, vectors
-from .netlist import SUPPLY_PORTS, read_cell
-from .spice import run_deck
-from .stage import GROUND, Element, Pwl, Stage
-from .solver import Options, Watch, solve
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 GRIDS = ROOT / "cells" / "grids"
 EXTRACTED = ROOT / "build" / "extracted"
 LEAKAGE_DECK = ROOT / "decks" / "leakage_op.sp"

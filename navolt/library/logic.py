@@ -7,8 +7,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .stage import Pwl, Stage
-from .solver import Options, operating_point
+from ..stage.network import Pwl, Stage
+from ..stage.solver import Options, operating_point
 
 
 class LogicError(RuntimeError):

@@ -4,9 +4,9 @@
 
 import numpy as np
 
-from . import kit
+from .. import kit
+from ..stage.solver import Options
 from .characterise import EDGES, Grid, batch, measure_batch, prepare, read_grid, write_grid
-from .solver import Options
 
 INTERPOLATION_PCT = 2.0
 INTERPOLATION_PS = 0.4

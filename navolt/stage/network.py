@@ -1,13 +1,13 @@
 # ------------------------------------------------------------------------------
-# stage.py    nodal equations of one cell with its drive and load
+# network.py  nodal equations of one cell with its drive and load
 # ------------------------------------------------------------------------------
 
 from dataclasses import dataclass
 
 import numpy as np
 
-from .netlist import SUPPLY_PORTS
-from .stm import Bank, OutOfGrid
+from ..devices.netlist import SUPPLY_PORTS
+from ..devices.stm import Bank, OutOfGrid
 
 GROUND = "0"
 # Nodes may swing this far past the rails. inv_1 at a 5 ps edge into 0.5 fF reaches 0.37 V

@@ -6,14 +6,23 @@ navolt is a transistor-level delay calculator for standard cells. Every transist
 
 The flow runs in the steps below. Each step reads only the files of the step before it, so that every step can be rerun alone.
 
-| step | output                              | code                                  |
-|------|-------------------------------------|---------------------------------------|
-| 1    | build/extracted/CELL.spice          | cells/extract.tcl (Magic, C only)     |
-| 2    | build/devices/HASH.npz              | decks/device_sweep.sp, navolt/devices.py |
-| 3    | node waveforms of a stage           | navolt/stm.py, stage.py, solver.py    |
-| 4    | delays, slews, energies             | navolt/measure.py, characterise.py    |
-| 5    | build/lib/full/tt/CELL.lib, build/lib/tt/CELL.lib | navolt/liberty.py       |
-| 6    | build/navolt_tt.lib                 | navolt merge                          |
+| step | output                                             | code                                              |
+|------|----------------------------------------------------|---------------------------------------------------|
+| 1    | build/extracted/CELL.spice                         | cells/extract.tcl (Magic, C only)                 |
+| 2    | build/devices/HASH.npz                             | decks/device_sweep.sp, navolt/devices/tables.py   |
+| 3    | node waveforms of a stage                          | navolt/devices/stm.py, stage/network.py, stage/solver.py |
+| 4    | delays, slews, energies                            | navolt/stage/measure.py, library/characterise.py  |
+| 5    | build/lib/full/tt/CELL.lib, build/lib/tt/CELL.lib  | navolt/library/liberty.py                         |
+| 6    | build/navolt_tt.lib                                | navolt merge                                      |
+
+The package holds one sub-package for each layer of the method, as the table below gives. A module imports only from its own sub-package, from the sub-packages before it in the table, and from kit.py, spice.py and pending.py at the top of the package. The command line (cli.py) and `make bench` (bench.py) sit above all four.
+
+| sub-package      | contents                                               | use case |
+|------------------|--------------------------------------------------------|----------|
+| navolt/devices/  | netlist reading, tabulation, interpolation, device check | 1      |
+| navolt/stage/    | stage equations, solver, measurement, ngspice stage runs | 2      |
+| navolt/library/  | function and arcs, characterisation, Liberty, grid refinement | 3 |
+| navolt/timing/   | path and multiple-input switching                       | 4, 5     |
 
 One ngspice session loads `libs.tech/combined/sky130.lib.spice` once and sweeps every transistor size found in the extracted netlists over gate, drain and bulk voltage. It stores the channel current and the terminal capacitance matrix of each device. ngspice reports BSIM4's capacitances at the inner drain and source nodes, behind the series resistances, so navolt moves them to the terminals with the channel conductances before they are stored. Each capacitance is kept at both of its terminals, and the drain-source transcapacitance is kept as a sixth element beside the five capacitances of the thesis' model, because folding it into Cdb and Csb misses 5 % on the pfet stack of nor3_4 (doc/design_review.rst, row N3). Junction capacitance and junction current, including ngspice's gmin, are separate one-dimensional tables scaled by each instance's AD, AS, PD and PS.
 
