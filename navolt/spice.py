@@ -100,7 +100,7 @@ def digest(*parts):
 # ==============================================================================
 
 def read_raw(path):
-    """Every plot of an ngspice raw file (binary or ascii) as a list of dicts."""
+    """Every plot of a binary ngspice raw file as a list of dicts."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"missing raw file {path}")
@@ -152,34 +152,15 @@ def read_plot(data, position, path):
     points = int(header["no. points"])
     complex_data = "complex" in header["flags"].lower()
     width = 2 if complex_data else 1
-    if encoding == "binary":
-        size = points * count * width * 8
-        if len(data) - position < size:
-            raise SpiceError(f"{path}: raw data cut short")
-        block = np.frombuffer(data[position: position + size], dtype="<f8")
-        position += size
-        if complex_data:
-            block = block.view("<c16")
-        table = block.reshape(points, count)
-    else:
-        values = []
-        text_end = data.find(b"\nTitle:", position)
-        text_end = len(data) if text_end < 0 else text_end + 1
-        words = data[position:text_end].decode("latin-1").split()
-        position = text_end
-        index = 0
-        for _ in range(points):
-            index += 1
-            row = []
-            for _ in range(count):
-                word = words[index]
-                index += 1
-                if complex_data:
-                    real, imag = word.split(",")
-                    row.append(complex(float(real), float(imag)))
-                else:
-                    row.append(float(word))
-            values.append(row)
-        table = np.array(values)
+    if encoding != "binary":
+        raise SpiceError(f"{path}: raw file is in ascii, which navolt does not read")
+    size = points * count * width * 8
+    if len(data) - position < size:
+        raise SpiceError(f"{path}: raw data cut short")
+    block = np.frombuffer(data[position: position + size], dtype="<f8")
+    position += size
+    if complex_data:
+        block = block.view("<c16")
+    table = block.reshape(points, count)
     plot = {"name": header.get("plotname", ""), "vectors": dict(zip(names, table.T.copy()))}
     return plot, position

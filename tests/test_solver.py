@@ -86,6 +86,52 @@ def test_a_rejected_step_is_refactorised_at_the_new_step(header, monkeypatch):
         assert after == key
 
 
+def test_batch_step_follows_its_fastest_member_against_the_rc_response(header):
+    # a 10 ps and a 10 ns time constant in one batch; the light member decides the step
+    cell = parse_cell(RC_CELL)
+    capacitances = np.array([10e-15, 10e-12])
+    for order in (slice(None), slice(None, None, -1)):
+        values = capacitances[order]
+        drive = {"A": Pwl([0.0, 1e-16], [[0.0, header.vdd]])}
+        load = [Element("r", "A", "Y", 1e3), Element("c", "Y", GROUND, values)]
+        stage = Stage(cell, {}, header.vdd, drive, load)
+        result = solve(stage, Watch(edges={"Y": ["rise", "rise"]}), Options(formula="be", lte_volts=0.05e-3))
+        for member, capacitance in enumerate(values):
+            delay = measure.crossing(result.times, result.node("Y")[member], 0.5 * header.vdd, "rise")
+            assert delay == pytest.approx(math.log(2.0) * 1e3 * capacitance, rel=0.01), (member, capacitance)
+
+
+def inverter_batch(header, models, loads, options):
+    cell = read_cell(ROOT / "build" / "extracted" / "sky130_fd_sc_hd__inv_1.spice")
+    times, values = measure.ramp(0.0, 20e-12, "rise", header, header.vdd)
+    loads = np.asarray(loads)
+    stage = Stage(cell, models, header.vdd, {"A": Pwl(times, np.tile(values, (len(loads), 1)))},
+                  [Element("c", "Y", GROUND, loads)])
+    result = solve(stage, Watch(edges={"Y": ["fall"] * len(loads)}), options)
+    crossings = []
+    for member in range(len(loads)):
+        crossings.append((
+            measure.delay(result.times, result.node("A")[member], "rise", result.times,
+                          result.node("Y")[member], "fall", header, header.vdd),
+            measure.slew(result.times, result.node("Y")[member], header, "fall", header.vdd),
+        ))
+    return crossings
+
+
+def test_batch_step_follows_its_fastest_member_in_either_order(header, models):
+    # 0.5 fF beside two members at 100 fF, solved by backward Euler; the light member
+    # must keep the crossings of its own single-member solve to 0.5 % or 0.1 ps
+    options = Options(formula="be")
+    alone = inverter_batch(header, models, [0.5e-15], options)[0]
+    first = inverter_batch(header, models, [0.5e-15, 100e-15, 100e-15], options)
+    last = inverter_batch(header, models, [100e-15, 100e-15, 0.5e-15], options)
+    for light in (first[0], last[2]):
+        for ours, own in zip(light, alone):
+            assert abs(ours - own) <= max(0.005 * abs(own), 0.1e-12), (light, alone)
+    for one, other in zip(first, reversed(last)):
+        assert one == pytest.approx(other, rel=1e-3, abs=0.05e-12)
+
+
 def test_step_limit_fails_with_the_time_reached(header):
     with pytest.raises(SolveError, match="step limit reached at"):
         rc_solve(header, Options(step_limit=5))

@@ -45,3 +45,17 @@ def test_garbled_header_fails(tmp_path):
     path.write_bytes(b"Title: x\nPlotname: op\nFlags: real\nNo. Variables: two\nNo. Points: 1\n")
     with pytest.raises(SpiceError):
         read_raw(path)
+
+
+def test_two_plots_are_read_with_their_own_values(tmp_path):
+    deck = DECK.replace("op\nwrite out.raw", "op\nwrite out.raw\nalter v1 dc = 2.5\nop\nwrite out.raw")
+    run_deck(deck, tmp_path)
+    plots = read_raw(tmp_path / "out.raw")
+    assert [float(plot["vectors"]["v(a)"][0]) for plot in plots] == [1.0, 2.5]
+    assert [float(plot["vectors"]["i(v1)"][0]) for plot in plots] == pytest.approx([-1e-3, -2.5e-3])
+
+
+def test_an_ascii_raw_file_fails_by_name(tmp_path):
+    run_deck(DECK.replace("filetype=binary", "filetype=ascii"), tmp_path)
+    with pytest.raises(SpiceError, match="ascii"):
+        read_raw(tmp_path / "out.raw")
