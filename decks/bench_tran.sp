@@ -23,6 +23,7 @@ foreach load %(loads)s
   write bench.raw
   destroy all
 end
+rusage trantime tranpoints
 echo navolt bench done
 .endc
 .end

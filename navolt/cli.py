@@ -204,6 +204,7 @@ def main(argv=None):
         "check-pending": command_check_pending,
         "bench": command_bench,
     }
+    from .bench import BenchError
     from .library.characterise import CharacteriseError
     from .devices.check import CheckError
     from .devices.tables import TableError
@@ -214,7 +215,7 @@ def main(argv=None):
     from .spice import SpiceError
     from .stage.network import StageError
     from .devices.stm import ModelError
-    known = (CharacteriseError, CheckError, TableError, LogicError, MeasureError, NetlistError,
+    known = (BenchError, CharacteriseError, CheckError, TableError, LogicError, MeasureError, NetlistError,
              SpiceError, StageError, ModelError, PendingError)
     try:
         return handlers[arguments.command](arguments)

@@ -116,6 +116,13 @@ def netlist_path(cell):
 
 def batch(cell, models, header, arcs, inputs, outputs, slew, edge, loads, options, folded=False):
     """Every arc at one input slew and edge, over all loads, in one solve."""
+    stage, watch, members = batch_stage(cell, models, header, arcs, inputs, outputs, slew, edge, loads,
+                                        folded)
+    return stage, solve(stage, watch, options), members
+
+
+def batch_stage(cell, models, header, arcs, inputs, outputs, slew, edge, loads, folded=False):
+    """Stage, watched edges and (arc, load) members of one batch."""
     vdd = header.vdd
     members = [(arc, load) for arc in arcs for load in loads]
     ramp = header.ramp_time(slew, edge)
@@ -140,8 +147,7 @@ def batch(cell, models, header, arcs, inputs, outputs, slew, edge, loads, option
 
     stage = Stage(cell, models, vdd, drives, load, members=len(members), folded=folded)
     edges = {output: [arc.edges(edge)[output] for arc, _ in members] for output in outputs}
-    result = solve(stage, Watch(edges=edges), options)
-    return stage, result, members
+    return stage, Watch(edges=edges), members
 
 
 def measure_batch(stage, result, members, header, edge):
