@@ -164,6 +164,27 @@ def command_check_pending(arguments):
     return 1 if gates else 0
 
 
+def command_solve(arguments):
+    from .stage.command import CommandError, csv_text, edge_rows, read_request, solve_request, table_text
+    target = None if arguments.csv in (None, "-") else Path(arguments.csv)
+    if target is not None and not target.parent.is_dir():
+        raise CommandError(f"folder {target.parent} of the CSV file does not exist")
+    header = kit.read_header()
+    drives = [" ".join(words) for words in arguments.drive or []]
+    loads = [" ".join(words) for words in arguments.load or []]
+    request = read_request(arguments.cell, drives, loads, header.vdd, EXTRACTED)
+    result = solve_request(request, load_device_models(header), header.vdd)
+    table = table_text(edge_rows(result, request, header, header.vdd))
+    text = csv_text(result, request)
+    if target is None:
+        sys.stdout.write(text)
+        print(table, file=sys.stderr)
+    else:
+        target.write_text(text)
+        print(table)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="navolt", description="transistor-level delay calculator")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -193,6 +214,14 @@ def main(argv=None):
     sub = commands.add_parser("bench", help="navolt against ngspice per point")
     sub.add_argument("--cell", default="nor3_4")
 
+    sub = commands.add_parser("solve", help="waveforms and crossings of one stage")
+    sub.add_argument("cell")
+    sub.add_argument("--drive", action="append", nargs="+", metavar="PIN=PWL",
+                     help="time-value pairs (A=0 0 100p 1.8) or a constant (B=0)")
+    sub.add_argument("--load", action="append", nargs="+", metavar="PIN=LOAD",
+                     help="capacitance (Y=10f) or pi load (Y=pi:2f,500,8f)")
+    sub.add_argument("--csv", metavar="FILE", help="waveform file, - for standard output")
+
     arguments = parser.parse_args(argv)
     handlers = {
         "tabulate": command_tabulate,
@@ -203,6 +232,7 @@ def main(argv=None):
         "check-grid": command_check_grid,
         "check-pending": command_check_pending,
         "bench": command_bench,
+        "solve": command_solve,
     }
     from .library.characterise import CharacteriseError
     from .devices.check import CheckError
@@ -213,9 +243,10 @@ def main(argv=None):
     from .pending import PendingError
     from .spice import SpiceError
     from .stage.network import StageError
+    from .stage.command import CommandError
     from .devices.stm import ModelError
     known = (CharacteriseError, CheckError, TableError, LogicError, MeasureError, NetlistError,
-             SpiceError, StageError, ModelError, PendingError)
+             SpiceError, StageError, ModelError, PendingError, CommandError)
     try:
         return handlers[arguments.command](arguments)
     except (kit.KitError, UsageError) as error:

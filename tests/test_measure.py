@@ -7,7 +7,7 @@ import pytest
 
 from navolt import kit
 from navolt.kit import Header
-from navolt.stage.measure import MeasureError, crossing, delay, edge_times, ramp, slew
+from navolt.stage.measure import MeasureError, crossing, crossings, delay, edge_times, ramp, slew
 
 PS  = 1e-12
 VDD = 1.8
@@ -114,6 +114,65 @@ def test_bad_waveform_raises(times, values):
 def test_unknown_edge_raises():
     with pytest.raises(ValueError):
         crossing(PULSE_TIMES, PULSE_VALUES, 0.9, "up")
+
+
+# ==============================================================================
+# Crossings in both directions
+# ==============================================================================
+
+def test_every_crossing_of_a_pulse():
+    found = crossings(PULSE_TIMES, PULSE_VALUES, 0.2 * VDD)
+    assert [edge for _, edge in found] == ["rise", "fall"]
+    assert found[0][0] == pytest.approx(22.0 * PS, rel=1e-12)
+    assert found[1][0] == pytest.approx(124.0 * PS, rel=1e-12)
+
+
+def test_crossings_agree_with_the_first_crossing():
+    # up to 1.2 V, back to 0.3 V, then up to the rail
+    times = np.array([0.0, 10.0, 20.0, 30.0]) * PS
+    values = np.array([0.0, 1.2, 0.3, VDD])
+    found = crossings(times, values, 0.9)
+    assert [edge for _, edge in found] == ["rise", "fall", "rise"]
+    assert found[0][0] == crossing(times, values, 0.9, "rise")
+    assert found[1][0] == crossing(times, values, 0.9, "fall")
+    assert found[2][0] == crossing(times, values, 0.9, "rise", after=found[1][0])
+    assert found[2][0] == pytest.approx(24.0 * PS, rel=1e-12)
+
+
+@pytest.mark.parametrize("values, expected", [
+    # touches the level and turns back
+    ([0.0, 0.9, 0.0, 0.0], []),
+    # rests on the level, then goes on up
+    ([0.0, 0.9, 0.9, VDD], [(10.0, "rise")]),
+    # rests on the level, then goes back down
+    ([VDD, 0.9, 0.9, 0.0], [(10.0, "fall")]),
+    # starts on the level
+    ([0.9, 0.9, 0.0, VDD], [(25.0, "rise")]),
+    # just short of the level
+    ([0.0, 0.8999, 0.0, 0.0], []),
+    # just past the level
+    ([0.0, 0.9001, 0.0, 0.0], [(9.9989, "rise"), (10.0011, "fall")]),
+    # every sample on the level
+    ([0.9, 0.9, 0.9, 0.9], []),
+])
+def test_samples_on_the_level(values, expected):
+    times = np.array([0.0, 10.0, 20.0, 30.0]) * PS
+    found = crossings(times, np.array(values), 0.9)
+    assert [edge for _, edge in found] == [edge for _, edge in expected]
+    for (time, _), (expected_ps, _) in zip(found, expected):
+        assert time == pytest.approx(expected_ps * PS, abs=1e-4 * PS)
+
+
+@pytest.mark.parametrize("times, values", [
+    ([0.0, 1.0, 2.0],    [0.0, 1.8]),
+    ([0.0, 1.0, 2.0],    [0.0, np.nan, 1.8]),
+    ([0.0, 1.0, 1.0],    [0.0, 0.9, 1.8]),
+    ([0.0, 2.0, 1.0],    [0.0, 0.9, 1.8]),
+    ([0.0],              [0.0]),
+])
+def test_bad_waveform_has_no_crossings(times, values):
+    with pytest.raises(MeasureError):
+        crossings(np.array(times) * PS, values, 0.9)
 
 
 # ==============================================================================

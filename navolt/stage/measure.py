@@ -11,12 +11,7 @@ class MeasureError(ValueError):
     pass
 
 
-def crossing(times, values, level, edge, after=None):
-    """First time the waveform passes the level in the direction of its edge.
-
-    Linear between the two samples around the level. Samples before `after` are skipped.
-    """
-    check_edge(edge)
+def waveform(times, values):
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
     if times.ndim != 1 or times.shape != values.shape or len(times) < 2:
@@ -25,6 +20,16 @@ def crossing(times, values, level, edge, after=None):
         raise MeasureError("waveform holds a value that is not a number")
     if np.any(np.diff(times) <= 0.0):
         raise MeasureError("waveform times must increase")
+    return times, values
+
+
+def crossing(times, values, level, edge, after=None):
+    """First time the waveform passes the level in the direction of its edge.
+
+    Linear between the two samples around the level. Samples before `after` are skipped.
+    """
+    check_edge(edge)
+    times, values = waveform(times, values)
     if edge == "rise":
         hits = np.flatnonzero((values[1:] >= level) & (values[:-1] < level))
     else:
@@ -36,6 +41,29 @@ def crossing(times, values, level, edge, after=None):
         if after is None or time >= after:
             return time
     raise MeasureError(f"waveform never {'rises' if edge == 'rise' else 'falls'} through {level:.4g} V")
+
+
+def crossings(times, values, level):
+    """Every pass through the level in either direction, as (time, edge) in time order.
+
+    A sample exactly on the level belongs to the side it came from, so that a waveform
+    which only touches the level does not cross it, and rises and falls alternate.
+    """
+    times, values = waveform(times, values)
+    side = np.sign(values - level)
+    off = np.flatnonzero(side)
+    if not len(off):
+        return []
+    last_off = np.maximum.accumulate(np.where(side != 0.0, np.arange(len(side)), -1))
+    held = side[np.where(last_off < 0, off[0], last_off)]
+    found = []
+    for index in np.flatnonzero(held[1:] != held[:-1]):
+        start = last_off[index]
+        t0, t1 = times[start], times[start + 1]
+        v0, v1 = values[start], values[start + 1]
+        time = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        found.append((float(time), "rise" if held[index + 1] > 0.0 else "fall"))
+    return found
 
 
 def edge_times(times, values, header, edge, side, vdd, after=None):

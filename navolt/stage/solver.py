@@ -35,9 +35,12 @@ class Watch:
     """Per output, the edge each member must make, or None where it must hold its rail.
 
     last_levels gives, per edge, the share of the swing past which a switching output
-    has crossed all of its thresholds.
+    has crossed all of its thresholds. An output named in free may leave its rail and
+    come back (a pulse); it is not held to the static limits and ends the solve only
+    once it has settled at the rail it started on.
     """
     edges: dict = field(default_factory=dict)
+    free: tuple = ()
     last_levels: dict = field(default_factory=lambda: {"rise": 0.8, "fall": 0.2})
     middle: float = 0.5
 
@@ -145,7 +148,11 @@ def solve(stage, watch, options=Options(), start=None):
 
     # per output and member: the target rail and whether it must switch
     outputs = {}
-    for pin, edges in watch.edges.items():
+    for pin in watch.free:
+        if pin in watch.edges:
+            raise SolveError(f"{stage.cell.name}: {pin} is given both edges and free")
+    edges_of = {**watch.edges, **{pin: [None] * stage.members for pin in watch.free}}
+    for pin, edges in edges_of.items():
         edges = list(edges)
         if len(edges) != stage.members:
             raise SolveError(f"{stage.cell.name}: {len(edges)} edges given for {stage.members} members at {pin}")
@@ -161,7 +168,7 @@ def solve(stage, watch, options=Options(), start=None):
         outputs[pin] = {
             "index": stage.index[pin], "switching": switching, "rising": rising,
             "target": target, "last": last, "rail": rail,
-            "passed": ~switching, "peak": np.zeros(stage.members),
+            "passed": ~switching, "peak": np.zeros(stage.members), "free": pin in watch.free,
         }
 
     times = [time]
@@ -257,6 +264,8 @@ def solve(stage, watch, options=Options(), start=None):
 
         # outputs
         for pin, state in outputs.items():
+            if state["free"]:
+                continue
             value = voltages[:, state["index"]]
             reached = np.where(state["rising"], value >= state["last"], value <= state["last"])
             state["passed"] |= state["switching"] & reached
@@ -277,7 +286,8 @@ def solve(stage, watch, options=Options(), start=None):
             if settled:
                 break
 
-    for pin, state in outputs.items():
+    static = {pin: state for pin, state in outputs.items() if not state["free"]}
+    for pin, state in static.items():
         if np.any(state["peak"] > options.static_limit * stage.vdd):
             raise SolveError(
                 f"{stage.cell.name}: static output {pin} moved {np.max(state['peak']):.3f} V from its rail"
@@ -286,7 +296,7 @@ def solve(stage, watch, options=Options(), start=None):
     return Result(
         names=stage.names, times=np.array(times), voltages=np.stack(stored, axis=1),
         charges=np.stack(charges, axis=1), fixed_names=stage.fixed_names,
-        static_peaks={pin: state["peak"] for pin, state in outputs.items()},
+        static_peaks={pin: state["peak"] for pin, state in static.items()},
         start_current=start_current, end_current=current[:, :stage.fixed_count].copy(),
         steps=steps, iterations=iterations, factorisations=chord.count, rejections=rejections,
     )

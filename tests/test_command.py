@@ -1,0 +1,375 @@
+# ------------------------------------------------------------------------------
+# test_command.py    navolt solve against direct solves and bad input
+# ------------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from navolt import cli, kit
+from navolt.devices.netlist import read_cell
+from navolt.stage import measure
+from navolt.stage.command import (CommandError, Request, edge_rows, last_before, number, read_pwl,
+                                  read_request, solve_request, table_text)
+from navolt.stage.network import GROUND, OVERSHOOT, Element, Pwl, Stage
+from navolt.stage.solver import Options, SolveError, Watch, solve
+
+ROOT = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build" / "extracted"
+PS = 1e-12
+VDD = 1.8
+
+# inv_1 pulse: up from 0 to 100 ps, down from 300 to 400 ps
+PULSE = "A=0 0 100p 1.8 300p 1.8 400p 0"
+
+
+@pytest.fixture(scope="module")
+def header():
+    return kit.read_header()
+
+
+@pytest.fixture(scope="module")
+def models(header):
+    return cli.load_device_models(header)
+
+
+@pytest.fixture
+def run(header, models, monkeypatch, capsys):
+    monkeypatch.setattr(kit, "read_header", lambda path=None: header)
+    monkeypatch.setattr(cli, "load_device_models", lambda header: models)
+
+    def call(*argv):
+        code = cli.main(["solve", *argv])
+        captured = capsys.readouterr()
+        return code, captured.out, captured.err
+
+    return call
+
+
+def table_rows(text):
+    lines = text.strip().splitlines()
+    assert lines[0].split()[:2] == ["output", "edge"]
+    rows = []
+    for line in lines[1:]:
+        words = line.split()
+        rows.append({"output": words[0], "edge": words[1], "at": float(words[2]), "from": float(words[3]),
+                     "to": float(words[4]), "slew": float(words[5]),
+                     "delay": None if words[6] == "-" else float(words[6]), "input": words[7]})
+    return rows
+
+
+class Waves:
+    """Solver result stand-in with given waveforms."""
+
+    def __init__(self, times, **nodes):
+        self.times = np.asarray(times, dtype=float) * PS
+        self.nodes = {name: np.array([values], dtype=float) for name, values in nodes.items()}
+
+    def node(self, name):
+        return self.nodes[name]
+
+
+# ==============================================================================
+# Against a direct solve
+# ==============================================================================
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_ramp_gives_the_crossings_of_a_direct_solve(edge, header, models, run, tmp_path):
+    low, high = (0.0, VDD) if edge == "rise" else (VDD, 0.0)
+    code, out, _ = run("inv_1", "--drive", f"A=0 {low:g} 100p {high:g}", "--load", "Y=10f",
+                       "--csv", str(tmp_path / "inv_1.csv"))
+    assert code == 0
+    rows = table_rows(out)
+
+    # full swing in 100 ps
+    cell = read_cell(EXTRACTED / "sky130_fd_sc_hd__inv_1.spice")
+    times, values = np.array([0.0, 100e-12]), np.array([low, high])
+    stage = Stage(cell, models, header.vdd, {"A": Pwl(times, [values])}, [Element("c", "Y", GROUND, 10e-15)])
+    out_edge = "fall" if edge == "rise" else "rise"
+    result = solve(stage, Watch(edges={"Y": [out_edge]}), Options())
+    wave = result.node("Y")[0]
+    marks = measure.edge_times(result.times, wave, header, out_edge, "output", header.vdd)
+    slew = measure.slew(result.times, wave, header, out_edge, header.vdd)
+    delay = measure.delay(result.times, result.node("A")[0], edge, result.times, wave, out_edge,
+                          header, header.vdd)
+
+    assert [(row["output"], row["edge"], row["input"]) for row in rows] == [("Y", out_edge, "A")]
+    row = rows[0]
+    for key, direct in (("at", marks["delay"]), ("from", marks["slew_first"]), ("to", marks["slew_second"]),
+                        ("slew", slew), ("delay", delay)):
+        assert abs(row[key] * PS - direct) <= 1e-15, (key, row[key], direct / PS)
+
+
+def test_pulse_gives_two_edges_and_ends(header, run, tmp_path):
+    path = tmp_path / "pulse.csv"
+    code, out, _ = run("inv_1", "--drive", PULSE, "--load", "Y=10f", "--csv", str(path))
+    assert code == 0
+    rows = table_rows(out)
+    assert [(row["edge"], row["input"]) for row in rows] == [("fall", "A"), ("rise", "A")]
+    assert 50.0 < rows[0]["at"] < rows[0]["to"] < 300.0 < rows[1]["at"] < rows[1]["to"]
+    assert all(row["delay"] > 0.0 for row in rows)
+    data = np.loadtxt(path, delimiter=",", skiprows=1)
+    assert abs(data[-1, 2] - header.vdd) <= Options().settle * header.vdd
+
+
+# ==============================================================================
+# Waveform file
+# ==============================================================================
+
+def test_csv_columns_and_times(run, tmp_path):
+    path = tmp_path / "pi.csv"
+    code, out, err = run("inv_1", "--drive", "A=0 0 100p 1.8", "--load", "Y=pi:2f,500,8f", "--csv", str(path))
+    assert code == 0 and err == ""
+    assert table_rows(out)[0]["edge"] == "fall"
+    assert path.read_text().splitlines()[0] == "time,A,Y,Y:far"
+    data = np.loadtxt(path, delimiter=",", skiprows=1)
+    assert data.shape[1] == 4
+    assert np.all(np.diff(data[:, 0]) > 0.0)
+    corner = np.flatnonzero(data[:, 0] == 100e-12)
+    assert len(corner) == 1 and data[corner[0], 1] == pytest.approx(VDD)
+    assert data[0, 2] == pytest.approx(VDD, abs=0.01) and data[-1, 3] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("target", [None, "-"])
+def test_csv_on_standard_output(run, target):
+    extra = [] if target is None else ["--csv", target]
+    code, out, err = run("inv_1", "--drive", "A=0 0 100p 1.8", "--load", "Y=10f", *extra)
+    assert code == 0
+    assert out.splitlines()[0] == "time,A,Y"
+    assert table_rows(err)[0]["edge"] == "fall"
+
+
+# ==============================================================================
+# Bad input
+# ==============================================================================
+
+@pytest.mark.parametrize("argv, message", [
+    (["inv_1", "--drive", "A=0", "--drive", "Z=0"], r"inv_1 has no pin Z"),
+    (["inv_1", "--drive", "A=0", "--load", "Z=10f"], r"inv_1 has no pin Z"),
+    (["inv_1", "--drive", "A=0", "--load", "A=10f"], r"A is not an output"),
+    (["inv_1", "--drive", "Y=0"], r"Y is not an input"),
+    (["inv_1", "--drive", "VPWR=1.8", "--drive", "A=0"], r"VPWR is not an input"),
+    (["inv_1", "--drive", "A=0", "--drive", "A=1.8"], r"A is driven twice"),
+    (["inv_1", "--drive", "A=0", "--load", "Y=1f", "--load", "Y=2f"], r"Y is loaded twice"),
+    (["nand2_1", "--drive", "A=0"], r"input B is not driven"),
+    (["inv_1", "--drive", "A=0 0 100p 1.8 100p 0"], r"drive of A: time 100p does not follow 100p"),
+    (["inv_1", "--drive", "A=0 0 100p 1.8 50p 0"], r"drive of A: time 50p does not follow 100p"),
+    (["inv_1", "--drive", "A=0 0 100p"], r"drive of A holds 3 numbers"),
+    (["inv_1", "--drive", "A="], r"drive of A holds no value"),
+    (["inv_1", "--drive", "A"], r"--drive needs PIN=VALUE, not 'A'"),
+    (["inv_1", "--drive", "A=0 0 100p 2.31"], r"drive of A: 2.31 is outside the table range"),
+    (["inv_1", "--drive", "A=0 0 100x 1.8"], r"drive of A: cannot read '100x' as a time"),
+    (["inv_1", "--drive", "A=0 0 100p 1.8W"], r"drive of A: cannot read '1.8W' as a voltage"),
+    (["inv_1", "--drive", "A=0", "--load", "Y=10q"], r"load of Y: cannot read '10q' as a capacitance"),
+    (["inv_1", "--drive", "A=0", "--load", "Y=10fs"], r"load of Y: cannot read '10fs' as a capacitance"),
+    (["inv_1", "--drive", "A=0", "--load", "Y="], r"load of Y: cannot read '' as a capacitance"),
+    (["inv_1", "--drive", "A=0", "--load", "Y=pi:2f,500"], r"load of Y: a pi load is pi:NEAR,R,FAR"),
+    (["inv_1", "--drive", "A=0", "--load", "Y=pi:2f,0,8f"], r"load of Y: resistance 0 must be positive"),
+    (["inv_1", "--drive", "A=0", "--load", "Y=-1f"], r"load of Y: capacitance -1f is negative"),
+    (["nocell_1", "--drive", "A=0"], r"no extracted netlist of sky130_fd_sc_hd__nocell_1 at .*nocell_1\.spice"),
+    (["inv_1", "--drive", "A=0.565"], r"Y rests at 1.7981 V with the inputs at their first values, "
+                                       r"more than 1.8 mV from a rail"),
+    (["inv_1", "--drive", "A=0 0.565 100p 0"], r"Y rests at 1.7981 V with the inputs at their first values"),
+    (["inv_1", "--drive", "A=0 0 100p 0.565"], r"Y rests at 1.7981 V with the inputs at their last values"),
+])
+def test_bad_input_fails_and_writes_nothing(run, tmp_path, argv, message):
+    path = tmp_path / "out.csv"
+    code, out, err = run(*argv, "--csv", str(path))
+    assert code == 1
+    assert out.startswith("navolt solve: FAIL, ")
+    assert len(out.splitlines()) == 1
+    assert re.search(message, out), out
+    assert not path.exists()
+
+
+def test_input_level_inside_the_settle_band_passes(run, tmp_path):
+    # inv_1 Y rests 1.66 mV below VDD with A at 0.56 V, and 1.89 mV below at 0.565 V
+    code, out, _ = run("inv_1", "--drive", "A=0.56", "--csv", str(tmp_path / "out.csv"))
+    assert code == 0 and out.strip() == "no output crosses its delay threshold"
+
+
+def test_missing_csv_folder_fails(run, tmp_path):
+    path = tmp_path / "none" / "out.csv"
+    code, out, _ = run("inv_1", "--drive", "A=0 0 100p 1.8", "--csv", str(path))
+    assert code == 1 and "does not exist" in out
+    assert not path.parent.exists()
+
+
+@pytest.mark.parametrize("value, fails", [
+    (VDD + OVERSHOOT + 1e-3, True),
+    (VDD + OVERSHOOT - 1e-3, False),
+    (-OVERSHOOT - 1e-3, True),
+    (-OVERSHOOT + 1e-3, False),
+])
+def test_value_at_the_table_range(value, fails):
+    text = f"0 0 100p {value:.4f}"
+    if fails:
+        with pytest.raises(CommandError, match=f"{value:.4f} is outside the table range"):
+            read_pwl("A", text, VDD)
+    else:
+        assert read_pwl("A", text, VDD).values[0, -1] == pytest.approx(value)
+
+
+# ==============================================================================
+# Numbers
+# ==============================================================================
+
+@pytest.mark.parametrize("suffix, scale", [
+    ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("k", 1e3), ("meg", 1e6),
+])
+@pytest.mark.parametrize("unit", ["", "s"])
+def test_scale_suffixes(suffix, scale, unit):
+    assert number(f"2.5{suffix}{unit}", "time") == pytest.approx(2.5 * scale, rel=1e-15)
+
+
+@pytest.mark.parametrize("token, quantity, value", [
+    ("1.8", "voltage", 1.8),
+    ("1.8V", "voltage", 1.8),
+    ("-100mV", "voltage", -0.1),
+    ("10fF", "capacitance", 10e-15),
+    # SPICE reads a bare F as femto
+    ("10F", "capacitance", 10e-15),
+    ("500", "resistance", 500.0),
+    ("1e-12", "time", 1e-12),
+    (".5ns", "time", 0.5e-9),
+])
+def test_numbers_with_units(token, quantity, value):
+    assert number(token, quantity) == pytest.approx(value, rel=1e-15)
+
+
+@pytest.mark.parametrize("token, quantity", [
+    ("10x", "time"), ("1..2", "time"), ("p", "time"), ("", "time"), ("1.8VV", "voltage"),
+    ("10fs", "capacitance"), ("2kV", "resistance"), ("1e", "time"), ("1,8", "voltage"),
+])
+def test_garbled_numbers_fail(token, quantity):
+    with pytest.raises(CommandError, match=f"cannot read {token!r}"):
+        number(token, quantity)
+
+
+# ==============================================================================
+# Edges from given waveforms
+# ==============================================================================
+
+TIMES = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 200.0]
+
+
+def rows_of(header, **nodes):
+    inputs = [name for name in nodes if name != "Y"]
+    request = Request(cell=None, inputs=inputs, outputs=["Y"], drives={}, load=[])
+    return edge_rows(Waves(TIMES, **nodes), request, header, VDD)
+
+
+@pytest.mark.parametrize("first, second, source", [("A", "B", "B"), ("B", "A", "A")])
+def test_delay_from_the_later_of_two_inputs(first, second, source, header):
+    ramps = {first: [0, VDD, VDD, VDD, VDD, VDD, VDD, VDD], second: [0, 0, VDD, VDD, VDD, VDD, VDD, VDD]}
+    rows = rows_of(header, Y=[0, 0, 0, 0, VDD, VDD, VDD, VDD], **ramps)
+    assert [(row.edge, row.source) for row in rows] == [("rise", source)]
+    assert rows[0].delay == pytest.approx(20.0 * PS, rel=1e-12)
+
+
+@pytest.mark.parametrize("marks, time, expected", [
+    ([(10.0, "A"), (20.0, "B")], 30.0, (20.0, "B")),
+    ([(20.0, "A"), (10.0, "B")], 30.0, (20.0, "A")),
+    ([(10.0, "A"), (20.0, "B")], 15.0, (10.0, "A")),
+    ([(20.0, "A"), (10.0, "B")], 15.0, (10.0, "B")),
+    ([(10.0, "A"), (20.0, "B")], 20.0, (10.0, "A")),
+    ([(10.0, "A")], 10.0, None),
+])
+def test_last_input_crossing_before(marks, time, expected):
+    assert last_before(marks, time) == expected
+
+
+def test_input_after_the_output_leaves_the_delay_blank(header):
+    rows = rows_of(header, A=[0, 0, 0, 0, 0, VDD, VDD, VDD], Y=[0, 0, 0, 0, VDD, VDD, VDD, VDD])
+    assert rows[0].delay is None and rows[0].source is None
+    assert table_text(rows).splitlines()[1].split()[-2:] == ["-", "-"]
+
+
+def test_runt_fails_by_output_and_edge(header):
+    with pytest.raises(CommandError, match=r"Y rise at .* ps: waveform never rises through 1.44 V"):
+        rows_of(header, A=[0] * 8, Y=[0, 0, 1.0, 0, 0, 0, 0, 0])
+
+
+def test_runt_before_a_full_edge_fails(header):
+    with pytest.raises(CommandError, match=r"Y rise at .* ps: turns back before its last slew threshold"):
+        rows_of(header, A=[0] * 8, Y=[0, 0, 1.0, 0, 0, VDD, VDD, VDD])
+
+
+@pytest.mark.parametrize("bump, edges", [(0.89, ["rise"]), (0.91, None)])
+def test_bump_below_the_delay_level_is_not_an_edge(bump, edges, header):
+    values = [0, 0, bump, 0, 0, VDD, VDD, VDD]
+    if edges is None:
+        with pytest.raises(CommandError, match="turns back"):
+            rows_of(header, A=[0] * 8, Y=values)
+        return
+    rows = rows_of(header, A=[0] * 8, Y=values)
+    assert [row.edge for row in rows] == edges
+
+    # the slew starts on the last rise, 40 to 50 ps
+    assert rows[0].slew_first == pytest.approx(42.0 * PS, rel=1e-12)
+    assert rows[0].slew == pytest.approx(6.0 * PS, rel=1e-12)
+
+
+def test_no_edge_is_said_so():
+    assert table_text([]) == "no output crosses its delay threshold"
+
+
+# ==============================================================================
+# Free outputs in the solver
+# ==============================================================================
+
+def pulse_stage(models, header):
+    cell = read_cell(EXTRACTED / "sky130_fd_sc_hd__inv_1.spice")
+    drive = Pwl(np.array([0.0, 100.0, 300.0, 400.0]) * PS, [[0.0, VDD, VDD, 0.0]])
+    return Stage(cell, models, header.vdd, {"A": drive}, [Element("c", "Y", GROUND, 10e-15)])
+
+
+def test_free_output_pulses_and_settles_at_its_rail(models, header):
+    options = Options()
+    result = solve(pulse_stage(models, header), Watch(free=("Y",)), options)
+    output = result.node("Y")[0]
+    assert output.min() < 0.1 * header.vdd
+    assert abs(output[-1] - header.vdd) <= options.settle * header.vdd
+    assert result.times[-1] > 400.0 * PS
+    assert "Y" not in result.static_peaks
+
+
+def test_the_same_pulse_on_a_static_output_fails(models, header):
+    with pytest.raises(SolveError, match="static output Y crossed mid-rail"):
+        solve(pulse_stage(models, header), Watch(edges={"Y": [None]}), Options())
+
+
+def test_an_output_both_switching_and_free_fails(models, header):
+    with pytest.raises(SolveError, match="Y is given both edges and free"):
+        solve(pulse_stage(models, header), Watch(edges={"Y": ["fall"]}, free=("Y",)), Options())
+
+
+# ==============================================================================
+# Listed misses
+# ==============================================================================
+
+@pytest.mark.xfail(strict=True, reason=(
+    "buf_8 X=50f, A up 0-20 ps and down 40-60 ps: the solve ends at 61.4 ps when the feedthrough "
+    "dip of X returns within 1.8 mV of 0 V, so X peaks at 6.6 mV, while the same drive held to "
+    "600 ps peaks at 70.7 mV"))
+def test_free_output_is_not_cut_short(models, header):
+    peaks = []
+    for drive in ("A=0 0 20p 1.8 40p 1.8 60p 0", "A=0 0 20p 1.8 40p 1.8 60p 0 600p 0"):
+        request = read_request("buf_8", [drive], ["X=50f"], header.vdd, EXTRACTED)
+        peaks.append(solve_request(request, models, header.vdd).node("X")[0].max())
+    assert peaks[0] == pytest.approx(peaks[1], abs=1e-3)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "inv_1 Y=0.5f, A up 0-2500 ps: Y falls through 0.9 V at 1227.696 ps, 22.3 ps before A does, "
+    "so no input crossing precedes it and the delay is left blank"))
+def test_negative_delay_is_reported(models, header):
+    request = read_request("inv_1", ["A=0 0 2500p 1.8"], ["Y=0.5f"], header.vdd, EXTRACTED)
+    result = solve_request(request, models, header.vdd)
+    rows = edge_rows(result, request, header, header.vdd)
+    expected = measure.delay(result.times, result.node("A")[0], "rise", result.times, result.node("Y")[0],
+                             "fall", header, header.vdd)
+    assert expected < 0.0
+    assert rows[0].delay is not None and abs(rows[0].delay - expected) <= 1e-15
