@@ -11,7 +11,7 @@ import pytest
 from navolt import cli, kit
 from navolt.devices.netlist import read_cell
 from navolt.stage import measure
-from navolt.stage.command import (CommandError, Request, edge_rows, last_before, number, read_pwl,
+from navolt.stage.command import (CommandError, Request, cause_of, edge_rows, number, read_pwl,
                                   read_request, solve_request, table_text)
 from navolt.stage.network import GROUND, OVERSHOOT, Element, Pwl, Stage
 from navolt.stage.solver import Options, SolveError, Watch, solve
@@ -269,16 +269,17 @@ def test_delay_from_the_later_of_two_inputs(first, second, source, header):
     assert rows[0].delay == pytest.approx(20.0 * PS, rel=1e-12)
 
 
-@pytest.mark.parametrize("marks, time, expected", [
-    ([(10.0, "A"), (20.0, "B")], 30.0, (20.0, "B")),
-    ([(20.0, "A"), (10.0, "B")], 30.0, (20.0, "A")),
-    ([(10.0, "A"), (20.0, "B")], 15.0, (10.0, "A")),
-    ([(20.0, "A"), (10.0, "B")], 15.0, (10.0, "B")),
-    ([(10.0, "A"), (20.0, "B")], 20.0, (10.0, "A")),
-    ([(10.0, "A")], 10.0, None),
+@pytest.mark.parametrize("edges, time, expected", [
+    ([(10.0, 12.0, "A"), (20.0, 22.0, "B")], 30.0, (20.0, 22.0, "B")),
+    ([(20.0, 22.0, "A"), (10.0, 12.0, "B")], 30.0, (20.0, 22.0, "A")),
+    ([(10.0, 12.0, "A"), (20.0, 22.0, "B")], 15.0, (10.0, 12.0, "A")),
+    ([(20.0, 22.0, "A"), (10.0, 12.0, "B")], 15.0, (10.0, 12.0, "B")),
+    ([(10.0, 12.0, "A"), (20.0, 22.0, "B")], 20.0, (10.0, 12.0, "A")),
+    ([(10.0, 40.0, "A")], 30.0, (10.0, 40.0, "A")),
+    ([(10.0, 12.0, "A")], 10.0, None),
 ])
-def test_last_input_crossing_before(marks, time, expected):
-    assert last_before(marks, time) == expected
+def test_the_cause_is_the_input_edge_that_started_last(edges, time, expected):
+    assert cause_of(edges, time) == expected
 
 
 def test_input_after_the_output_leaves_the_delay_blank(header):
@@ -347,13 +348,11 @@ def test_an_output_both_switching_and_free_fails(models, header):
 
 
 # ==============================================================================
-# Listed misses
+# Pulses and negative delays
 # ==============================================================================
 
-@pytest.mark.xfail(strict=True, reason=(
-    "buf_8 X=50f, A up 0-20 ps and down 40-60 ps: the solve ends at 61.4 ps when the feedthrough "
-    "dip of X returns within 1.8 mV of 0 V, so X peaks at 6.6 mV, while the same drive held to "
-    "600 ps peaks at 70.7 mV"))
+# buf_8's output dip comes back within the settle band at 61.4 ps while its first
+# stage is still moving, which once ended the solve with X at 6.6 mV instead of 70.7 mV
 def test_free_output_is_not_cut_short(models, header):
     peaks = []
     for drive in ("A=0 0 20p 1.8 40p 1.8 60p 0", "A=0 0 20p 1.8 40p 1.8 60p 0 600p 0"):
@@ -362,9 +361,7 @@ def test_free_output_is_not_cut_short(models, header):
     assert peaks[0] == pytest.approx(peaks[1], abs=1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "inv_1 Y=0.5f, A up 0-2500 ps: Y falls through 0.9 V at 1227.696 ps, 22.3 ps before A does, "
-    "so no input crossing precedes it and the delay is left blank"))
+# a slow input ramp into a light load: Y falls through 0.9 V 22.3 ps before A does
 def test_negative_delay_is_reported(models, header):
     request = read_request("inv_1", ["A=0 0 2500p 1.8"], ["Y=0.5f"], header.vdd, EXTRACTED)
     result = solve_request(request, models, header.vdd)

@@ -217,3 +217,18 @@ def size_name(size):
     model, w, l = size
     kind = model.replace("sky130_fd_pr__", "")
     return f"{kind}_w{w:g}_l{l:g}"
+
+
+def pin_directions(cell):
+    """Inputs drive only gates; outputs reach a drain or source."""
+    inputs, outputs = [], []
+    for port in cell.signal_ports:
+        on_channel = any(port in (d.drain, d.source) for d in cell.devices)
+        on_gate = any(port == d.gate for d in cell.devices)
+        if on_channel:
+            outputs.append(port)
+        elif on_gate:
+            inputs.append(port)
+        else:
+            raise NetlistError(f"{cell.name}: pin {port} touches no device")
+    return inputs, outputs

@@ -10,12 +10,12 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
-from ..devices.netlist import SUPPLY_PORTS, read_cell
+from ..devices.netlist import SUPPLY_PORTS, pin_directions, read_cell
 from ..spice import run_deck
 from ..stage import measure
 from ..stage.network import GROUND, Element, Pwl, Stage
 from ..stage.solver import Options, Watch, solve
-from .logic import function_text, pin_directions, sensitised_arcs, truth_table, vectors
+from .logic import function_text, sensitised_arcs, truth_table, vectors
 
 ROOT = Path(__file__).resolve().parents[2]
 GRIDS = ROOT / "cells" / "grids"

@@ -19,21 +19,6 @@ LOW_SHARE = 0.1
 HIGH_SHARE = 0.9
 
 
-def pin_directions(cell):
-    """Inputs drive only gates; outputs reach a drain or source."""
-    inputs, outputs = [], []
-    for port in cell.signal_ports:
-        on_channel = any(port in (d.drain, d.source) for d in cell.devices)
-        on_gate = any(port == d.gate for d in cell.devices)
-        if on_channel:
-            outputs.append(port)
-        elif on_gate:
-            inputs.append(port)
-        else:
-            raise LogicError(f"{cell.name}: pin {port} touches no device")
-    return inputs, outputs
-
-
 def vectors(inputs):
     return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
 

@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 
 from .. import kit
-from ..devices.netlist import SUFFIXES, SUPPLY_PORTS, read_cell
+from ..devices.netlist import SUFFIXES, SUPPLY_PORTS, pin_directions, read_cell
 from . import measure
 from .network import GROUND, OVERSHOOT, Pwl, Stage, lumped_load, pi_load
 from .solver import Options, Watch, operating_point, solve
@@ -112,19 +112,6 @@ class Request:
         nodes = self.cell.nodes
         names = [n for e in self.load for n in (e.node1, e.node2) if n != GROUND and n not in nodes]
         return list(dict.fromkeys(names))
-
-
-def pin_directions(cell):
-    """Inputs drive only gates; outputs reach a drain or source."""
-    inputs, outputs = [], []
-    for port in cell.signal_ports:
-        if any(port in (d.drain, d.source) for d in cell.devices):
-            outputs.append(port)
-        elif any(port == d.gate for d in cell.devices):
-            inputs.append(port)
-        else:
-            raise CommandError(f"{cell.name}: pin {port} touches no device")
-    return inputs, outputs
 
 
 def read_request(name, drive_texts, load_texts, vdd, folder):
@@ -236,17 +223,32 @@ def delay_marks(times, values, header, side, vdd):
     return sorted(marks)
 
 
-def last_before(marks, time):
-    """Latest (time, pin) strictly before the time, or None."""
-    earlier = [mark for mark in marks if mark[0] < time]
-    return max(earlier, key=lambda mark: mark[0]) if earlier else None
+def input_edges(times, values, pin, header, vdd):
+    """(start, delay crossing, pin) of every edge of an input.
+
+    The start is the last crossing of the edge's first slew level before its delay
+    crossing, so that an output edge that comes before the input's own delay crossing
+    (a negative delay) is still paired with the input edge that caused it.
+    """
+    found = []
+    for mark, edge in delay_marks(times, values, header, "input", vdd):
+        first_level = header.slew_levels(edge)[0] * vdd
+        starts = [t for t, way in measure.crossings(times, values, first_level) if way == edge and t <= mark]
+        found.append((max(starts) if starts else mark, mark, pin))
+    return found
+
+
+def cause_of(edges, time):
+    """The input edge that started last before the time, or None."""
+    earlier = [edge for edge in edges if edge[0] < time]
+    return max(earlier, key=lambda edge: edge[0]) if earlier else None
 
 
 def edge_rows(result, request, header, vdd):
     times = result.times
     inputs = []
     for pin in request.inputs:
-        inputs += [(time, pin) for time, _ in delay_marks(times, result.node(pin)[0], header, "input", vdd)]
+        inputs += input_edges(times, result.node(pin)[0], pin, header, vdd)
 
     rows = []
     for pin in request.outputs:
@@ -273,12 +275,12 @@ def edge_rows(result, request, header, vdd):
                 raise CommandError(f"{where}: delay crossing read as {found['delay'] / PS:.3f} ps")
             if end is not None and found["slew_second"] > end:
                 raise CommandError(f"{where}: turns back before its last slew threshold")
-            cause = last_before(inputs, time)
+            cause = cause_of(inputs, time)
             rows.append(Edge(
                 output=pin, edge=edge, mark=time, slew_first=found["slew_first"],
                 slew_second=found["slew_second"], slew=slew,
-                delay=None if cause is None else time - cause[0],
-                source=None if cause is None else cause[1],
+                delay=None if cause is None else time - cause[1],
+                source=None if cause is None else cause[2],
             ))
     return rows
 

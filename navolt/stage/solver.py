@@ -23,6 +23,7 @@ class Options:
     update_tolerance: float = 1e-6
     residual_tolerance: float = 1e-9
     settle: float = 1e-3
+    quiet_time: float = 100e-12
     static_limit: float = 0.1
     dc_iterations: int = 300
 
@@ -37,7 +38,8 @@ class Watch:
     last_levels gives, per edge, the share of the swing past which a switching output
     has crossed all of its thresholds. An output named in free may leave its rail and
     come back (a pulse); it is not held to the static limits and ends the solve only
-    once it has settled at the rail it started on.
+    once it has settled at the rail it started on and no node would leave the settle
+    band within quiet_time at its present rate.
     """
     edges: dict = field(default_factory=dict)
     free: tuple = ()
@@ -283,6 +285,11 @@ def solve(stage, watch, options=Options(), start=None):
                 np.all(np.abs(voltages[:, state["index"]] - state["target"]) <= options.settle * stage.vdd)
                 for state in outputs.values()
             )
+            # A free output can be back at its rail while an inner stage is still on its way
+            # to move it again, so every node must also be too slow to leave the band soon.
+            if settled and watch.free:
+                rate = np.max(np.abs(stored[-1][:, unknown] - stored[-2][:, unknown])) / step
+                settled = rate * options.quiet_time <= options.settle * stage.vdd
             if settled:
                 break
 
