@@ -148,7 +148,57 @@ move by some tens of percent from run to run with the load of the machine.
      - 2.708
      - 36.3
 
-7 CI
+7 Leakage
+=========
+
+The leakage power of an input state is the supply power of an ngspice operating point of
+the extracted cell, and cell_leakage_power is the mean over all states. ngspice places its
+gmin conductance across every junction. At its default of 1e-12 S the current through it is
+larger than the leakage of the devices themselves in every state of nor3_4, and an operating
+point at the default gmin reports up to 113 times the leakage of a state. A Liberty leakage
+figure must be the leakage of the devices, so the leakage deck sets gmin to 1e-15 S.
+
+The table below gives the leakage of nor3_4 in every state at both gmin values. Both columns
+were run on the tree of this change (commit 736a256 with the change not yet committed). The
+1e-15 S column is the leakage_power of ``navolt characterise nor3_4``. The 1e-12 S column
+comes from the same leakage step (``navolt.library.characterise.leakage``), called once from
+Python with a copy of the deck whose gmin line reads 1e-12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - gmin 1e-12 S (pW)
+     - gmin 1e-15 S (pW)
+   * - !A&!B&!C
+     - 41.33
+     - 2.489
+   * - !A&!B&C
+     - 23.79
+     - 10.84
+   * - !A&B&!C
+     - 32.18
+     - 0.528
+   * - !A&B&C
+     - 23.79
+     - 10.81
+   * - A&!B&!C
+     - 50.32
+     - 0.4445
+   * - A&!B&C
+     - 23.79
+     - 10.81
+   * - A&B&!C
+     - 32.18
+     - 0.514
+   * - A&B&C
+     - 23.78
+     - 10.81
+   * - cell mean
+     - 31.39
+     - 5.907
+
+8 CI
 ====
 
 The CI run of commit 11573c7 on two cores (``taskset -c 0,1``) with an empty HOME took

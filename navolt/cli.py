@@ -146,6 +146,21 @@ def command_check_grid(arguments):
     return 1 if failures else 0
 
 
+def command_check_energy(arguments):
+    from .library.energy import BOUND_PCT, EnergyError, check_energy
+    header = kit.read_header()
+    try:
+        failures = check_energy([Path(p) for p in arguments.libraries], header)
+    except EnergyError as error:
+        print(f"check-energy: FAIL, {error}")
+        return 1
+    if failures:
+        print(f"check-energy: FAIL, {failures} points outside {BOUND_PCT:g} %")
+        return 1
+    print("check-energy: pass")
+    return 0
+
+
 def command_bench(arguments):
     from .bench import bench
     header = kit.read_header()
@@ -187,6 +202,9 @@ def main(argv=None):
     sub = commands.add_parser("check-grid", help="top loads of written libraries against 1.5 ns")
     sub.add_argument("libraries", nargs="+")
 
+    sub = commands.add_parser("check-energy", help="internal energy of written libraries against ngspice")
+    sub.add_argument("libraries", nargs="+")
+
     sub = commands.add_parser("check-pending", help="print signoff/pending, no gate may stand on it")
     sub.add_argument("path", nargs="?", default=str(PENDING))
 
@@ -201,6 +219,7 @@ def main(argv=None):
         "merge": command_merge,
         "refine-grid": command_refine_grid,
         "check-grid": command_check_grid,
+        "check-energy": command_check_energy,
         "check-pending": command_check_pending,
         "bench": command_bench,
     }

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_decks.py    temperature of every generated ngspice deck
+# test_decks.py    temperature and options of every generated ngspice deck
 # ------------------------------------------------------------------------------
 
 import re
@@ -49,6 +49,10 @@ def deck_temperatures(text):
     return [float(value) for value in re.findall(r"^\.temp\s+(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)]
 
 
+def deck_gmins(text):
+    return [float(value) for value in re.findall(r"^\.options?\b.*\bgmin\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)]
+
+
 # ==============================================================================
 # Decks
 # ==============================================================================
@@ -89,6 +93,7 @@ def test_leakage_deck(header, tmp_path, monkeypatch):
 
     assert len(decks) == 1
     assert deck_temperatures(decks[0]) == [header.temperature]
+    assert deck_gmins(decks[0]) == [1e-15]
     assert [row for row, _ in result] == [{"A": 0}, {"A": 1}]
     np.testing.assert_allclose([power for _, power in result],
                                [header.vdd * 1.5e-12, header.vdd * 2.0e-12], rtol=1e-12)

@@ -14,7 +14,7 @@ from ..devices.netlist import SUPPLY_PORTS, read_cell
 from ..spice import run_deck
 from ..stage import measure
 from ..stage.network import GROUND, Element, Pwl, Stage
-from ..stage.solver import Options, Watch, solve
+from ..stage.solver import Options, Watch, operating_point, solve
 from .logic import function_text, pin_directions, sensitised_arcs, truth_table, vectors
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -144,23 +144,77 @@ def batch(cell, models, header, arcs, inputs, outputs, slew, edge, loads, option
     return stage, result, members
 
 
-def measure_batch(stage, result, members, header, edge):
+def end_state(stage, result, options):
+    """Node voltages and fixed-node currents with every input held at its last value."""
+    fixed = stage.fixed(stage.corners()[-1])
+    guess = result.voltages[:, -1, stage.fixed_count:]
+    voltages = operating_point(stage, fixed, options, guess=guess)
+    current, _ = stage.currents(voltages, with_jacobian=False)
+    return voltages, current[:, :stage.fixed_count]
+
+
+def settled_points(stage, result, members, edge, options):
+    """Per member, the first sample after its last input corner from which every output stays settled."""
+    times = result.times
+    last_corner = np.searchsorted(times, stage.corners()[-1] * (1.0 - 1e-12))
+    points = []
+    for number, (arc, _) in enumerate(members):
+        band = []
+        for output, out_edge in arc.edges(edge).items():
+            wave = result.voltages[number, :, stage.index[output]]
+            if out_edge is None:
+                target = stage.vdd if wave[0] > stage.vdd / 2.0 else 0.0
+            else:
+                target = stage.vdd if out_edge == "rise" else 0.0
+            band.append(np.abs(wave - target) > options.settle * stage.vdd)
+        outside = np.flatnonzero(np.any(band, axis=0))
+        point = max(last_corner, outside[-1] + 1 if len(outside) else 0)
+        if point >= len(times):
+            raise CharacteriseError(f"{stage.cell.name}: {arc.label} has not settled when its solve ends")
+        points.append(point)
+    return np.array(points)
+
+
+def measure_batch(stage, result, members, header, edge, options=Options()):
     vdd = header.vdd
-    supplies = [name for name in result.fixed_names if SUPPLY_PORTS.get(name) == "vdd"]
-    duration = result.times[-1] - result.times[0]
+    supplies = [index for index, name in enumerate(result.fixed_names) if SUPPLY_PORTS.get(name) == "vdd"]
+    times = result.times
+    final, end_current = end_state(stage, result, options)
+    points = settled_points(stage, result, members, edge, options)
+    at_points = result.voltages[np.arange(len(members)), points]
+    capacitance = stage.capacitance(at_points)
+
     rows = []
     for number, (arc, load) in enumerate(members):
         out_edge = arc.output_edge(edge)
-        times = result.times
         delay = measure.delay(times, result.node(arc.pin)[number], edge,
                               times, result.node(arc.output)[number], out_edge, header, vdd)
         transition = measure.slew(times, result.node(arc.output)[number], header, out_edge, vdd)
 
-        # supply energy less leakage and, on a rising output, the energy put into the load
-        charge = sum(result.charge(name)[number, -1] for name in supplies)
-        leak = sum(0.5 * (result.start_current[number, result.fixed_names.index(name)]
-                          + result.end_current[number, result.fixed_names.index(name)]) for name in supplies)
-        energy = vdd * (charge - leak * duration)
+        # supply charge up to the settled point
+        point = points[number]
+        charge = result.charges[number, point, supplies].sum()
+
+        # Charge still owed to a rising output, its whole node capacitance times the rest of its
+        # swing. Left out are the rest of the internal nodes' swing and the share of the output's
+        # charge that returns through its capacitance to VPWR and VPB, below 0.03 fJ on a rising
+        # output of inv_1 or nor3_4. On a falling output of nor3_4 with A or B rising, the pfet
+        # stack nodes still sit near 0.9 V when Y has settled and decay by sub-threshold
+        # conduction for hundreds of ns, which moves the energy by up to 0.33 fJ (7 %) by the
+        # time Y is within 1e-5 of the rail.
+        for output, output_edge in arc.edges(edge).items():
+            node = stage.index[output]
+            if output_edge == "rise":
+                swing = final[number, node] - at_points[number, node]
+                charge += capacitance[number, node, node] * swing
+
+        # leakage of the start state up to the input's midpoint, of the end state after it
+        ramp = stage.drives[arc.pin].times
+        switch = 0.5 * (ramp[0] + ramp[-1])
+        leak = (result.start_current[number, supplies].sum() * (switch - times[0])
+                + end_current[number, supplies].sum() * (times[point] - switch))
+
+        energy = vdd * (charge - leak)
         if out_edge == "rise":
             energy -= load * vdd * vdd
         pin_charge = abs(result.charge(arc.pin)[number, -1])
@@ -274,7 +328,7 @@ def characterise(cell_name, models, header, grid=None, options=Options(), runs=N
         for slew_index, slew in enumerate(grid.slews):
             stage, result, members = batch(cell, models, header, arcs, inputs, outputs, slew, edge,
                                            grid.loads, options, folded)
-            rows = measure_batch(stage, result, members, header, edge)
+            rows = measure_batch(stage, result, members, header, edge, options)
             for (arc, load), (delay, transition, energy, cap) in zip(members, rows):
                 load_index = int(np.flatnonzero(grid.loads == load)[0])
                 out_edge = arc.output_edge(edge)
