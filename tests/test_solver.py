@@ -160,6 +160,20 @@ def test_full_adder_sum_with_static_carry_ends(header, models):
     assert result.static_peaks["COUT"][0] < 0.1 * header.vdd
 
 
+def test_every_column_of_the_capacitance_matrix_balances(header, models):
+    # the bulk rows carry the charge of VPB and VNB, so no column may leak charge
+    cell = read_cell(ROOT / "build" / "extracted" / "sky130_fd_sc_hd__nor3_4.spice")
+    drives = {pin: Pwl([0.0], [[level]]) for pin, level in (("A", 0.3), ("B", 1.1), ("C", 1.8))}
+    stage = Stage(cell, models, header.vdd, drives, [Element("c", "Y", GROUND, 5e-15)])
+    voltages = np.tile(np.linspace(-0.2, 1.9, stage.count), (1, 1))
+    voltages[:, :stage.fixed_count] = stage.fixed(0.0)
+    capacitance = stage.capacitance(voltages)[0]
+    scale = np.max(np.abs(np.diag(capacitance)))
+    assert np.max(np.abs(capacitance.sum(axis=0))) <= 1e-9 * scale
+    assert capacitance[stage.index["VPB"], stage.index["VPB"]] > 0.0
+    assert capacitance[stage.index["VNB"], stage.index["VNB"]] > 0.0
+
+
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_inverter_against_ngspice(header, models, edge, tmp_path):
     path = ROOT / "build" / "extracted" / "sky130_fd_sc_hd__inv_1.spice"

@@ -9,18 +9,18 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
-from ..devices.netlist import SUPPLY_PORTS, NetlistError, read_cell
+from ..devices.netlist import SUPPLY_PORTS, NetlistError, pin_directions, read_cell
 from ..spice import SpiceError, read_raw, run_deck
 from ..stage.network import GROUND, Element
 from ..stage.reference import deck_text
+from ..stage.solver import Options
 from .characterise import CharacteriseError, netlist_path, read_grid
-from .logic import LogicError, pin_directions
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "runs" / "check_energy"
 
 BOUND_PCT = 5.0
-SETTLE = 1e-5
+SETTLE = Options().settle
 STOP_TRANSITIONS = 12
 STOP_ROUNDS = 3
 STOP_GROWTH = 4.0
@@ -184,7 +184,7 @@ def transient(cell, header, point, stop, folder):
     start, end = (0.0, vdd) if point.input_edge == "rise" else (vdd, 0.0)
     try:
         inputs, _ = pin_directions(cell)
-    except LogicError as error:
+    except NetlistError as error:
         raise EnergyError(f"{point.cell}: pins not found ({error})") from error
     drives = {}
     for pin in inputs:
@@ -238,8 +238,9 @@ def reference_pair(cell, header, rise, fall, folder, run=transient):
                 f"{point.cell} {point.arc} {point.edge}: output is {wave['output'][-1]:.6f} V at "
                 f"{wave['time'][-1] * 1e9:.3g} ns, not settled within {SETTLE:g} of the rail "
                 f"after {STOP_ROUNDS} runs")
-        # The charge is taken up to the settled point, not to the end of the run, because
-        # the stack nodes of nor3_4 keep drawing from VPB for hundreds of ns after Y settles.
+        # The charge is taken up to the point at which the output has settled, as navolt takes
+        # it, because the stack nodes of nor3_4 keep drawing from VPB for hundreds of ns after
+        # Y settles, so a later end would measure a different window, not a better figure.
         index = max(index, int(np.searchsorted(wave["time"], ramp)))
         waves[point.edge] = (wave, index, ramp)
 
@@ -255,6 +256,8 @@ def reference_pair(cell, header, rise, fall, folder, run=transient):
         leak = leakage[point.edge] * switch + leakage[other] * (times[-1] - switch)
         energy = vdd * (charge - leak)
         if point.edge == "rise":
+            # the load's share of the charge still owed; the cell's own is below 0.03 fJ
+            energy += vdd * point.load * (vdd - wave["output"][index])
             energy -= point.load * vdd * vdd
         energies.append(energy)
     return energies

@@ -326,5 +326,12 @@ class Stage:
             (drain, bulk, -cdb_d), (drain, source, -cds_d),
             (source, source, cgs_s + csb_s + cds_s), (source, gate, -cgs_s),
             (source, bulk, -csb_s), (source, drain, -cds_s),
+
+            # The bulk row keeps every column's charge balanced. Its node is a supply here,
+            # so it moves no voltage but carries the charge that VPB and VNB deliver.
+            (bulk, gate, cgd_d + cgs_s - cgs_g - cgd_g - cgb_g),
+            (bulk, drain, cgd_g + cds_s - cgd_d - cdb_d - cds_d),
+            (bulk, source, cgs_g + cds_d - cgs_s - csb_s - cds_s),
+            (bulk, bulk, cgb_g + cdb_d + csb_s),
         )
         return self.linear_c + self.scatter_matrix(entries)
