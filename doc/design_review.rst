@@ -235,3 +235,110 @@ changed the architecture.
        command entry, which must fail and say that a node is held at the table edge.
        check-devices catches the same fault by value as the second entry.
      - ``signoff run``, faults check (three entries).
+
+5 Findings of the review of the first cells
+===========================================
+
+The review of the first landing measured the rows R1 to R6 on a fresh clone of commit
+763431e. Rows R7 to R9 were found while the repairs were built, and each changed the
+architecture. The table below gives each with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - on a busy machine ``make bench`` printed an ngspice time of -0.2782 s a point and a
+       ratio of -0.21, because the ngspice figure was one session's wall time less a model
+       load timed in another session.
+     - medium
+     - ngspice's cost is its own account of the transient analysis (``rusage trantime``) in
+       the bench session, so the model load is not in it. That account is a wall time (6.5 s
+       with a busy loop on the same core against 2.9 s without), so navolt's solve is timed on
+       the wall clock too, around ``solve`` alone. A missing, garbled, zero or negative figure
+       fails the bench by name.
+     - tests/test_bench.py; ``make bench`` on a busy and on an idle machine (doc/results.rst,
+       section 6).
+   * - R2
+     - two one-token changes passed every test and SIGNOFF PASS: backward Euler's truncation
+       error taken from the least node and member (``np.min``), and the ascii branch of the raw
+       reader cutting a plot one byte short.
+     - high
+     - a batch test in which one member has a far lighter load, against its own single solve
+       and in both member orders, and an RC batch with 10 ps and 10 ns time constants against
+       ln 2 RC. No navolt deck writes ascii, so the ascii branch is removed and an ascii file
+       fails by name.
+     - tests/test_solver.py ``test_batch_step_follows_its_fastest_member_in_either_order`` and
+       ``..._against_the_rc_response`` (both fail with ``np.min`` and with the error of member
+       0 or of the last member alone; the ``np.min`` change failed 2 of 278 tests and nothing
+       else); tests/test_spice.py ``test_an_ascii_raw_file_fails_by_name``.
+   * - R3
+     - a user with a PWL input and an RC load had no command that returns the output waveform.
+     - medium
+     - ``navolt solve CELL --drive PIN=PWL --load PIN=LOAD`` writes every port's waveform as CSV
+       and prints each output edge at the header's thresholds. Each bad pin, PWL, unit, value
+       past the tables, load and cell fails by name and writes no file.
+     - tests/test_command.py (inv_1 at 10 fF against the stage solver's own crossings within
+       1 fs, every bad input, CSV form).
+   * - R4
+     - inv_1 rise_power at 141 fF dropped to 0.71 to 0.82 of the load before it (8.35 fJ, then
+       6.81 fJ), because the leakage subtracted over the whole batch was the mean of the start
+       current and an end current that still charged the top load.
+     - medium
+     - leakage comes from DC operating points of the start and end input states, the supply
+       charge is taken to each member's settled point, and the charge still owed to a rising
+       output is added. With the bulk rows of R7 as well, the last column of inv_1's
+       rise_power lies within 0.996 to 1.013 of the one before it (first row 7.442 fJ, then
+       7.444 fJ), and nor3_4's within 0.990 to 1.011.
+     - ``navolt check-energy`` (row R7); tests/test_energy.py (a light member's energy with
+       and without a heavier member beside it within 1 %, the top load against a solve settled
+       to 1e-5, a rising output by hand).
+   * - R5
+     - leakage was taken at ngspice's default gmin of 1e-12 S across every junction: nor3_4
+       with A&!B&!C read 50.32 pW, where the devices leak 0.4445 pW.
+     - medium
+     - the leakage deck sets gmin to 1e-15 S. The cell's leakage stays the mean of its states.
+     - tests/test_decks.py (the generated deck holds the option); doc/results.rst, section 7,
+       both figures for every state of nor3_4.
+   * - R6
+     - eighteen modules side by side, with about ten more to come, and nothing said which use
+       case a module serves or what it may import.
+     - low
+     - the four sub-packages of the plan's layout, in a commit of its own that changed no
+       behaviour (the tables and the written libraries of inv_1 and nor3_4 were byte-identical).
+     - tests/test_layout.py (the import rule of the layers, with an upward import that it must
+       find).
+   * - R7
+     - with R4 built, check-energy missed 7 of 8 points (inv_1 fall at 141 fF: navolt -1.272 fJ,
+       ngspice -0.343 fJ), because the stage stamped no bulk row, so the charge that junction
+       and gate-bulk capacitances exchange with VPB was lost (ngspice 0.467 fC on that edge).
+       The charge moves between the edges, so signoff's rise-plus-fall sum could not see it.
+     - high
+     - each device's bulk row is the negative sum of its gate, drain and source rows. The bulk
+       is a supply in every cell, so delays and slews are unchanged (tables identical), and
+       every point of check-energy lies within 0.81 %.
+     - tests/test_solver.py ``test_every_column_of_the_capacitance_matrix_balances``;
+       ``navolt check-energy`` in ``make test``.
+   * - R8
+     - in ``navolt solve`` a pulse on buf_8 (A up over 0 to 20 ps, down over 40 to 60 ps, 50 fF)
+       ended at 61.4 ps, when the output dip came back inside the settle band while the first
+       stage was still moving. X peaked at 6.6 mV, against 70.7 mV with the drive held longer.
+     - medium
+     - an output whose level is the same at the first and last input values is free. A solve
+       with a free output ends only when no unknown node moves faster than the settle band in
+       100 ps.
+     - tests/test_command.py ``test_free_output_is_not_cut_short``.
+   * - R9
+     - inv_1 with a 2.5 ns ramp into 0.5 fF: Y falls through 0.9 V 22.3 ps before A does, so
+       pairing an output edge with the last input crossing before it left the delay blank, and
+       with more input edges would pair it with an earlier edge.
+     - low
+     - an output edge is paired with the input edge that crossed its first slew threshold last
+       before the output's delay crossing, so a negative delay is reported.
+     - tests/test_command.py ``test_negative_delay_is_reported`` and the pairing cases in both
+       orders.

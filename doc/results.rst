@@ -158,11 +158,12 @@ larger than the leakage of the devices themselves in every state of nor3_4, and 
 point at the default gmin reports up to 113 times the leakage of a state. A Liberty leakage
 figure must be the leakage of the devices, so the leakage deck sets gmin to 1e-15 S.
 
-The table below gives the leakage of nor3_4 in every state at both gmin values. Both columns
-were run on the tree of this change (commit 736a256 with the change not yet committed). The
-1e-15 S column is the leakage_power of ``navolt characterise nor3_4``. The 1e-12 S column
-comes from the same leakage step (``navolt.library.characterise.leakage``), called once from
-Python with a copy of the deck whose gmin line reads 1e-12.
+The table below gives the leakage of nor3_4 in every state at both gmin values. The 1e-15 S
+column is the leakage_power that ``navolt characterise nor3_4`` wrote at commit 95b390b. The
+1e-12 S column comes from the same leakage step (``navolt.library.characterise.leakage``),
+called once from Python on the tree of the leakage change with a copy of the deck whose gmin
+line reads 1e-12. signoff's leakage items of the run at 95b390b give the same two figures for
+A&!B&!C (50.32 pW and 0.4445 pW) and !A&!B&C (23.79 pW and 10.84 pW).
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +199,102 @@ Python with a copy of the deck whose gmin line reads 1e-12.
      - 31.39
      - 5.907
 
-8 CI
+8 Internal energy
+=================
+
+rise_power and fall_power hold the energy drawn from VPWR and VPB less the leakage of the
+start and end input states, taken to the point at which every output has settled within
+0.1 % of its rail, with the charge still owed to a rising output added. The load's C V^2 is
+taken off a rising output. ``navolt check-energy`` runs ngspice on the extracted cell at the
+middle slew and the top load of every timing group, for both output edges, takes the supply
+charge to the point at which the output has settled within the same band, and compares.
+The bound is 5 % of the ngspice figure. The table below comes from ``make check-energy`` at
+commit 95b390b on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - output edge
+     - slew (ps)
+     - load (fF)
+     - navolt (fJ)
+     - ngspice (fJ)
+     - error
+   * - inv_1
+     - A to Y
+     - rise
+     - 212.1
+     - 141
+     - 7.2355
+     - 7.2256
+     - 0.14 %
+   * - inv_1
+     - A to Y
+     - fall
+     - 212.1
+     - 141
+     - -0.3436
+     - -0.3443
+     - 0.18 %
+   * - nor3_4
+     - A to Y, !B&!C
+     - rise
+     - 212.1
+     - 180
+     - 56.3202
+     - 56.2836
+     - 0.06 %
+   * - nor3_4
+     - A to Y, !B&!C
+     - fall
+     - 212.1
+     - 180
+     - 7.7454
+     - 7.7460
+     - -0.01 %
+   * - nor3_4
+     - B to Y, !A&!C
+     - rise
+     - 212.1
+     - 180
+     - 47.7944
+     - 47.7573
+     - 0.08 %
+   * - nor3_4
+     - B to Y, !A&!C
+     - fall
+     - 212.1
+     - 180
+     - 2.8026
+     - 2.7800
+     - 0.81 %
+   * - nor3_4
+     - C to Y, !A&!B
+     - rise
+     - 212.1
+     - 180
+     - 37.5901
+     - 37.5494
+     - 0.11 %
+   * - nor3_4
+     - C to Y, !A&!B
+     - fall
+     - 212.1
+     - 180
+     - -2.0259
+     - -2.0298
+     - 0.19 %
+
+A falling output of nor3_4 with A or B switching leaves the pfet stack nodes near 0.9 V when
+Y has settled, and they decay by sub-threshold conduction for hundreds of ns while drawing
+from VPB. Their share of the energy therefore depends on where the count stops, and
+fall_power grows by up to 8 % over the heaviest loads, whose outputs settle later. Both sides
+of the check stop at the same settled point, so the comparison is of the model, not of the
+window.
+
+9 CI
 ====
 
 The CI run of commit 11573c7 on two cores (``taskset -c 0,1``) with an empty HOME took

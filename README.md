@@ -48,12 +48,12 @@ The kit is read from `$PDK_ROOT/sky130A`. Python 3.11 with numpy, liberty-parser
 
 Two commands do all of the work on a fresh machine.
 
-| command     | does                                                                 |
-|-------------|----------------------------------------------------------------------|
-| `make lib`  | extraction, device tables, characterisation and the merged Liberty  |
-| `make test` | `make lib`, the unit tests, `navolt check-devices` and `signoff run` |
+| command     | does                                                                                     |
+|-------------|------------------------------------------------------------------------------------------|
+| `make lib`  | extraction, device tables, characterisation and the merged Liberty                      |
+| `make test` | `make lib`, the unit tests, `navolt check-devices`, `check-grid`, `check-energy` and `signoff run` |
 
-`make bench` prints the cost per point of navolt and ngspice on the same nor3_4 stage. `python -m navolt refine-grid CELL` adds table points where bilinear interpolation misses and rewrites cells/grids/CELL.toml, which is committed.
+`make bench` prints the cost per point of navolt and ngspice on the same nor3_4 stage, with ngspice's cost taken from its own account of the transient analysis and navolt's from the wall time of its solve. It is not run in CI. `python -m navolt refine-grid CELL` adds table points where bilinear interpolation misses and rewrites cells/grids/CELL.toml, which is committed.
 
 `python -m navolt solve CELL` solves one stage and writes the waveform of every signal port and load node as CSV (seconds and volts). Every input must be driven with `--drive PIN=PWL`, given as time-value pairs with SPICE scale suffixes or as one constant value. An output is loaded with `--load PIN=10f` or with a pi load `--load PIN=pi:NEAR,R,FAR`, and otherwise carries only its own capacitance. The table lists every edge of every output at the thresholds of the kit's Liberty header, with the delay from the input edge that started last before it, which may be negative, or a dash where no input edge started before it. Without `--csv FILE` the CSV goes to standard output and the table to standard error. A PWL that holds a negative value with a suffix (`-100m`) must be quoted as one word, because the option parser takes it for an option otherwise. The run below, a 100 ps ramp into 10 fF, printed this table.
 
