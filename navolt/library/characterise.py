@@ -204,10 +204,9 @@ def measure_batch(stage, result, members, header, edge, options=Options()):
         # Charge still owed to a rising output, its whole node capacitance times the rest of its
         # swing. Left out are the rest of the internal nodes' swing and the share of the output's
         # charge that returns through its capacitance to VPWR and VPB, below 0.03 fJ on a rising
-        # output of inv_1 or nor3_4. On a falling output of nor3_4 with A or B rising, the pfet
-        # stack nodes still sit near 0.9 V when Y has settled and decay by sub-threshold
-        # conduction for hundreds of ns, which moves the energy by up to 0.33 fJ (7 %) by the
-        # time Y is within 1e-5 of the rail.
+        # output of inv_1 or nor3_4. The count stops here on purpose. On a falling output of
+        # nor3_4 with A or B rising, the pfet stack nodes sit near 0.9 V when Y has settled and
+        # decay for hundreds of ns, so a later stop would measure another window.
         for output, output_edge in arc.edges(edge).items():
             node = stage.index[output]
             if output_edge == "rise":
