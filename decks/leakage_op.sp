@@ -9,9 +9,9 @@ navolt leakage
 .temp %(temperature)s
 
 * ngspice places gmin across every junction, and at its default of 1e-12 S that
-* current outweighs the leakage of the devices. A further factor of ten below
-* 1e-15 S moves the mean leakage of nor3_4 by 0.4 %%.
-.option gmin=1e-15
+* current outweighs the leakage of the devices. At 1e-15 S it still adds 12 %% to
+* nor3_4 with A&!B&!C, so the states are taken at %(gmin)s S and again at a tenth of it.
+.option gmin=%(gmin)s
 
 %(sources)s
 %(instance)s

@@ -79,21 +79,50 @@ def test_stage_transient_deck(header, tmp_path):
     assert deck_temperatures(text) == [header.temperature]
 
 
-def test_leakage_deck(header, tmp_path, monkeypatch):
+def leakage_with(header, tmp_path, monkeypatch, check_scale=1.0):
     decks = []
 
     def capture(text, folder, name="run"):
         decks.append(text)
-        # both vdd ports (VPWR, VPB) are echoed for each input state
-        return "navolt_leakage 0 -1.0e-12 -0.5e-12\nnavolt_leakage 1 -2.0e-12 0.0\n"
+        # both vdd ports (VPWR, VPB) are echoed for each input state, at two gmin values
+        lines = ["navolt_leakage 0 -1.0e-12 -0.5e-12", "navolt_leakage 1 -2.0e-12 0.0",
+                 "navolt_check 0 -1.0e-12 -0.5e-12",
+                 f"navolt_check 1 {-2.0e-12 * check_scale:.6e} 0.0"]
+        return "\n".join(lines) + "\n"
 
     monkeypatch.setattr(characterise, "run_deck", capture)
     cell = parse_cell(INVERTER)
-    result = characterise.leakage(cell, header, ["A"], tmp_path)
+    return decks, characterise.leakage(cell, header, ["A"], tmp_path)
 
+
+def test_leakage_deck(header, tmp_path, monkeypatch):
+    decks, result = leakage_with(header, tmp_path, monkeypatch)
     assert len(decks) == 1
     assert deck_temperatures(decks[0]) == [header.temperature]
-    assert deck_gmins(decks[0]) == [1e-15]
+    assert deck_gmins(decks[0]) == [characterise.LEAKAGE_GMIN]
+    assert re.findall(r"^option gmin=(\S+)", decks[0], re.MULTILINE) == ["1e-18", "1e-19"]
     assert [row for row, _ in result] == [{"A": 0}, {"A": 1}]
     np.testing.assert_allclose([power for _, power in result],
                                [header.vdd * 1.5e-12, header.vdd * 2.0e-12], rtol=1e-12)
+
+
+@pytest.mark.parametrize("scale, passes", [(1.0100, True), (1.0103, False), (0.9902, True), (0.9899, False)])
+def test_leakage_state_that_moves_with_gmin_fails(header, tmp_path, monkeypatch, scale, passes):
+    if passes:
+        leakage_with(header, tmp_path, monkeypatch, scale)
+    else:
+        with pytest.raises(characterise.CharacteriseError, match=r"\{'A': 1\} .* apart"):
+            leakage_with(header, tmp_path, monkeypatch, scale)
+
+
+def test_leakage_run_missing_a_state_fails(header, tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "run_deck", lambda text, folder, name="run": "navolt_leakage 0 -1e-12 0\n")
+    with pytest.raises(characterise.CharacteriseError, match="1 of 2 states"):
+        characterise.leakage(parse_cell(INVERTER), header, ["A"], tmp_path)
+
+
+def test_garbled_leakage_line_fails(header, tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "run_deck",
+                        lambda text, folder, name="run": "navolt_leakage 0 -1e-12 x\n")
+    with pytest.raises(characterise.CharacteriseError, match="not understood"):
+        characterise.leakage(parse_cell(INVERTER), header, ["A"], tmp_path)

@@ -217,7 +217,8 @@ def test_unsettled_run_fails_by_name(header, tmp_path):
     def unsettled(cell, header, point, stop, folder):
         runs.append(stop)
         times = np.linspace(0.0, stop, 50)
-        return {"time": times, "output": np.full(50, 0.99 * header.vdd), "current": np.zeros(50)}
+        output = np.full(50, 0.99 * header.vdd)
+        return {"time": times, "output": output, "current": np.zeros(50), "nodes": output[:, None]}
 
     cell = read_cell(characterise.netlist_path(INVERTER), INVERTER)
     with pytest.raises(EnergyError, match=r"inv_1 A->Y rise: output is 1.782000 V .* not settled"):
@@ -237,7 +238,7 @@ def test_reference_energy_by_hand(header, tmp_path):
         current = pulse + np.where(times < 0.1e-9, leak[point.edge], leak["fall" if point.edge == "rise" else "rise"])
         swing = np.array([0.0, 0.5, 0.9, 1.0, 1.0]) * vdd
         output = swing if point.edge == "rise" else vdd - swing
-        return {"time": times, "output": output, "current": current}
+        return {"time": times, "output": output, "current": current, "nodes": output[:, None]}
 
     cell = read_cell(characterise.netlist_path(INVERTER), INVERTER)
     rise, fall = arc_points()
@@ -245,3 +246,18 @@ def test_reference_energy_by_hand(header, tmp_path):
     charge = 200e-6 * 1e-9
     assert found[0] == pytest.approx(vdd * charge - rise.load * vdd ** 2, rel=1e-3)
     assert found[1] == pytest.approx(vdd * charge, rel=1e-3)
+
+
+def test_an_inner_node_still_moving_holds_the_settled_point(header):
+    # the output is at its rail from 1 ns, an inner node falls 3 mV every 100 ps until 2 ns,
+    # so it is at rest once the last 1.8 mV of its fall lies more than 100 ps back
+    times = np.linspace(0.0, 4e-9, 401)
+    output = np.where(times < 1e-9, times / 1e-9, 1.0) * header.vdd
+    inner = 1.0 - 0.03 * np.clip(times, 0.0, 2e-9) / 1e-9
+    wave = {"time": times, "output": output, "nodes": np.stack([output, inner], axis=-1)}
+    index = energy.settled_index(wave, header.vdd, header.vdd, 0)
+    assert times[index] == pytest.approx(2.045e-9, abs=1e-11)
+    wave["nodes"] = output[:, None]
+    assert times[energy.settled_index(wave, header.vdd, header.vdd, 0)] == pytest.approx(1.1e-9, abs=1.5e-11)
+    wave["nodes"] = np.stack([output, np.where(times < 3.95e-9, inner, 0.9)], axis=-1)
+    assert energy.settled_index(wave, header.vdd, header.vdd, 0) is None

@@ -132,6 +132,36 @@ def test_batch_step_follows_its_fastest_member_in_either_order(header, models):
         assert one == pytest.approx(other, rel=1e-3, abs=0.05e-12)
 
 
+def test_movement_over_the_span_before_each_sample():
+    times = np.array([0.0, 50e-12, 100e-12, 200e-12, 300e-12])
+    slow = np.array([0.0, 0.5e-3, 1.0e-3, 2.0e-3, 3.0e-3])
+    fast = np.array([0.0, 0.0, 0.0, 0.0, 10e-3])
+    for order in ((slow, fast), (fast, slow)):
+        moved = solver.movement(times, np.stack(order, axis=-1)[None], 100e-12)[0]
+        assert np.all(np.isinf(moved[:2]))
+        assert moved[2:] == pytest.approx([1.0e-3, 1.0e-3, 10e-3])
+    # a quarter of the way into an interval
+    moved = solver.movement(times, slow[None, :, None], 125e-12)[0]
+    assert moved[3] == pytest.approx(2.0e-3 - 0.75e-3)
+
+
+def test_a_quiet_watch_waits_for_a_slow_inner_node(header):
+    # the output settles within a few ps, the far node of a 10 ns RC keeps moving
+    cell = parse_cell(RC_CELL)
+    drive = {"A": Pwl([0.0, 1e-16], [[0.0, header.vdd]])}
+    load = [Element("c", "Y", GROUND, 1e-18), Element("r", "A", "Y", 10.0),
+            Element("r", "Y", "Z", 1e6), Element("c", "Z", GROUND, 10e-15)]
+    quick = solve(Stage(cell, {}, header.vdd, drive, load), Watch(edges={"Y": ["rise"]}), Options())
+    rested = solve(Stage(cell, {}, header.vdd, drive, load), Watch(edges={"Y": ["rise"]}, quiet=True), Options())
+    band = Options().settle * header.vdd
+    assert quick.node("Z")[0, -1] < 0.5 * header.vdd
+    # at rest once Z moves less than the band in 100 ps, so within 0.18 V of the rail on a 10 ns RC
+    assert rested.node("Z")[0, -1] >= header.vdd - 1.05 * band * 10e-9 / 100e-12
+    moved = solver.movement(rested.times, rested.voltages[:, :, rested.names.index("Z")][..., None],
+                            Options().quiet_time)[0]
+    assert moved[-1] <= band < moved[-2]
+
+
 def test_step_limit_fails_with_the_time_reached(header):
     with pytest.raises(SolveError, match="step limit reached at"):
         rc_solve(header, Options(step_limit=5))

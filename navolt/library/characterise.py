@@ -14,13 +14,18 @@ from ..devices.netlist import SUPPLY_PORTS, pin_directions, read_cell
 from ..spice import run_deck
 from ..stage import measure
 from ..stage.network import GROUND, Element, Pwl, Stage
-from ..stage.solver import Options, Watch, operating_point, solve
+from ..stage.solver import Options, Watch, movement, operating_point, solve
 from .logic import function_text, sensitised_arcs, truth_table, vectors
 
 ROOT = Path(__file__).resolve().parents[2]
 GRIDS = ROOT / "cells" / "grids"
 EXTRACTED = ROOT / "build" / "extracted"
 LEAKAGE_DECK = ROOT / "decks" / "leakage_op.sp"
+
+# leakage gmin, and the agreement of every state with a tenth of it
+LEAKAGE_GMIN      = 1e-18
+LEAKAGE_AGREEMENT = 0.01
+LEAKAGE_FLOOR     = 1e-15
 
 EDGES = ("rise", "fall")
 
@@ -147,7 +152,7 @@ def batch_stage(cell, models, header, arcs, inputs, outputs, slew, edge, loads, 
 
     stage = Stage(cell, models, vdd, drives, load, members=len(members), folded=folded)
     edges = {output: [arc.edges(edge)[output] for arc, _ in members] for output in outputs}
-    return stage, Watch(edges=edges), members
+    return stage, Watch(edges=edges, quiet=True), members
 
 
 def end_state(stage, result, options):
@@ -160,23 +165,27 @@ def end_state(stage, result, options):
 
 
 def settled_points(stage, result, members, edge, options):
-    """Per member, the first sample after its last input corner from which every output stays settled."""
+    """Per member, the first sample after its last input corner from which every output stays
+    within the settle band of its rail and no node moves by more than that band in quiet_time."""
     times = result.times
     last_corner = np.searchsorted(times, stage.corners()[-1] * (1.0 - 1e-12))
+    band = options.settle * stage.vdd
+    unknown = slice(stage.fixed_count, stage.count)
+    moving = movement(times, result.voltages[:, :, unknown], options.quiet_time) > band
     points = []
     for number, (arc, _) in enumerate(members):
-        band = []
+        outside = [moving[number]]
         for output, out_edge in arc.edges(edge).items():
             wave = result.voltages[number, :, stage.index[output]]
             if out_edge is None:
                 target = stage.vdd if wave[0] > stage.vdd / 2.0 else 0.0
             else:
                 target = stage.vdd if out_edge == "rise" else 0.0
-            band.append(np.abs(wave - target) > options.settle * stage.vdd)
-        outside = np.flatnonzero(np.any(band, axis=0))
-        point = max(last_corner, outside[-1] + 1 if len(outside) else 0)
+            outside.append(np.abs(wave - target) > band)
+        late = np.flatnonzero(np.any(outside, axis=0))
+        point = max(last_corner, late[-1] + 1 if len(late) else 0)
         if point >= len(times):
-            raise CharacteriseError(f"{stage.cell.name}: {arc.label} has not settled when its solve ends")
+            raise CharacteriseError(f"{stage.cell.name}: {arc.label} has not come to rest when its solve ends")
         points.append(point)
     return np.array(points)
 
@@ -202,11 +211,11 @@ def measure_batch(stage, result, members, header, edge, options=Options()):
         charge = result.charges[number, point, supplies].sum()
 
         # Charge still owed to a rising output, its whole node capacitance times the rest of its
-        # swing. Left out are the rest of the internal nodes' swing and the share of the output's
-        # charge that returns through its capacitance to VPWR and VPB, below 0.03 fJ on a rising
-        # output of inv_1 or nor3_4. The count stops here on purpose. On a falling output of
-        # nor3_4 with A or B rising, the pfet stack nodes sit near 0.9 V when Y has settled and
-        # decay for hundreds of ns, so a later stop would measure another window.
+        # swing. Left out is the share of the output's charge that returns through its
+        # capacitance to VPWR and VPB, below 0.03 fJ on a rising output of inv_1 or nor3_4.
+        # Nodes that discharge by sub-threshold conduction (the pfet stack of nor3_4) go on
+        # drawing from VPB for microseconds at a rate far below the settle band, and that tail
+        # is left out.
         for output, output_edge in arc.edges(edge).items():
             node = stage.index[output]
             if output_edge == "rise":
@@ -245,29 +254,44 @@ def leakage(cell, header, inputs, runs):
             sources.append(f"vin_{port.lower()} {port} 0 0")
     supplies = [p for p in cell.ports if SUPPLY_PORTS.get(p) == "vdd"]
     steps = []
-    for number, row in enumerate(rows):
-        for pin, value in row.items():
-            steps.append(f"alter vin_{pin.lower()} dc = {value * header.vdd:g}")
-        steps.append("op")
-        fields = " ".join(f"$&i(vs_{p.lower()})" for p in supplies)
-        steps.append(f"echo navolt_leakage {number} {fields}")
+    for label, gmin in (("navolt_leakage", LEAKAGE_GMIN), ("navolt_check", LEAKAGE_GMIN / 10.0)):
+        steps.append(f"option gmin={gmin:g}")
+        for number, row in enumerate(rows):
+            for pin, value in row.items():
+                steps.append(f"alter vin_{pin.lower()} dc = {value * header.vdd:g}")
+            steps.append("op")
+            fields = " ".join(f"$&i(vs_{p.lower()})" for p in supplies)
+            steps.append(f"echo {label} {number} {fields}")
     text = LEAKAGE_DECK.read_text() % {
         "model_library": kit.model_library(),
         "netlist": netlist_path(cell.name).resolve(),
         "temperature": f"{header.temperature:g}",
+        "gmin": f"{LEAKAGE_GMIN:g}",
         "sources": "\n".join(sources),
         "instance": f"xdut {' '.join(cell.ports)} {cell.name}",
         "steps": "\n".join(steps),
     }
     stdout = run_deck(text, runs, name="leakage")
-    found = {}
-    for match in re.finditer(r"^navolt_leakage (\d+) (.+)$", stdout, re.MULTILINE):
-        currents = [float(word) for word in match.group(2).split()]
+    found = {"navolt_leakage": {}, "navolt_check": {}}
+    for match in re.finditer(r"^(navolt_leakage|navolt_check) (\d+) (.+)$", stdout, re.MULTILINE):
+        try:
+            currents = [float(word) for word in match.group(3).split()]
+        except ValueError as error:
+            raise CharacteriseError(f"{cell.name}: leakage line not understood: {match.group(0)!r}") from error
         # current enters each supply source at its + node, so leakage is its negative
-        found[int(match.group(1))] = -header.vdd * sum(currents)
-    if len(found) != len(rows):
-        raise CharacteriseError(f"{cell.name}: leakage run gave {len(found)} of {len(rows)} states")
-    return [(row, found[number]) for number, row in enumerate(rows)]
+        found[match.group(1)][int(match.group(2))] = -header.vdd * sum(currents)
+    for label, values in found.items():
+        if sorted(values) != list(range(len(rows))):
+            raise CharacteriseError(f"{cell.name}: leakage run gave {len(values)} of {len(rows)} states ({label})")
+
+    # a state that still moves with gmin is not the devices' own leakage
+    for number, row in enumerate(rows):
+        power, check = found["navolt_leakage"][number], found["navolt_check"][number]
+        if abs(power - check) > max(LEAKAGE_AGREEMENT * abs(check), LEAKAGE_FLOOR):
+            raise CharacteriseError(
+                f"{cell.name}: leakage of {row} is {power * 1e12:.4g} pW at gmin {LEAKAGE_GMIN:g} S and "
+                f"{check * 1e12:.4g} pW at a tenth of it, more than {100 * LEAKAGE_AGREEMENT:g} % apart")
+    return [(row, found["navolt_leakage"][number]) for number, row in enumerate(rows)]
 
 
 def layout_area(cell):

@@ -13,7 +13,7 @@ from ..devices.netlist import SUPPLY_PORTS, NetlistError, pin_directions, read_c
 from ..spice import SpiceError, read_raw, run_deck
 from ..stage.network import GROUND, Element
 from ..stage.reference import deck_text
-from ..stage.solver import Options
+from ..stage.solver import Options, movement
 from .characterise import CharacteriseError, netlist_path, read_grid
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -21,6 +21,7 @@ RUNS = ROOT / "build" / "runs" / "check_energy"
 
 BOUND_PCT = 5.0
 SETTLE = Options().settle
+QUIET  = Options().quiet_time
 STOP_TRANSITIONS = 12
 STOP_ROUNDS = 3
 STOP_GROWTH = 4.0
@@ -169,12 +170,15 @@ def read_points(path, grids=read_grid):
 # ngspice
 # ==============================================================================
 
-def settled_index(values, rail, vdd):
-    """First sample from which the waveform stays within SETTLE of its rail, or None."""
-    outside = np.flatnonzero(np.abs(np.asarray(values) - rail) > SETTLE * vdd)
-    if len(outside) and outside[-1] == len(values) - 1:
+def settled_index(wave, rail, vdd, start):
+    """First sample from the input's last corner on from which the output stays within SETTLE of
+    its rail and no node moves by more than that over QUIET, or None if the run ends first."""
+    band = SETTLE * vdd
+    moving = movement(wave["time"], wave["nodes"][None], QUIET)[0] > band
+    outside = np.flatnonzero(moving | (np.abs(np.asarray(wave["output"]) - rail) > band))
+    if len(outside) and outside[-1] == len(wave["time"]) - 1:
         return None
-    return int(outside[-1]) + 1 if len(outside) else 0
+    return max(start, int(outside[-1]) + 1 if len(outside) else 0)
 
 
 def transient(cell, header, point, stop, folder):
@@ -195,15 +199,19 @@ def transient(cell, header, point, stop, folder):
         else:
             raise EnergyError(f"{point.cell} {point.arc}: when leaves input {pin} open")
     load = [Element("c", point.output, GROUND, point.load)]
-    text = deck_text(cell, netlist_path(cell.name), header, drives, load, stop, [point.output])
+    outputs = [port for port in cell.signal_ports if port not in inputs]
+    inner = [f"xdut.{node}" for node in cell.nodes if node not in cell.ports]
+    text = deck_text(cell, netlist_path(cell.name), header, drives, load, stop, outputs + inner)
     run_deck(text, folder, name="stage")
     vectors = read_raw(Path(folder) / "stage.raw")[-1]["vectors"]
 
     wave = {"time": np.real(vectors.get("time", [])), "output": None, "current": 0.0}
-    key = f"v({point.output.lower()})"
-    if key not in vectors or not len(wave["time"]):
-        raise EnergyError(f"{point.cell} {point.arc}: {folder} holds no time or {key}")
-    wave["output"] = np.real(vectors[key])
+    keys = [f"v({node.lower()})" for node in outputs + inner]
+    missing = [key for key in keys if key not in vectors]
+    if missing or not len(wave["time"]):
+        raise EnergyError(f"{point.cell} {point.arc}: {folder} holds no time or {', '.join(missing)}")
+    wave["output"] = np.real(vectors[f"v({point.output.lower()})"])
+    wave["nodes"] = np.stack([np.real(vectors[key]) for key in keys], axis=-1)
     for port in cell.ports:
         if SUPPLY_PORTS.get(port) != "vdd":
             continue
@@ -229,19 +237,15 @@ def reference_pair(cell, header, rise, fall, folder, run=transient):
                 wave = run(cell, header, point, stop, Path(folder) / point.edge)
             except SpiceError as error:
                 raise EnergyError(f"{point.cell} {point.arc} {point.edge}: ngspice failed, {error}") from error
-            index = settled_index(wave["output"], rail, vdd)
+            index = settled_index(wave, rail, vdd, int(np.searchsorted(wave["time"], ramp)))
             if index is not None:
                 break
             stop *= STOP_GROWTH
         else:
             raise EnergyError(
                 f"{point.cell} {point.arc} {point.edge}: output is {wave['output'][-1]:.6f} V at "
-                f"{wave['time'][-1] * 1e9:.3g} ns, not settled within {SETTLE:g} of the rail "
-                f"after {STOP_ROUNDS} runs")
-        # The charge is taken up to the point at which the output has settled, as navolt takes
-        # it, because the stack nodes of nor3_4 keep drawing from VPB for hundreds of ns after
-        # Y settles, so a later end would measure a different window, not a better figure.
-        index = max(index, int(np.searchsorted(wave["time"], ramp)))
+                f"{wave['time'][-1] * 1e9:.3g} ns, not settled within {SETTLE:g} of the rail with every "
+                f"node at rest after {STOP_ROUNDS} runs")
         waves[point.edge] = (wave, index, ramp)
 
     # the end state of each edge is the start state of the other

@@ -38,11 +38,13 @@ class Watch:
     last_levels gives, per edge, the share of the swing past which a switching output
     has crossed all of its thresholds. An output named in free may leave its rail and
     come back (a pulse); it is not held to the static limits and ends the solve only
-    once it has settled at the rail it started on and no node would leave the settle
-    band within quiet_time at its present rate.
+    once it has settled at the rail it started on. With quiet set, or with a free
+    output, the solve also waits until no node has moved by more than the settle band
+    over the last quiet_time.
     """
     edges: dict = field(default_factory=dict)
     free: tuple = ()
+    quiet: bool = False
     last_levels: dict = field(default_factory=lambda: {"rise": 0.8, "fall": 0.2})
     middle: float = 0.5
 
@@ -136,6 +138,24 @@ def lte_estimate(history, formula):
         return step ** 2 * np.max(np.abs(second[-1]))
     third = (second[1:] - second[:-1]) / (times[3:] - times[:-3])[:, None, None]
     return step ** 3 / 2.0 * np.max(np.abs(third[-1]))
+
+
+def movement(times, voltages, span):
+    """Per member and sample, the largest change of any node over the span before it.
+
+    voltages is (members, samples, nodes). Samples less than a span from the start read
+    infinite, so that they never count as at rest.
+    """
+    times = np.asarray(times, dtype=float)
+    back = times - span
+    before = np.clip(np.searchsorted(times, back, side="right") - 1, 0, len(times) - 1)
+    after = np.minimum(before + 1, len(times) - 1)
+    gap = times[after] - times[before]
+    share = np.where(gap > 0.0, (back - times[before]) / np.where(gap > 0.0, gap, 1.0), 0.0)
+    earlier = voltages[:, before] + share[None, :, None] * (voltages[:, after] - voltages[:, before])
+    moved = np.max(np.abs(voltages - earlier), axis=-1)
+    moved[:, back < times[0]] = np.inf
+    return moved
 
 
 def solve(stage, watch, options=Options(), start=None):
@@ -286,10 +306,13 @@ def solve(stage, watch, options=Options(), start=None):
                 for state in outputs.values()
             )
             # A free output can be back at its rail while an inner stage is still on its way
-            # to move it again, so every node must also be too slow to leave the band soon.
-            if settled and watch.free:
-                rate = np.max(np.abs(stored[-1][:, unknown] - stored[-2][:, unknown])) / step
-                settled = rate * options.quiet_time <= options.settle * stage.vdd
+            # to move it again, so every node must also have come to rest.
+            if settled and (watch.free or watch.quiet):
+                back = time - options.quiet_time
+                first = max(0, int(np.searchsorted(times, back, side="right")) - 1)
+                moved = movement(times[first:], np.stack(stored[first:], axis=1)[:, :, unknown],
+                                 options.quiet_time)[:, -1]
+                settled = back >= corners[-1] and np.all(moved <= options.settle * stage.vdd)
             if settled:
                 break
 
