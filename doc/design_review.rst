@@ -295,16 +295,17 @@ architecture. The table below gives each with its fix and the test or run that c
        output is added. With the bulk rows of R7 as well, the last column of inv_1's
        rise_power lies within 0.996 to 1.013 of the one before it (first row 7.442 fJ, then
        7.444 fJ), and nor3_4's within 0.990 to 1.011.
-     - ``navolt check-energy`` (row R7); tests/test_energy.py (a light member's energy with
-       and without a heavier member beside it within 1 %, the top load against a solve settled
-       to 1e-5, a rising output by hand).
+     - ``navolt check-energy`` (rows R7 and R10); tests/test_energy.py (a light member's
+       energy with and without a heavier member beside it within 1 %, the top load against a
+       solve settled to 1e-5, a rising output by hand).
    * - R5
      - leakage was taken at ngspice's default gmin of 1e-12 S across every junction: nor3_4
        with A&!B&!C read 50.32 pW, where the devices leak 0.4445 pW.
      - medium
-     - the leakage deck sets gmin to 1e-15 S. The cell's leakage stays the mean of its states.
+     - the leakage deck sets gmin to 1e-15 S, and to 1e-18 S after row R13. The cell's
+       leakage stays the mean of its states.
      - tests/test_decks.py (the generated deck holds the option); doc/results.rst, section 7,
-       both figures for every state of nor3_4.
+       the figures for every state of nor3_4.
    * - R6
      - eighteen modules side by side, with about ten more to come, and nothing said which use
        case a module serves or what it may import.
@@ -321,7 +322,7 @@ architecture. The table below gives each with its fix and the test or run that c
      - high
      - each device's bulk row is the negative sum of its gate, drain and source rows. The bulk
        is a supply in every cell, so delays and slews are unchanged (tables identical), and
-       every point of check-energy lies within 0.81 %.
+       every point of check-energy lay within 0.81 %.
      - tests/test_solver.py ``test_every_column_of_the_capacitance_matrix_balances``;
        ``navolt check-energy`` in ``make test``.
    * - R8
@@ -342,3 +343,47 @@ architecture. The table below gives each with its fix and the test or run that c
        before the output's delay crossing, so a negative delay is reported.
      - tests/test_command.py ``test_negative_delay_is_reported`` and the pairing cases in both
        orders.
+
+6 Findings of the review of the repairs
+=======================================
+
+One reviewer who had no part in the repairs read the statement of work, the plan and the
+changed code, worked cases through them with navolt and ngspice runs, and reported the four
+faults below. The reviewer found no fault in the bulk rows of R7 or in the bench of R1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - the charge was counted until the outputs had settled, while the pfet stack of nor3_4
+       was still moving. nor3_4 A rising at 5 ps into 0.5 fF: fall_power 8.73 fJ against
+       13.39 fJ drawn in ngspice within 1 us, and the table's rise plus fall 6.4 % below a full
+       ngspice cycle with 1 us holds. fall_power grew by up to 8 % over the heaviest loads,
+       whose outputs settle later.
+     - high
+     - a batch ends, and its charge is read, where every output has settled and no node has
+       moved by more than the settle band (1.8 mV) in the last 100 ps. check-energy saves every
+       node in ngspice and stops its count by the same rule. fall_power of nor3_4 at 5 ps is
+       now flat over the loads (10.84 to 10.85 fJ). The sub-threshold tail after that point is
+       left out and stated with its size: 9.06 fJ in the table against 11.64 fJ within 1 us
+       at 212.1 ps and 180 fF, and a full cycle 3.3 % above the table's sum.
+     - tests/test_solver.py ``test_a_quiet_watch_waits_for_a_slow_inner_node`` and
+       ``test_movement_over_the_span_before_each_sample``; tests/test_energy.py
+       ``test_an_inner_node_still_moving_holds_the_settled_point``; ``navolt check-energy``;
+       doc/results.rst, section 8.
+   * - R13
+     - at gmin 1e-15 S nor3_4 with A&!B&!C reads 0.4445 pW, against 0.3964 pW at 1e-19 S
+       (12 % high), and !A&B&!C and A&B&!C 6 % high. Only the cell mean had been checked.
+     - low
+     - the leakage deck takes every state at 1e-18 S and again at 1e-19 S, and characterise
+       fails when any state moves by more than 1 % between them. nor3_4's states now agree
+       within 0.12 %.
+     - tests/test_decks.py (a state 1 % apart passes and just past it fails, in both
+       directions, a missing state and a garbled line fail); every run of characterise.
+

@@ -155,15 +155,19 @@ The leakage power of an input state is the supply power of an ngspice operating 
 the extracted cell, and cell_leakage_power is the mean over all states. ngspice places its
 gmin conductance across every junction. At its default of 1e-12 S the current through it is
 larger than the leakage of the devices themselves in every state of nor3_4, and an operating
-point at the default gmin reports up to 113 times the leakage of a state. A Liberty leakage
-figure must be the leakage of the devices, so the leakage deck sets gmin to 1e-15 S.
+point at the default gmin reports up to 127 times the leakage of a state. At 1e-15 S it still
+adds 12 % to A&!B&!C. A Liberty leakage figure must be the leakage of the devices, so the
+leakage deck takes every state at 1e-18 S and again at 1e-19 S, and characterise fails when
+any state moves by more than 1 % between the two.
 
-The table below gives the leakage of nor3_4 in every state at both gmin values. The 1e-15 S
-column is the leakage_power that ``navolt characterise nor3_4`` wrote at commit 95b390b. The
-1e-12 S column comes from the same leakage step (``navolt.library.characterise.leakage``),
-called once from Python on the tree of the leakage change with a copy of the deck whose gmin
-line reads 1e-12. signoff's leakage items of the run at 95b390b give the same two figures for
-A&!B&!C (50.32 pW and 0.4445 pW) and !A&!B&C (23.79 pW and 10.84 pW).
+The table below gives the leakage of nor3_4 in every state at three gmin values. The
+1e-18 S column is the leakage_power that ``navolt characterise nor3_4`` wrote in the run of
+this section's commit, whose 1e-19 S figures lie within 0.12 % of it. The 1e-15 S column is
+the leakage_power written at commit 95b390b. The 1e-12 S column comes from the same leakage
+step (``navolt.library.characterise.leakage``), called once from Python with a copy of the
+deck whose gmin line reads 1e-12. signoff's leakage items of the run at 95b390b give the
+same 1e-12 S and 1e-15 S figures for A&!B&!C (50.32 pW and 0.4445 pW) and !A&!B&C
+(23.79 pW and 10.84 pW).
 
 .. list-table::
    :header-rows: 1
@@ -171,45 +175,55 @@ A&!B&!C (50.32 pW and 0.4445 pW) and !A&!B&C (23.79 pW and 10.84 pW).
    * - state
      - gmin 1e-12 S (pW)
      - gmin 1e-15 S (pW)
+     - gmin 1e-18 S (pW)
    * - !A&!B&!C
      - 41.33
      - 2.489
+     - 2.450
    * - !A&!B&C
      - 23.79
      - 10.84
+     - 10.83
    * - !A&B&!C
      - 32.18
      - 0.528
+     - 0.499
    * - !A&B&C
      - 23.79
      - 10.81
+     - 10.80
    * - A&!B&!C
      - 50.32
      - 0.4445
+     - 0.3968
    * - A&!B&C
      - 23.79
      - 10.81
+     - 10.80
    * - A&B&!C
      - 32.18
      - 0.514
+     - 0.4835
    * - A&B&C
      - 23.78
      - 10.81
+     - 10.80
    * - cell mean
      - 31.39
      - 5.907
+     - 5.882
 
 8 Internal energy
 =================
 
 rise_power and fall_power hold the energy drawn from VPWR and VPB less the leakage of the
-start and end input states, taken to the point at which every output has settled within
-0.1 % of its rail, with the charge still owed to a rising output added. The load's C V^2 is
-taken off a rising output. ``navolt check-energy`` runs ngspice on the extracted cell at the
-middle slew and the top load of every timing group, for both output edges, takes the supply
-charge to the point at which the output has settled within the same band, and compares.
-The bound is 5 % of the ngspice figure. The table below comes from ``make check-energy`` at
-commit 95b390b on this machine.
+start and end input states. The charge is counted until every output lies within 0.1 % of
+its rail and no node of the cell has moved by more than that band (1.8 mV) over the last
+100 ps, and the charge still owed to a rising output is added. The load's C V^2 is taken off
+a rising output. ``navolt check-energy`` runs ngspice on the extracted cell at the middle
+slew and the top load of every timing group, for both output edges, saves every node, counts
+the supply charge by the same rule and compares. The bound is 5 % of the ngspice figure.
+The table below comes from ``make check-energy`` on the code of commit 16fa0a5.
 
 .. list-table::
    :header-rows: 1
@@ -251,9 +265,9 @@ commit 95b390b on this machine.
      - fall
      - 212.1
      - 180
-     - 7.7454
-     - 7.7460
-     - -0.01 %
+     - 9.0599
+     - 9.0352
+     - 0.27 %
    * - nor3_4
      - B to Y, !A&!C
      - rise
@@ -267,9 +281,9 @@ commit 95b390b on this machine.
      - fall
      - 212.1
      - 180
-     - 2.8026
-     - 2.7800
-     - 0.81 %
+     - 3.2839
+     - 3.2676
+     - 0.50 %
    * - nor3_4
      - C to Y, !A&!B
      - rise
@@ -283,16 +297,18 @@ commit 95b390b on this machine.
      - fall
      - 212.1
      - 180
-     - -2.0259
-     - -2.0298
-     - 0.19 %
+     - -2.0227
+     - -2.0267
+     - 0.20 %
 
-A falling output of nor3_4 with A or B switching leaves the pfet stack nodes near 0.9 V when
-Y has settled, and they decay by sub-threshold conduction for hundreds of ns while drawing
-from VPB. Their share of the energy therefore depends on where the count stops, and
-fall_power grows by up to 8 % over the heaviest loads, whose outputs settle later. Both sides
-of the check stop at the same settled point, so the comparison is of the model, not of the
-window.
+A falling output of nor3_4 with A or B switching leaves the pfet stack nodes near 0.9 V, and
+they go on falling by sub-threshold conduction for microseconds, drawing from VPB at a rate
+far below the band. That tail is left out of fall_power. In an ngspice run of the design
+review (A rising at 212.1 ps into 180 fF, then held), the supply drew 8.64 fJ within 2 ns of
+the edge, 10.11 fJ within 20 ns and 11.64 fJ within 1 us, against the table's 9.06 fJ. A full
+cycle with both levels held for 1 us drew 67.64 fJ, and the table's rise and fall add up to
+65.38 fJ, which is 3.3 % less. Where nor3_4 holds its inputs for much longer than a few ns
+between edges, its internal energy is that much higher than the tables give.
 
 9 CI
 ====
