@@ -11,7 +11,7 @@ import pytest
 from navolt import cli, kit
 from navolt.devices.netlist import read_cell
 from navolt.stage import measure
-from navolt.stage.command import (CommandError, Request, cause_of, edge_rows, number, read_pwl,
+from navolt.stage.command import (CommandError, InputEdge, Request, cause_of, edge_rows, number, read_pwl,
                                   read_request, solve_request, table_text)
 from navolt.stage.network import GROUND, OVERSHOOT, Element, Pwl, Stage
 from navolt.stage.solver import Options, SolveError, Watch, solve
@@ -23,6 +23,12 @@ VDD = 1.8
 
 # inv_1 pulse: up from 0 to 100 ps, down from 300 to 400 ps
 PULSE = "A=0 0 100p 1.8 300p 1.8 400p 0"
+
+# fa_1 with B high and CIN low, so that COUT follows A and SUM is its inverse
+FULL_ADDER = ["A=0 0 10p 1.8 150p 1.8 160p 0", "B=1.8", "CIN=0"]
+
+# inv_1 input with a shoulder at 1.4 V, whose 80 % crossing comes 476 ps before its fall
+SHOULDER = "A=0 0 10p 1.8 20p 1.8 25p 1.4 500p 1.4 510p 0"
 
 
 @pytest.fixture(scope="module")
@@ -50,25 +56,35 @@ def run(header, models, monkeypatch, capsys):
 
 def table_rows(text):
     lines = text.strip().splitlines()
-    assert lines[0].split()[:2] == ["output", "edge"]
+    assert lines[0].split()[:2] == ["output", "edge"] and lines[0].split()[-1] == "note"
+
+    def value(word):
+        return None if word == "-" else float(word)
+
     rows = []
     for line in lines[1:]:
         words = line.split()
-        rows.append({"output": words[0], "edge": words[1], "at": float(words[2]), "from": float(words[3]),
-                     "to": float(words[4]), "slew": float(words[5]),
-                     "delay": None if words[6] == "-" else float(words[6]), "input": words[7]})
+        assert len(words) == 9, line
+        rows.append({"output": words[0], "edge": words[1], "at": float(words[2]), "from": value(words[3]),
+                     "to": value(words[4]), "slew": value(words[5]), "delay": value(words[6]),
+                     "input": words[7], "note": words[8]})
     return rows
 
 
 class Waves:
-    """Solver result stand-in with given waveforms."""
+    """Solver result stand-in with given waveforms and a logic function for the DC levels of Y."""
 
-    def __init__(self, times, **nodes):
+    def __init__(self, times, logic=None, **nodes):
         self.times = np.asarray(times, dtype=float) * PS
+        self.logic = logic
         self.nodes = {name: np.array([values], dtype=float) for name, values in nodes.items()}
 
     def node(self, name):
         return self.nodes[name]
+
+    def levels(self, points):
+        high = [{pin: value > VDD / 2.0 for pin, value in point.items()} for point in points]
+        return {"Y": np.array([self.logic(**point) for point in high], dtype=float) * VDD}
 
 
 # ==============================================================================
@@ -253,64 +269,178 @@ def test_garbled_numbers_fail(token, quantity):
 # ==============================================================================
 
 TIMES = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 200.0]
+HIGH = [0, VDD, VDD, VDD, VDD, VDD, VDD, VDD]
+LATER_HIGH = [0, 0, VDD, VDD, VDD, VDD, VDD, VDD]
+Y_RISE = [0, 0, 0, 0, VDD, VDD, VDD, VDD]
+Y_FALL = [VDD, VDD, VDD, VDD, 0, 0, 0, 0]
 
 
-def rows_of(header, **nodes):
+def both(**pins):
+    return all(pins.values())
+
+
+def either(**pins):
+    return any(pins.values())
+
+
+def neither(**pins):
+    return not any(pins.values())
+
+
+def rows_of(header, logic=None, **nodes):
     inputs = [name for name in nodes if name != "Y"]
     request = Request(cell=None, inputs=inputs, outputs=["Y"], drives={}, load=[])
-    return edge_rows(Waves(TIMES, **nodes), request, header, VDD)
+    return edge_rows(Waves(TIMES, logic, **nodes), request, header, VDD)
+
+
+def input_edge(start, mark, pin):
+    return InputEdge(pin=pin, edge="rise", start=start, mark=mark, end=mark, left=0.0, reached=VDD)
 
 
 @pytest.mark.parametrize("first, second, source", [("A", "B", "B"), ("B", "A", "A")])
 def test_delay_from_the_later_of_two_inputs(first, second, source, header):
-    ramps = {first: [0, VDD, VDD, VDD, VDD, VDD, VDD, VDD], second: [0, 0, VDD, VDD, VDD, VDD, VDD, VDD]}
-    rows = rows_of(header, Y=[0, 0, 0, 0, VDD, VDD, VDD, VDD], **ramps)
+    rows = rows_of(header, both, Y=Y_RISE, **{first: HIGH, second: LATER_HIGH})
     assert [(row.edge, row.source) for row in rows] == [("rise", source)]
     assert rows[0].delay == pytest.approx(20.0 * PS, rel=1e-12)
 
 
+# either input alone raises Y, so the later one finds it high already
+@pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
+def test_delay_from_the_earlier_of_two_inputs_that_either_switch(first, second, header):
+    rows = rows_of(header, either, Y=Y_RISE, **{first: HIGH, second: LATER_HIGH})
+    assert [(row.edge, row.source) for row in rows] == [("rise", first)]
+    assert rows[0].delay == pytest.approx(30.0 * PS, rel=1e-12)
+
+
+# nor3_4 with A high before B rises: B's rise cannot move Y, which is already low
+@pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
+def test_an_input_that_cannot_move_the_output_is_passed_over(first, second, header):
+    rows = rows_of(header, neither, Y=Y_FALL, **{first: HIGH, second: LATER_HIGH})
+    assert [(row.edge, row.source) for row in rows] == [("fall", first)]
+    assert rows[0].delay == pytest.approx(30.0 * PS, rel=1e-12)
+
+
+# fa_1 COUT follows A, and rises only after A has started to fall
+def test_an_input_edge_that_moves_the_output_the_other_way_is_passed_over(header):
+    rows = rows_of(header, lambda A: A, A=[0, VDD, VDD, 0, 0, 0, 0, 0], Y=Y_RISE)
+    assert [(row.edge, row.source) for row in rows] == [("rise", "A")]
+    assert rows[0].delay == pytest.approx(30.0 * PS, rel=1e-12)
+
+
+# inv_1 input that steps down to 1.4 V at 20 to 30 ps and falls at 60 to 200 ps, so that
+# its 80 % crossing at 29 ps comes 81 ps before its delay crossing
+def test_a_shoulder_does_not_start_the_falling_edge(header):
+    rows = rows_of(header, lambda A: not A, A=[0, VDD, VDD, 1.4, 1.4, 1.4, 1.4, 0],
+                   Y=[VDD, VDD, VDD, VDD, 0, 0, 0, VDD])
+    fall_mark = (60.0 + 0.5 / 1.4 * 140.0) * PS
+    assert [(row.edge, row.source) for row in rows] == [("fall", "A"), ("rise", "A")]
+    assert rows[0].delay == pytest.approx(30.0 * PS, rel=1e-12)
+    assert rows[1].delay == pytest.approx(rows[1].mark - fall_mark, rel=1e-12)
+
+
+# A ramps over 0 to 40 ps, B over 10 to 20 ps, so A is still rising when B starts
+@pytest.mark.parametrize("slow, fast", [("A", "B"), ("B", "A")])
+@pytest.mark.parametrize("logic, decides, delay", [(both, "fast", 30.0), (either, "slow", 25.0)])
+def test_an_input_still_on_its_edge_is_held_at_the_level_it_reaches(slow, fast, logic, decides, delay, header):
+    ramps = {slow: [0, 0.45, 0.9, 1.35, VDD, VDD, VDD, VDD], fast: LATER_HIGH}
+    rows = rows_of(header, logic, Y=[0, 0, 0, 0, 0, VDD, VDD, VDD], **ramps)
+    assert [row.source for row in rows] == [slow if decides == "slow" else fast]
+    assert rows[0].delay == pytest.approx(delay * PS, rel=1e-12)
+
+
+# identical ramps: neither input alone moves Y in the first case, and each one alone
+# does in the second
+@pytest.mark.parametrize("logic", [both, either])
+def test_inputs_that_start_together_switch_together(logic, header):
+    rows = rows_of(header, logic, A=HIGH, B=HIGH, Y=Y_RISE)
+    assert [(row.source, row.delay) for row in rows] == [("A", pytest.approx(30.0 * PS, rel=1e-12))]
+
+
+# Y's DC level with A high just past and just short of its 50 % threshold
+@pytest.mark.parametrize("level, source", [(0.51, "A"), (0.49, None)])
+def test_the_dc_level_must_cross_the_delay_threshold(level, source, header):
+    rows = rows_of(header, lambda A: level if A else 0.0, A=HIGH, Y=Y_RISE)
+    assert rows[0].source == source
+
+
 @pytest.mark.parametrize("edges, time, expected", [
-    ([(10.0, 12.0, "A"), (20.0, 22.0, "B")], 30.0, (20.0, 22.0, "B")),
-    ([(20.0, 22.0, "A"), (10.0, 12.0, "B")], 30.0, (20.0, 22.0, "A")),
-    ([(10.0, 12.0, "A"), (20.0, 22.0, "B")], 15.0, (10.0, 12.0, "A")),
-    ([(20.0, 22.0, "A"), (10.0, 12.0, "B")], 15.0, (10.0, 12.0, "B")),
-    ([(10.0, 12.0, "A"), (20.0, 22.0, "B")], 20.0, (10.0, 12.0, "A")),
-    ([(10.0, 40.0, "A")], 30.0, (10.0, 40.0, "A")),
+    ([(10.0, 12.0, "A"), (20.0, 22.0, "B")], 30.0, "B"),
+    ([(20.0, 22.0, "A"), (10.0, 12.0, "B")], 30.0, "A"),
+    ([(10.0, 12.0, "A"), (20.0, 22.0, "B")], 15.0, "A"),
+    ([(20.0, 22.0, "A"), (10.0, 12.0, "B")], 15.0, "B"),
+    ([(10.0, 12.0, "A"), (20.0, 22.0, "B")], 20.0, "A"),
+    ([(10.0, 12.0, "A"), (10.0, 14.0, "B")], 30.0, "B"),
+    ([(10.0, 14.0, "A"), (10.0, 12.0, "B")], 30.0, "A"),
+    ([(10.0, 40.0, "A")], 30.0, "A"),
     ([(10.0, 12.0, "A")], 10.0, None),
 ])
 def test_the_cause_is_the_input_edge_that_started_last(edges, time, expected):
-    assert cause_of(edges, time) == expected
+    cause = cause_of([input_edge(*edge) for edge in edges], time)
+    assert (cause and cause.pin) == expected
 
 
 def test_input_after_the_output_leaves_the_delay_blank(header):
-    rows = rows_of(header, A=[0, 0, 0, 0, 0, VDD, VDD, VDD], Y=[0, 0, 0, 0, VDD, VDD, VDD, VDD])
+    rows = rows_of(header, lambda A: A, A=[0, 0, 0, 0, 0, VDD, VDD, VDD], Y=Y_RISE)
     assert rows[0].delay is None and rows[0].source is None
-    assert table_text(rows).splitlines()[1].split()[-2:] == ["-", "-"]
+    assert table_text(rows).splitlines()[1].split()[-3:] == ["-", "-", "-"]
 
 
-def test_runt_fails_by_output_and_edge(header):
-    with pytest.raises(CommandError, match=r"Y rise at .* ps: waveform never rises through 1.44 V"):
-        rows_of(header, A=[0] * 8, Y=[0, 0, 1.0, 0, 0, 0, 0, 0])
+def test_garbled_dc_level_fails(header):
+    with pytest.raises(CommandError, match=r"DC level of Y is not a number before the A rise at 5.000 ps"):
+        rows_of(header, lambda A: float("nan"), A=HIGH, Y=Y_RISE)
 
 
-def test_runt_before_a_full_edge_fails(header):
-    with pytest.raises(CommandError, match=r"Y rise at .* ps: turns back before its last slew threshold"):
-        rows_of(header, A=[0] * 8, Y=[0, 0, 1.0, 0, 0, VDD, VDD, VDD])
+def test_garbled_waveform_fails(header):
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        rows_of(header, lambda A: A, A=HIGH, Y=[0, 0, 0, float("nan"), VDD, VDD, VDD, VDD])
 
 
-@pytest.mark.parametrize("bump, edges", [(0.89, ["rise"]), (0.91, None)])
-def test_bump_below_the_delay_level_is_not_an_edge(bump, edges, header):
-    values = [0, 0, bump, 0, 0, VDD, VDD, VDD]
-    if edges is None:
-        with pytest.raises(CommandError, match="turns back"):
-            rows_of(header, A=[0] * 8, Y=values)
-        return
-    rows = rows_of(header, A=[0] * 8, Y=values)
-    assert [row.edge for row in rows] == edges
+# ==============================================================================
+# Runts from given waveforms
+# ==============================================================================
+
+def test_runt_is_a_row_of_its_own(header):
+    rows = rows_of(header, A=[0] * 8, Y=[0, 0, 1.0, 0, 0, 0, 0, 0])
+    assert [(row.edge, row.runt) for row in rows] == [("rise", True), ("fall", True)]
+    assert rows[0].mark == pytest.approx(19.0 * PS, rel=1e-12)
+    assert rows[1].mark == pytest.approx(21.0 * PS, rel=1e-12)
+    assert all(row.slew_first is None and row.slew_second is None and row.slew is None for row in rows)
+    table = table_rows(table_text(rows))
+    assert [(row["from"], row["to"], row["slew"], row["note"]) for row in table] == [(None, None, None, "runt")] * 2
+
+
+def test_runt_before_a_full_edge(header):
+    rows = rows_of(header, A=[0] * 8, Y=[0, 0, 1.0, 0, 0, VDD, VDD, VDD])
+    assert [(row.edge, row.runt) for row in rows] == [("rise", True), ("fall", True), ("rise", False)]
+    assert rows[2].slew_first == pytest.approx(42.0 * PS, rel=1e-12)
+    assert table_rows(table_text(rows))[2]["note"] == "-"
+
+
+@pytest.mark.parametrize("bump, runts", [(0.89, [False]), (0.91, [True, True, False])])
+def test_bump_below_the_delay_level_is_not_an_edge(bump, runts, header):
+    rows = rows_of(header, A=[0] * 8, Y=[0, 0, bump, 0, 0, VDD, VDD, VDD])
+    assert [row.runt for row in rows] == runts
 
     # the slew starts on the last rise, 40 to 50 ps
-    assert rows[0].slew_first == pytest.approx(42.0 * PS, rel=1e-12)
-    assert rows[0].slew == pytest.approx(6.0 * PS, rel=1e-12)
+    assert rows[-1].slew_first == pytest.approx(42.0 * PS, rel=1e-12)
+    assert rows[-1].slew == pytest.approx(6.0 * PS, rel=1e-12)
+
+
+# a dip just past and just short of the 20 % slew level
+@pytest.mark.parametrize("dip, runt", [(0.35, False), (0.37, True)])
+def test_dip_at_the_last_slew_level(dip, runt, header):
+    rows = rows_of(header, A=[0] * 8, Y=[VDD, VDD, dip, VDD, VDD, VDD, VDD, VDD])
+    assert [(row.edge, row.runt) for row in rows] == [("fall", runt), ("rise", runt)]
+    assert (rows[0].slew is None) == runt
+
+
+# inv_1 with A up over 0 to 10 ps and down over 20 to 30 ps, before Y is down
+def test_runt_keeps_its_delay(header):
+    rows = rows_of(header, lambda A: not A, A=[0, VDD, VDD, 0, 0, 0, 0, 0],
+                   Y=[VDD, VDD, 0.5, VDD, VDD, VDD, VDD, VDD])
+    assert [(row.edge, row.source, row.runt) for row in rows] == [("fall", "A", True), ("rise", "A", True)]
+    assert rows[0].delay == pytest.approx(rows[0].mark - 5.0 * PS, rel=1e-12)
+    assert rows[1].delay == pytest.approx(rows[1].mark - 25.0 * PS, rel=1e-12)
 
 
 def test_no_edge_is_said_so():
@@ -370,3 +500,59 @@ def test_negative_delay_is_reported(models, header):
                              "fall", header, header.vdd)
     assert expected < 0.0
     assert rows[0].delay is not None and abs(rows[0].delay - expected) <= 1e-15
+
+
+# ==============================================================================
+# Pairing and runts end to end
+# ==============================================================================
+
+def solved_rows(models, header, cell, drives, loads):
+    request = read_request(cell, drives, loads, header.vdd, EXTRACTED)
+    return edge_rows(solve_request(request, models, header.vdd), request, header, header.vdd)
+
+
+# COUT rises 23.8 ps after the start of A's fall, yet that fall can only pull it down
+def test_full_adder_cout_is_paired_with_the_rise_of_a(models, header):
+    rows = solved_rows(models, header, "fa_1", FULL_ADDER, ["SUM=20f", "COUT=5f"])
+    rise = [row for row in rows if row.output == "COUT" and row.edge == "rise"]
+    assert len(rise) == 1 and rise[0].source == "A"
+    assert abs(rise[0].delay - 173.8 * PS) <= 1.0 * PS
+
+
+# Y falls at 30.50 ps with B rising over 20 to 30 ps, and at 29.89 ps with A alone
+def test_nor3_4_credits_the_input_that_moved_y(models, header):
+    rows = solved_rows(models, header, "nor3_4", ["A=0 0 10p 1.8", "B=0 0 20p 0 30p 1.8", "C=0"], ["Y=10f"])
+    assert [(row.edge, row.source) for row in rows] == [("fall", "A")]
+    assert abs(rows[0].delay - 25.5 * PS) <= 1.0 * PS
+
+
+def test_inv_1_shoulder_credits_the_rise(models, header):
+    rows = solved_rows(models, header, "inv_1", [SHOULDER], ["Y=10f"])
+    assert [(row.edge, row.source) for row in rows] == [("fall", "A"), ("rise", "A")]
+    assert abs(rows[0].delay - 62.2 * PS) <= 1.0 * PS
+    assert rows[1].delay > 0.0
+
+
+# A rises over 0 to 10 ps and falls over 60 to 70 ps, before Y is down (ngspice: Y at 0.510 V)
+def test_runt_pulse_writes_its_csv(run, tmp_path):
+    path = tmp_path / "runt.csv"
+    code, out, _ = run("inv_1", "--drive", "A=0 0 10p 1.8 60p 1.8 70p 0", "--load", "Y=10f", "--csv", str(path))
+    assert code == 0
+    data = np.loadtxt(path, delimiter=",", skiprows=1)
+    assert abs(data[:, 2].min() - 0.510) <= 0.020
+    falls = [row for row in table_rows(out) if row["edge"] == "fall"]
+    assert len(falls) == 1 and falls[0]["note"] == "runt" and falls[0]["slew"] is None
+    assert abs(falls[0]["at"] - 48.39) <= 1.0
+
+
+# SUM dips to 0.889 V in ngspice, just past its delay threshold
+def test_full_adder_sum_runt_writes_its_csv(run, tmp_path):
+    path = tmp_path / "fa_1.csv"
+    drives = [word for drive in FULL_ADDER for word in ("--drive", drive)]
+    code, out, _ = run("fa_1", *drives, "--load", "SUM=5f", "--load", "COUT=5f", "--csv", str(path))
+    assert code == 0 and path.is_file()
+    rows = table_rows(out)
+    falls = [row for row in rows if row["output"] == "SUM" and row["edge"] == "fall"]
+    assert len(falls) == 1 and falls[0]["note"] == "runt"
+    assert abs(falls[0]["at"] - 453.669) <= 1.0
+    assert all(row["note"] == "-" for row in rows if row["output"] == "COUT")

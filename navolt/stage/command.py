@@ -5,6 +5,8 @@
 import re
 from dataclasses import dataclass
 
+import numpy as np
+
 from .. import kit
 from ..devices.netlist import SUFFIXES, SUPPLY_PORTS, pin_directions, read_cell
 from . import measure
@@ -160,6 +162,14 @@ def read_request(name, drive_texts, load_texts, vdd, folder):
 # Solve
 # ==============================================================================
 
+def dc_levels(request, models, vdd, points, options):
+    """Output voltages with the inputs held at the values of each point, a batch member each."""
+    drives = {pin: Pwl([0.0], [[point[pin]] for point in points]) for pin in request.inputs}
+    stage = Stage(request.cell, models, vdd, drives, request.load, members=len(points))
+    voltages = operating_point(stage, stage.fixed(0.0), options)
+    return {pin: voltages[:, stage.index[pin]] for pin in request.outputs}
+
+
 def watch_of(request, models, vdd, options):
     """Outputs whose DC level differs between the first and last input values switch.
 
@@ -167,39 +177,174 @@ def watch_of(request, models, vdd, options):
     their rail and back. Both levels must lie within the solver's settle band of a
     rail, because the solve ends only once every output is back inside that band.
     """
-    ends = {pin: Pwl([0.0], [[pwl.values[0, 0]], [pwl.values[0, -1]]])
-            for pin, pwl in request.drives.items()}
-    stage = Stage(request.cell, models, vdd, ends, request.load, members=2)
-    voltages = operating_point(stage, stage.fixed(0.0), options)
+    ends = [{pin: pwl.values[0, moment] for pin, pwl in request.drives.items()} for moment in (0, -1)]
+    levels = dc_levels(request, models, vdd, ends, options)
     band = options.settle * vdd
     edges, free = {}, []
     for pin in request.outputs:
-        levels = []
+        rails = []
         for member, moment in enumerate(("first", "last")):
-            value = voltages[member, stage.index[pin]]
+            value = levels[pin][member]
             if abs(value) <= band:
-                levels.append(0)
+                rails.append(0)
             elif abs(value - vdd) <= band:
-                levels.append(1)
+                rails.append(1)
             else:
                 raise CommandError(f"{request.cell.name}: {pin} rests at {value:.4f} V with the inputs "
                                    f"at their {moment} values, more than {band * 1e3:.1f} mV from a rail, "
                                    f"so the solve could not settle")
-        if levels[0] == levels[1]:
+        if rails[0] == rails[1]:
             free.append(pin)
         else:
-            edges[pin] = ["rise" if levels[1] else "fall"]
+            edges[pin] = ["rise" if rails[1] else "fall"]
     return Watch(edges=edges, free=tuple(free))
+
+
+class Solution:
+    """Transient of a request, with DC output levels of the same stage on demand."""
+
+    def __init__(self, result, request, models, vdd, options):
+        self.result = result
+        self.times = result.times
+        self.request = request
+        self.models = models
+        self.vdd = vdd
+        self.options = options
+
+    def node(self, name):
+        return self.result.node(name)
+
+    def levels(self, points):
+        return dc_levels(self.request, self.models, self.vdd, points, self.options)
 
 
 def solve_request(request, models, vdd, options=Options()):
     watch = watch_of(request, models, vdd, options)
     stage = Stage(request.cell, models, vdd, request.drives, request.load)
-    return solve(stage, watch, options)
+    return Solution(solve(stage, watch, options), request, models, vdd, options)
 
 
 # ==============================================================================
-# Edges
+# Input edges
+# ==============================================================================
+
+@dataclass
+class InputEdge:
+    pin: str
+    edge: str
+    start: float
+    mark: float
+    end: float
+    left: float
+    reached: float
+
+
+def delay_marks(times, values, header, side, vdd):
+    """Delay-threshold crossings of one waveform, each at the level of its own edge."""
+    marks = []
+    for edge in kit.EDGES:
+        level = header.delay_level(side, edge) * vdd
+        marks += [(time, edge) for time, way in measure.crossings(times, values, level) if way == edge]
+    return sorted(marks)
+
+
+def span(times, values, begin, end):
+    """Samples from begin to end, both ends interpolated."""
+    inside = (times > begin) & (times < end)
+    return (np.concatenate([[begin], times[inside], [end]]),
+            np.concatenate([[np.interp(begin, times, values)], values[inside], [np.interp(end, times, values)]]))
+
+
+def input_edges(times, values, pin, header, vdd):
+    """Every edge of an input, from the level it leaves to the level it reaches.
+
+    The start is the last crossing of the edge's first slew level since the previous
+    edge, so that an output edge that comes before the input's own delay crossing (a
+    negative delay) is still paired with it. An edge that never passed its first slew
+    level starts where the input turned.
+    """
+    marks = delay_marks(times, values, header, "input", vdd)
+    found = []
+    for position, (mark, edge) in enumerate(marks):
+        earlier = marks[position - 1][0] if position else times[0]
+        later = marks[position + 1][0] if position + 1 < len(marks) else times[-1]
+        lowest, highest = (np.argmin, np.argmax) if edge == "rise" else (np.argmax, np.argmin)
+        before_times, before_values = span(times, values, earlier, mark)
+        after_times, after_values = span(times, values, mark, later)
+        turn, top = lowest(before_values), highest(after_values)
+
+        first_level = header.slew_levels(edge)[0] * vdd
+        starts = [t for t, way in measure.crossings(times, values, first_level)
+                  if way == edge and earlier <= t <= mark]
+        found.append(InputEdge(
+            pin=pin, edge=edge, start=max(starts) if starts else float(before_times[turn]), mark=mark,
+            end=float(after_times[top]), left=float(before_values[turn]), reached=float(after_values[top]),
+        ))
+    return found
+
+
+def probe_points(result, request, inputs):
+    """Input values before and after each input edge, two points an edge.
+
+    The other inputs are held at their values at the start of the edge, except that
+    one still on its way through an edge of its own is held at the level that edge
+    reaches, and one whose edge starts at the same instant switches with it.
+    """
+    points = []
+    for edge in inputs:
+        before, after = {}, {}
+        for pin in request.inputs:
+            own = [other for other in inputs if other.pin == pin and other.start <= edge.start]
+            latest = own[-1] if own else None
+            if latest is not None and latest.start == edge.start:
+                before[pin], after[pin] = latest.left, latest.reached
+            elif latest is not None and edge.start < latest.end:
+                before[pin] = after[pin] = latest.reached
+            else:
+                before[pin] = after[pin] = float(np.interp(edge.start, result.times, result.node(pin)[0]))
+        points += [before, after]
+    return points
+
+
+def effects(result, request, inputs, header, vdd):
+    """Per input edge, the edge its change gives each output's DC level, or None.
+
+    Only a change across the output's delay threshold counts, because a change on the
+    far side of it can be a few nanovolts the same way (nor3_4, B rising with A high).
+    """
+    if not inputs:
+        return []
+    levels = result.levels(probe_points(result, request, inputs))
+    for pin in request.outputs:
+        bad = np.flatnonzero(~np.isfinite(levels[pin]))
+        if len(bad):
+            edge = inputs[bad[0] // 2]
+            moment = "after" if bad[0] % 2 else "before"
+            raise CommandError(f"DC level of {pin} is not a number {moment} the {edge.pin} {edge.edge} "
+                               f"at {edge.mark / PS:.3f} ps")
+    rise = header.delay_level("output", "rise") * vdd
+    fall = header.delay_level("output", "fall") * vdd
+    found = []
+    for number in range(len(inputs)):
+        outcome = {}
+        for pin in request.outputs:
+            before, after = levels[pin][2 * number], levels[pin][2 * number + 1]
+            outcome[pin] = "rise" if before < rise <= after else "fall" if before > fall >= after else None
+        found.append(outcome)
+    return found
+
+
+def cause_of(edges, time):
+    """The input edge that started last before the time, or None.
+
+    Of two that started together, the one with the later delay crossing is taken.
+    """
+    earlier = [edge for edge in edges if edge.start < time]
+    return max(earlier, key=lambda edge: (edge.start, edge.mark)) if earlier else None
+
+
+# ==============================================================================
+# Output edges
 # ==============================================================================
 
 @dataclass
@@ -212,36 +357,7 @@ class Edge:
     slew: float
     delay: float
     source: str
-
-
-def delay_marks(times, values, header, side, vdd):
-    """Delay-threshold crossings of one waveform, each at the level of its own edge."""
-    marks = []
-    for edge in kit.EDGES:
-        level = header.delay_level(side, edge) * vdd
-        marks += [(time, edge) for time, way in measure.crossings(times, values, level) if way == edge]
-    return sorted(marks)
-
-
-def input_edges(times, values, pin, header, vdd):
-    """(start, delay crossing, pin) of every edge of an input.
-
-    The start is the last crossing of the edge's first slew level before its delay
-    crossing, so that an output edge that comes before the input's own delay crossing
-    (a negative delay) is still paired with the input edge that caused it.
-    """
-    found = []
-    for mark, edge in delay_marks(times, values, header, "input", vdd):
-        first_level = header.slew_levels(edge)[0] * vdd
-        starts = [t for t, way in measure.crossings(times, values, first_level) if way == edge and t <= mark]
-        found.append((max(starts) if starts else mark, mark, pin))
-    return found
-
-
-def cause_of(edges, time):
-    """The input edge that started last before the time, or None."""
-    earlier = [edge for edge in edges if edge[0] < time]
-    return max(earlier, key=lambda edge: edge[0]) if earlier else None
+    runt: bool = False
 
 
 def edge_rows(result, request, header, vdd):
@@ -249,6 +365,7 @@ def edge_rows(result, request, header, vdd):
     inputs = []
     for pin in request.inputs:
         inputs += input_edges(times, result.node(pin)[0], pin, header, vdd)
+    outcomes = effects(result, request, inputs, header, vdd)
 
     rows = []
     for pin in request.outputs:
@@ -261,26 +378,36 @@ def edge_rows(result, request, header, vdd):
             # Read the edge from the last time the output left its first slew level the
             # other way, so that an earlier bump that never reached the delay level is
             # not taken as the start of this edge.
-            first_level = header.slew_levels(edge)[0] * vdd
-            back = [t for t, way in measure.crossings(times, values, first_level) if way != edge and t < time]
+            first_level, second_level = (level * vdd for level in header.slew_levels(edge))
+            passes = measure.crossings(times, values, first_level)
+            back = [t for t, way in passes if way != edge and t < time]
             if position:
                 back.append(marks[position - 1][0])
             after = max(back) if back else None
-            try:
-                found = measure.edge_times(times, values, header, edge, "output", vdd, after=after)
-                slew = measure.slew(times, values, header, edge, vdd, after=after)
-            except measure.MeasureError as error:
-                raise CommandError(f"{where}: {error}") from error
-            if found["delay"] != time:
-                raise CommandError(f"{where}: delay crossing read as {found['delay'] / PS:.3f} ps")
-            if end is not None and found["slew_second"] > end:
-                raise CommandError(f"{where}: turns back before its last slew threshold")
-            cause = cause_of(inputs, time)
+
+            # runt: a slew level missed on either side of the delay crossing
+            first = any(way == edge and (after is None or t >= after) and t <= time for t, way in passes)
+            second = any(way == edge and t >= time and (end is None or t <= end)
+                         for t, way in measure.crossings(times, values, second_level))
+            runt = not (first and second)
+            found = {"delay": time, "slew_first": None, "slew_second": None}
+            slew = None
+            if not runt:
+                try:
+                    found = measure.edge_times(times, values, header, edge, "output", vdd, after=after)
+                    slew = measure.slew(times, values, header, edge, vdd, after=after)
+                except measure.MeasureError as error:
+                    raise CommandError(f"{where}: {error}") from error
+                if found["delay"] != time:
+                    raise CommandError(f"{where}: delay crossing read as {found['delay'] / PS:.3f} ps")
+
+            causes = [input_edge for input_edge, outcome in zip(inputs, outcomes) if outcome[pin] == edge]
+            cause = cause_of(causes, time)
             rows.append(Edge(
                 output=pin, edge=edge, mark=time, slew_first=found["slew_first"],
                 slew_second=found["slew_second"], slew=slew,
-                delay=None if cause is None else time - cause[1],
-                source=None if cause is None else cause[2],
+                delay=None if cause is None else time - cause.mark,
+                source=None if cause is None else cause.pin, runt=runt,
             ))
     return rows
 
@@ -291,16 +418,20 @@ def edge_rows(result, request, header, vdd):
 
 def table_text(rows):
     titles = ("output", "edge", "delay at (ps)", "slew from (ps)", "slew to (ps)",
-              "slew (ps)", "delay (ps)", "input")
+              "slew (ps)", "delay (ps)", "input", "note")
     if not rows:
         return "no output crosses its delay threshold"
+
+    def picoseconds(value):
+        return "-" if value is None else f"{value / PS:.3f}"
+
     lines = []
     for row in rows:
-        delay = "-" if row.delay is None else f"{row.delay / PS:.3f}"
-        lines.append((row.output, row.edge, f"{row.mark / PS:.3f}", f"{row.slew_first / PS:.3f}",
-                      f"{row.slew_second / PS:.3f}", f"{row.slew / PS:.3f}", delay, row.source or "-"))
+        lines.append((row.output, row.edge, picoseconds(row.mark), picoseconds(row.slew_first),
+                      picoseconds(row.slew_second), picoseconds(row.slew), picoseconds(row.delay),
+                      row.source or "-", "runt" if row.runt else "-"))
     widths = [max(len(text) for text in column) for column in zip(titles, *lines)]
-    numeric = [False, False, True, True, True, True, True, False]
+    numeric = [False, False, True, True, True, True, True, False, False]
 
     def line(cells):
         parts = [cell.rjust(width) if right else cell.ljust(width)

@@ -55,12 +55,12 @@ Two commands do all of the work on a fresh machine.
 
 `make bench` prints the cost per point of navolt and ngspice on the same nor3_4 stage, with ngspice's cost taken from its own account of the transient analysis and navolt's from the wall time of its solve. It is not run in CI. `python -m navolt refine-grid CELL` adds table points where bilinear interpolation misses and rewrites cells/grids/CELL.toml, which is committed.
 
-`python -m navolt solve CELL` solves one stage and writes the waveform of every signal port and load node as CSV (seconds and volts). Every input must be driven with `--drive PIN=PWL`, given as time-value pairs with SPICE scale suffixes or as one constant value. An output is loaded with `--load PIN=10f` or with a pi load `--load PIN=pi:NEAR,R,FAR`, and otherwise carries only its own capacitance. The table lists every edge of every output at the thresholds of the kit's Liberty header, with the delay from the input edge that started last before it, which may be negative, or a dash where no input edge started before it. Without `--csv FILE` the CSV goes to standard output and the table to standard error. A PWL that holds a negative value with a suffix (`-100m`) must be quoted as one word, because the option parser takes it for an option otherwise. The run below, a 100 ps ramp into 10 fF, printed this table.
+`python -m navolt solve CELL` solves one stage and writes the waveform of every signal port and load node as CSV (seconds and volts). Every input must be driven with `--drive PIN=PWL`, given as time-value pairs with SPICE scale suffixes or as one constant value. An output is loaded with `--load PIN=10f` or with a pi load `--load PIN=pi:NEAR,R,FAR`, and otherwise carries only its own capacitance. The table lists every edge of every output at the thresholds of the kit's Liberty header, with the delay from the input edge that started last before it among those whose change takes the output's DC level across its delay threshold the same way, which may be negative, or a dash where there is none. An edge that misses one of its slew thresholds, such as either edge of a pulse that turns back early, is marked runt in the last column and has no slew. Without `--csv FILE` the CSV goes to standard output and the table to standard error. A PWL that holds a negative value with a suffix (`-100m`) must be quoted as one word, because the option parser takes it for an option otherwise. The run below, a 100 ps ramp into 10 fF, printed this table.
 
 ```
 $ python -m navolt solve inv_1 --drive A=0 0 100p 1.8 --load Y=10f --csv build/inv_1.csv
-output  edge  delay at (ps)  slew from (ps)  slew to (ps)  slew (ps)  delay (ps)  input
-Y       fall        113.672          89.618       139.492     49.874      63.672  A
+output  edge  delay at (ps)  slew from (ps)  slew to (ps)  slew (ps)  delay (ps)  input  note
+Y       fall        113.672          89.618       139.492     49.874      63.672  A      -
 ```
 
 ## 4 Results
