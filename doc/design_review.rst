@@ -349,7 +349,7 @@ architecture. The table below gives each with its fix and the test or run that c
 
 One reviewer who had no part in the repairs read the statement of work, the plan and the
 changed code, worked cases through them with navolt and ngspice runs, and reported the four
-faults below. The reviewer found no fault in the bulk rows of R7 or in the bench of R1.
+faults below (R10 to R13). The reviewer found no fault in the bulk rows of R7 or in the bench of R1.
 
 .. list-table::
    :header-rows: 1
@@ -377,6 +377,32 @@ faults below. The reviewer found no fault in the bulk rows of R7 or in the bench
        ``test_movement_over_the_span_before_each_sample``; tests/test_energy.py
        ``test_an_inner_node_still_moving_holds_the_settled_point``; ``navolt check-energy``;
        doc/results.rst, section 8.
+   * - R11
+     - ``navolt solve`` paired an output edge with the input edge that started last, whatever
+       its direction. fa_1 with a 150 ps pulse on A (B high, CIN low): COUT rise was given
+       23.8 ps from A's fall instead of 173.8 ps from A's rise. nor3_4 with B rising 20 ps
+       after A credited B with 5.5 ps. inv_1 with a shoulder at 1.4 V gave -436.4 ps from A's
+       fall instead of 62.2 ps from A's rise.
+     - medium
+     - an input edge is a cause only if its change, with the other inputs held (an input on its
+       own edge at the level that edge reaches), takes the output's DC level across its delay
+       threshold in the direction of the output edge. Of those, the one that started last
+       before the output's delay crossing is taken. All 272 points of the a221oi_1 skew
+       families then pick their deciding input. A hazard has no DC cause, so the fa_1 SUM dip
+       after A's fall is still credited to A's rise (listed miss).
+     - tests/test_command.py ``test_full_adder_cout_is_paired_with_the_rise_of_a``,
+       ``test_nor3_4_credits_the_input_that_moved_y``, ``test_inv_1_shoulder_credits_the_rise``
+       and the synthetic pairing cases in both orders; the strict xfail
+       ``test_full_adder_sum_hazard_is_credited_to_the_fall_of_a``.
+   * - R12
+     - an output that crossed its delay threshold but turned back before its last slew
+       threshold stopped ``navolt solve`` without a CSV. inv_1 with A up over 0 to 10 ps and
+       down over 60 to 70 ps into 10 fF reaches 0.510 V in ngspice and 0.508 V in navolt.
+     - medium
+     - such an edge is a row marked runt, with its delay crossing and delay and no slew, and
+       the CSV is written.
+     - tests/test_command.py ``test_runt_pulse_writes_its_csv`` and
+       ``test_full_adder_sum_runt_writes_its_csv``.
    * - R13
      - at gmin 1e-15 S nor3_4 with A&!B&!C reads 0.4445 pW, against 0.3964 pW at 1e-19 S
        (12 % high), and !A&B&!C and A&B&!C 6 % high. Only the cell mean had been checked.

@@ -556,3 +556,18 @@ def test_full_adder_sum_runt_writes_its_csv(run, tmp_path):
     assert len(falls) == 1 and falls[0]["note"] == "runt"
     assert abs(falls[0]["at"] - 453.669) <= 1.0
     assert all(row["note"] == "-" for row in rows if row["output"] == "COUT")
+
+
+# ==============================================================================
+# Listed misses
+# ==============================================================================
+
+# The SUM dip comes from A's fall through the two paths of the adder, but A's fall takes
+# SUM's DC level up, so no DC test credits it, and the dip is paired with A's rise.
+@pytest.mark.xfail(strict=True, reason=(
+    "fa_1 SUM runt fall at 453.7 ps after A falls over 150 to 160 ps (B high, CIN low, SUM at "
+    "5 fF) is credited to A's rise with 448.7 ps, because a hazard has no DC cause"))
+def test_full_adder_sum_hazard_is_credited_to_the_fall_of_a(models, header):
+    rows = solved_rows(models, header, "fa_1", FULL_ADDER, ["SUM=5f", "COUT=5f"])
+    dip = [row for row in rows if row.output == "SUM" and row.edge == "fall"][0]
+    assert dip.source == "A" and 250.0 * PS <= dip.delay <= 350.0 * PS
