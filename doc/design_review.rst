@@ -349,7 +349,8 @@ architecture. The table below gives each with its fix and the test or run that c
 
 One reviewer who had no part in the repairs read the statement of work, the plan and the
 changed code, worked cases through them with navolt and ngspice runs, and reported the four
-faults below (R10 to R13). The reviewer found no fault in the bulk rows of R7 or in the bench of R1.
+faults below (R10 to R13). The reviewer found no fault in the bulk rows of R7 or in the
+bench of R1.
 
 .. list-table::
    :header-rows: 1
