@@ -118,35 +118,67 @@ allowance before the round.
 
 ``make bench`` solves nor3_4 with A falling at 1.5 ns, once for one point and once as a full
 batch of every timing group over every load, and runs ngspice on the same stages with a
-1 ps maximum step and reltol 1e-4, one session per arc. The model load of 9.5 s a session is
-left out of the ngspice figures. The table below comes from one run of commit b9c42ac with
-the raw-file mend after it, on two free cores of this machine, one thread each. Its ratios
-move by some tens of percent from run to run with the load of the machine.
+1 ps maximum step and reltol 1e-4, one session per arc. ngspice's cost is its own account of
+the transient analyses of the session (``rusage trantime``), which leaves out the model load,
+and navolt's is the wall time of its solve alone. Both run on one thread. The table below
+gives two runs of the command that ``make bench`` runs (``python -m navolt bench``) on this
+machine, which has 8 cores. The idle run is of commit 4f5a8e6 with nothing else running. The
+busy run is of commit d00787a with eight busy loops on the eight cores beside it, so each
+side had about half a core.
 
 .. list-table::
    :header-rows: 1
 
-   * - case
+   * - run
+     - case
      - points
      - steps
      - ms a step
      - navolt s a point
+     - ngspice steps a point
      - ngspice s a point
      - ratio
-   * - one point
+   * - idle
+     - one point
      - 1
-     - 118
-     - 7.85
-     - 0.926
-     - 2.670
-     - 2.88
-   * - full batch
+     - 121
+     - 5.06
+     - 0.612
+     - 3,200
+     - 0.772
+     - 1.26
+   * - idle
+     - full batch
      - 48
      - 211
-     - 16.99
-     - 0.075
-     - 2.708
-     - 36.3
+     - 15.43
+     - 0.068
+     - 8,786
+     - 1.599
+     - 23.6
+   * - busy
+     - one point
+     - 1
+     - 121
+     - 5.68
+     - 0.687
+     - 3,200
+     - 1.127
+     - 1.64
+   * - busy
+     - full batch
+     - 48
+     - 211
+     - 20.91
+     - 0.092
+     - 8,786
+     - 2.838
+     - 30.9
+
+The worst delay of navolt against ngspice in these runs is 0.09 %. The earlier figures of
+this section (2.88 and 36.3) took ngspice's cost as a session's wall time less a model load
+timed in another session, which counted the session's start and its raw file writing as
+analysis, so they are not comparable with these.
 
 7 Leakage
 =========
