@@ -177,8 +177,7 @@ side had about half a core.
 
 The worst delay of navolt against ngspice in these runs is 0.09 %. The earlier figures of
 this section (2.88 and 36.3) took ngspice's cost as a session's wall time less a model load
-timed in another session, which counted the session's start and its raw file writing as
-analysis, so they are not comparable with these.
+timed in another session, so they are not comparable with these.
 
 7 Leakage
 =========
