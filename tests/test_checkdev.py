@@ -7,7 +7,6 @@ import math
 import numpy as np
 import pytest
 
-from navolt import kit
 from navolt.devices.check import (
     AC_READS, CAPACITANCE_PCT, CURRENT_FLOOR, CURRENT_PCT, FREQUENCY, LOCAL_MARGIN, QUANTITIES,
     SEED, CheckError, band_map, capacitance_floor, compare, judge, parse_reference, random_points,
@@ -20,14 +19,6 @@ FLOOR_5PS    = 1e-6 * (5e-12 / 0.6) / 1.8
 
 NFET = ("sky130_fd_pr__nfet_01v8", 0.65, 0.15)
 PFET = ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)
-
-
-@pytest.fixture(scope="module")
-def header():
-    try:
-        return kit.read_header()
-    except kit.KitError as error:
-        pytest.skip(f"kit Liberty not available: {error}")
 
 
 @pytest.fixture(scope="module")

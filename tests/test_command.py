@@ -31,16 +31,6 @@ FULL_ADDER = ["A=0 0 10p 1.8 150p 1.8 160p 0", "B=1.8", "CIN=0"]
 SHOULDER = "A=0 0 10p 1.8 20p 1.8 25p 1.4 500p 1.4 510p 0"
 
 
-@pytest.fixture(scope="module")
-def header():
-    return kit.read_header()
-
-
-@pytest.fixture(scope="module")
-def models(header):
-    return cli.load_device_models(header)
-
-
 @pytest.fixture
 def run(header, models, monkeypatch, capsys):
     monkeypatch.setattr(kit, "read_header", lambda path=None: header)

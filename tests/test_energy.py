@@ -5,7 +5,6 @@
 import numpy as np
 import pytest
 
-from navolt import kit
 from navolt.cli import main
 from navolt.devices.netlist import read_cell
 from navolt.library import characterise, energy
@@ -40,18 +39,6 @@ TABLES = """                {kind} ("t") {{
                 }}"""
 
 GRID = Grid([0.005e-9, 0.2e-9, 1.5e-9], [0.5e-15, 140e-15])
-
-
-@pytest.fixture(scope="module")
-def header():
-    return kit.read_header()
-
-
-@pytest.fixture(scope="module")
-def models(header):
-    from navolt.cli import device_tables
-    from navolt.devices.stm import load_models
-    return load_models(device_tables(header))
 
 
 @pytest.fixture(scope="module")

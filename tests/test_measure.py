@@ -5,7 +5,6 @@
 import numpy as np
 import pytest
 
-from navolt import kit
 from navolt.kit import Header
 from navolt.stage.measure import MeasureError, crossing, crossings, delay, edge_times, ramp, slew
 
@@ -15,14 +14,6 @@ VDD = 1.8
 # rise from 10 to 70 ps, fall from 100 to 130 ps
 PULSE_TIMES  = np.array([0.0, 10.0, 70.0, 100.0, 130.0, 160.0]) * PS
 PULSE_VALUES = np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0])
-
-
-@pytest.fixture(scope="module")
-def header():
-    try:
-        return kit.read_header()
-    except kit.KitError as error:
-        pytest.skip(f"kit Liberty not available: {error}")
 
 
 def derated(header, derate):

@@ -22,18 +22,6 @@ RC_CELL = """
 """
 
 
-@pytest.fixture(scope="module")
-def header():
-    return kit.read_header()
-
-
-@pytest.fixture(scope="module")
-def models(header):
-    from navolt.cli import device_tables
-    from navolt.devices.stm import load_models
-    return load_models(device_tables(header))
-
-
 def rc_solve(header, options, resistance=1e3, capacitance=10e-15):
     cell = parse_cell(RC_CELL)
     edge = 1e-16
