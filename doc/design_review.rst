@@ -275,8 +275,8 @@ architecture. The table below gives each with its fix and the test or run that c
        fails by name.
      - tests/test_solver.py ``test_batch_step_follows_its_fastest_member_in_either_order`` and
        ``..._against_the_rc_response`` (both fail with ``np.min`` and with the error of member
-       0 or of the last member alone; the ``np.min`` change failed 2 of 278 tests and nothing
-       else); tests/test_spice.py ``test_an_ascii_raw_file_fails_by_name``.
+       0 or of the last member alone; the ``np.min`` change failed these 2 of 278 tests and
+       nothing else, and the same 2 of 459 on commit a5902d8); tests/test_spice.py ``test_an_ascii_raw_file_fails_by_name``.
    * - R3
      - a user with a PWL input and an RC load had no command that returns the output waveform.
      - medium

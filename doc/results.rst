@@ -71,16 +71,18 @@ which found no point outside the bounds.
 3 Agreement with ngspice
 ========================
 
-In the same CI run ``signoff run`` passed. Its 32 delay and slew items, at a grid point and
-between grid points of every table, lie within 0.97 % of ngspice, the worst being the fall
-slew of nor3_4 A to Y between grid points (0.48 ps). The three planted faults were caught. Every unit test passed (251), among them the
-inverter at 1, 10 and 50 fF and the nor3_4 stack against ngspice within 5 % or 2 ps.
+In the CI run of commit a5902d8 (section 9) ``signoff run`` passed. Its 32 delay and slew
+items, at a grid point and between grid points of every table, lie within 0.97 % of ngspice,
+the worst being the fall slew of nor3_4 A to Y between grid points (0.48 ps). The three
+planted faults were caught. 458 unit tests passed, among them the inverter at 1, 10 and
+50 fF and the nor3_4 stack against ngspice within 5 % or 2 ps, and one listed miss failed as
+expected (a hazard of fa_1 in ``navolt solve``, design review row R11).
 
 4 Agreement with the kit
 ========================
 
 signoff's median error against the kit's tt tables is 8.17 % over 3,600 entries, with inv_1
-furthest at 9.83 % (the same CI run). The limit is 10 %. Row N6 of doc/design_review.rst
+furthest at 9.83 % (the CI run of commit a5902d8). The limit is 10 %. Row N6 of doc/design_review.rst
 gives the reason the margin is thin: the output-rise tables run 17 % to 60 % longer than the
 kit's, because the present hvt pfet model is weaker than the one the kit was characterised
 with, while the fall tables agree within a few percent.
@@ -344,9 +346,10 @@ between edges, its internal energy is that much higher than the tables give.
 9 CI
 ====
 
-The CI run of commit 11573c7 on two cores (``taskset -c 0,1``) with an empty HOME took
-10.5 minutes. The table below gives its steps. The steps of ``make test`` run two at a time,
-so their times add up to more than its wall time.
+The CI run of commit a5902d8 on two cores (``taskset -c 0,1``) with an empty HOME, in a
+fresh clone beside a copy of the shared folder, took 11.6 minutes. The table below gives its
+steps. The steps of ``make test`` run two at a time, so their times add up to more than its
+wall time.
 
 .. list-table::
    :header-rows: 1
@@ -354,20 +357,22 @@ so their times add up to more than its wall time.
    * - step
      - time
    * - ``make lib`` (Python environment, extraction, tables, characterisation)
-     - 4.8 min
+     - 4.5 min
    * - device tables, one ngspice session
-     - 140 s
+     - 126 s
    * - characterise inv_1
-     - 53 s
+     - 50 s
    * - characterise nor3_4
      - 110 s
    * - ``make test`` after ``make lib``
-     - 5.6 min
-   * - unit tests (251)
-     - 117 s
+     - 7.0 min
+   * - unit tests (458 passed, 1 listed miss)
+     - 128 s
    * - check-devices
-     - 64 s
+     - 67 s
    * - check-grid
      - 1 s
+   * - check-energy
+     - 163 s
    * - ``signoff run`` with its three planted faults
-     - 273 s
+     - 294 s
