@@ -11,6 +11,7 @@ from navolt.library import characterise, energy
 from navolt.library.characterise import Grid
 from navolt.library.energy import EnergyError, Point, Row
 from navolt.spice import SpiceError
+from navolt.stage import reference
 from navolt.stage.solver import Options
 
 INVERTER = "sky130_fd_sc_hd__inv_1"
@@ -192,7 +193,7 @@ def test_ngspice_failure_fails_by_name(header, tmp_path, monkeypatch):
     def failing(text, folder, name="run"):
         raise SpiceError("ngspice failed on stage.sp (exit 1)")
 
-    monkeypatch.setattr(energy, "run_deck", failing)
+    monkeypatch.setattr(reference, "run_deck", failing)
     cell = read_cell(characterise.netlist_path(INVERTER), INVERTER)
     with pytest.raises(EnergyError, match=r"inv_1 A->Y rise: ngspice failed"):
         energy.reference_pair(cell, header, *arc_points(), tmp_path)
@@ -248,3 +249,15 @@ def test_an_inner_node_still_moving_holds_the_settled_point(header):
     assert times[energy.settled_index(wave, header.vdd, header.vdd, 0)] == pytest.approx(1.1e-9, abs=1.5e-11)
     wave["nodes"] = np.stack([output, np.where(times < 3.95e-9, inner, 0.9)], axis=-1)
     assert energy.settled_index(wave, header.vdd, header.vdd, 0) is None
+
+
+def test_a_run_without_a_supply_current_fails_by_name(header, tmp_path, monkeypatch):
+    cell = read_cell(characterise.netlist_path(INVERTER), INVERTER)
+    vectors = {"time": np.array([0.0, 1e-12]), "v(y)": np.zeros(2), "i(vvpwr)": np.zeros(2)}
+    monkeypatch.setattr(reference, "run_deck", lambda text, folder, name="run": "")
+    monkeypatch.setattr(reference, "read_raw", lambda path: [{"vectors": vectors}])
+    with pytest.raises(SpiceError, match=r"lacks i\(vvpb\)"):
+        reference.run_stage(cell, characterise.netlist_path(INVERTER), header, {}, [], 1e-12, ["Y"], tmp_path)
+    vectors["i(vvpb)"] = np.array([-1e-6, -2e-6])
+    found = reference.run_stage(cell, characterise.netlist_path(INVERTER), header, {}, [], 1e-12, ["Y"], tmp_path)
+    assert found["supply_current"] == pytest.approx([1e-6, 2e-6])

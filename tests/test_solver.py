@@ -255,3 +255,17 @@ def test_leakage_held_nodes_settle_where_ngspice_puts_them(header, models, tmp_p
     words = [line for line in run_deck(deck, tmp_path).splitlines() if line.startswith("node ")][0].split()
     for name, value in zip(("a_27_297#", "a_449_297#"), words[1:]):
         assert ours[stage.index[name]] == pytest.approx(float(value), abs=0.01)
+
+
+def test_rest_index_waits_for_the_last_moving_sample():
+    times = np.arange(6) * 100e-12
+    still = np.zeros((6, 1))
+    moving = np.array([[0.0], [0.0], [0.0], [5e-3], [5e-3], [5e-3]])
+    quiet = np.zeros(6, dtype=bool)
+    assert solver.rest_index(times, still, quiet, 1.8e-3, 100e-12, 2) == 2
+    assert solver.rest_index(times, moving, quiet, 1.8e-3, 100e-12, 0) == 4
+    outside = quiet.copy()
+    outside[4] = True
+    assert solver.rest_index(times, moving, outside, 1.8e-3, 100e-12, 0) == 5
+    outside[5] = True
+    assert solver.rest_index(times, moving, outside, 1.8e-3, 100e-12, 0) is None

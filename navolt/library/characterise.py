@@ -14,7 +14,7 @@ from ..devices.netlist import SUPPLY_PORTS, pin_directions, read_cell
 from ..spice import run_deck
 from ..stage import measure
 from ..stage.network import GROUND, Element, Pwl, Stage
-from ..stage.solver import Options, Watch, movement, operating_point, solve
+from ..stage.solver import Options, Watch, operating_point, rest_index, solve
 from .logic import function_text, sensitised_arcs, truth_table, vectors
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -168,23 +168,22 @@ def settled_points(stage, result, members, edge, options):
     """Per member, the first sample after its last input corner from which every output stays
     within the settle band of its rail and no node moves by more than that band in quiet_time."""
     times = result.times
-    last_corner = np.searchsorted(times, stage.corners()[-1] * (1.0 - 1e-12))
+    last_corner = int(np.searchsorted(times, stage.corners()[-1] * (1.0 - 1e-12)))
     band = options.settle * stage.vdd
     unknown = slice(stage.fixed_count, stage.count)
-    moving = movement(times, result.voltages[:, :, unknown], options.quiet_time) > band
     points = []
     for number, (arc, _) in enumerate(members):
-        outside = [moving[number]]
+        outside = np.zeros(len(times), dtype=bool)
         for output, out_edge in arc.edges(edge).items():
             wave = result.voltages[number, :, stage.index[output]]
             if out_edge is None:
                 target = stage.vdd if wave[0] > stage.vdd / 2.0 else 0.0
             else:
                 target = stage.vdd if out_edge == "rise" else 0.0
-            outside.append(np.abs(wave - target) > band)
-        late = np.flatnonzero(np.any(outside, axis=0))
-        point = max(last_corner, late[-1] + 1 if len(late) else 0)
-        if point >= len(times):
+            outside |= np.abs(wave - target) > band
+        point = rest_index(times, result.voltages[number, :, unknown], outside, band, options.quiet_time,
+                           last_corner)
+        if point is None:
             raise CharacteriseError(f"{stage.cell.name}: {arc.label} has not come to rest when its solve ends")
         points.append(point)
     return np.array(points)

@@ -9,11 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
-from ..devices.netlist import SUPPLY_PORTS, NetlistError, pin_directions, read_cell
-from ..spice import SpiceError, read_raw, run_deck
+from ..devices.netlist import NetlistError, pin_directions, read_cell
+from ..spice import SpiceError
 from ..stage.network import GROUND, Element
-from ..stage.reference import deck_text
-from ..stage.solver import Options, movement
+from ..stage.reference import run_stage
+from ..stage.solver import Options, rest_index
 from .characterise import CharacteriseError, netlist_path, read_grid
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -174,11 +174,8 @@ def settled_index(wave, rail, vdd, start):
     """First sample from the input's last corner on from which the output stays within SETTLE of
     its rail and no node moves by more than that over QUIET, or None if the run ends first."""
     band = SETTLE * vdd
-    moving = movement(wave["time"], wave["nodes"][None], QUIET)[0] > band
-    outside = np.flatnonzero(moving | (np.abs(np.asarray(wave["output"]) - rail) > band))
-    if len(outside) and outside[-1] == len(wave["time"]) - 1:
-        return None
-    return max(start, int(outside[-1]) + 1 if len(outside) else 0)
+    outside = np.abs(np.asarray(wave["output"]) - rail) > band
+    return rest_index(wave["time"], wave["nodes"], outside, band, QUIET, start)
 
 
 def transient(cell, header, point, stop, folder):
@@ -201,27 +198,11 @@ def transient(cell, header, point, stop, folder):
     load = [Element("c", point.output, GROUND, point.load)]
     outputs = [port for port in cell.signal_ports if port not in inputs]
     inner = [f"xdut.{node}" for node in cell.nodes if node not in cell.ports]
-    text = deck_text(cell, netlist_path(cell.name), header, drives, load, stop, outputs + inner)
-    run_deck(text, folder, name="stage")
-    vectors = read_raw(Path(folder) / "stage.raw")[-1]["vectors"]
-
-    wave = {"time": np.real(vectors.get("time", [])), "output": None, "current": 0.0}
-    keys = [f"v({node.lower()})" for node in outputs + inner]
-    missing = [key for key in keys if key not in vectors]
-    if missing or not len(wave["time"]):
-        raise EnergyError(f"{point.cell} {point.arc}: {folder} holds no time or {', '.join(missing)}")
-    wave["output"] = np.real(vectors[f"v({point.output.lower()})"])
-    wave["nodes"] = np.stack([np.real(vectors[key]) for key in keys], axis=-1)
-    for port in cell.ports:
-        if SUPPLY_PORTS.get(port) != "vdd":
-            continue
-        names = [f"i(v{port.lower()})", f"v{port.lower()}#branch"]
-        found = [name for name in names if name in vectors]
-        if not found:
-            raise EnergyError(f"{point.cell} {point.arc}: {folder} holds no current of {port}")
-        # ngspice counts current into the + node, so a supply that delivers reads negative
-        wave["current"] = wave["current"] - np.real(vectors[found[0]])
-    return wave
+    run = run_stage(cell, netlist_path(cell.name), header, drives, load, stop, outputs + inner, folder)
+    return {
+        "time": run["time"], "output": run[point.output], "current": run["supply_current"],
+        "nodes": np.stack([run[node] for node in outputs + inner], axis=-1),
+    }
 
 
 def reference_pair(cell, header, rise, fall, folder, run=transient):

@@ -62,7 +62,8 @@ def deck_text(cell, netlist, header, drives, load, stop, probes, max_step=MAX_ST
 
 
 def run_stage(cell, netlist, header, drives, load, stop, probes, folder, max_step=MAX_STEP):
-    """Times and probe voltages of one ngspice transient, with the charge drawn from VPWR."""
+    """Times and probe voltages of one ngspice transient, with the current that the vdd
+    supplies (VPWR and VPB) deliver."""
     text = deck_text(cell, netlist, header, drives, load, stop, probes, max_step)
     run_deck(text, folder, name="stage")
     plots = read_raw(Path(folder) / "stage.raw")
@@ -75,7 +76,14 @@ def run_stage(cell, netlist, header, drives, load, stop, probes, folder, max_ste
         if key not in vectors:
             raise SpiceError(f"{folder}: transient lacks {key}")
         result[probe] = np.real(vectors[key])
-    supply = [k for k in vectors if k.startswith("i(v") and "vpwr" in k]
-    if supply:
-        result["vpwr_current"] = -np.real(vectors[supply[0]])
+
+    # ngspice counts current into the + node, so a supply that delivers reads negative
+    result["supply_current"] = np.zeros_like(result["time"])
+    for port in cell.ports:
+        if SUPPLY_PORTS.get(port) != "vdd":
+            continue
+        key = f"i(v{port.lower()})"
+        if key not in vectors:
+            raise SpiceError(f"{folder}: transient lacks {key}")
+        result["supply_current"] = result["supply_current"] - np.real(vectors[key])
     return result

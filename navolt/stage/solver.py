@@ -58,7 +58,6 @@ class Result:
     fixed_names: list
     static_peaks: dict
     start_current: np.ndarray
-    end_current: np.ndarray
     steps: int
     iterations: int
     factorisations: int
@@ -156,6 +155,17 @@ def movement(times, voltages, span):
     moved = np.max(np.abs(voltages - earlier), axis=-1)
     moved[:, back < times[0]] = np.inf
     return moved
+
+
+def rest_index(times, nodes, outside, band, span, start):
+    """First sample from start on after which outside is false and no node moves by more than
+    the band over the span before it, or None if the waveform ends first. nodes is
+    (samples, nodes)."""
+    moving = movement(times, np.asarray(nodes)[None], span)[0] > band
+    late = np.flatnonzero(moving | outside)
+    if len(late) and late[-1] == len(times) - 1:
+        return None
+    return max(start, int(late[-1]) + 1 if len(late) else 0)
 
 
 def solve(stage, watch, options=Options(), start=None):
@@ -327,7 +337,7 @@ def solve(stage, watch, options=Options(), start=None):
         names=stage.names, times=np.array(times), voltages=np.stack(stored, axis=1),
         charges=np.stack(charges, axis=1), fixed_names=stage.fixed_names,
         static_peaks={pin: state["peak"] for pin, state in static.items()},
-        start_current=start_current, end_current=current[:, :stage.fixed_count].copy(),
+        start_current=start_current,
         steps=steps, iterations=iterations, factorisations=chord.count, rejections=rejections,
     )
 
