@@ -32,7 +32,7 @@ define timed
     echo "make: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: lib test extract tables check-devices check-grid check-energy unit signoff bench clean
+.PHONY: lib test extract tables check-devices check-grid check-energy stage-bench unit signoff bench clean
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -82,7 +82,7 @@ build/navolt_tt.lib: $(FULL)
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: lib unit check-devices check-grid check-energy signoff
+test: lib unit check-devices check-grid check-energy stage-bench signoff
 
 unit: $(VENV)/done $(NETLISTS) $(TABLES)
 	$(call timed,$(VENV)/bin/python -m pytest -q tests,unit tests)
@@ -95,6 +95,9 @@ check-grid: lib
 
 check-energy: lib
 	$(call timed,$(NAVOLT) check-energy $(FULL),check-energy)
+
+stage-bench: $(TABLES)
+	$(call timed,$(NAVOLT) stage-bench,stage bench)
 
 signoff: lib
 	$(call timed,signoff run signoff/navolt.toml,signoff run)

@@ -2,7 +2,9 @@ navolt stage transient
 * ------------------------------------------------------------------------------
 * stage_tran.sp    one extracted cell with PWL inputs and an RC load
 * ------------------------------------------------------------------------------
-* Template filled in by navolt/stage/reference.py.
+* Template filled in by navolt/stage/reference.py. A set of stimuli of one cell runs in one
+* session, each after alter lines for its sources and loads, because loading the model
+* library takes most of a short run.
 
 .lib "%(model_library)s" tt
 .include "%(netlist)s"
@@ -23,7 +25,6 @@ navolt stage transient
 .control
 set filetype=binary
 save %(saves)s
-tran %(step)s %(stop)s 0 %(max_step)s
-write stage.raw
+%(runs)s
 .endc
 .end

@@ -5,10 +5,10 @@ navolt results
 1 Library
 =========
 
-The tt library holds sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nor3_4, characterised at
-25 C and 1.8 V on their Magic extractions. The other six cells of the plan are extracted and
-their devices tabulated, and stand in signoff/pending. The table below gives the arcs and the
-committed indices of each cell.
+The tt library holds sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nor3_4 and
+sky130_fd_sc_hd__buf_8, characterised at 25 C and 1.8 V on their Magic extractions. The other
+five cells of the plan are extracted and their devices tabulated, and stand in
+signoff/pending. The table below gives the arcs and the committed indices of each cell.
 
 .. list-table::
    :header-rows: 1
@@ -31,9 +31,25 @@ committed indices of each cell.
      - 16
      - 5 ps to 1.5 ns
      - 0.5 fF to 180 fF
+   * - buf_8
+     - 1
+     - 12
+     - 8
+     - 5 ps to 1.5 ns
+     - 0.5 fF to 1,130 fF
 
-The top load of each cell gives an output transition of 1,495 ps (inv_1) and 1,484 ps
-(nor3_4) at the fastest input slew, against the aim of 1.5 ns (``navolt check-grid``).
+The top load of each cell gives an output transition of 1,495 ps (inv_1), 1,484 ps
+(nor3_4) and 1,495 ps (buf_8) at the fastest input slew, against the aim of 1.5 ns
+(``navolt check-grid``). buf_8's top load is the load at which navolt solves at a 5 ps input
+slew put its output rise, the slower edge, at 1.5 ns. Its figure comes from the refine-grid
+run of this change, and check-grid on the library of this change gave the same.
+
+In the signoff run of this change, buf_8's eight delay and slew items lie within 0.58 % of
+ngspice, the worst being the fall slew between grid points (0.18 ps). The median error of its
+352 entries against the kit's tt tables is 7.28 %, and that of the whole library 8.10 %.
+Zeroing the gate-drain capacitance of its eight output pull-ups (the planted fault
+buf8_pullup_cgd) failed four of those items, by up to 11.5 % on the fall delay between grid
+points and 19.9 % on the rise slew at a grid point.
 
 2 Device tables
 ===============
@@ -93,8 +109,9 @@ with, while the fall tables agree within a few percent.
 ``navolt refine-grid`` started from 8 geometric slew points and 7 geometric load points and
 split every interval whose midpoint or cell centre missed bilinear interpolation by 2 % or
 0.4 ps. The rounds below come from the refine-grid runs that wrote the committed indices,
-on the device tables with a 0.6 V margin. The worst error is the largest miss over its
-allowance before the round.
+on the device tables with a 0.6 V margin. buf_8's rounds come from the refine-grid run of
+this change, whose third round split nothing, so it ran no fourth. The worst error is the
+largest miss over its allowance before the round.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +131,11 @@ allowance before the round.
      - 2.64
      - 1.15
      - 0.94, nothing split
+   * - buf_8
+     - 1.96
+     - 1.32
+     - 0.95, nothing split
+     - not run
 
 6 Speed
 =======

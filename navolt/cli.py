@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells" / "cells.toml"
 PENDING = ROOT / "signoff" / "pending"
 EXTRACTED = ROOT / "build" / "extracted"
+CASES = ROOT / "tests" / "cases" / "stage"
 
 
 class UsageError(RuntimeError):
@@ -179,6 +180,64 @@ def command_check_pending(arguments):
     return 1 if gates else 0
 
 
+def command_stage_cases(arguments):
+    from .library.cases import STUDY_GRID, generate
+    from .library.characterise import prepare, read_grid
+    header = kit.read_header()
+    models = load_device_models(header)
+    folder = Path(arguments.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in arguments.cells or cell_list("characterised"):
+        full = kit.full_name(name)
+        prepared = prepare(full, models, header)
+        if arguments.study:
+            grid, note = STUDY_GRID, "between the points of the study grid"
+        else:
+            grid, note = read_grid(full), "between the points of the committed grid"
+        path = folder / f"{kit.short_name(full)}.toml"
+        path.write_text(generate(full, prepared.arcs, prepared.inputs, grid, header, note))
+        print(f"stage-cases: {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    return 0
+
+
+def command_stage_bench(arguments):
+    from .pending import read_rows
+    from .stage.bench import read_cases, report, run_cases, summarise
+    from .stage.solver import Options
+    header = kit.read_header()
+    models = load_device_models(header)
+    if arguments.cases:
+        paths = [Path(p) for p in arguments.cases]
+    else:
+        names = arguments.cells or cell_list("characterised")
+        paths = [CASES / f"{kit.short_name(name)}.toml" for name in names]
+    groups = [read_cases(path, header.vdd, lambda cell: EXTRACTED / f"{kit.full_name(cell)}.spice")
+              for path in paths]
+
+    listed = set()
+    for row in read_rows(PENDING):
+        parts = row.key.split(":", 2)
+        if len(parts) == 3 and parts[0] == "arc":
+            listed.add((parts[1], parts[2]))
+
+    variant = f"{arguments.formula}{'_folded' if arguments.folded else ''}"
+    started = time.time()
+    outcomes = run_cases(groups, models, header, Options(formula=arguments.formula), arguments.folded,
+                         ROOT / "build" / "runs" / "stage_bench" / variant)
+    count = sum(len(cases) for _, _, cases in groups)
+    print(f"stage-bench: {count} cases of {len(groups)} cells, {arguments.formula.upper()}, "
+          f"drain-source capacitance {'folded into Cdb and Csb' if arguments.folded else 'kept'}, "
+          f"{time.time() - started:.0f} s")
+    failing = report(summarise(outcomes, listed))
+    for line in failing:
+        print(f"stage-bench: {line}")
+    if failing:
+        print(f"stage-bench: FAIL, {len(failing)} arcs")
+        return 1
+    print("stage-bench: pass")
+    return 0
+
+
 def command_solve(arguments):
     from .stage.command import CommandError, csv_text, edge_rows, read_request, solve_request, table_text
     target = None if arguments.csv in (None, "-") else Path(arguments.csv)
@@ -232,6 +291,17 @@ def main(argv=None):
     sub = commands.add_parser("bench", help="navolt against ngspice per point")
     sub.add_argument("--cell", default="nor3_4")
 
+    sub = commands.add_parser("stage-cases", help="write the stage bench cases of cells")
+    sub.add_argument("cells", nargs="*")
+    sub.add_argument("--study", action="store_true", help="on the study grid, for cells without a grid")
+    sub.add_argument("--folder", default=str(ROOT / "tests" / "cases" / "stage"))
+
+    sub = commands.add_parser("stage-bench", help="navolt against ngspice on the stage bench cases")
+    sub.add_argument("cells", nargs="*")
+    sub.add_argument("--cases", nargs="+", metavar="FILE", help="case files instead of the cells' own")
+    sub.add_argument("--formula", choices=("tr", "be"), default="tr")
+    sub.add_argument("--folded", action="store_true", help="drain-source capacitance folded into Cdb and Csb")
+
     sub = commands.add_parser("solve", help="waveforms and crossings of one stage")
     sub.add_argument("cell")
     sub.add_argument("--drive", action="append", nargs="+", metavar="PIN=PWL",
@@ -252,6 +322,8 @@ def main(argv=None):
         "check-pending": command_check_pending,
         "bench": command_bench,
         "solve": command_solve,
+        "stage-cases": command_stage_cases,
+        "stage-bench": command_stage_bench,
     }
     from .bench import BenchError
     from .library.characterise import CharacteriseError
@@ -265,7 +337,9 @@ def main(argv=None):
     from .stage.network import StageError
     from .stage.command import CommandError
     from .devices.stm import ModelError
-    known = (BenchError, CharacteriseError, CheckError, TableError, LogicError, MeasureError, NetlistError,
+    from .stage.bench import CaseError
+    from .library.cases import CaseError as CaseDrawError
+    known = (CaseError, CaseDrawError, BenchError, CharacteriseError, CheckError, TableError, LogicError, MeasureError, NetlistError,
              SpiceError, StageError, ModelError, PendingError, CommandError)
     try:
         return handlers[arguments.command](arguments)

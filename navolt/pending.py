@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 # signoff's accuracy checks and navolt's own gates are never waived by a row
-GATES = re.compile(r"^navolt[^:]*:(arcs|reference)(:|$)|^(check-devices|gate):")
+GATES = re.compile(r"^navolt[^:]*:(arcs|reference)(:|$)|^(check-devices|gate):|^(stage-bench|bench:stage)(:|$)")
 
 
 class PendingError(ValueError):

@@ -17,6 +17,7 @@ def write(tmp_path, text):
 @pytest.mark.parametrize("key", [
     "navolt:arcs", "navolt:arcs:sky130_fd_sc_hd__nor3_4/tt/delay/A-Y/fall",
     "navolt-tt:reference", "navolt:reference:tt/extracted", "check-devices:pfet", "gate:playback",
+    "bench:stage", "bench:stage:buf_8", "stage-bench:nor3_4",
 ])
 def test_gate_rows_fail(tmp_path, key):
     path = write(tmp_path, f"# header\n\n{key}    measured 6.1 %\n")
@@ -26,7 +27,7 @@ def test_gate_rows_fail(tmp_path, key):
 
 @pytest.mark.parametrize("key", [
     "navolt:arcsx", "navolt:liberty:sky130_fd_sc_hd__fa_1/tt/present",
-    "arc:sky130_fd_sc_hd__nor3_4:A->Y[B=0,C=0]", "bench:stage", "next:crosstalk",
+    "arc:sky130_fd_sc_hd__nor3_4:A->Y[B=0,C=0]", "bench:stage-histograms", "bench:playback", "next:crosstalk",
 ])
 def test_other_rows_pass(tmp_path, key):
     path = write(tmp_path, f"{key}    not built yet\n")
@@ -36,7 +37,7 @@ def test_other_rows_pass(tmp_path, key):
 
 def test_row_without_reason_fails(tmp_path):
     with pytest.raises(PendingError, match=":2:"):
-        read_rows(write(tmp_path, "bench:stage  not built\npath:chain\n"))
+        read_rows(write(tmp_path, "path:chain  not built\nmap:yosys\n"))
 
 
 def test_row_without_key_fails(tmp_path):

@@ -155,6 +155,17 @@ def test_step_limit_fails_with_the_time_reached(header):
         rc_solve(header, Options(step_limit=5))
 
 
+def test_a_stage_at_rest_off_its_rail_fails_by_count(header, models):
+    cell = read_cell(ROOT / "build" / "extracted" / "sky130_fd_sc_hd__inv_1.spice")
+    stage = Stage(cell, models, header.vdd, {"A": Pwl([0.0, 100e-12], [[0.0, 0.5 * header.vdd]])},
+                  [Element("c", "Y", GROUND, 10e-15)])
+    options = Options()
+    with pytest.raises(SolveError, match="at rest .* without ending"):
+        solve(stage, Watch(edges={"Y": ["fall"]}), options)
+    with pytest.raises(SolveError, match="step limit"):
+        solve(stage, Watch(edges={"Y": ["fall"]}), Options(rest_steps=options.step_limit + 1, step_limit=2000))
+
+
 # ==============================================================================
 # Cells
 # ==============================================================================

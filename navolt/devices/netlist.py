@@ -54,6 +54,14 @@ class Capacitor:
     value: float
 
 
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    node1: str
+    node2: str
+    value: float
+
+
 @dataclass
 class Cell:
     name: str
@@ -61,6 +69,7 @@ class Cell:
     devices: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)
     path: str = ""
+    resistors: list = field(default_factory=list)
 
     @property
     def nodes(self):
@@ -68,9 +77,9 @@ class Cell:
         for device in self.devices:
             for node in (device.drain, device.gate, device.source, device.bulk):
                 seen.setdefault(node)
-        for capacitor in self.capacitors:
-            seen.setdefault(capacitor.node1)
-            seen.setdefault(capacitor.node2)
+        for element in self.capacitors + self.resistors:
+            seen.setdefault(element.node1)
+            seen.setdefault(element.node2)
         return list(seen)
 
     @property
@@ -150,6 +159,8 @@ def parse_cell(text, cell=None, path=""):
             current.devices.append(parse_device(words, path))
         elif keyword.startswith("c"):
             current.capacitors.append(parse_capacitor(words, path))
+        elif keyword.startswith("r"):
+            current.resistors.append(parse_resistor(words, path))
         else:
             raise NetlistError(f"{path}: element not handled: {line}")
     if current is not None:
@@ -198,6 +209,15 @@ def parse_capacitor(words, path):
     if value < 0.0:
         raise NetlistError(f"{path}: capacitor {words[0]} is negative")
     return Capacitor(name=words[0], node1=words[1], node2=words[2], value=value)
+
+
+def parse_resistor(words, path):
+    if len(words) < 4:
+        raise NetlistError(f"{path}: resistor {words[0]} needs two nodes and a value")
+    value = parse_value(words[3])
+    if value <= 0.0:
+        raise NetlistError(f"{path}: resistor {words[0]} must be positive")
+    return Resistor(name=words[0], node1=words[1], node2=words[2], value=value)
 
 
 # ==============================================================================

@@ -128,6 +128,8 @@ class Stage:
         self.linear_g = np.zeros((members, self.count, self.count))
         for capacitor in cell.capacitors:
             self.stamp(self.linear_c, capacitor.node1, capacitor.node2, capacitor.value)
+        for resistor in cell.resistors:
+            self.stamp(self.linear_g, resistor.node1, resistor.node2, 1.0 / resistor.value)
         for element in load:
             target = self.linear_c if element.kind == "c" else self.linear_g
             value = element.values if element.kind == "c" else 1.0 / element.values

@@ -2,6 +2,7 @@
 # reference.py    ngspice transients of extracted stages
 # ------------------------------------------------------------------------------
 
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -25,17 +26,40 @@ def pwl_text(times, values):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in zip(times, values))
 
 
-def deck_text(cell, netlist, header, drives, load, stop, probes, max_step=MAX_STEP):
-    """One member: drives maps pin to (times, values); load is a list of stage Elements."""
-    sources = []
+def supply_lines(cell, header):
+    lines = []
     for port in cell.ports:
         if port in SUPPLY_PORTS:
             level = header.vdd if SUPPLY_PORTS[port] == "vdd" else 0.0
-            sources.append(f"v{port.lower()} {port} 0 {level:g}")
-    for pin, (times, values) in drives.items():
-        sources.append(f"vin_{pin.lower()} {pin} 0 pwl({pwl_text(times, values)})")
-    nodes = " ".join(cell.ports)
-    instance = f"xdut {nodes} {cell.name}"
+            lines.append(f"v{port.lower()} {port} 0 {level:g}")
+    return lines
+
+
+def fill(cell, netlist, header, sources, load_lines, saves, runs):
+    fields = {
+        "model_library": kit.model_library(),
+        "netlist": Path(netlist).resolve(),
+        "temperature": f"{header.temperature:g}",
+        "options": OPTIONS,
+        "sources": "\n".join(supply_lines(cell, header) + sources),
+        "instance": f"xdut {' '.join(cell.ports)} {cell.name}",
+        "load": "\n".join(load_lines),
+        "saves": " ".join(saves),
+        "runs": "\n".join(runs),
+    }
+    if not DECK.is_file():
+        raise SpiceError(f"missing deck template {DECK}")
+    return DECK.read_text() % fields
+
+
+def tran_line(stop, max_step=MAX_STEP):
+    return f"tran {max_step / 10:.3e} {stop:.6e} 0 {max_step:.3e}"
+
+
+def deck_text(cell, netlist, header, drives, load, stop, probes, max_step=MAX_STEP):
+    """One member: drives maps pin to (times, values); load is a list of stage Elements."""
+    sources = [f"vin_{pin.lower()} {pin} 0 pwl({pwl_text(times, values)})"
+               for pin, (times, values) in drives.items()]
     lines = []
     for number, element in enumerate(load):
         value = float(np.asarray(element.values).ravel()[0])
@@ -43,22 +67,7 @@ def deck_text(cell, netlist, header, drives, load, stop, probes, max_step=MAX_ST
         lines.append(f"{element.kind}load{number} {node1} {node2} {value:.6e}")
     saves = [f"v({node_name(p)})" for p in probes]
     saves += [f"i(v{port.lower()})" for port in cell.ports if SUPPLY_PORTS.get(port) == "vdd"]
-    fields = {
-        "model_library": kit.model_library(),
-        "netlist": Path(netlist).resolve(),
-        "temperature": f"{header.temperature:g}",
-        "options": OPTIONS,
-        "sources": "\n".join(sources),
-        "instance": instance,
-        "load": "\n".join(lines),
-        "saves": " ".join(saves),
-        "step": f"{max_step / 10:.3e}",
-        "stop": f"{stop:.6e}",
-        "max_step": f"{max_step:.3e}",
-    }
-    if not DECK.is_file():
-        raise SpiceError(f"missing deck template {DECK}")
-    return DECK.read_text() % fields
+    return fill(cell, netlist, header, sources, lines, saves, [tran_line(stop, max_step), "write stage.raw"])
 
 
 def run_stage(cell, netlist, header, drives, load, stop, probes, folder, max_step=MAX_STEP):
@@ -87,3 +96,81 @@ def run_stage(cell, netlist, header, drives, load, stop, probes, folder, max_ste
             raise SpiceError(f"{folder}: transient lacks {key}")
         result["supply_current"] = result["supply_current"] - np.real(vectors[key])
     return result
+
+
+# ==============================================================================
+# Sets
+# ==============================================================================
+
+@dataclass
+class Member:
+    """One stimulus of a set: a PWL on every signal input, a pi load (near, resistance, far) on
+    any output, and its stop time. A lumped load has no resistance."""
+    drives: dict
+    loads: dict
+    stop: float
+
+
+def set_deck_text(cell, netlist, header, members, probes, max_step=MAX_STEP):
+    """Every member of one cell in one session, each after alter lines for its sources and loads.
+
+    Every output carries a pi load. A member without a load on an output gets zero capacitance
+    there, and a lumped load a 1 ohm resistance to a far node without capacitance, which
+    carries no current, so both are exact.
+    """
+    inputs = sorted({pin for member in members for pin in member.drives})
+    outputs = sorted({pin for member in members for pin in member.loads} | set(probes) - set(inputs))
+    for member in members:
+        if set(member.drives) != set(inputs):
+            raise SpiceError(f"{cell.name}: every member of a set must drive {inputs}")
+
+    def values(member, pin):
+        near, resistance, far = member.loads.get(pin, (0.0, 0.0, 0.0))
+        return (near, resistance, far) if resistance > 0.0 else (near, 1.0, 0.0)
+
+    def hold(times, volts):
+        return (times, volts) if len(times) > 1 else ([0.0, 1.0], [volts[0], volts[0]])
+
+    first = members[0]
+    sources = [f"vin_{pin.lower()} {pin} 0 pwl({pwl_text(*hold(*first.drives[pin]))})" for pin in inputs]
+    loads = []
+    for pin in outputs:
+        near, resistance, far = values(first, pin)
+        node = node_name(f"{pin}:far")
+        loads += [f"cnear_{pin.lower()} {pin} 0 {near:.6e}",
+                  f"rload_{pin.lower()} {pin} {node} {resistance:.6e}",
+                  f"cfar_{pin.lower()} {node} 0 {far:.6e}"]
+    runs = []
+    for number, member in enumerate(members):
+        for pin in inputs:
+            runs.append(f"alter @vin_{pin.lower()}[pwl] = [ {pwl_text(*hold(*member.drives[pin]))} ]")
+        for pin in outputs:
+            near, resistance, far = values(member, pin)
+            runs += [f"alter cnear_{pin.lower()} {near:.6e}", f"alter rload_{pin.lower()} {resistance:.6e}",
+                     f"alter cfar_{pin.lower()} {far:.6e}"]
+        runs += [tran_line(member.stop, max_step), f"write member_{number:03d}.raw", "destroy all"]
+    saves = [f"v({node_name(p)})" for p in probes]
+    return fill(cell, netlist, header, sources, loads, saves, runs)
+
+
+def run_set(cell, netlist, header, members, probes, folder, max_step=MAX_STEP):
+    """Times and probe voltages of every member, from one ngspice session."""
+    if not members:
+        raise SpiceError(f"{cell.name}: an empty set of stimuli")
+    run_deck(set_deck_text(cell, netlist, header, members, probes, max_step), folder, name="stage_set")
+    waves = []
+    for number in range(len(members)):
+        path = Path(folder) / f"member_{number:03d}.raw"
+        if not path.is_file():
+            raise SpiceError(f"{folder}: member {number} wrote no transient")
+        vectors = read_raw(path)[-1]["vectors"]
+        if "time" not in vectors:
+            raise SpiceError(f"{path}: transient has no time vector")
+        wave = {"time": np.real(vectors["time"])}
+        for probe in probes:
+            key = f"v({node_name(probe).lower()})"
+            if key not in vectors:
+                raise SpiceError(f"{path}: transient lacks {key}")
+            wave[probe] = np.real(vectors[key])
+        waves.append(wave)
+    return waves

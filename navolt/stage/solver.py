@@ -20,6 +20,7 @@ class Options:
     iteration_limit: int = 30
     halving_limit: int = 10
     step_limit: int = 50000
+    rest_steps: int = 200
     update_tolerance: float = 1e-6
     residual_tolerance: float = 1e-9
     settle: float = 1e-3
@@ -213,6 +214,7 @@ def solve(stage, watch, options=Options(), start=None):
     halvings = 0
     steps = iterations = rejections = 0
     pending = [c for c in corners if c > time]
+    resting = 0
 
     while True:
         if steps >= options.step_limit:
@@ -309,6 +311,17 @@ def solve(stage, watch, options=Options(), start=None):
                     f"{stage.cell.name}: static output {pin} crossed mid-rail at {time * 1e12:.2f} ps "
                     f"in member {member}"
                 )
+
+        # An output that comes to rest off its rail would otherwise run to the step limit at
+        # the largest step, which takes minutes, so a stage that stays at the largest step
+        # without ending fails.
+        largest = level == options.levels - 1
+        moved = float(np.max(np.abs(delta[:, unknown])))
+        resting = resting + 1 if not pending and largest and moved < options.settle * stage.vdd else 0
+        if resting >= options.rest_steps:
+            levels = ", ".join(f"{pin} at {np.min(voltages[:, state['index']]):.4g} to "
+                               f"{np.max(voltages[:, state['index']]):.4g} V" for pin, state in outputs.items())
+            raise SolveError(f"{stage.cell.name}: at rest at {time * 1e12:.0f} ps without ending ({levels})")
 
         if not pending and all(np.all(state["passed"]) for state in outputs.values()):
             settled = all(

@@ -1,0 +1,474 @@
+# ------------------------------------------------------------------------------
+# bench.py    stage bench, navolt against ngspice
+# ------------------------------------------------------------------------------
+
+import multiprocessing
+import os
+import re
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..devices.netlist import read_cell
+from ..kit import EDGES
+from ..spice import SpiceError
+from . import measure
+from .network import GROUND, Element, Pwl, Stage, StageError
+from .reference import Member, run_set
+from .solver import Options, Watch, solve
+
+BOUND_PCT = 5.0
+BOUND_PS = 2.0
+MARKS = ("delay", "slew_first", "slew_second")
+
+# ngspice runs past navolt's end by this share, and at least by the margin
+STOP_SHARE = 1.3
+STOP_MARGIN = 100e-12
+
+# histogram bins in shares of the bound
+BINS = np.array([-1.0, -0.75, -0.5, -0.25, -0.1, 0.0, 0.1, 0.25, 0.5, 0.75, 1.0])
+BAR = 40
+
+
+class CaseError(ValueError):
+    pass
+
+
+# ==============================================================================
+# Cases
+# ==============================================================================
+
+@dataclass
+class Load:
+    pin: str
+    near: float
+    resistance: float = 0.0
+    far: float = 0.0
+
+    def elements(self):
+        if self.resistance <= 0.0:
+            return [Element("c", self.pin, GROUND, self.near)]
+        far_node = f"{self.pin}:far"
+        return [Element("c", self.pin, GROUND, self.near),
+                Element("r", self.pin, far_node, self.resistance),
+                Element("c", far_node, GROUND, self.far)]
+
+
+@dataclass
+class Case:
+    name: str
+    cell: str
+    arc: str
+    kind: str
+    pin: str
+    edge: str
+    times: np.ndarray
+    volts: np.ndarray
+    hold: dict
+    outputs: dict
+    loads: list = field(default_factory=list)
+
+    def drives(self):
+        drives = {self.pin: (self.times, self.volts)}
+        for pin, value in self.hold.items():
+            drives[pin] = (np.array([self.times[0]]), np.array([value]))
+        return drives
+
+
+CASE_KEYS = {"name", "arc", "kind", "pin", "edge", "times", "volts", "hold", "outputs", "loads"}
+LOAD_KEYS = {"pin", "near", "resistance", "far"}
+
+
+def number_list(value, key, where):
+    if not isinstance(value, list) or not value or not all(isinstance(v, (int, float)) for v in value):
+        raise CaseError(f"{where}: {key} must be a list of numbers")
+    array = np.array(value, dtype=float)
+    if not np.all(np.isfinite(array)):
+        raise CaseError(f"{where}: {key} holds a value that is not a number")
+    return array
+
+
+def read_case(entry, cell, vdd, where):
+    if not isinstance(entry, dict):
+        raise CaseError(f"{where}: a case must be a table")
+    missing = CASE_KEYS - {"loads"} - set(entry)
+    unknown = set(entry) - CASE_KEYS
+    if missing or unknown:
+        raise CaseError(f"{where}: missing keys {sorted(missing)}, unknown keys {sorted(unknown)}")
+    for key in ("name", "arc", "kind", "pin", "edge"):
+        if not isinstance(entry[key], str) or not entry[key]:
+            raise CaseError(f"{where}: {key} must be a word")
+    where = f"{where} ({entry['name']})"
+    if entry["edge"] not in EDGES:
+        raise CaseError(f"{where}: edge {entry['edge']!r} is not rise or fall")
+    times = number_list(entry["times"], "times", where)
+    volts = number_list(entry["volts"], "volts", where)
+    if len(times) != len(volts) or len(times) < 2 or np.any(np.diff(times) <= 0.0):
+        raise CaseError(f"{where}: times must increase and match volts")
+    if np.any(volts < 0.0) or np.any(volts > vdd):
+        raise CaseError(f"{where}: an input voltage lies outside 0 to {vdd:g} V")
+    start, end = (0.0, vdd) if entry["edge"] == "rise" else (vdd, 0.0)
+    if volts[0] != start or volts[-1] != end:
+        raise CaseError(f"{where}: a {entry['edge']} input must run from {start:g} V to {end:g} V")
+
+    # a side input between the rails leaves the output off its rail, where no solve ends
+    hold = entry["hold"]
+    if not isinstance(hold, dict) or not all(isinstance(v, (int, float)) and v in (0.0, vdd)
+                                             for v in hold.values()):
+        raise CaseError(f"{where}: hold must map pins to 0 or {vdd:g} V")
+    outputs = entry["outputs"]
+    if not isinstance(outputs, dict) or not outputs:
+        raise CaseError(f"{where}: outputs must name at least one output")
+    edges = {}
+    for pin, edge in outputs.items():
+        if edge not in ("rise", "fall", "hold"):
+            raise CaseError(f"{where}: output {pin} edge {edge!r} is not rise, fall or hold")
+        edges[pin] = None if edge == "hold" else edge
+    if not any(edges.values()):
+        raise CaseError(f"{where}: no output switches")
+
+    loads = []
+    for load in entry.get("loads", []):
+        if not isinstance(load, dict) or set(load) - LOAD_KEYS or not {"pin", "near"} <= set(load):
+            raise CaseError(f"{where}: a load needs pin and near, and may hold resistance and far")
+        values = [load.get(key, 0.0) for key in ("near", "resistance", "far")]
+        if not all(isinstance(v, (int, float)) and np.isfinite(v) and v >= 0.0 for v in values):
+            raise CaseError(f"{where}: load values must be numbers of zero or more")
+        if (values[1] > 0.0) != (values[2] > 0.0):
+            raise CaseError(f"{where}: a pi load needs both its resistance and its far capacitance")
+        if load["pin"] not in edges:
+            raise CaseError(f"{where}: load on {load['pin']}, which is not an output of the case")
+        loads.append(Load(load["pin"], *[float(v) for v in values]))
+
+    pins = {entry["pin"], *hold, *edges}
+    if cell is not None:
+        signal = set(cell.signal_ports)
+        if pins - signal or signal - pins:
+            raise CaseError(f"{where}: pins {sorted(pins)} do not match the ports {sorted(signal)} of {cell.name}")
+    return Case(entry["name"], cell.name if cell else "", entry["arc"], entry["kind"], entry["pin"],
+                entry["edge"], times, volts, {p: float(v) for p, v in hold.items()}, edges, loads)
+
+
+def read_cases(path, vdd, netlists):
+    """Every case of one file; netlists maps a cell name to its extracted netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise CaseError(f"missing case file {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CaseError(f"{path}: {error}") from error
+    if set(data) - {"cell", "case"} or not isinstance(data.get("cell"), str):
+        raise CaseError(f"{path}: a case file holds one cell name and its cases")
+    cases = data.get("case")
+    if not isinstance(cases, list) or not cases:
+        raise CaseError(f"{path}: no cases")
+    netlist = netlists(data["cell"])
+    cell = read_cell(netlist, data["cell"])
+    read = [read_case(entry, cell, vdd, f"{path} case {number + 1}") for number, entry in enumerate(cases)]
+    names = [case.name for case in read]
+    if len(set(names)) != len(names):
+        raise CaseError(f"{path}: case names repeat")
+    return cell, netlist, read
+
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+@dataclass
+class Figure:
+    """One crossing or slew of one output: navolt against ngspice, in seconds."""
+    case: str
+    cell: str
+    arc: str
+    kind: str
+    output: str
+    edge: str
+    mark: str
+    navolt: float
+    ngspice: float
+
+    @property
+    def error(self):
+        return self.navolt - self.ngspice
+
+    @property
+    def bound(self):
+        return max(BOUND_PCT / 100.0 * abs(self.ngspice), BOUND_PS * 1e-12)
+
+    @property
+    def share(self):
+        return self.error / self.bound
+
+    @property
+    def passed(self):
+        return abs(self.share) <= 1.0
+
+
+@dataclass
+class Outcome:
+    case: Case
+    figures: list = field(default_factory=list)
+    failure: str = ""
+    steps: int = 0
+    static_peaks: dict = field(default_factory=dict)
+
+    @property
+    def passed(self):
+        return not self.failure and all(figure.passed for figure in self.figures)
+
+
+def input_reference(case, header, vdd):
+    """Delay-threshold crossing of the switching input, from its PWL corners."""
+    level = header.delay_level("input", case.edge) * vdd
+    return measure.crossing(case.times, case.volts, level, case.edge)
+
+
+def output_marks(times, values, header, edge, vdd):
+    marks = measure.edge_times(times, values, header, edge, "output", vdd)
+    marks["slew"] = (marks["slew_second"] - marks["slew_first"]) / header.slew_derate_from_library
+    return marks
+
+
+def figures_of(case, reference, navolt_waves, spice_waves, header, vdd):
+    """Crossings as intervals from the input's delay-threshold crossing, and the slew."""
+    found = []
+    for output, edge in case.outputs.items():
+        if edge is None:
+            continue
+        ours = output_marks(*navolt_waves[output], header, edge, vdd)
+        theirs = output_marks(*spice_waves[output], header, edge, vdd)
+        for mark in MARKS + ("slew",):
+            offset = 0.0 if mark == "slew" else reference
+            found.append(Figure(case.name, case.cell, case.arc, case.kind, output, edge, mark,
+                                ours[mark] - offset, theirs[mark] - offset))
+    return found
+
+
+def worst(figures):
+    """Figure with the largest share of its bound; None for none."""
+    if not figures:
+        return None
+    return max(figures, key=lambda figure: abs(figure.share))
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+WORKER = {}
+
+# cases of one ngspice session, which loads the model library once
+SET_SIZE = 16
+
+
+def solve_case(case, cell, models, vdd, options, folded):
+    drives = {pin: Pwl(times, values[None]) for pin, (times, values) in case.drives().items()}
+    load = [element for item in case.loads for element in item.elements()]
+    stage = Stage(cell, models, vdd, drives, load, folded=folded)
+    watch = Watch(edges={output: [edge] for output, edge in case.outputs.items()})
+    return solve(stage, watch, options)
+
+
+@dataclass
+class Solved:
+    """navolt's side of one case: output waveforms, or why there are none."""
+    waves: dict = field(default_factory=dict)
+    stop: float = 0.0
+    steps: int = 0
+    seconds: float = 0.0
+    static_peaks: dict = field(default_factory=dict)
+    failure: str = ""
+
+
+def navolt_case(case):
+    cell, _ = WORKER["cells"][case.cell]
+    solved = Solved()
+    started = time.perf_counter()
+    try:
+        result = solve_case(case, cell, WORKER["models"], WORKER["header"].vdd, WORKER["options"],
+                            WORKER["folded"])
+    except StageError as error:
+        solved.failure = f"navolt: {error}"
+        return solved
+    solved.seconds = time.perf_counter() - started
+    solved.steps = result.steps
+    solved.stop = max(STOP_SHARE * result.times[-1], result.times[-1] + STOP_MARGIN)
+    solved.waves = {output: (result.times, result.node(output)[0]) for output in case.outputs}
+    solved.static_peaks = {pin: float(peak[0]) for pin, peak in result.static_peaks.items()}
+    return solved
+
+
+def member_of(case, stop):
+    return Member(case.drives(), {item.pin: (item.near, item.resistance, item.far) for item in case.loads},
+                  stop)
+
+
+def spice_set(job):
+    """ngspice waveforms of a set of cases of one cell, or the failure of the whole set."""
+    cases, stops, folder = job
+    cell, netlist = WORKER["cells"][cases[0].cell]
+    outputs = list(dict.fromkeys(pin for case in cases for pin in case.outputs))
+    members = [member_of(case, stop) for case, stop in zip(cases, stops)]
+    started = time.perf_counter()
+    try:
+        waves = run_set(cell, netlist, WORKER["header"], members, outputs, folder)
+    except SpiceError as error:
+        return f"ngspice: {error}", 0.0
+    return waves, time.perf_counter() - started
+
+
+def compare_case(case, solved, spice, header):
+    """Figures of one case from both sides' waveforms."""
+    vdd = header.vdd
+    outcome = Outcome(case, steps=solved.steps, static_peaks=solved.static_peaks)
+    if solved.failure:
+        outcome.failure = solved.failure
+        return outcome
+    if isinstance(spice, str):
+        outcome.failure = spice
+        return outcome
+    spice_waves = {output: (spice["time"], spice[output]) for output in case.outputs}
+    for output, edge in case.outputs.items():
+        if edge is not None:
+            continue
+        times, values = spice_waves[output]
+        middle = header.delay_level("output", "rise") * vdd
+        if np.any(values > middle) and np.any(values < middle):
+            outcome.failure = f"ngspice: static output {output} crosses {middle:.3g} V"
+            return outcome
+    try:
+        reference = input_reference(case, header, vdd)
+        outcome.figures = figures_of(case, reference, solved.waves, spice_waves, header, vdd)
+    except measure.MeasureError as error:
+        outcome.failure = f"crossing: {error}"
+    return outcome
+
+
+def pool_map(function, jobs, workers):
+    if workers == 1:
+        return [function(job) for job in jobs]
+    with multiprocessing.get_context("fork").Pool(workers) as pool:
+        return pool.map(function, jobs, chunksize=1)
+
+
+def run_cases(groups, models, header, options, folded, runs, workers=None, log=print):
+    """Outcomes of every case; groups is a list of (cell, netlist, cases)."""
+    WORKER.update(models=models, header=header, options=options, folded=folded,
+                  cells={cell.name: (cell, netlist) for cell, netlist, _ in groups})
+    workers = workers or len(os.sched_getaffinity(0))
+    cases = [case for _, _, group in groups for case in group]
+
+    started = time.perf_counter()
+    solved = pool_map(navolt_case, cases, workers)
+    position = {id(case): number for number, case in enumerate(cases)}
+    navolt_wall = time.perf_counter() - started
+
+    # ngspice runs each set as long as navolt's longest member, or a nanosecond where navolt failed
+    jobs = []
+    for _, _, group in groups:
+        for first in range(0, len(group), SET_SIZE):
+            chunk = group[first:first + SET_SIZE]
+            stops = [solved[position[id(case)]].stop or case.times[-1] + 1e-9 for case in chunk]
+            name = re.sub(r"[^A-Za-z0-9_.-]", "_", chunk[0].name)
+            jobs.append((chunk, stops, Path(runs) / name))
+    started = time.perf_counter()
+    sets = pool_map(spice_set, jobs, workers)
+    spice_wall = time.perf_counter() - started
+
+    outcomes = []
+    for (chunk, _, _), (waves, _) in zip(jobs, sets):
+        for number, case in enumerate(chunk):
+            spice = waves if isinstance(waves, str) else waves[number]
+            outcomes.append(compare_case(case, solved[position[id(case)]], spice, header))
+    navolt_cpu = sum(item.seconds for item in solved)
+    spice_cpu = sum(seconds for _, seconds in sets)
+    log(f"stage-bench: {len(cases)} cases on {workers} workers, navolt {navolt_wall:.0f} s "
+        f"({navolt_cpu:.0f} s of solves), ngspice {spice_wall:.0f} s in {len(jobs)} sessions "
+        f"({spice_cpu:.0f} s)")
+    return outcomes
+
+
+# ==============================================================================
+# Report
+# ==============================================================================
+
+def histogram_lines(shares):
+    """Counts of signed shares of the bound in fixed bins, as text bars."""
+    shares = np.asarray(shares, dtype=float)
+    edges = np.concatenate([[-np.inf], BINS, [np.inf]])
+    counts, _ = np.histogram(shares, bins=edges)
+    largest = max(int(counts.max()), 1)
+    lines = []
+    for number, count in enumerate(counts):
+        low, high = edges[number], edges[number + 1]
+        label = (f"below {low if np.isfinite(low) else high:+.2f}" if not np.isfinite(low)
+                 else f"above {low:+.2f}" if not np.isfinite(high) else f"{low:+.2f} to {high:+.2f}")
+        bar = "#" * int(np.ceil(BAR * count / largest)) if count else ""
+        lines.append(f"    {label:>16s} {count:5d} {bar}")
+    return lines
+
+
+def figure_text(figure):
+    percent = 100.0 * figure.error / abs(figure.ngspice) if figure.ngspice else float("inf")
+    return (f"{figure.case} ({figure.kind}) {figure.output} {figure.edge} {figure.mark}: "
+            f"navolt {figure.navolt * 1e12:.2f} ps, ngspice {figure.ngspice * 1e12:.2f} ps, "
+            f"{figure.error * 1e12:+.2f} ps ({percent:+.2f} %), {figure.share:+.2f} of the bound")
+
+
+@dataclass
+class ArcSummary:
+    cell: str
+    arc: str
+    cases: int
+    failures: list
+    figures: list
+    listed: bool
+
+    @property
+    def worst(self):
+        return worst(self.figures)
+
+    @property
+    def passed(self):
+        return not self.failures and all(figure.passed for figure in self.figures)
+
+
+def summarise(outcomes, listed=frozenset()):
+    """Per arc, its cases, failures and figures; listed holds (cell, arc) pairs that pending names."""
+    arcs = {}
+    for outcome in outcomes:
+        key = (outcome.case.cell, outcome.case.arc)
+        summary = arcs.setdefault(key, ArcSummary(key[0], key[1], 0, [], [], key in listed))
+        summary.cases += 1
+        summary.figures += outcome.figures
+        if outcome.failure:
+            summary.failures.append(f"{outcome.case.name} ({outcome.case.kind}): {outcome.failure}")
+    return list(arcs.values())
+
+
+def report(summaries, log=print):
+    """Print histograms and worst cases; return the lines of the verdict that fail."""
+    failing = []
+    for summary in summaries:
+        state = "pass" if summary.passed else "MISS"
+        tag = " (listed in signoff/pending)" if summary.listed else ""
+        log(f"{summary.cell} {summary.arc}: {summary.cases} cases, {len(summary.figures)} figures, "
+            f"{state}{tag}")
+        if summary.figures:
+            log(f"  error as a share of the bound ({BOUND_PCT:g} % or {BOUND_PS:g} ps)")
+            for line in histogram_lines([figure.share for figure in summary.figures]):
+                log(line)
+            log(f"  worst {figure_text(summary.worst)}")
+        for failure in summary.failures:
+            log(f"  failed {failure}")
+        if summary.listed and summary.passed:
+            failing.append(f"{summary.cell} {summary.arc} passes but stands in signoff/pending (stale row)")
+        elif not summary.listed and not summary.passed:
+            reason = summary.failures[0] if summary.failures else figure_text(summary.worst)
+            failing.append(f"{summary.cell} {summary.arc}: {reason}")
+    return failing
