@@ -35,9 +35,9 @@ The table below holds the twelve findings of the first review.
        overlap tables of the plan are not needed. The reference of check-devices is the ac
        terminal current, which holds overlap, fringe and junction.
      - ``navolt check-devices`` (every per-terminal capacitance against ac terminal
-       currents); tests/test_solver.py inverter and nor3_4 against ngspice. The nor3_4 A to Y
-       fall at 100 ps and 10 fF and buf_8 at 0.5 fF come with the stage bench
-       (pending ``bench:stage``).
+       currents); tests/test_solver.py inverter and nor3_4 against ngspice; the stage bench
+       cases nor3_4 A rising at 100 ps into 10 fF and buf_8 at 0.5 fF (its two lead-in
+       cases and eight fast, light cases).
    * - 2
      - ``abc -liberty`` stops with "ABC failed with status B" on a library of the six cells.
      - high
@@ -53,7 +53,8 @@ The table below holds the twelve findings of the first review.
        reported, and a 50 % crossing fails by name.
      - tests/test_solver.py ``test_full_adder_sum_with_static_carry_ends`` (ends in under
        1,000 steps, COUT within 10 %) and ``test_static_output_that_switches_fails_by_name``.
-       The comparison of that case with ngspice comes with the stage bench.
+       The stage bench holds a held output and checks in ngspice that it does not cross
+       50 %. fa_1's cases come with fa_1 (pending ``cell:sky130_fd_sc_hd__fa_1``).
    * - 4
      - cap_units leaves no load that reaches a 1.5 ns slew, and a literal rise and fall swap
        of the kit's 50 % thresholds changes nothing, so both faults would stop the build or
@@ -70,8 +71,8 @@ The table below holds the twelve findings of the first review.
      - the chord factors are renewed whenever the step or the formula changes and after
        every rejected step, the step changes by factors of two, and an iterate leaving the
        tables is a failed iteration.
-     - tests/test_solver.py ``test_a_rejected_step_is_refactorised_at_the_new_step``. The
-       lead-in case against ngspice comes with the stage bench.
+     - tests/test_solver.py ``test_a_rejected_step_is_refactorised_at_the_new_step``; the
+       stage bench's lead-in cases, both edges of every characterised cell.
    * - 6
      - pfet_01v8_hvt W=1.0 at Vsg 0.545 V, Vsd 0.020 V: ngspice gives -cgd = 0.087 fF, a 0.05 V
        grid gives 0.151 fF. The floor was derived from 17 ps instead of 8.3 ps.
@@ -122,7 +123,8 @@ The table below holds the twelve findings of the first review.
      - high
      - each capacitance is held at both of its terminals from that terminal's row and
        stamped non-reciprocally. Row N3 adds the drain-source transcapacitance.
-     - tests/test_solver.py inverter at 1, 10 and 50 fF and nor3_4 A to Y, against ngspice.
+     - tests/test_solver.py inverter at 1, 10 and 50 fF and nor3_4 A to Y, against ngspice;
+       the stage bench on the stacked devices of nor3_4, a221oi_1 and o2bb2ai_1 (row N3).
 
 3 Cases of the second reading
 =============================
@@ -192,8 +194,10 @@ changed the architecture.
        the model has one current source, the five capacitances of the thesis and Cds. The
        same cases are then within 0.5 %. The folded set stays available as
        ``Stage(folded=True)`` for the comparison of the stage bench.
-     - tests/test_solver.py ``test_stacked_nor_against_ngspice``; the folded comparison on
-       nor3_4, a221oi_1 and o2bb2ai_1 comes with the stage bench.
+     - tests/test_solver.py ``test_stacked_nor_against_ngspice``; the stage bench with
+       ``--folded`` on nor3_4, a221oi_1 and o2bb2ai_1, where the folded set misses and the kept
+       set passes (results, section 11), and the listed miss
+       ``test_folded_drain_source_capacitance_on_the_nor3_4_stack``.
    * - N4
      - nor3_4 with A = 1 and B = C = 0: ngspice puts the pfet stack nodes at 0.519 V and
        0.496 V, where ngspice's gmin of 1e-12 S across every junction balances channel
@@ -413,4 +417,81 @@ bench of R1.
        within 0.12 %.
      - tests/test_decks.py (a state 1 % apart passes and just past it fails, in both
        directions, a missing state and a garbled line fail); every run of characterise.
+
+7 Findings of the stage bench
+=============================
+
+Rows B1 and B2 were found while the stage bench was built. Rows B3 to B7 come from a review
+of the built bench by a reviewer who had no part in it and read the statement of work, the
+plan, the issue and the code, and who showed each fault with a run. Each changed the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - one ngspice session a case spent 9 to 16 s on each inv_1 case, of which the transient
+       took under 1 s, because loading the kit's model library takes about 7 s.
+     - medium
+     - the cases of one cell run in sets of up to 16 in one session. Before each transient
+       the deck alters the PWL of every input and the pi load of every output. A lumped load
+       is a pi of 1 ohm to a far node without capacitance, which carries no current.
+     - tests/test_stage_bench.py (closed form through a set of two members, two sets of one
+       cell, the alter lines of a set deck, a member without its raw file).
+   * - B2
+     - the case generator wrote the side inputs' logic values as volts, so a221oi_1 held A2
+       at 1.0 V. Y then rests at 2.98 mV, outside the 1.8 mV settle band, and the solve ran to
+       its 50,000-step limit at 64 us, which took 186 s.
+     - medium
+     - held inputs are written in volts, and the case reader accepts only 0 V or VDD. A solve
+       that takes 200 steps at the largest step after the last input corner without ending
+       fails and names its outputs' levels.
+     - tests/test_stage_bench.py (hold of 1 V and 1.9 V fail); tests/test_solver.py
+       ``test_a_stage_at_rest_off_its_rail_fails_by_count``.
+   * - B3
+     - the hand check took its expected crossings from the bench's own measuring code, so
+       with swap_edge_thresholds.patch applied the unit tests and the bench still passed
+       (buf_8 X rise slew -110.10 ps against -109.75 ps in ngspice, a pass).
+     - high
+     - the hand check reads the closed-form response at 0.9 V, 0.36 V and 1.44 V written as
+       numbers, for each edge, with a positive slew. The bench fails any output whose levels
+       are crossed out of order or whose slew is not positive.
+     - ``test_bench_against_the_closed_form_of_a_linear_driver`` and
+       ``test_swapped_slew_thresholds_fail_the_case``; the fault entry
+       swap_edge_thresholds_stage_bench.
+   * - B4
+     - every ``arc:CELL:LABEL`` row waived a stage bench miss, so a row written for another
+       check hid the buf_8 fault, and a row written for a signoff miss was called stale when
+       the arc passed the bench.
+     - medium
+     - only a row whose reason begins with ``stage-bench`` waives a miss of this bench or is
+       judged stale by it.
+     - ``test_only_rows_of_this_bench_waive_a_miss``.
+   * - B5
+     - an inv_1 input with a runt pulse before its edge passed, because each mark was the
+       first crossing of its own level, mixing the runt and the edge.
+     - medium
+     - the reader rejects an input that crosses mid-rail more than once. A switching output
+       must cross each of its three levels once, in its own direction, on both sides.
+     - ``test_an_output_that_crosses_a_level_twice_fails`` and the garbled-case tests.
+   * - B6
+     - two case files with the same case names, or two runs at once, shared an ngspice folder,
+       and one read the other's waveforms (inv_1-001 at -92.8 %).
+     - medium
+     - every run gets a folder of its own, and a set's folder is named by its file's place in
+       the run, its cell and its set number. The folder is removed when the bench passes.
+     - ``test_two_sets_of_one_cell_keep_their_own_ngspice_runs``.
+   * - B7
+     - the reader accepted two loads on one output (navolt stamped both, ngspice kept one) and
+       a case that drove an output and watched an input.
+     - low
+     - one load an output, the driven and held pins must be inputs and the watched ones
+       outputs, and the arc label must name the switching pin, a switching output and the
+       held values.
+     - ``test_a_case_that_drives_an_output_fails`` and the garbled-case tests.
 

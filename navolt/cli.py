@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import shutil
 import sys
+import tempfile
 import time
 import tomllib
 from pathlib import Path
@@ -202,7 +204,7 @@ def command_stage_cases(arguments):
 
 def command_stage_bench(arguments):
     from .pending import read_rows
-    from .stage.bench import read_cases, report, run_cases, summarise
+    from .stage.bench import listed_arcs, read_cases, report, run_cases, summarise
     from .stage.solver import Options
     header = kit.read_header()
     models = load_device_models(header)
@@ -214,16 +216,15 @@ def command_stage_bench(arguments):
     groups = [read_cases(path, header.vdd, lambda cell: EXTRACTED / f"{kit.full_name(cell)}.spice")
               for path in paths]
 
-    listed = set()
-    for row in read_rows(PENDING):
-        parts = row.key.split(":", 2)
-        if len(parts) == 3 and parts[0] == "arc":
-            listed.add((parts[1], parts[2]))
+    listed = listed_arcs(read_rows(PENDING))
 
+    # a folder of its own for every run, so that two runs never share an ngspice folder
     variant = f"{arguments.formula}{'_folded' if arguments.folded else ''}"
+    parent = ROOT / "build" / "runs" / "stage_bench"
+    parent.mkdir(parents=True, exist_ok=True)
+    runs = Path(tempfile.mkdtemp(prefix=f"{variant}_", dir=parent))
     started = time.time()
-    outcomes = run_cases(groups, models, header, Options(formula=arguments.formula), arguments.folded,
-                         ROOT / "build" / "runs" / "stage_bench" / variant)
+    outcomes = run_cases(groups, models, header, Options(formula=arguments.formula), arguments.folded, runs)
     count = sum(len(cases) for _, _, cases in groups)
     print(f"stage-bench: {count} cases of {len(groups)} cells, {arguments.formula.upper()}, "
           f"drain-source capacitance {'folded into Cdb and Csb' if arguments.folded else 'kept'}, "
@@ -232,8 +233,9 @@ def command_stage_bench(arguments):
     for line in failing:
         print(f"stage-bench: {line}")
     if failing:
-        print(f"stage-bench: FAIL, {len(failing)} arcs")
+        print(f"stage-bench: FAIL, {len(failing)} arcs, ngspice runs kept in {runs.relative_to(ROOT)}")
         return 1
+    shutil.rmtree(runs)
     print("stage-bench: pass")
     return 0
 

@@ -12,6 +12,7 @@ from navolt.cli import cell_list
 from navolt.devices.netlist import parse_cell
 from navolt.library import cases as generator
 from navolt.library.characterise import prepare, read_grid
+from navolt.pending import read_rows
 from navolt.spice import SpiceError
 from navolt.stage import bench, reference
 from navolt.stage.bench import Case, CaseError, Figure, Load, Outcome, Solved
@@ -134,6 +135,49 @@ def test_a_crossing_that_ngspice_never_makes_fails(header):
     assert outcome.passed and len(outcome.figures) == 4
 
 
+def glitch(times, vdd):
+    """A falling output that dips to a third of the rail and recovers before its real edge."""
+    wave = np.full_like(times, vdd)
+    dip = (times > 50e-12) & (times < 150e-12)
+    wave[dip] = vdd * (1.0 - (2.0 / 3.0) * np.sin(np.pi * (times[dip] - 50e-12) / 100e-12))
+    late = times >= 300e-12
+    wave[late] = vdd * np.clip(1.0 - (times[late] - 300e-12) / 100e-12, 0.0, 1.0)
+    return wave
+
+
+def test_an_output_that_crosses_a_level_twice_fails(header):
+    case = outcome_of("a", "A->Y", []).case
+    times = np.linspace(0.0, 1e-9, 2001)
+    clean = header.vdd * np.clip(1.0 - (times - 300e-12) / 100e-12, 0.0, 1.0)
+    twice = glitch(times, header.vdd)
+    outcome = bench.compare_case(case, Solved(waves={"Y": (times, twice)}), {"time": times, "Y": clean}, header)
+    assert outcome.failure.startswith("crossing: navolt Y") and not outcome.passed
+    outcome = bench.compare_case(case, Solved(waves={"Y": (times, clean)}), {"time": times, "Y": twice}, header)
+    assert outcome.failure.startswith("crossing: ngspice Y")
+
+
+def test_swapped_slew_thresholds_fail_the_case(header):
+    values = dict(header.values)
+    values["slew_lower_threshold_pct_fall"], values["slew_upper_threshold_pct_fall"] = (
+        values["slew_upper_threshold_pct_fall"], values["slew_lower_threshold_pct_fall"])
+    swapped = kit.Header(values, header.source)
+    case = outcome_of("a", "A->Y", []).case
+    times = np.linspace(0.0, 1e-9, 2001)
+    falling = header.vdd * np.clip(1.0 - (times - 300e-12) / 100e-12, 0.0, 1.0)
+    waves = {"time": times, "Y": falling}
+    assert bench.compare_case(case, Solved(waves={"Y": (times, falling)}), waves, header).passed
+    outcome = bench.compare_case(case, Solved(waves={"Y": (times, falling)}), waves, swapped)
+    assert "out of order" in outcome.failure
+
+
+def test_only_rows_of_this_bench_waive_a_miss(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("arc:cell:A->Y   stage-bench: worst 6.1 % on a shoulder case\n"
+                    "arc:cell:B->Y   signoff arcs: fall delay 5.6 % at 40 ps / 2 fF\n"
+                    "cell:other      not characterised yet\n")
+    assert bench.listed_arcs(read_rows(path)) == {("cell", "A->Y")}
+
+
 def test_a_failed_ngspice_set_fails_its_cases(header):
     case = outcome_of("a", "A->Y", []).case
     outcome = bench.compare_case(case, Solved(waves={}), "ngspice: failed", header)
@@ -167,12 +211,34 @@ def test_a_good_case_file_reads(header, tmp_path):
     ('loads   = [{pin = "Y", near = 2e-15}]', 'loads   = [{pin = "A", near = 2e-15}]'),
     ('name    = "one"', 'name    = one'),
     ('pin     = "A"\n', ''),
+    ('loads   = [{pin = "Y", near = 2e-15}]', 'loads   = [{pin = "Y", near = 2e-15}, {pin = "Y", near = 1e-15}]'),
+    ('times   = [0.0, 50e-12]\nvolts   = [0.0, 1.8]',
+     'times   = [0.0, 20e-12, 60e-12, 400e-12, 430e-12]\nvolts   = [0.0, 1.8, 0.0, 0.0, 1.8]'),
+    ('arc     = "A->Y"', 'arc     = "B->Y"'),
+    ('arc     = "A->Y"', 'arc     = "A->Y[B=0]"'),
+    ('arc     = "A->Y"', 'arc     = "A->Z"'),
 ])
 def test_a_garbled_case_file_fails(header, tmp_path, change):
     assert change[0] in GOOD_CASE
     path, netlists = write_cases(tmp_path, GOOD_CASE.replace(*change))
     with pytest.raises(CaseError):
         bench.read_cases(path, header.vdd, netlists)
+
+
+def test_a_case_that_drives_an_output_fails(header, tmp_path):
+    netlist = tmp_path / "inv_test.spice"
+    netlist.write_text(".subckt inv_test A VGND VNB VPB VPWR Y\n"
+                       "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                       "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n")
+    path = tmp_path / "cases.toml"
+    path.write_text(GOOD_CASE)
+    assert bench.read_cases(path, header.vdd, lambda cell: netlist)[2][0].pin == "A"
+    swapped = (GOOD_CASE.replace('arc     = "A->Y"', 'arc     = "Y->A"').replace('pin     = "A"', 'pin     = "Y"')
+               .replace('outputs = {Y = "fall"}', 'outputs = {A = "fall"}')
+               .replace('{pin = "Y", near = 2e-15}', '{pin = "A", near = 2e-15}'))
+    path.write_text(swapped)
+    with pytest.raises(CaseError, match="inputs of inv_test"):
+        bench.read_cases(path, header.vdd, lambda cell: netlist)
 
 
 def test_a_missing_case_file_fails(header, tmp_path):
@@ -252,7 +318,18 @@ def closed_form(times, case, resistance, load, vdd):
     return values[:, 0]
 
 
+def level_time(times, wave, level, edge):
+    """Time at which a monotonic wave passes the level, by interpolation."""
+    if edge == "rise":
+        return float(np.interp(level, wave, times))
+    return float(np.interp(-level, -wave, times))
+
+
 def test_bench_against_the_closed_form_of_a_linear_driver(header, tmp_path):
+    # the levels are the kit's 50 %, 20 % and 80 % of 1.8 V, written out so that a fault in
+    # the header's thresholds or in the crossing code cannot move the expected values
+    assert header.vdd == 1.8
+    middle, low, high = 0.9, 0.36, 1.44
     cell, netlist, cases = bench.read_cases(HAND / "rc_driver.toml", header.vdd,
                                             lambda name: HAND / f"{name}.spice")
     outcomes = bench.run_cases([(cell, netlist, cases)], {}, header, Options(), False, tmp_path, workers=1,
@@ -262,14 +339,24 @@ def test_bench_against_the_closed_form_of_a_linear_driver(header, tmp_path):
     for outcome in outcomes:
         assert outcome.passed, outcome.failure
         case = outcome.case
+        edge = case.outputs["Y"]
+        assert edge == case.edge
         times = np.linspace(0.0, 400e-12, 40001)
         exact = closed_form(times, case, resistance, case.loads[0], header.vdd)
-        reference_time = bench.input_reference(case, header, header.vdd)
-        marks = bench.output_marks(times, exact, header, case.outputs["Y"], header.vdd)
+        first, second = (low, high) if edge == "rise" else (high, low)
+        start = 15e-12
+        expected = {
+            "delay": level_time(times, exact, middle, edge) - start,
+            "slew_first": level_time(times, exact, first, edge) - start,
+            "slew_second": level_time(times, exact, second, edge) - start,
+        }
+        expected["slew"] = expected["slew_second"] - expected["slew_first"]
+        assert expected["slew"] > 0.0
+        assert sorted(item.mark for item in outcome.figures) == sorted(expected)
         for item in outcome.figures:
-            expected = marks[item.mark] - (0.0 if item.mark == "slew" else reference_time)
-            assert item.navolt == pytest.approx(expected, rel=0.005, abs=0.05e-12), (case.name, item.mark)
-            assert item.ngspice == pytest.approx(expected, rel=0.005, abs=0.05e-12), (case.name, item.mark)
+            assert item.edge == edge
+            assert item.navolt == pytest.approx(expected[item.mark], rel=0.005, abs=0.05e-12), (case.name, item.mark)
+            assert item.ngspice == pytest.approx(expected[item.mark], rel=0.005, abs=0.05e-12), (case.name, item.mark)
 
     # Elmore delay of the pi, R1 (C1 + C2) + R2 C2 = 17 ps, with a step; the 50 % point of the
     # near end comes before ln 2 of it, because the far capacitor is shielded by R2
@@ -279,9 +366,22 @@ def test_bench_against_the_closed_form_of_a_linear_driver(header, tmp_path):
     times = np.linspace(0.0, 400e-12, 40001)
     exact = closed_form(times, step, resistance, load, header.vdd)
     elmore = resistance * (load.near + load.far) + load.resistance * load.far
-    delay = bench.output_marks(times, exact, header, "rise", header.vdd)["delay"]
+    delay = level_time(times, exact, middle, "rise")
     assert elmore == pytest.approx(17e-12)
     assert 0.8 * np.log(2.0) * elmore < delay < np.log(2.0) * elmore
+
+
+def test_two_sets_of_one_cell_keep_their_own_ngspice_runs(header, tmp_path):
+    cell, netlist, cases = bench.read_cases(HAND / "rc_driver.toml", header.vdd,
+                                            lambda name: HAND / f"{name}.spice")
+    heavier = [Case(**{**case.__dict__, "loads": [Load("Y", 20 * case.loads[0].near, case.loads[0].resistance,
+                                                         case.loads[0].far)]}) for case in cases]
+    outcomes = bench.run_cases([(cell, netlist, cases), (cell, netlist, heavier)], {}, header, Options(), False,
+                               tmp_path, workers=2, log=lambda line: None)
+    assert all(outcome.passed for outcome in outcomes)
+    light = {item.mark: item.ngspice for item in outcomes[0].figures}
+    heavy = {item.mark: item.ngspice for item in outcomes[2].figures}
+    assert heavy["delay"] > 3.0 * light["delay"]
 
 
 # ==============================================================================

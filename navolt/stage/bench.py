@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..devices.netlist import read_cell
+from ..devices.netlist import pin_directions, read_cell
 from ..kit import EDGES
 from ..spice import SpiceError
 from . import measure
@@ -131,6 +131,9 @@ def read_case(entry, cell, vdd, where):
         raise CaseError(f"{where}: no output switches")
 
     loads = []
+    pins_loaded = [load.get("pin") for load in entry.get("loads", []) if isinstance(load, dict)]
+    if len(set(pins_loaded)) != len(pins_loaded):
+        raise CaseError(f"{where}: an output carries more than one load")
     for load in entry.get("loads", []):
         if not isinstance(load, dict) or set(load) - LOAD_KEYS or not {"pin", "near"} <= set(load):
             raise CaseError(f"{where}: a load needs pin and near, and may hold resistance and far")
@@ -144,11 +147,30 @@ def read_case(entry, cell, vdd, where):
         loads.append(Load(load["pin"], *[float(v) for v in values]))
 
     pins = {entry["pin"], *hold, *edges}
-    if cell is not None:
-        signal = set(cell.signal_ports)
-        if pins - signal or signal - pins:
-            raise CaseError(f"{where}: pins {sorted(pins)} do not match the ports {sorted(signal)} of {cell.name}")
-    return Case(entry["name"], cell.name if cell else "", entry["arc"], entry["kind"], entry["pin"],
+    signal = set(cell.signal_ports)
+    if pins - signal or signal - pins or entry["pin"] in hold or set(hold) & set(edges):
+        raise CaseError(f"{where}: pins {sorted(pins)} do not match the ports {sorted(signal)} of {cell.name}")
+
+    # a linear cell has no devices and so no pin directions
+    if cell.devices:
+        inputs, outputs = pin_directions(cell)
+        if {entry["pin"], *hold} - set(inputs) or set(edges) - set(outputs):
+            raise CaseError(f"{where}: drives {sorted({entry['pin'], *hold})} and watches {sorted(edges)}, "
+                            f"but the inputs of {cell.name} are {inputs} and its outputs {outputs}")
+
+    label = re.fullmatch(r"(\w+)->(\w+)(?:\[(.*)\])?", entry["arc"])
+    side = {pin: round(value / vdd) for pin, value in hold.items()}
+    if label:
+        named = dict(item.split("=", 1) for item in label.group(3).split(",")) if label.group(3) else {}
+    if (not label or label.group(1) != entry["pin"] or edges.get(label.group(2)) is None
+            or named != {pin: str(value) for pin, value in side.items()}):
+        raise CaseError(f"{where}: arc {entry['arc']} does not name the switching pin, a switching "
+                        f"output and the held inputs of the case")
+
+    level = 0.5 * vdd
+    if len(measure.crossings(times, volts, level)) != 1:
+        raise CaseError(f"{where}: the input crosses {level:g} V more than once")
+    return Case(entry["name"], cell.name, entry["arc"], entry["kind"], entry["pin"],
                 entry["edge"], times, volts, {p: float(v) for p, v in hold.items()}, edges, loads)
 
 
@@ -232,6 +254,19 @@ def output_marks(times, values, header, edge, vdd):
     marks = measure.edge_times(times, values, header, edge, "output", vdd)
     marks["slew"] = (marks["slew_second"] - marks["slew_first"]) / header.slew_derate_from_library
     return marks
+
+
+def single_edge(times, values, header, edge, vdd, name):
+    """An output edge must cross each of its levels once, in order, with a positive slew."""
+    levels = [header.delay_level("output", edge), *header.slew_levels(edge)]
+    for level in levels:
+        found = measure.crossings(times, values, level * vdd)
+        if len(found) != 1 or found[0][1] != edge:
+            raise measure.MeasureError(f"{name} crosses {level * vdd:.3g} V {len(found)} times, not once "
+                                       f"on its {edge}")
+    marks = output_marks(times, values, header, edge, vdd)
+    if not marks["slew_first"] <= marks["delay"] <= marks["slew_second"] or marks["slew"] <= 0.0:
+        raise measure.MeasureError(f"{name} crosses its {edge} levels out of order")
 
 
 def figures_of(case, reference, navolt_waves, spice_waves, header, vdd):
@@ -342,6 +377,11 @@ def compare_case(case, solved, spice, header):
             outcome.failure = f"ngspice: static output {output} crosses {middle:.3g} V"
             return outcome
     try:
+        for output, edge in case.outputs.items():
+            if edge is None:
+                continue
+            for side, waves in (("navolt", solved.waves), ("ngspice", spice_waves)):
+                single_edge(*waves[output], header, edge, vdd, f"{side} {output}")
         reference = input_reference(case, header, vdd)
         outcome.figures = figures_of(case, reference, solved.waves, spice_waves, header, vdd)
     except measure.MeasureError as error:
@@ -370,11 +410,11 @@ def run_cases(groups, models, header, options, folded, runs, workers=None, log=p
 
     # ngspice runs each set as long as navolt's longest member, or a nanosecond where navolt failed
     jobs = []
-    for _, _, group in groups:
+    for number, (cell, _, group) in enumerate(groups):
         for first in range(0, len(group), SET_SIZE):
             chunk = group[first:first + SET_SIZE]
             stops = [solved[position[id(case)]].stop or case.times[-1] + 1e-9 for case in chunk]
-            name = re.sub(r"[^A-Za-z0-9_.-]", "_", chunk[0].name)
+            name = re.sub(r"[^A-Za-z0-9_.-]", "_", f"{number:02d}_{cell.name}_{first // SET_SIZE:02d}")
             jobs.append((chunk, stops, Path(runs) / name))
     started = time.perf_counter()
     sets = pool_map(spice_set, jobs, workers)
@@ -396,6 +436,16 @@ def run_cases(groups, models, header, options, folded, runs, workers=None, log=p
 # ==============================================================================
 # Report
 # ==============================================================================
+
+def listed_arcs(rows):
+    """(cell, arc) pairs of the arc rows of signoff/pending whose reason is a miss of this bench."""
+    listed = set()
+    for row in rows:
+        parts = row.key.split(":", 2)
+        if len(parts) == 3 and parts[0] == "arc" and row.reason.startswith("stage-bench"):
+            listed.add((parts[1], parts[2]))
+    return listed
+
 
 def histogram_lines(shares):
     """Counts of signed shares of the bound in fixed bins, as text bars."""
@@ -439,7 +489,8 @@ class ArcSummary:
 
 
 def summarise(outcomes, listed=frozenset()):
-    """Per arc, its cases, failures and figures; listed holds (cell, arc) pairs that pending names."""
+    """Per arc, its cases, failures and figures; listed holds the (cell, arc) pairs that
+    signoff/pending leaves out of the library for a miss of this bench."""
     arcs = {}
     for outcome in outcomes:
         key = (outcome.case.cell, outcome.case.arc)
