@@ -105,7 +105,9 @@ The table below holds the twelve findings of the first review.
      - every timing group of a cell at one slew and edge is one batch over all loads, all
        devices of a stage are read from one stacked table in one pass, the step follows the
        truncation error up to 1.28 ns, and OPENBLAS_NUM_THREADS=1.
-     - ``make bench`` and the step times of .ci/run.
+     - ``make bench`` and the step times of .ci/run. The nor3_4 batch of 48 members is 29.9
+       times cheaper a point than ngspice, the one-group batches of buf_8 and inv_1 only 5.64
+       and 4.12 times (results, section 6; pending ``speed:small-batches``).
    * - 10
      - an arc that is skipped because signoff/pending names it is never measured again.
      - medium

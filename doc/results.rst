@@ -203,6 +203,65 @@ The worst delay of navolt against ngspice in these runs is 0.09 %. The earlier f
 this section (2.88 and 36.3) took ngspice's cost as a session's wall time less a model load
 timed in another session, so they are not comparable with these.
 
+The table below gives ``make bench`` of commit 7740586 on the idle machine for nor3_4, and
+``python -m navolt bench --cell buf_8`` and ``--cell inv_1`` in the same sitting. A full
+batch holds every timing group of the cell over every load, so a cell with one timing group
+has as many members as load points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - case
+     - points
+     - steps
+     - iterations
+     - ms a step
+     - navolt s a point
+     - ngspice s a point
+     - ratio
+   * - nor3_4
+     - one point
+     - 1
+     - 121
+     - 508
+     - 5.10
+     - 0.617
+     - 0.553
+     - 0.90
+   * - nor3_4
+     - full batch
+     - 48
+     - 211
+     - 987
+     - 13.64
+     - 0.060
+     - 1.791
+     - 29.9
+   * - buf_8
+     - full batch
+     - 8
+     - 176
+     - 869
+     - 8.89
+     - 0.196
+     - 1.103
+     - 5.64
+   * - inv_1
+     - full batch
+     - 18
+     - 181
+     - 777
+     - 7.17
+     - 0.072
+     - 0.297
+     - 4.12
+
+The ten-times aim of the plan is met by the nor3_4 batch and missed by the one-group cells,
+whose batches are too small to share the fixed cost of a step (about 5 ms). The row
+``speed:small-batches`` of signoff/pending holds that miss until batches span every slew of
+an edge.
+
 7 Leakage
 =========
 
@@ -398,3 +457,117 @@ wall time.
      - 163 s
    * - ``signoff run`` with its three planted faults
      - 294 s
+
+10 Stage bench
+==============
+
+The stage bench compares navolt's stage solve with an ngspice transient of the same
+extracted cell, input and load, on cases that lie between the committed grid points. Each
+arc and input edge of a cell gets a ramp into a lumped load and a shaped input (a slow tail, a
+two-slope edge or a glitch shoulder) into a pi load of 10 ohm to 2 kohm. The first arc of every
+cell also gets fast edges into light loads (four a edge for buf_8, at 5 ps to 25 ps and 0.5 fF
+to 4 fF), and a 1 ns flat lead-in before a 5 ps edge into 0.5 fF. nor3_4 adds the three cases
+of the design review at 100 ps. Every crossing of the output at its delay and slew thresholds
+is taken as an interval from the input's delay-threshold crossing, and the output slew is
+compared as well. Each must lie within 5 % of the ngspice figure or 2 ps.
+
+The table below gives the worst figure of each cell as a share of its bound, from the stage
+bench of commit 7740586 with TR and Cds kept, run on the committed cases of the three
+characterised cells and on cases of a221oi_1 and o2bb2ai_1 drawn on a study grid of 5 ps to
+1.5 ns and 0.5 fF to 60 fF (tests/cases/stage/study). ngspice ran with a 1 ps maximum step
+and reltol 1e-4. Every arc of every cell passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - cases
+     - arcs
+     - worst share
+     - worst figure
+   * - inv_1
+     - 20
+     - 1
+     - 0.72
+     - inv_1-013, Y fall, 80 % crossing, -1.44 ps (-33.69 ps against -32.25 ps)
+   * - nor3_4
+     - 31
+     - 3
+     - 0.15
+     - nor3_4-013, Y fall, 80 % crossing, -0.29 ps
+   * - buf_8
+     - 26
+     - 1
+     - 0.12
+     - buf_8-014 (slow tail), X rise slew, +0.64 ps (+0.59 %)
+   * - a221oi_1
+     - 88
+     - 21
+     - 0.27
+     - a221oi_1-053, Y fall, 80 % crossing, -1.48 ps (-1.34 %)
+   * - o2bb2ai_1
+     - 52
+     - 12
+     - 0.19
+     - o2bb2ai_1-014 (slow tail), Y rise slew, +0.43 ps (+0.93 %)
+
+The worst case of inv_1 is a slow input into a light load, where the output passes 80 % before
+the input reaches 50 %, so its bound is the 2 ps floor. Applied to a copy, the buf_8 Cgd fault
+put 80 of buf_8's 104 figures outside the bound, the worst the 80 % crossing of the rising
+lead-in case at 17.3 % early, and the threshold swap failed inv_1's cases on crossings out of
+order (stage-bench runs on patched copies of the sources that became commits c3e16f9 and
+7740586).
+
+11 Integration formula and drain-source capacitance
+===================================================
+
+The same 217 cases were run with backward Euler in place of TR, and with the drain-source
+transcapacitance folded into Cdb and Csb as in the thesis' five-capacitance model, in the
+stage bench runs of commit 7740586. The table below gives the worst share of the bound of each
+cell and the number of arcs that missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - TR, Cds kept
+     - BE, Cds kept
+     - TR, folded
+     - BE, folded
+   * - inv_1
+     - 0.72
+     - 0.98
+     - 0.72
+     - 0.98
+   * - nor3_4
+     - 0.15
+     - 0.76
+     - 4.87, 3 of 3 arcs miss
+     - 5.33, 3 of 3 arcs miss
+   * - buf_8
+     - 0.12
+     - 0.13
+     - 0.12
+     - 0.13
+   * - a221oi_1
+     - 0.27
+     - 0.60
+     - 2.90, 11 of 21 arcs miss
+     - 3.46, 11 of 21 arcs miss
+   * - o2bb2ai_1
+     - 0.19
+     - 0.15
+     - 1.08, 1 of 12 arcs miss
+     - 1.10, 2 of 12 arcs miss
+
+TR is kept. It is closer to ngspice on four of the five cells, and its solves took 169 s of
+processor time against 465 s for BE, because BE needs smaller steps for the same truncation
+error. Folding does not hold on the stacks. Its worst case is nor3_4-013, whose 80 % crossing
+came out 9.73 ps early (-20.07 ps against -10.34 ps), and on a221oi_1 the two-slope case
+a221oi_1-034 missed by 6.86 ps (14.5 %). The stacked devices have both channel terminals moving,
+so the charge that the drain-source term moves from one to the other is lost when it is
+lumped to the bulk. Cells whose devices sit on the rails (inv_1, buf_8) do not tell the two
+apart. navolt keeps Cds as a sixth element at both terminals, which meets the bound on every
+stack, and the folded set stays as ``--folded`` for this comparison. The nor3_4 case stands as
+the listed miss ``test_folded_drain_source_capacitance_on_the_nor3_4_stack``.
+

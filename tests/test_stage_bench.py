@@ -217,6 +217,8 @@ def test_a_good_case_file_reads(header, tmp_path):
     ('arc     = "A->Y"', 'arc     = "B->Y"'),
     ('arc     = "A->Y"', 'arc     = "A->Y[B=0]"'),
     ('arc     = "A->Y"', 'arc     = "A->Z"'),
+    ('arc     = "A->Y"', 'arc     = "A->Y[B]"'),
+    ('loads   = [{pin = "Y", near = 2e-15}]', 'loads   = {pin = "Y", near = 2e-15}'),
 ])
 def test_a_garbled_case_file_fails(header, tmp_path, change):
     assert change[0] in GOOD_CASE

@@ -131,6 +131,8 @@ def read_case(entry, cell, vdd, where):
         raise CaseError(f"{where}: no output switches")
 
     loads = []
+    if not isinstance(entry.get("loads", []), list):
+        raise CaseError(f"{where}: loads must be a list of tables")
     pins_loaded = [load.get("pin") for load in entry.get("loads", []) if isinstance(load, dict)]
     if len(set(pins_loaded)) != len(pins_loaded):
         raise CaseError(f"{where}: an output carries more than one load")
@@ -158,12 +160,10 @@ def read_case(entry, cell, vdd, where):
             raise CaseError(f"{where}: drives {sorted({entry['pin'], *hold})} and watches {sorted(edges)}, "
                             f"but the inputs of {cell.name} are {inputs} and its outputs {outputs}")
 
-    label = re.fullmatch(r"(\w+)->(\w+)(?:\[(.*)\])?", entry["arc"])
-    side = {pin: round(value / vdd) for pin, value in hold.items()}
-    if label:
-        named = dict(item.split("=", 1) for item in label.group(3).split(",")) if label.group(3) else {}
-    if (not label or label.group(1) != entry["pin"] or edges.get(label.group(2)) is None
-            or named != {pin: str(value) for pin, value in side.items()}):
+    label = re.fullmatch(r"(\w+)->(\w+)(?:\[((?:\w+=[01],)*\w+=[01])\])?", entry["arc"])
+    side = {pin: str(round(value / vdd)) for pin, value in hold.items()}
+    named = dict(item.split("=") for item in label.group(3).split(",")) if label and label.group(3) else {}
+    if not label or label.group(1) != entry["pin"] or edges.get(label.group(2)) is None or named != side:
         raise CaseError(f"{where}: arc {entry['arc']} does not name the switching pin, a switching "
                         f"output and the held inputs of the case")
 

@@ -70,21 +70,27 @@ def deck_text(cell, netlist, header, drives, load, stop, probes, max_step=MAX_ST
     return fill(cell, netlist, header, sources, lines, saves, [tran_line(stop, max_step), "write stage.raw"])
 
 
+def probe_waves(vectors, probes, path):
+    """Time and the voltage of every probe from one transient's vectors."""
+    if "time" not in vectors:
+        raise SpiceError(f"{path}: transient has no time vector")
+    waves = {"time": np.real(vectors["time"])}
+    for probe in probes:
+        key = f"v({node_name(probe).lower()})"
+        if key not in vectors:
+            raise SpiceError(f"{path}: transient lacks {key}")
+        waves[probe] = np.real(vectors[key])
+    return waves
+
+
 def run_stage(cell, netlist, header, drives, load, stop, probes, folder, max_step=MAX_STEP):
     """Times and probe voltages of one ngspice transient, with the current that the vdd
     supplies (VPWR and VPB) deliver."""
     text = deck_text(cell, netlist, header, drives, load, stop, probes, max_step)
     run_deck(text, folder, name="stage")
-    plots = read_raw(Path(folder) / "stage.raw")
-    vectors = plots[-1]["vectors"]
-    if "time" not in vectors:
-        raise SpiceError(f"{folder}: transient has no time vector")
-    result = {"time": np.real(vectors["time"])}
-    for probe in probes:
-        key = f"v({node_name(probe).lower()})"
-        if key not in vectors:
-            raise SpiceError(f"{folder}: transient lacks {key}")
-        result[probe] = np.real(vectors[key])
+    path = Path(folder) / "stage.raw"
+    vectors = read_raw(path)[-1]["vectors"]
+    result = probe_waves(vectors, probes, path)
 
     # ngspice counts current into the + node, so a supply that delivers reads negative
     result["supply_current"] = np.zeros_like(result["time"])
@@ -93,7 +99,7 @@ def run_stage(cell, netlist, header, drives, load, stop, probes, folder, max_ste
             continue
         key = f"i(v{port.lower()})"
         if key not in vectors:
-            raise SpiceError(f"{folder}: transient lacks {key}")
+            raise SpiceError(f"{path}: transient lacks {key}")
         result["supply_current"] = result["supply_current"] - np.real(vectors[key])
     return result
 
@@ -163,14 +169,5 @@ def run_set(cell, netlist, header, members, probes, folder, max_step=MAX_STEP):
         path = Path(folder) / f"member_{number:03d}.raw"
         if not path.is_file():
             raise SpiceError(f"{folder}: member {number} wrote no transient")
-        vectors = read_raw(path)[-1]["vectors"]
-        if "time" not in vectors:
-            raise SpiceError(f"{path}: transient has no time vector")
-        wave = {"time": np.real(vectors["time"])}
-        for probe in probes:
-            key = f"v({node_name(probe).lower()})"
-            if key not in vectors:
-                raise SpiceError(f"{path}: transient lacks {key}")
-            wave[probe] = np.real(vectors[key])
-        waves.append(wave)
+        waves.append(probe_waves(read_raw(path)[-1]["vectors"], probes, path))
     return waves
