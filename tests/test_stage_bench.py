@@ -195,6 +195,20 @@ def test_a_good_case_file_reads(header, tmp_path):
     assert cases[0].outputs == {"Y": "fall"} and cases[0].loads == [Load("Y", 2e-15)]
 
 
+def test_pi_and_ladder_loads_read_into_segments(header, tmp_path):
+    pi = GOOD_CASE.replace('{pin = "Y", near = 2e-15}', '{pin = "Y", near = 2e-15, resistance = 100.0, far = 3e-15}')
+    path, netlists = write_cases(tmp_path, pi)
+    load = bench.read_cases(path, header.vdd, netlists)[2][0].loads[0]
+    assert load == Load("Y", 2e-15, ((100.0, 3e-15),))
+    ladder = GOOD_CASE.replace('{pin = "Y", near = 2e-15}',
+                               '{pin = "Y", near = 2e-15, ladder = [[100.0, 1e-15], [200.0, 2e-15]]}')
+    path, netlists = write_cases(tmp_path, ladder)
+    load = bench.read_cases(path, header.vdd, netlists)[2][0].loads[0]
+    assert load.segments == ((100.0, 1e-15), (200.0, 2e-15)) and load.total == pytest.approx(5e-15)
+    kinds = [(element.kind, element.node1, element.node2) for element in load.elements()]
+    assert kinds == [("c", "Y", "0"), ("r", "Y", "Y:1"), ("c", "Y:1", "0"), ("r", "Y:1", "Y:2"), ("c", "Y:2", "0")]
+
+
 @pytest.mark.parametrize("change", [
     ('times   = [0.0, 50e-12]', 'times   = [50e-12, 0.0]'),
     ('volts   = [0.0, 1.8]', 'volts   = [0.0, 1.9]'),
@@ -219,6 +233,9 @@ def test_a_good_case_file_reads(header, tmp_path):
     ('arc     = "A->Y"', 'arc     = "A->Z"'),
     ('arc     = "A->Y"', 'arc     = "A->Y[B]"'),
     ('loads   = [{pin = "Y", near = 2e-15}]', 'loads   = {pin = "Y", near = 2e-15}'),
+    ('near = 2e-15}', 'near = 2e-15, ladder = [[100.0, 1e-15], [0.0, 1e-15]]}'),
+    ('near = 2e-15}', 'near = 2e-15, ladder = [[100.0]]}'),
+    ('near = 2e-15}', 'near = 2e-15, ladder = [[100.0, 1e-15]], far = 1e-15, resistance = 10.0}'),
 ])
 def test_a_garbled_case_file_fails(header, tmp_path, change):
     assert change[0] in GOOD_CASE
@@ -262,8 +279,9 @@ def set_members(header):
     ramp = (np.array([0.0, 50e-12]), np.array([0.0, header.vdd]))
     hold = (np.array([0.0]), np.array([0.0]))
     return [
-        reference.Member({"A": ramp, "B": hold}, {"Y": (2e-15, 0.0, 0.0)}, 1e-9),
-        reference.Member({"A": hold, "B": ramp}, {"Y": (1e-15, 500.0, 3e-15)}, 2e-9),
+        reference.Member({"A": ramp, "B": hold}, {"Y": (2e-15, ())}, 1e-9),
+        reference.Member({"A": hold, "B": ramp}, {"Y": (1e-15, ((500.0, 3e-15),))}, 2e-9),
+        reference.Member({"A": ramp, "B": hold}, {"Y": (1e-15, ((100.0, 1e-15), (100.0, 1e-15)))}, 2e-9),
     ]
 
 
@@ -271,10 +289,14 @@ def test_a_set_deck_alters_every_source_and_load_per_member(header, tmp_path):
     cell = parse_cell(".subckt nand_test A B VGND VNB VPB VPWR Y\n.ends\n")
     text = reference.set_deck_text(cell, tmp_path / "n.spice", header, set_members(header), ["Y"])
     runs = text[text.index(".control"):]
-    assert runs.count("tran ") == 2 and runs.count("write member_") == 2
-    assert "alter rload_y 1.000000e+00" in runs and "alter cfar_y 0.000000e+00" in runs
-    assert "alter rload_y 5.000000e+02" in runs and "alter cfar_y 3.000000e-15" in runs
-    assert runs.count("alter @vin_a[pwl]") == 2 and runs.count("alter @vin_b[pwl]") == 2
+    assert runs.count("tran ") == 3 and runs.count("write member_") == 3
+    members = runs.split("write member_")
+    assert "alter rload_y_1 1.000000e+00" in members[0] and "alter cfar_y_2 0.000000e+00" in members[0]
+    assert "alter rload_y_1 5.000000e+02" in members[1] and "alter cfar_y_1 3.000000e-15" in members[1]
+    assert "alter rload_y_2 1.000000e+00" in members[1] and "alter cfar_y_2 0.000000e+00" in members[1]
+    assert "alter rload_y_2 1.000000e+02" in members[2] and "alter cfar_y_2 1.000000e-15" in members[2]
+    assert "rload_y_2 Y_1 Y_2" in text and "cfar_y_2 Y_2 0" in text
+    assert runs.count("alter @vin_a[pwl]") == 3 and runs.count("alter @vin_b[pwl]") == 3
     assert f".temp {header.temperature:g}" in text
 
 
@@ -299,9 +321,10 @@ def test_members_of_a_set_must_drive_the_same_inputs(header, tmp_path):
 
 def closed_form(times, case, resistance, load, vdd):
     """Node voltages of a resistor driving a pi load from a PWL ramp, mode by mode."""
-    conductance = np.array([[1.0 / resistance + 1.0 / load.resistance, -1.0 / load.resistance],
-                            [-1.0 / load.resistance, 1.0 / load.resistance]])
-    capacitance = np.diag([load.near, load.far])
+    (pi_resistance, far), = load.segments
+    conductance = np.array([[1.0 / resistance + 1.0 / pi_resistance, -1.0 / pi_resistance],
+                            [-1.0 / pi_resistance, 1.0 / pi_resistance]])
+    capacitance = np.diag([load.near, far])
     matrix = -np.linalg.solve(capacitance, conductance)
     rates, vectors = np.linalg.eig(matrix)
     drive = np.linalg.solve(vectors, np.linalg.solve(capacitance, [1.0 / resistance, 0.0]))
@@ -367,7 +390,8 @@ def test_bench_against_the_closed_form_of_a_linear_driver(header, tmp_path):
                 np.array([0.0, header.vdd]), {}, {"Y": "rise"}, [load])
     times = np.linspace(0.0, 400e-12, 40001)
     exact = closed_form(times, step, resistance, load, header.vdd)
-    elmore = resistance * (load.near + load.far) + load.resistance * load.far
+    (pi_resistance, far), = load.segments
+    elmore = resistance * load.total + pi_resistance * far
     delay = level_time(times, exact, middle, "rise")
     assert elmore == pytest.approx(17e-12)
     assert 0.8 * np.log(2.0) * elmore < delay < np.log(2.0) * elmore
@@ -376,8 +400,8 @@ def test_bench_against_the_closed_form_of_a_linear_driver(header, tmp_path):
 def test_two_sets_of_one_cell_keep_their_own_ngspice_runs(header, tmp_path):
     cell, netlist, cases = bench.read_cases(HAND / "rc_driver.toml", header.vdd,
                                             lambda name: HAND / f"{name}.spice")
-    heavier = [Case(**{**case.__dict__, "loads": [Load("Y", 20 * case.loads[0].near, case.loads[0].resistance,
-                                                         case.loads[0].far)]}) for case in cases]
+    heavier = [Case(**{**case.__dict__, "loads": [Load("Y", 20 * case.loads[0].near, case.loads[0].segments)]})
+               for case in cases]
     outcomes = bench.run_cases([(cell, netlist, cases), (cell, netlist, heavier)], {}, header, Options(), False,
                                tmp_path, workers=2, log=lambda line: None)
     assert all(outcome.passed for outcome in outcomes)
@@ -408,7 +432,7 @@ def test_ramp_cases_lie_between_the_committed_grid_points(header, name):
     assert ramps
     for case in ramps:
         slew = (case.times[1] - case.times[0]) * header.slew_span(case.edge) / header.slew_derate_from_library
-        load = case.loads[0].near + case.loads[0].far
+        load = case.loads[0].total
         for value, axis in ((slew, grid.slews), (load, grid.loads)):
             index = int(np.searchsorted(axis, value)) - 1
             assert 0 <= index < len(axis) - 1
@@ -424,7 +448,7 @@ def test_every_arc_and_edge_has_cases(header, models, name):
     covered = {(case.arc, case.edge) for case in cases}
     assert covered == {(arc.label, edge) for arc in arcs for edge in ("rise", "fall")}
     kinds = {case.kind for case in cases}
-    assert {"ramp", "tail", "two-slope", "shoulder", "lead-in", "fast-light"} <= kinds
+    assert {"ramp", "tail", "two-slope", "shoulder", "lead-in", "fast-light", "ladder"} <= kinds
 
 
 def test_every_shape_crosses_the_middle_once():

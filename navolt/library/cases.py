@@ -15,9 +15,10 @@ FAST_LIGHT = {"sky130_fd_sc_hd__buf_8": 4}
 FAST_LIGHT_SLEWS = (5e-12, 25e-12)
 FAST_LIGHT_LOADS = (0.5e-15, 4e-15)
 
-# pi loads
+# pi and ladder loads
 RESISTANCES = (10.0, 2000.0)
 NEAR_SHARE = (0.1, 0.5)
+LADDER_SEGMENTS = 3
 
 SHAPES = ("tail", "two-slope", "shoulder")
 
@@ -97,11 +98,15 @@ def volts(shares, edge, vdd):
 # Cases
 # ==============================================================================
 
-def load_entry(pin, total, resistance=None, near_share=None):
+def load_entry(pin, total, resistance=None, near_share=None, segments=1):
+    """A lumped load, a pi, or a ladder whose resistance and far capacitance are split evenly."""
     if resistance is None:
         return {"pin": pin, "near": total}
     near = near_share * total
-    return {"pin": pin, "near": near, "resistance": resistance, "far": total - near}
+    if segments == 1:
+        return {"pin": pin, "near": near, "resistance": resistance, "far": total - near}
+    part = [resistance / segments, (total - near) / segments]
+    return {"pin": pin, "near": near, "ladder": [part] * segments}
 
 
 def case_entry(name, arc, kind, edge, times, values, loads, vdd):
@@ -155,6 +160,12 @@ def cell_cases(full, arcs, inputs, grid, header, rng):
             continue
         arc = next(arc for arc in arcs if arc.pin == pin)
         add(arc, "review", edge, slew, [load_entry(arc.output, load)])
+
+    # a distributed wire as a ladder
+    for edge in EDGES:
+        add(first, "ladder", edge, between(rng, grid.slews),
+            [load_entry(first.output, between(rng, grid.loads), log_uniform(rng, *RESISTANCES),
+                        rng.uniform(*NEAR_SHARE), LADDER_SEGMENTS)])
     return entries
 
 
@@ -176,10 +187,17 @@ def entry_text(entry):
     lines.append(f"hold    = {{{hold}}}" if hold else "hold    = {}")
     outputs = ", ".join(f'{pin} = "{edge}"' for pin, edge in entry["outputs"].items())
     lines.append(f"outputs = {{{outputs}}}")
+    def field_text(key, value):
+        if key == "pin":
+            return f'{key} = "{value}"'
+        if key == "ladder":
+            pairs = ", ".join(f"[{number_text(r)}, {number_text(c)}]" for r, c in value)
+            return f"{key} = [{pairs}]"
+        return f"{key} = {number_text(value)}"
+
     tables = []
     for load in entry["loads"]:
-        fields = ", ".join(f'{key} = "{value}"' if key == "pin" else f"{key} = {number_text(value)}"
-                           for key, value in load.items())
+        fields = ", ".join(field_text(key, value) for key, value in load.items())
         tables.append(f"{{{fields}}}")
     lines.append(f"loads   = [{', '.join(tables)}]")
     return "\n".join(lines)

@@ -43,18 +43,24 @@ class CaseError(ValueError):
 
 @dataclass
 class Load:
+    """Capacitance at the pin and a ladder of (resistance, capacitance) segments beyond it.
+    A pi load is a ladder of one segment, a lumped load one of none."""
     pin: str
     near: float
-    resistance: float = 0.0
-    far: float = 0.0
+    segments: tuple = ()
+
+    @property
+    def total(self):
+        return self.near + sum(capacitance for _, capacitance in self.segments)
 
     def elements(self):
-        if self.resistance <= 0.0:
-            return [Element("c", self.pin, GROUND, self.near)]
-        far_node = f"{self.pin}:far"
-        return [Element("c", self.pin, GROUND, self.near),
-                Element("r", self.pin, far_node, self.resistance),
-                Element("c", far_node, GROUND, self.far)]
+        elements = [Element("c", self.pin, GROUND, self.near)]
+        node = self.pin
+        for number, (resistance, capacitance) in enumerate(self.segments, start=1):
+            far = f"{self.pin}:{number}"
+            elements += [Element("r", node, far, resistance), Element("c", far, GROUND, capacitance)]
+            node = far
+        return elements
 
 
 @dataclass
@@ -79,7 +85,7 @@ class Case:
 
 
 CASE_KEYS = {"name", "arc", "kind", "pin", "edge", "times", "volts", "hold", "outputs", "loads"}
-LOAD_KEYS = {"pin", "near", "resistance", "far"}
+LOAD_KEYS = {"pin", "near", "resistance", "far", "ladder"}
 
 
 def number_list(value, key, where):
@@ -89,6 +95,33 @@ def number_list(value, key, where):
     if not np.all(np.isfinite(array)):
         raise CaseError(f"{where}: {key} holds a value that is not a number")
     return array
+
+
+def read_load(load, edges, where):
+    """A lumped load, a pi (resistance and far) or a ladder of [resistance, capacitance] pairs."""
+    if not isinstance(load, dict) or set(load) - LOAD_KEYS or not {"pin", "near"} <= set(load):
+        raise CaseError(f"{where}: a load needs pin and near, and may hold resistance and far or a ladder")
+    if load["pin"] not in edges:
+        raise CaseError(f"{where}: load on {load['pin']}, which is not an output of the case")
+    if "ladder" in load and ({"resistance", "far"} & set(load)):
+        raise CaseError(f"{where}: a load is a pi or a ladder, not both")
+    if {"resistance", "far"} & set(load) and not {"resistance", "far"} <= set(load):
+        raise CaseError(f"{where}: a pi load needs both its resistance and its far capacitance")
+    segments = [[load["resistance"], load["far"]]] if "far" in load else load.get("ladder", [])
+    if not isinstance(segments, list) or not all(isinstance(pair, list) and len(pair) == 2 for pair in segments):
+        raise CaseError(f"{where}: a ladder is a list of [resistance, capacitance] pairs")
+
+    def value(number, least):
+        if not isinstance(number, (int, float)) or not np.isfinite(number) or number < least:
+            raise CaseError(f"{where}: load value {number!r} is not a number of {least:g} or more")
+        return float(number)
+
+    for resistance, capacitance in segments:
+        if value(resistance, 0.0) <= 0.0:
+            raise CaseError(f"{where}: a load resistance must be positive")
+        value(capacitance, 0.0)
+    return Load(load["pin"], value(load["near"], 0.0),
+                tuple((float(resistance), float(capacitance)) for resistance, capacitance in segments))
 
 
 def read_case(entry, cell, vdd, where):
@@ -137,16 +170,7 @@ def read_case(entry, cell, vdd, where):
     if len(set(pins_loaded)) != len(pins_loaded):
         raise CaseError(f"{where}: an output carries more than one load")
     for load in entry.get("loads", []):
-        if not isinstance(load, dict) or set(load) - LOAD_KEYS or not {"pin", "near"} <= set(load):
-            raise CaseError(f"{where}: a load needs pin and near, and may hold resistance and far")
-        values = [load.get(key, 0.0) for key in ("near", "resistance", "far")]
-        if not all(isinstance(v, (int, float)) and np.isfinite(v) and v >= 0.0 for v in values):
-            raise CaseError(f"{where}: load values must be numbers of zero or more")
-        if (values[1] > 0.0) != (values[2] > 0.0):
-            raise CaseError(f"{where}: a pi load needs both its resistance and its far capacitance")
-        if load["pin"] not in edges:
-            raise CaseError(f"{where}: load on {load['pin']}, which is not an output of the case")
-        loads.append(Load(load["pin"], *[float(v) for v in values]))
+        loads.append(read_load(load, edges, where))
 
     pins = {entry["pin"], *hold, *edges}
     signal = set(cell.signal_ports)
@@ -339,7 +363,7 @@ def navolt_case(case):
 
 
 def member_of(case, stop):
-    return Member(case.drives(), {item.pin: (item.near, item.resistance, item.far) for item in case.loads},
+    return Member(case.drives(), {item.pin: (item.near, item.segments) for item in case.loads},
                   stop)
 
 

@@ -110,8 +110,8 @@ def run_stage(cell, netlist, header, drives, load, stop, probes, folder, max_ste
 
 @dataclass
 class Member:
-    """One stimulus of a set: a PWL on every signal input, a pi load (near, resistance, far) on
-    any output, and its stop time. A lumped load has no resistance."""
+    """One stimulus of a set: a PWL on every signal input, a load on any output as its near
+    capacitance and a ladder of (resistance, capacitance) segments, and its stop time."""
     drives: dict
     loads: dict
     stop: float
@@ -120,19 +120,21 @@ class Member:
 def set_deck_text(cell, netlist, header, members, probes, max_step=MAX_STEP):
     """Every member of one cell in one session, each after alter lines for its sources and loads.
 
-    Every output carries a pi load. A member without a load on an output gets zero capacitance
-    there, and a lumped load a 1 ohm resistance to a far node without capacitance, which
-    carries no current, so both are exact.
+    Every output carries a ladder as deep as the deepest of the set. A member without a load
+    on an output gets zero capacitance there, and a shorter ladder is filled out at its far end
+    with 1 ohm segments without capacitance, which carry no current, so both are exact.
     """
     inputs = sorted({pin for member in members for pin in member.drives})
     outputs = sorted({pin for member in members for pin in member.loads} | set(probes) - set(inputs))
     for member in members:
         if set(member.drives) != set(inputs):
             raise SpiceError(f"{cell.name}: every member of a set must drive {inputs}")
+    depth = {pin: max([1] + [len(member.loads[pin][1]) for member in members if pin in member.loads])
+             for pin in outputs}
 
     def values(member, pin):
-        near, resistance, far = member.loads.get(pin, (0.0, 0.0, 0.0))
-        return (near, resistance, far) if resistance > 0.0 else (near, 1.0, 0.0)
+        near, segments = member.loads.get(pin, (0.0, ()))
+        return near, list(segments) + [(1.0, 0.0)] * (depth[pin] - len(segments))
 
     def hold(times, volts):
         return (times, volts) if len(times) > 1 else ([0.0, 1.0], [volts[0], volts[0]])
@@ -141,19 +143,25 @@ def set_deck_text(cell, netlist, header, members, probes, max_step=MAX_STEP):
     sources = [f"vin_{pin.lower()} {pin} 0 pwl({pwl_text(*hold(*first.drives[pin]))})" for pin in inputs]
     loads = []
     for pin in outputs:
-        near, resistance, far = values(first, pin)
-        node = node_name(f"{pin}:far")
-        loads += [f"cnear_{pin.lower()} {pin} 0 {near:.6e}",
-                  f"rload_{pin.lower()} {pin} {node} {resistance:.6e}",
-                  f"cfar_{pin.lower()} {node} 0 {far:.6e}"]
+        near, segments = values(first, pin)
+        name = pin.lower()
+        loads.append(f"cnear_{name} {pin} 0 {near:.6e}")
+        node = pin
+        for number, (resistance, capacitance) in enumerate(segments, start=1):
+            far = node_name(f"{pin}:{number}")
+            loads += [f"rload_{name}_{number} {node} {far} {resistance:.6e}",
+                      f"cfar_{name}_{number} {far} 0 {capacitance:.6e}"]
+            node = far
     runs = []
     for number, member in enumerate(members):
         for pin in inputs:
             runs.append(f"alter @vin_{pin.lower()}[pwl] = [ {pwl_text(*hold(*member.drives[pin]))} ]")
         for pin in outputs:
-            near, resistance, far = values(member, pin)
-            runs += [f"alter cnear_{pin.lower()} {near:.6e}", f"alter rload_{pin.lower()} {resistance:.6e}",
-                     f"alter cfar_{pin.lower()} {far:.6e}"]
+            near, segments = values(member, pin)
+            runs.append(f"alter cnear_{pin.lower()} {near:.6e}")
+            for step, (resistance, capacitance) in enumerate(segments, start=1):
+                runs += [f"alter rload_{pin.lower()}_{step} {resistance:.6e}",
+                         f"alter cfar_{pin.lower()}_{step} {capacitance:.6e}"]
         runs += [tran_line(member.stop, max_step), f"write member_{number:03d}.raw", "destroy all"]
     saves = [f"v({node_name(p)})" for p in probes]
     return fill(cell, netlist, header, sources, loads, saves, runs)

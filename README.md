@@ -57,7 +57,7 @@ Two commands do all of the work on a fresh machine.
 
 `python -m navolt stage-bench` runs navolt and ngspice on the stage bench cases of every characterised cell (tests/cases/stage/CELL.toml) and compares the crossings of every switching output at the delay and slew thresholds of the kit header, each taken as an interval from the input's delay-threshold crossing, and the output slew. The bound is 5 % of the ngspice figure or 2 ps, whichever is larger, and every figure must meet it. The bench prints, for every arc, a histogram of the errors as shares of the bound and its worst figure, and fails when an arc misses. An arc that stands in signoff/pending as `arc:CELL:LABEL` is run and printed and does not fail the bench, but it fails the bench when it passes, because its row is then stale. `--formula be` and `--folded` run the same cases with backward Euler and with the drain-source capacitance folded into Cdb and Csb. ngspice runs all cases of a set of up to 16 in one session, with `alter` lines between them, because loading the model library takes about 7 s.
 
-The cases are written by `python -m navolt stage-cases CELL` with a fixed seed and committed. Each arc and input edge gets a ramp and a shaped input (a slow tail, a two-slope edge or a glitch shoulder), at slews and loads drawn in the middle half of a random interval of the committed grid, the shaped ones into a pi load of 10 ohm to 2 kohm. The first arc of a cell also gets fast edges into light loads and a 1 ns flat lead-in before a 5 ps edge into 0.5 fF. `--study` draws from a fixed grid of 5 ps to 1.5 ns and 0.5 fF to 60 fF instead, for cells that have no committed grid.
+The cases are written by `python -m navolt stage-cases CELL` with a fixed seed and committed. Each arc and input edge gets a ramp and a shaped input (a slow tail, a two-slope edge or a glitch shoulder), at slews and loads drawn in the middle half of a random interval of the committed grid, the shaped ones into a pi load of 10 ohm to 2 kohm. The first arc of a cell also gets fast edges into light loads, a 1 ns flat lead-in before a 5 ps edge into 0.5 fF, and a ramp into a ladder of three RC segments for each edge. A case file gives a load as its near capacitance with either `resistance` and `far` (a pi) or `ladder`, a list of resistance and capacitance pairs. `--study` draws from a fixed grid of 5 ps to 1.5 ns and 0.5 fF to 60 fF instead, for cells that have no committed grid.
 
 `python -m navolt solve CELL` solves one stage and writes the waveform of every signal port and load node as CSV (seconds and volts). Every input must be driven with `--drive PIN=PWL`, given as time-value pairs with SPICE scale suffixes or as one constant value. An output is loaded with `--load PIN=10f` or with a pi load `--load PIN=pi:NEAR,R,FAR`, and otherwise carries only its own capacitance. The table lists every edge of every output at the thresholds of the kit's Liberty header, with the delay from the input edge that started last before it among those whose change takes the output's DC level across its delay threshold the same way, which may be negative, or a dash where there is none. An edge that misses one of its slew thresholds, such as either edge of a pulse that turns back early, is marked runt in the last column and has no slew. Without `--csv FILE` the CSV goes to standard output and the table to standard error. A PWL that holds a negative value with a suffix (`-100m`) must be quoted as one word, because the option parser takes it for an option otherwise. The run below, a 100 ps ramp into 10 fF, printed this table.
 
