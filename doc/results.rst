@@ -42,11 +42,12 @@ The top load of each cell gives an output transition of 1,495 ps (inv_1), 1,484 
 (nor3_4) and 1,495 ps (buf_8) at the fastest input slew, against the aim of 1.5 ns
 (``navolt check-grid``). buf_8's top load is the load at which navolt solves at a 5 ps input
 slew put its output rise, the slower edge, at 1.5 ns. Its figure comes from the refine-grid
-run of this change, and check-grid on the library of this change gave the same.
+run that wrote the committed indices, merged in commit c3e16f9, and check-grid gave the same.
 
-In the signoff run of this change, buf_8's eight delay and slew items lie within 0.58 % of
-ngspice, the worst being the fall slew between grid points (0.18 ps). The median error of its
-352 entries against the kit's tt tables is 7.28 %, and that of the whole library 8.10 %.
+In the signoff run of the buf_8 change before it was merged into commit c3e16f9, buf_8's
+eight delay and slew items lie within 0.58 % of ngspice, the worst being the fall slew
+between grid points (0.18 ps). The median error of its 352 entries against the kit's tt
+tables is 7.28 %, and that of the whole library 8.10 %.
 Zeroing the gate-drain capacitance of its eight output pull-ups (the planted fault
 buf8_pullup_cgd) failed four of those items, by up to 11.5 % on the fall delay between grid
 points and 19.9 % on the rise slew at a grid point.
@@ -87,21 +88,25 @@ which found no point outside the bounds.
 3 Agreement with ngspice
 ========================
 
-In the CI run of commit a5902d8 (section 9) ``signoff run`` passed. Its 32 delay and slew
-items, at a grid point and between grid points of every table, lie within 0.97 % of ngspice,
-the worst being the fall slew of nor3_4 A to Y between grid points (0.48 ps). The three
-planted faults were caught. 458 unit tests passed, among them the inverter at 1, 10 and
-50 fF and the nor3_4 stack against ngspice within 5 % or 2 ps, and one listed miss failed as
-expected (a hazard of fa_1 in ``navolt solve``, design review row R11).
+In the CI run of commit e3c58dd (section 9) ``signoff run`` passed. Its 40 delay and slew
+items, at a grid point and between grid points of every table of the three cells, lie within
+0.97 % of ngspice, the worst being the fall slew of nor3_4 A to Y between grid points
+(0.48 ps). Its six planted-fault entries were caught: the threshold swap by arcs and by the
+stage bench, cap_units by the refused build and by check-devices, and the buf_8 Cgd fault by
+arcs (the fall delay at 479 ps and 6.562 fF, 10.2 % short) and by the stage bench. 528 unit
+tests passed and two listed misses failed as expected (a hazard of fa_1 in ``navolt solve``,
+design review row R11, and the folded drain-source capacitance on nor3_4, section 11). The
+stage bench passed on its 77 cases, section 10 gives its figures.
 
 4 Agreement with the kit
 ========================
 
-signoff's median error against the kit's tt tables is 8.17 % over 3,600 entries, with inv_1
-furthest at 9.83 % (the CI run of commit a5902d8). The limit is 10 %. Row N6 of doc/design_review.rst
-gives the reason the margin is thin: the output-rise tables run 17 % to 60 % longer than the
-kit's, because the present hvt pfet model is weaker than the one the kit was characterised
-with, while the fall tables agree within a few percent.
+signoff's median error against the kit's tt tables is 8.10 % over 3,952 entries, with inv_1
+furthest at 9.83 % and buf_8 at 7.28 % (the CI run of commit e3c58dd, and signoff's
+reference.tt.csv of the signoff run made when buf_8 was added for the per-cell figures). The limit is
+10 %. Row N6 of doc/design_review.rst gives the reason the margin is thin: the output-rise
+tables run 17 % to 60 % longer than the kit's, because the present hvt pfet model is weaker
+than the one the kit was characterised with, while the fall tables agree within a few percent.
 
 5 Grid refinement
 =================
@@ -110,7 +115,7 @@ with, while the fall tables agree within a few percent.
 split every interval whose midpoint or cell centre missed bilinear interpolation by 2 % or
 0.4 ps. The rounds below come from the refine-grid runs that wrote the committed indices,
 on the device tables with a 0.6 V margin. buf_8's rounds come from the refine-grid run of
-this change, whose third round split nothing, so it ran no fourth. The worst error is the
+commit c3e16f9, whose third round split nothing, so it ran no fourth. The worst error is the
 largest miss over its allowance before the round.
 
 .. list-table::
@@ -427,10 +432,10 @@ between edges, its internal energy is that much higher than the tables give.
 9 CI
 ====
 
-The CI run of commit a5902d8 on two cores (``taskset -c 0,1``) with an empty HOME, in a
-fresh clone beside a copy of the shared folder, took 11.6 minutes. The table below gives its
-steps. The steps of ``make test`` run two at a time, so their times add up to more than its
-wall time.
+The CI run of commit e3c58dd on two cores (``taskset -c 0,1``) with an empty HOME, in a
+fresh clone beside a copy of the shared folder, took 17.8 minutes while stage bench runs took
+the other six cores. The table below gives its steps. The steps of ``make test`` run two at a
+time, so their times add up to more than its wall time.
 
 .. list-table::
    :header-rows: 1
@@ -438,25 +443,29 @@ wall time.
    * - step
      - time
    * - ``make lib`` (Python environment, extraction, tables, characterisation)
-     - 4.5 min
+     - 6.1 min
    * - device tables, one ngspice session
-     - 126 s
+     - 165 s
+   * - characterise buf_8
+     - 76 s
    * - characterise inv_1
-     - 50 s
+     - 70 s
    * - characterise nor3_4
-     - 110 s
+     - 161 s
    * - ``make test`` after ``make lib``
-     - 7.0 min
-   * - unit tests (458 passed, 1 listed miss)
-     - 128 s
+     - 11.6 min
+   * - unit tests (528 passed, 2 listed misses)
+     - 211 s
    * - check-devices
-     - 67 s
+     - 84 s
    * - check-grid
-     - 1 s
+     - 2 s
    * - check-energy
-     - 163 s
-   * - ``signoff run`` with its three planted faults
-     - 294 s
+     - 203 s
+   * - stage bench (77 cases)
+     - 159 s
+   * - ``signoff run`` with its six planted-fault entries
+     - 407 s
 
 10 Stage bench
 ==============
@@ -466,13 +475,13 @@ extracted cell, input and load, on cases that lie between the committed grid poi
 arc and input edge of a cell gets a ramp into a lumped load and a shaped input (a slow tail, a
 two-slope edge or a glitch shoulder) into a pi load of 10 ohm to 2 kohm. The first arc of every
 cell also gets fast edges into light loads (four a edge for buf_8, at 5 ps to 25 ps and 0.5 fF
-to 4 fF), and a 1 ns flat lead-in before a 5 ps edge into 0.5 fF. nor3_4 adds the three cases
-of the design review at 100 ps. Every crossing of the output at its delay and slew thresholds
+to 4 fF), a 1 ns flat lead-in before a 5 ps edge into 0.5 fF, and a ramp into a ladder of three
+RC segments for each edge. nor3_4 adds the three cases of the design review at 100 ps. Every crossing of the output at its delay and slew thresholds
 is taken as an interval from the input's delay-threshold crossing, and the output slew is
 compared as well. Each must lie within 5 % of the ngspice figure or 2 ps.
 
 The table below gives the worst figure of each cell as a share of its bound, from the stage
-bench of commit 7740586 with TR and Cds kept, run on the committed cases of the three
+bench of commit 49590d0 with TR and Cds kept, run on the committed cases of the three
 characterised cells and on cases of a221oi_1 and o2bb2ai_1 drawn on a study grid of 5 ps to
 1.5 ns and 0.5 fF to 60 fF (tests/cases/stage/study). ngspice ran with a 1 ps maximum step
 and reltol 1e-4. Every arc of every cell passed.
@@ -486,27 +495,27 @@ and reltol 1e-4. Every arc of every cell passed.
      - worst share
      - worst figure
    * - inv_1
-     - 20
+     - 22
      - 1
      - 0.72
      - inv_1-013, Y fall, 80 % crossing, -1.44 ps (-33.69 ps against -32.25 ps)
    * - nor3_4
-     - 31
+     - 33
      - 3
      - 0.15
      - nor3_4-013, Y fall, 80 % crossing, -0.29 ps
    * - buf_8
-     - 26
+     - 28
      - 1
      - 0.12
      - buf_8-014 (slow tail), X rise slew, +0.64 ps (+0.59 %)
    * - a221oi_1
-     - 88
+     - 90
      - 21
      - 0.27
      - a221oi_1-053, Y fall, 80 % crossing, -1.48 ps (-1.34 %)
    * - o2bb2ai_1
-     - 52
+     - 54
      - 12
      - 0.19
      - o2bb2ai_1-014 (slow tail), Y rise slew, +0.43 ps (+0.93 %)
@@ -521,9 +530,9 @@ order (stage-bench runs on patched copies of the sources that became commits c3e
 11 Integration formula and drain-source capacitance
 ===================================================
 
-The same 217 cases were run with backward Euler in place of TR, and with the drain-source
+The same 227 cases were run with backward Euler in place of TR, and with the drain-source
 transcapacitance folded into Cdb and Csb as in the thesis' five-capacitance model, in the
-stage bench runs of commit 7740586. The table below gives the worst share of the bound of each
+stage bench runs of commit 49590d0. The table below gives the worst share of the bound of each
 cell and the number of arcs that missed.
 
 .. list-table::
@@ -546,9 +555,9 @@ cell and the number of arcs that missed.
      - 5.33, 3 of 3 arcs miss
    * - buf_8
      - 0.12
-     - 0.13
+     - 0.14
      - 0.12
-     - 0.13
+     - 0.14
    * - a221oi_1
      - 0.27
      - 0.60
@@ -560,8 +569,8 @@ cell and the number of arcs that missed.
      - 1.08, 1 of 12 arcs miss
      - 1.10, 2 of 12 arcs miss
 
-TR is kept. It is closer to ngspice on four of the five cells, and its solves took 169 s of
-processor time against 465 s for BE, because BE needs smaller steps for the same truncation
+TR is kept. It is closer to ngspice on four of the five cells, and its solves took 172 s of
+processor time against 614 s for BE, because BE needs smaller steps for the same truncation
 error. Folding does not hold on the stacks. Its worst case is nor3_4-013, whose 80 % crossing
 came out 9.73 ps early (-20.07 ps against -10.34 ps), and on a221oi_1 the two-slope case
 a221oi_1-034 missed by 6.86 ps (14.5 %). The stacked devices have both channel terminals moving,
