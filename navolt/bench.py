@@ -9,11 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from . import kit
-from .devices.netlist import SUPPLY_PORTS
 from .library.characterise import batch_stage, measure_batch, netlist_path, prepare, read_grid
 from .spice import SpiceError, read_raw, run_deck
 from .stage import measure
-from .stage.reference import MAX_STEP, OPTIONS, pwl_text
+from .stage.reference import MAX_STEP, OPTIONS, pwl_text, supply_lines
 from .stage.solver import Options, solve
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,11 +55,9 @@ def ngspice_session(cell, header, arc, slew, edge, loads, stop, folder):
     """Delays of one arc over its loads in one session, with ngspice's own analysis time and points."""
     ramp = header.ramp_time(slew, edge)
     start, end = (0.0, header.vdd) if edge == "rise" else (header.vdd, 0.0)
-    sources = []
+    sources = supply_lines(cell, header)
     for port in cell.ports:
-        if port in SUPPLY_PORTS:
-            sources.append(f"v{port.lower()} {port} 0 {header.vdd if SUPPLY_PORTS[port] == 'vdd' else 0.0:g}")
-        elif port == arc.pin:
+        if port == arc.pin:
             sources.append(f"vin_{port.lower()} {port} 0 pwl({pwl_text([0.0, ramp], [start, end])})")
         elif port in arc.side_values:
             sources.append(f"vin_{port.lower()} {port} 0 {arc.side_values[port] * header.vdd:g}")

@@ -197,7 +197,7 @@ def command_stage_cases(arguments):
         else:
             grid, note = read_grid(full), "between the points of the committed grid"
         path = folder / f"{kit.short_name(full)}.toml"
-        path.write_text(generate(full, prepared.arcs, prepared.inputs, grid, header, note))
+        path.write_text(generate(full, prepared.arcs, grid, header, note))
         print(f"stage-cases: {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     return 0
 

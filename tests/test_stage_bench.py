@@ -117,6 +117,16 @@ def test_a_listed_arc_that_misses_does_not_fail_and_one_that_passes_is_stale():
     assert failing == ["cell B->Y passes but stands in signoff/pending (stale row)"]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_largest_held_output_peak_is_reported(order):
+    outcomes = [outcome_of("a", "A->Y", [figure(100.0, 100.0)]), outcome_of("b", "A->Y", [figure(100.0, 100.0)])]
+    outcomes[0].static_peaks = {"COUT": 0.021}
+    outcomes[1].static_peaks = {"COUT": 0.054}
+    lines = []
+    bench.report(bench.summarise(outcomes[::order]), log=lines.append)
+    assert "held outputs within 54.0 mV of their rails" in lines[0]
+
+
 def test_a_case_that_could_not_run_fails_its_arc():
     outcomes = [outcome_of("a", "A->Y", [], failure="ngspice: no raw file")]
     failing = bench.report(bench.summarise(outcomes), log=lambda line: None)
@@ -418,7 +428,7 @@ def test_two_sets_of_one_cell_keep_their_own_ngspice_runs(header, tmp_path):
 def test_the_generator_gives_the_committed_cases_again(header, models, name):
     full = kit.full_name(name)
     prepared = prepare(full, models, header)
-    text = generator.generate(full, prepared.arcs, prepared.inputs, read_grid(full), header,
+    text = generator.generate(full, prepared.arcs, read_grid(full), header,
                               "between the points of the committed grid")
     assert text == (CASES / f"{name}.toml").read_text()
 

@@ -119,7 +119,7 @@ def case_entry(name, arc, kind, edge, times, values, loads, vdd):
     }
 
 
-def cell_cases(full, arcs, inputs, grid, header, rng):
+def cell_cases(full, arcs, grid, header, rng):
     """Cases of one cell: ramps and shaped inputs between grid points, then the special ones."""
     vdd = header.vdd
     short = kit.short_name(full)
@@ -218,7 +218,7 @@ def cases_text(full, entries, grid_note):
     return "\n".join(head) + "\n\n" + "\n\n".join(entry_text(entry) for entry in entries) + "\n"
 
 
-def generate(full, arcs, inputs, grid, header, grid_note):
+def generate(full, arcs, grid, header, grid_note):
     """Case file text of one cell; the seed is fixed per cell, so cells do not disturb each other."""
     rng = np.random.default_rng([SEED, sum(full.encode())])
-    return cases_text(full, cell_cases(full, arcs, inputs, grid, header, rng), grid_note)
+    return cases_text(full, cell_cases(full, arcs, grid, header, rng), grid_note)

@@ -260,7 +260,6 @@ class Outcome:
     case: Case
     figures: list = field(default_factory=list)
     failure: str = ""
-    steps: int = 0
     static_peaks: dict = field(default_factory=dict)
 
     @property
@@ -338,7 +337,6 @@ class Solved:
     """navolt's side of one case: output waveforms, or why there are none."""
     waves: dict = field(default_factory=dict)
     stop: float = 0.0
-    steps: int = 0
     seconds: float = 0.0
     static_peaks: dict = field(default_factory=dict)
     failure: str = ""
@@ -355,7 +353,6 @@ def navolt_case(case):
         solved.failure = f"navolt: {error}"
         return solved
     solved.seconds = time.perf_counter() - started
-    solved.steps = result.steps
     solved.stop = max(STOP_SHARE * result.times[-1], result.times[-1] + STOP_MARGIN)
     solved.waves = {output: (result.times, result.node(output)[0]) for output in case.outputs}
     solved.static_peaks = {pin: float(peak[0]) for pin, peak in result.static_peaks.items()}
@@ -384,7 +381,7 @@ def spice_set(job):
 def compare_case(case, solved, spice, header):
     """Figures of one case from both sides' waveforms."""
     vdd = header.vdd
-    outcome = Outcome(case, steps=solved.steps, static_peaks=solved.static_peaks)
+    outcome = Outcome(case, static_peaks=solved.static_peaks)
     if solved.failure:
         outcome.failure = solved.failure
         return outcome
@@ -502,6 +499,7 @@ class ArcSummary:
     failures: list
     figures: list
     listed: bool
+    peak: float = 0.0
 
     @property
     def worst(self):
@@ -521,6 +519,7 @@ def summarise(outcomes, listed=frozenset()):
         summary = arcs.setdefault(key, ArcSummary(key[0], key[1], 0, [], [], key in listed))
         summary.cases += 1
         summary.figures += outcome.figures
+        summary.peak = max([summary.peak, *outcome.static_peaks.values()])
         if outcome.failure:
             summary.failures.append(f"{outcome.case.name} ({outcome.case.kind}): {outcome.failure}")
     return list(arcs.values())
@@ -532,8 +531,9 @@ def report(summaries, log=print):
     for summary in summaries:
         state = "pass" if summary.passed else "MISS"
         tag = " (listed in signoff/pending)" if summary.listed else ""
+        held = f", held outputs within {summary.peak * 1e3:.1f} mV of their rails" if summary.peak else ""
         log(f"{summary.cell} {summary.arc}: {summary.cases} cases, {len(summary.figures)} figures, "
-            f"{state}{tag}")
+            f"{state}{tag}{held}")
         if summary.figures:
             log(f"  error as a share of the bound ({BOUND_PCT:g} % or {BOUND_PS:g} ps)")
             for line in histogram_lines([figure.share for figure in summary.figures]):
