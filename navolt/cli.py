@@ -340,9 +340,8 @@ def main(argv=None):
     from .stage.command import CommandError
     from .devices.stm import ModelError
     from .stage.bench import CaseError
-    from .library.cases import CaseError as CaseDrawError
-    known = (CaseError, CaseDrawError, BenchError, CharacteriseError, CheckError, TableError, LogicError, MeasureError, NetlistError,
-             SpiceError, StageError, ModelError, PendingError, CommandError)
+    known = (CaseError, BenchError, CharacteriseError, CheckError, TableError, LogicError, MeasureError,
+             NetlistError, SpiceError, StageError, ModelError, PendingError, CommandError)
     try:
         return handlers[arguments.command](arguments)
     except (kit.KitError, UsageError) as error:

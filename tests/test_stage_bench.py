@@ -472,7 +472,7 @@ def test_every_shape_crosses_the_middle_once():
 
 
 def test_an_unknown_shape_fails():
-    with pytest.raises(generator.CaseError):
+    with pytest.raises(CaseError):
         generator.shape("square", 100e-12, np.random.default_rng(1))
 
 

@@ -5,6 +5,7 @@
 import numpy as np
 
 from .. import kit
+from ..stage.bench import CaseError
 from .characterise import EDGES, Grid
 
 SEED = 20261220
@@ -31,10 +32,6 @@ REVIEW_CASES = (
     ("sky130_fd_sc_hd__nor3_4", "A", "fall", 100e-12, 1e-15),
     ("sky130_fd_sc_hd__nor3_4", "A", "rise", 100e-12, 1e-15),
 )
-
-
-class CaseError(ValueError):
-    pass
 
 
 # ==============================================================================
@@ -187,6 +184,7 @@ def entry_text(entry):
     lines.append(f"hold    = {{{hold}}}" if hold else "hold    = {}")
     outputs = ", ".join(f'{pin} = "{edge}"' for pin, edge in entry["outputs"].items())
     lines.append(f"outputs = {{{outputs}}}")
+
     def field_text(key, value):
         if key == "pin":
             return f'{key} = "{value}"'

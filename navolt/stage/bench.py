@@ -16,7 +16,7 @@ from ..devices.netlist import pin_directions, read_cell
 from ..kit import EDGES
 from ..spice import SpiceError
 from . import measure
-from .network import GROUND, Element, Pwl, Stage, StageError
+from .network import Pwl, Stage, StageError, ladder_load
 from .reference import Member, run_set
 from .solver import Options, Watch, solve
 
@@ -54,13 +54,7 @@ class Load:
         return self.near + sum(capacitance for _, capacitance in self.segments)
 
     def elements(self):
-        elements = [Element("c", self.pin, GROUND, self.near)]
-        node = self.pin
-        for number, (resistance, capacitance) in enumerate(self.segments, start=1):
-            far = f"{self.pin}:{number}"
-            elements += [Element("r", node, far, resistance), Element("c", far, GROUND, capacitance)]
-            node = far
-        return elements
+        return ladder_load(self.pin, self.near, self.segments)
 
 
 @dataclass

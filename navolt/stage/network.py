@@ -72,6 +72,17 @@ def lumped_load(pin, capacitance):
     return [Element("c", pin, GROUND, capacitance)]
 
 
+def ladder_load(pin, near, segments):
+    """Capacitance at the pin and a chain of (resistance, capacitance) segments beyond it."""
+    elements = [Element("c", pin, GROUND, near)]
+    node = pin
+    for number, (resistance, capacitance) in enumerate(segments, start=1):
+        far = f"{pin}:{number}"
+        elements += [Element("r", node, far, resistance), Element("c", far, GROUND, capacitance)]
+        node = far
+    return elements
+
+
 def pi_load(pin, near, resistance, far):
     far_node = f"{pin}:far"
     return [
