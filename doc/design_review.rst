@@ -102,12 +102,11 @@ The table below holds the twelve findings of the first review.
    * - 9
      - numpy costs of 1.5 to 2 ms a step made characterisation 9 to 16 minutes on two cores.
      - medium
-     - every timing group of a cell at one slew and edge is one batch over all loads, all
-       devices of a stage are read from one stacked table in one pass, the step follows the
-       truncation error up to 1.28 ns, and OPENBLAS_NUM_THREADS=1.
-     - ``make bench`` and the step times of .ci/run. The nor3_4 batch of 48 members is 29.9
-       times cheaper a point than ngspice, the one-group batches of buf_8 and inv_1 only 5.64
-       and 4.12 times (results, section 6; pending ``speed:small-batches``).
+     - every timing group of a cell at every slew of one edge is one batch over all loads,
+       each member on its own steps (section 8), all devices of a stage are read from one
+       stacked table in one pass with arithmetic indices, the step follows the truncation
+       error up to 1.28 ns, and OPENBLAS_NUM_THREADS=1.
+     - ``make bench`` and the step times of .ci/run (results, sections 6 and 9).
    * - 10
      - an arc that is skipped because signoff/pending names it is never measured again.
      - medium
@@ -279,10 +278,12 @@ architecture. The table below gives each with its fix and the test or run that c
        and in both member orders, and an RC batch with 10 ps and 10 ns time constants against
        ln 2 RC. No navolt deck writes ascii, so the ascii branch is removed and an ascii file
        fails by name.
-     - tests/test_solver.py ``test_batch_step_follows_its_fastest_member_in_either_order`` and
-       ``..._against_the_rc_response`` (both fail with ``np.min`` and with the error of member
-       0 or of the last member alone; the ``np.min`` change failed these 2 of 278 tests and
-       nothing else, and the same 2 of 459 on commit a5902d8); tests/test_spice.py ``test_an_ascii_raw_file_fails_by_name``.
+     - tests/test_solver.py ``test_a_light_member_keeps_its_single_solve_in_either_order`` and
+       ``test_members_of_unlike_time_constants_match_the_rc_response`` (both failed with
+       ``np.min`` and with the error of member 0 or of the last member alone when the members
+       shared one step; the ``np.min`` change failed these 2 of 278 tests and nothing else,
+       and the same 2 of 459 on commit a5902d8); tests/test_spice.py
+       ``test_an_ascii_raw_file_fails_by_name``. Section 8 gives each member its own step.
    * - R3
      - a user with a PWL input and an RC load had no command that returns the output waveform.
      - medium
@@ -497,3 +498,98 @@ plan, the issue and the code, and who showed each fault with a run. Each changed
        held values.
      - ``test_a_case_that_drives_an_output_fails`` and the garbled-case tests.
 
+
+8 Findings of the characterisation speed work
+==============================================
+
+Rows S1 to S8 were found while every slew of an edge was put into one solve. Each changed
+the solver or the tables. The figures come from runs of the working tree before commit, on
+nor3_4 and inv_1 with one thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - with one step for the whole batch, every timing group of nor3_4 at all 15 slews of
+       the falling edge (720 members) took 774 steps against about 220 for one slew, because
+       every member landed on the corners of every other. It cost 191 ms a point against
+       85 ms for the batches of one slew.
+     - high
+     - members are independent circuits, so each takes its own steps from its own
+       truncation error and lands on its own corners only. A pass solves the members that
+       have not ended, and a member leaves the chord iteration once it has converged. The
+       same batch now takes 168 passes and 112 steps a member.
+     - ``test_members_with_their_own_corners_keep_their_single_solves`` (three ramps and
+       loads in both orders against their single solves); ``make bench``.
+   * - S2
+     - on its own steps, inv_1 with A falling over 0.87 ns into 8.4 fF gave a Y slew of
+       246.1 ps against 242.2 ps with steps 100 times tighter (1.6 %). A step of 80 ps spanned
+       the 20 % crossing, which is read by a straight line between samples. The shared step
+       had hidden this.
+     - high
+     - a step is also refused when the error of a straight line across it at an output,
+       a quarter of the step squared times the second divided difference, passes 1 mV.
+     - ``test_the_line_bound_holds_between_samples_of_a_slow_edge``;
+       ``navolt compare-libraries`` against main (results, section 12).
+   * - S3
+     - on its own steps, nor3_4 with B rising over 1.29 ns into 180 fF gave 3.196 fJ of fall
+       energy against 2.887 fJ with steps 100 times tighter (11 %), because the truncation
+       error was taken of node voltages only and the supply charge is integrated over the
+       same steps.
+     - medium
+     - the truncation error of the charge each supply and input has delivered is bounded
+       too, at 10 aC a step.
+     - ``test_the_charge_bound_keeps_the_energy_of_a_slow_heavy_point``; ``navolt
+       check-energy``.
+   * - S4
+     - the junction look-up took 7.2 ms a call for 34,560 terminals (23 % of a solve),
+       because it gathered three capacitance and three current parts with their slopes and
+       summed them by geometry at every call.
+     - medium
+     - each distinct terminal geometry of a cell has one capacitance and one current table
+       with the geometry summed in when the stage is built. A look-up reads one value and its
+       rise from the stacked tables.
+     - tests/test_stm.py ``test_tables_load_in_si_units``; ``navolt check-devices``; the
+       solver tests against ngspice.
+   * - S5
+     - ``searchsorted`` on the three table axes took 18 % of a solve with the Kuhn simplex.
+     - medium
+     - an axis is cut into bins as wide as its narrowest interval, each naming the interval
+       that holds its start, and one comparison each way settles the edges. np.where, which
+       costs several times a plain arithmetic step, is replaced by sums of comparisons in the
+       simplex.
+     - ``test_arithmetic_index_equals_searchsorted`` on every device table axis and on
+       uneven axes, at grid points, inside each end, in the last interval and at random;
+       ``test_a_value_just_outside_an_axis_fails_by_name``.
+   * - S6
+     - the capacitance table of four devices holds 29 columns on 407,385 points, 378 MB
+       read at random, and expanding its rows back to 29 columns took a fifth of the
+       capacitance evaluation.
+     - low
+     - the six columns that are zero in every model are dropped, the table is held in single
+       precision in fF (2 fF reads back exactly), and the terms are taken from the kept
+       columns directly.
+     - ``test_tables_load_in_si_units``; ``navolt check-devices``; ``navolt
+       compare-libraries`` against main.
+   * - S7
+     - every stage stacked the device tables again, 2.3 s each and three times in one
+       characterisation.
+     - low
+     - one bank is kept for each set of device models, the last two at most because a bank
+       of the full tables holds about 200 MB.
+     - the step times of .ci/run.
+   * - S8
+     - tests/test_command.py pinned the fa_1 SUM runt crossing to navolt's own earlier figure,
+       453.669 ps within 1 ps. With the bounds of S2 and S3 it reads 452.522 ps, and 449.790 ps
+       with steps 100 times tighter, so the pinned figure was neither converged nor
+       independent.
+     - low
+     - the test now checks that the table's crossing is the crossing of the waveform written
+       to the CSV.
+     - ``test_full_adder_sum_runt_writes_its_csv``.

@@ -145,15 +145,132 @@ largest miss over its allowance before the round.
 6 Speed
 =======
 
-``make bench`` solves nor3_4 with A falling at 1.5 ns, once for one point and once as a full
-batch of every timing group over every load, and runs ngspice on the same stages with a
-1 ps maximum step and reltol 1e-4, one session per arc. ngspice's cost is its own account of
-the transient analyses of the session (``rusage trantime``), which leaves out the model load,
-and navolt's is the wall time of its solve alone. Both run on one thread. The table below
-gives two runs of the command that ``make bench`` runs (``python -m navolt bench``) on this
-machine, which has 8 cores. The idle run is of commit 4f5a8e6 with nothing else running. The
-busy run is of commit d00787a with eight busy loops on the eight cores beside it, so each
-side had about half a core.
+Characterisation solves every timing group of a cell at every slew of one input edge, over
+every load, as one batch in which each member takes its own steps (design review, section 8).
+``make bench`` times such a batch of nor3_4 with A, B or C falling (720 points) beside two
+smaller ones, one point and every timing group over every load at 1.5 ns, and runs ngspice
+on the same stages with a 1 ps maximum step and reltol 1e-4, one session for each arc and
+slew. ngspice's cost is its own account of the transient analyses of a session (``rusage
+trantime``), which leaves out the model load, and navolt's is the wall time of its solve
+alone. Both run on one thread, and every navolt solve runs before ngspice starts. The table
+below gives ``python -m navolt bench --jobs 4`` of commit COMMIT on this machine (8 cores,
+four ngspice sessions at a time), for nor3_4 and, with ``--cell``, for inv_1 and buf_8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - case
+     - points
+     - passes
+     - steps a point
+     - navolt ms a point
+     - ngspice s a point
+     - ratio
+     - worst delay
+   * - nor3_4
+     - one point
+     - 1
+     - 132
+     - 126
+     - 1004
+     - 0.726
+     - 0.7
+     - 0.04 %
+   * - nor3_4
+     - one slew
+     - 48
+     - 157
+     - 114
+     - 42.8
+     - 1.928
+     - 45.0
+     - 0.11 %
+   * - nor3_4
+     - whole cell
+     - 720
+     - 168
+     - 112
+     - 15.2
+     - 1.885
+     - 123.7
+     - 0.27 %
+   * - inv_1
+     - whole cell
+     - 288
+     - 104
+     - 80
+     - 5.30
+     - 0.244
+     - 46.0
+     - 0.14 %
+   * - buf_8
+     - whole cell
+     - 96
+     - 191
+     - 127
+     - 31.2
+     - 0.749
+     - 24.0
+     - 0.08 %
+
+A pass solves one step of every member that has not ended, so its fixed cost of about 1 ms is
+shared by all of them. The nor3_4 batch of the whole cell meets the aim of one hundredth of
+ngspice's cost. inv_1 has two devices, so ngspice solves it in a quarter of a second and
+navolt's cost a point, which falls with the devices less slowly than ngspice's, gives 46.
+Every cell meets the plan's aim of ten times. The worst delay is navolt's against ngspice's
+over every point of the batch.
+
+The table below gives the profile of the falling edge of nor3_4 as ``navolt characterise``
+solves it, before this change (15 batches of one slew, commit 2172c24) and after it (one
+batch, commit COMMIT), as the processor time spent in each function itself under cProfile and
+its share of the profiled solve. Both ran on one core each of this machine at the same time.
+The last row is the wall time of the same solves without the profiler.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - before
+     - after
+   * - junction look-up
+     - 11.69 s, 15.3 %
+     - 0.36 s, 2.7 %
+   * - interval search on the table axes
+     - 8.73 s, 11.5 %
+     - 1.96 s, 14.6 %
+   * - Kuhn simplex
+     - 6.41 s, 8.4 %
+     - 0.74 s, 5.5 %
+   * - reading and blending the table corners
+     - 6.19 s, 8.1 %
+     - 1.37 s, 10.2 %
+   * - stacking the device tables
+     - 5.56 s, 7.3 %
+     - once a process, before the solve
+   * - currents and their Jacobian
+     - 5.41 s, 7.1 %
+     - 1.59 s, 11.9 %
+   * - own-polarity terminal voltages
+     - 3.74 s, 4.9 %
+     - 0.54 s, 4.1 %
+   * - chord iteration
+     - 3.21 s, 4.2 %
+     - 1.15 s, 8.6 %
+   * - solve of the edge, wall time
+     - 67.9 s, 94.2 ms a point
+     - 12.4 s, 17.2 ms a point
+
+What remains is spread over numpy calls on arrays of a few thousand devices, of which the
+interval search and the table reads are the largest. Each pass also pays about 1 ms of
+Python overhead, which a batch of 96 members (buf_8) still feels.
+
+The earlier tables below come from batches of one slew on a shared step.
+
+The table below gives two runs of ``python -m navolt bench`` with nor3_4 at 1.5 ns. The idle
+run is of commit 4f5a8e6 with nothing else running. The busy run is of commit d00787a with
+eight busy loops on the eight cores beside it, so each side had about half a core. A full
+batch there is what the table above calls one slew.
 
 .. list-table::
    :header-rows: 1
@@ -262,10 +379,8 @@ has as many members as load points.
      - 0.297
      - 4.12
 
-The ten-times aim of the plan is met by the nor3_4 batch and missed by the one-group cells,
-whose batches are too small to share the fixed cost of a step (about 5 ms). The row
-``speed:small-batches`` of signoff/pending holds that miss until batches span every slew of
-an edge.
+With batches of one slew, the one-group cells missed the ten-times aim of the plan, because
+a batch of 8 or 18 members could not share the fixed cost of a step (about 5 ms).
 
 7 Leakage
 =========
@@ -580,3 +695,60 @@ apart. navolt keeps Cds as a sixth element at both terminals, which meets the bo
 stack, and the folded set stays as ``--folded`` for this comparison. The nor3_4 case stands as
 the listed miss ``test_folded_drain_source_capacitance_on_the_nor3_4_stack``.
 
+
+12 Step control of a batch
+==========================
+
+A member of a batch takes its own steps, so its figures are those of its single solve. A
+step is accepted when three bounds hold: the truncation error of every node voltage
+(0.25 mV), the error of a straight line across the step at every output (1 mV, a quarter of
+the step squared times the second divided difference), and the truncation error of the
+charge that every supply and input has delivered (10 aC). The table below gives what each
+bound does on a slow inv_1 edge (A falling over 0.87 ns) against the same solve with steps
+about 100 times tighter (0.002 mV and 0.01 aC), from runs of the tree of commit COMMIT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bounds
+     - Y at 8.4 fF, steps
+     - Y slew
+     - Y at 141 fF, steps
+     - Y slew
+   * - voltage only
+     - 70
+     - 246.11 ps
+     - 64
+     - 625.27 ps
+   * - voltage and charge
+     - 71
+     - 242.66 ps
+     - 74
+     - 625.09 ps
+   * - voltage and line
+     - 82
+     - 242.49 ps
+     - 79
+     - 623.63 ps
+   * - all three
+     - 82
+     - 242.49 ps
+     - 82
+     - 623.57 ps
+   * - tight steps
+     - 374
+     - 242.22 ps
+     - 639
+     - 622.83 ps
+
+``python -m navolt compare-libraries`` compared the libraries of inv_1, nor3_4 and buf_8 that
+commit COMMIT writes with those of commit 2172c24, whose batches shared one step over the
+loads of one slew. Every entry of the 20 delay and transition tables agrees within 0.5 % or
+0.5 ps. The worst share of that bound is 0.50, nor3_4 A to Y fall transition at 0.294 ns and
+35.8 fF (100.461 ps to 100.711 ps), and the largest change in per cent is 0.69 %, inv_1 rise
+transition at 0.130 ns and 0.89 fF (42.74 ps to 42.44 ps). The energy and pin capacitance
+tables are not judged by that bound, which has no energy floor. Their largest change is
+0.078 fJ (nor3_4 B to Y fall energy at 1.29 ns and 9.5 fF, 3.399 fJ to 3.477 fJ), and 8.9 %
+on the smallest entries (inv_1 fall energy at 1.29 ns and 0.5 fF, 0.630 fJ to 0.686 fJ). The
+pin capacitances move by 0.03 % at most. ``navolt check-energy`` judges the energy against
+ngspice in CI (section 9).

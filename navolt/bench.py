@@ -2,8 +2,10 @@
 # bench.py    navolt against ngspice, cost per point
 # ------------------------------------------------------------------------------
 
+import os
 import re
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -92,45 +94,71 @@ def ngspice_session(cell, header, arc, slew, edge, loads, stop, folder):
     return seconds, points, delays
 
 
-def bench(cell_name, header, models, log=print):
+def navolt_row(prepared, models, header, arcs, slews, loads):
+    """Solve time and measured delays of one batch, with its stop time for each arc and slew."""
+    cell, inputs, outputs = prepared.cell, prepared.inputs, prepared.outputs
+    stage, watch, members = batch_stage(cell, models, header, arcs, inputs, outputs, slews, BENCH_EDGE, loads)
+    started = time.perf_counter()
+    result = solve(stage, watch, Options())
+    seconds = positive("navolt solve time", time.perf_counter() - started)
+    measured = measure_batch(stage, result, members, header, BENCH_EDGE)
+    stops, delays = {}, {}
+    for number, ((arc, slew, load), row) in enumerate(zip(members, measured)):
+        key = (arc.label, float(slew))
+        stops[key] = max(stops.get(key, 0.0), 1.2 * result.times[number, -1])
+        delays[(arc.label, float(slew), float(load))] = row[0]
+    return result, seconds, stops, delays
+
+
+def spice_row(cell, header, arcs, slews, loads, stops, folder, jobs):
+    """ngspice analysis time, time points and delays of every member, one session an arc and slew."""
+    sessions = [(arc, float(slew)) for arc in arcs for slew in slews]
+
+    def run(number):
+        arc, slew = sessions[number]
+        return ngspice_session(cell, header, arc, slew, BENCH_EDGE, loads, stops[(arc.label, slew)],
+                               folder / f"session_{number}")
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        outcomes = list(pool.map(run, range(len(sessions))))
+    seconds = points = 0.0
+    delays = {}
+    for (arc, slew), (session_seconds, session_points, session_delays) in zip(sessions, outcomes):
+        seconds += session_seconds
+        points += session_points
+        for load, delay in zip(loads, session_delays):
+            delays[(arc.label, slew, float(load))] = delay
+    return seconds, points, delays
+
+
+def bench(cell_name, header, models, jobs=None, log=print):
     full = kit.full_name(cell_name)
     prepared = prepare(full, models, header)
-    cell, inputs, outputs, arcs = prepared.cell, prepared.inputs, prepared.outputs, prepared.arcs
+    arcs = prepared.arcs
     grid = read_grid(full)
+    jobs = jobs or os.cpu_count() or 1
     runs = ROOT / "build" / "runs" / "bench"
+    cases = (("one point", arcs[:1], [BENCH_SLEW], grid.loads[:1]),
+             ("one slew", arcs, [BENCH_SLEW], grid.loads),
+             ("whole cell", arcs, grid.slews, grid.loads))
 
-    # ngspice's analysis time is a wall time, so navolt's is taken on the same clock
+    # every navolt solve first, alone on the machine, then ngspice on up to jobs cores
+    solved = [navolt_row(prepared, models, header, chosen, slews, loads) for _, chosen, slews, loads in cases]
     rows = []
-    for label, chosen, loads in (("one point", arcs[:1], grid.loads[:1]),
-                                 ("full batch", arcs, grid.loads)):
-        stage, watch, members = batch_stage(cell, models, header, chosen, inputs, outputs, BENCH_SLEW,
-                                            BENCH_EDGE, loads)
-        started = time.perf_counter()
-        result = solve(stage, watch, Options())
-        navolt_time = positive("navolt solve time", time.perf_counter() - started)
-        measured = measure_batch(stage, result, members, header, BENCH_EDGE)
-        stop = 1.2 * result.times[-1]
+    for (label, chosen, slews, loads), (result, navolt_time, stops, ours) in zip(cases, solved):
+        folder = runs / label.replace(" ", "_")
+        spice_time, spice_points, theirs = spice_row(prepared.cell, header, chosen, slews, loads, stops, folder,
+                                                     jobs)
+        errors = [100.0 * (ours[key] - theirs[key]) / theirs[key] for key in ours]
+        count = len(ours)
+        rows.append((label, count, result.passes, result.member_steps / count, result.iterations / count,
+                     navolt_time / count, spice_points / count, spice_time / count, max(errors, key=abs)))
 
-        spice_time = 0.0
-        spice_points = 0
-        errors = []
-        for number, arc in enumerate(chosen):
-            seconds, points, delays = ngspice_session(cell, header, arc, BENCH_SLEW, BENCH_EDGE, loads, stop,
-                                                      runs / f"{label.replace(' ', '_')}_{number}")
-            spice_time += seconds
-            spice_points += points
-            ours = [row[0] for (member_arc, _), row in zip(members, measured) if member_arc == arc]
-            errors += [100.0 * (a - b) / b for a, b in zip(ours, delays)]
-        count = len(members)
-        rows.append((label, count, result.steps, result.iterations, navolt_time, navolt_time / count,
-                     spice_points / count, spice_time / count, max(errors, key=abs)))
-
-    log(f"make bench: {full}, input {BENCH_EDGE} at {BENCH_SLEW * 1e12:.0f} ps, one thread each, "
-        f"seconds of the analysis alone (ngspice from its rusage account)")
-    log(f"{'case':10s} {'points':>6s} {'steps':>6s} {'iter':>6s} {'ms/step':>8s} {'navolt s/pt':>11s} "
+    log(f"make bench: {full}, input {BENCH_EDGE}, one thread each, seconds of the analysis alone "
+        f"(ngspice from its rusage account, {jobs} sessions at a time)")
+    log(f"{'case':10s} {'points':>6s} {'passes':>6s} {'steps/pt':>8s} {'iter/pt':>8s} {'navolt ms/pt':>12s} "
         f"{'ngspice steps/pt':>16s} {'ngspice s/pt':>12s} {'ratio':>7s} {'worst delay':>11s}")
-    for label, count, steps, iterations, total, navolt_point, spice_steps, spice_point, worst in rows:
-        log(f"{label:10s} {count:6d} {steps:6d} {iterations:6d} {1e3 * total / steps:8.2f} "
-            f"{navolt_point:11.4f} {spice_steps:16.0f} {spice_point:12.4f} "
-            f"{spice_point / navolt_point:7.2f} {worst:10.2f}%")
+    for label, count, passes, steps, iterations, navolt_point, spice_steps, spice_point, worst in rows:
+        log(f"{label:10s} {count:6d} {passes:6d} {steps:8.1f} {iterations:8.1f} {1e3 * navolt_point:12.2f} "
+            f"{spice_steps:16.0f} {spice_point:12.4f} {spice_point / navolt_point:7.1f} {worst:10.2f}%")
     return 0

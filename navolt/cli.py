@@ -164,10 +164,35 @@ def command_check_energy(arguments):
     return 0
 
 
+def command_compare_libraries(arguments):
+    from .library.compare import CompareError, TIMING_PCT, TIMING_PS, compare, read_tables, report
+    before, after = Path(arguments.before), Path(arguments.after)
+    if before.is_dir() != after.is_dir():
+        print("compare-libraries: FAIL, give two libraries or two folders")
+        return 1
+    pairs = ([(path, after / path.name) for path in sorted(before.glob("*.lib"))] if before.is_dir()
+             else [(before, after)])
+    failures = 0
+    try:
+        if not pairs:
+            raise CompareError(f"{before} holds no library")
+        for old, new in pairs:
+            print(f"compare-libraries: {old} against {new}")
+            failures += report(compare(read_tables(old), read_tables(new)))
+    except CompareError as error:
+        print(f"compare-libraries: FAIL, {error}")
+        return 1
+    if failures:
+        print(f"compare-libraries: FAIL, {failures} timing tables outside {TIMING_PCT:g} % or {TIMING_PS:g} ps")
+        return 1
+    print("compare-libraries: pass")
+    return 0
+
+
 def command_bench(arguments):
     from .bench import bench
     header = kit.read_header()
-    return bench(arguments.cell, header, load_device_models(header))
+    return bench(arguments.cell, header, load_device_models(header), jobs=arguments.jobs)
 
 
 def command_check_pending(arguments):
@@ -287,11 +312,16 @@ def main(argv=None):
     sub = commands.add_parser("check-energy", help="internal energy of written libraries against ngspice")
     sub.add_argument("libraries", nargs="+")
 
+    sub = commands.add_parser("compare-libraries", help="two builds of the libraries, entry by entry")
+    sub.add_argument("before", help="a library, or a folder of them")
+    sub.add_argument("after", help="the library, or the folder, to compare with it")
+
     sub = commands.add_parser("check-pending", help="print signoff/pending, no gate may stand on it")
     sub.add_argument("path", nargs="?", default=str(PENDING))
 
     sub = commands.add_parser("bench", help="navolt against ngspice per point")
     sub.add_argument("--cell", default="nor3_4")
+    sub.add_argument("--jobs", type=int, default=None, help="ngspice sessions at a time (default: every core)")
 
     sub = commands.add_parser("stage-cases", help="write the stage bench cases of cells")
     sub.add_argument("cells", nargs="*")
@@ -321,6 +351,7 @@ def main(argv=None):
         "refine-grid": command_refine_grid,
         "check-grid": command_check_grid,
         "check-energy": command_check_energy,
+        "compare-libraries": command_compare_libraries,
         "check-pending": command_check_pending,
         "bench": command_bench,
         "solve": command_solve,

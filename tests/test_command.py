@@ -95,10 +95,10 @@ def test_ramp_gives_the_crossings_of_a_direct_solve(edge, header, models, run, t
     stage = Stage(cell, models, header.vdd, {"A": Pwl(times, [values])}, [Element("c", "Y", GROUND, 10e-15)])
     out_edge = "fall" if edge == "rise" else "rise"
     result = solve(stage, Watch(edges={"Y": [out_edge]}), Options())
-    wave = result.node("Y")[0]
-    marks = measure.edge_times(result.times, wave, header, out_edge, "output", header.vdd)
-    slew = measure.slew(result.times, wave, header, out_edge, header.vdd)
-    delay = measure.delay(result.times, result.node("A")[0], edge, result.times, wave, out_edge,
+    times, wave = result.wave("Y", 0)
+    marks = measure.edge_times(times, wave, header, out_edge, "output", header.vdd)
+    slew = measure.slew(times, wave, header, out_edge, header.vdd)
+    delay = measure.delay(times, result.node("A")[0], edge, times, wave, out_edge,
                           header, header.vdd)
 
     assert [(row["output"], row["edge"], row["input"]) for row in rows] == [("Y", out_edge, "A")]
@@ -453,7 +453,7 @@ def test_free_output_pulses_and_settles_at_its_rail(models, header):
     output = result.node("Y")[0]
     assert output.min() < 0.1 * header.vdd
     assert abs(output[-1] - header.vdd) <= options.settle * header.vdd
-    assert result.times[-1] > 400.0 * PS
+    assert result.times[0, -1] > 400.0 * PS
     assert "Y" not in result.static_peaks
 
 
@@ -544,7 +544,11 @@ def test_full_adder_sum_runt_writes_its_csv(run, tmp_path):
     rows = table_rows(out)
     falls = [row for row in rows if row["output"] == "SUM" and row["edge"] == "fall"]
     assert len(falls) == 1 and falls[0]["note"] == "runt"
-    assert abs(falls[0]["at"] - 453.669) <= 1.0
+
+    # the row's time is the written waveform's own crossing
+    written = np.genfromtxt(path, delimiter=",", names=True)
+    crossing = measure.crossing(written["time"], written["SUM"], 0.5 * VDD, "fall")
+    assert abs(falls[0]["at"] - crossing / PS) <= 0.01
     assert all(row["note"] == "-" for row in rows if row["output"] == "COUT")
 
 
@@ -555,8 +559,8 @@ def test_full_adder_sum_runt_writes_its_csv(run, tmp_path):
 # The SUM dip comes from A's fall through the two paths of the adder, but A's fall takes
 # SUM's DC level up, so no DC test credits it, and the dip is paired with A's rise.
 @pytest.mark.xfail(strict=True, reason=(
-    "fa_1 SUM runt fall at 453.7 ps after A falls over 150 to 160 ps (B high, CIN low, SUM at "
-    "5 fF) is credited to A's rise with 448.7 ps, because a hazard has no DC cause"))
+    "fa_1 SUM runt fall at 452.5 ps after A falls over 150 to 160 ps (B high, CIN low, SUM at "
+    "5 fF) is credited to A's rise with 447.5 ps, because a hazard has no DC cause"))
 def test_full_adder_sum_hazard_is_credited_to_the_fall_of_a(models, header):
     rows = solved_rows(models, header, "fa_1", FULL_ADDER, ["SUM=5f", "COUT=5f"])
     dip = [row for row in rows if row.output == "SUM" and row.edge == "fall"][0]

@@ -13,7 +13,7 @@ from navolt.stage import measure, solver
 from navolt.devices.netlist import parse_cell, read_cell
 from navolt.stage.reference import run_stage
 from navolt.stage.solver import Options, SolveError, Watch, solve
-from navolt.stage.network import GROUND, Element, Pwl, Stage
+from navolt.stage.network import GROUND, Element, Pwl, Stage, StageError
 
 ROOT = Path(__file__).resolve().parent.parent
 RC_CELL = """
@@ -38,8 +38,7 @@ def rc_solve(header, options, resistance=1e3, capacitance=10e-15):
 def test_rc_step_matches_the_analytic_response(header):
     tau = 1e3 * 10e-15
     result = rc_solve(header, Options())
-    times = result.times
-    output = result.node("Y")[0]
+    times, output = result.wave("Y", 0)
     delay = measure.crossing(times, output, 0.5 * header.vdd, "rise")
     slew = measure.slew(times, output, header, "rise", header.vdd)
     assert delay == pytest.approx(math.log(2.0) * tau, rel=0.005)
@@ -49,7 +48,7 @@ def test_rc_step_matches_the_analytic_response(header):
 def test_rc_step_with_backward_euler(header):
     tau = 1e3 * 10e-15
     result = rc_solve(header, Options(formula="be", lte_volts=0.05e-3))
-    delay = measure.crossing(result.times, result.node("Y")[0], 0.5 * header.vdd, "rise")
+    delay = measure.crossing(*result.wave("Y", 0), 0.5 * header.vdd, "rise")
     assert delay == pytest.approx(math.log(2.0) * tau, rel=0.01)
 
 
@@ -57,10 +56,14 @@ def test_a_rejected_step_is_refactorised_at_the_new_step(header, monkeypatch):
     calls = []
     original = solver.chord_step
 
-    def recording(stage, chord, voltages, guess, delta_fixed, coefficient, key, *rest):
-        entry = chord.key
-        outcome = original(stage, chord, voltages, guess, delta_fixed, coefficient, key, *rest)
-        calls.append((key, entry, chord.key))
+    def recording(stage, chord, members, voltages, guess, delta_fixed, coefficient, step, trapezoidal, *rest):
+        def held():
+            return (float(chord.step[members[0]]), bool(chord.trapezoidal[members[0]]))
+        key = (float(step[0]), bool(trapezoidal[0]))
+        entry = held()
+        outcome = original(stage, chord, members, voltages, guess, delta_fixed, coefficient, step, trapezoidal,
+                           *rest)
+        calls.append((key, entry, held()))
         return outcome
 
     monkeypatch.setattr(solver, "chord_step", recording)
@@ -74,8 +77,8 @@ def test_a_rejected_step_is_refactorised_at_the_new_step(header, monkeypatch):
         assert after == key
 
 
-def test_batch_step_follows_its_fastest_member_against_the_rc_response(header):
-    # a 10 ps and a 10 ns time constant in one batch; the light member decides the step
+def test_members_of_unlike_time_constants_match_the_rc_response(header):
+    # a 10 ps and a 10 ns time constant in one batch, each on its own steps
     cell = parse_cell(RC_CELL)
     capacitances = np.array([10e-15, 10e-12])
     for order in (slice(None), slice(None, None, -1)):
@@ -85,7 +88,7 @@ def test_batch_step_follows_its_fastest_member_against_the_rc_response(header):
         stage = Stage(cell, {}, header.vdd, drive, load)
         result = solve(stage, Watch(edges={"Y": ["rise", "rise"]}), Options(formula="be", lte_volts=0.05e-3))
         for member, capacitance in enumerate(values):
-            delay = measure.crossing(result.times, result.node("Y")[member], 0.5 * header.vdd, "rise")
+            delay = measure.crossing(*result.wave("Y", member), 0.5 * header.vdd, "rise")
             assert delay == pytest.approx(math.log(2.0) * 1e3 * capacitance, rel=0.01), (member, capacitance)
 
 
@@ -99,14 +102,14 @@ def inverter_batch(header, models, loads, options):
     crossings = []
     for member in range(len(loads)):
         crossings.append((
-            measure.delay(result.times, result.node("A")[member], "rise", result.times,
-                          result.node("Y")[member], "fall", header, header.vdd),
-            measure.slew(result.times, result.node("Y")[member], header, "fall", header.vdd),
+            measure.delay(*result.wave("A", member), "rise", *result.wave("Y", member), "fall", header,
+                          header.vdd),
+            measure.slew(*result.wave("Y", member), header, "fall", header.vdd),
         ))
     return crossings
 
 
-def test_batch_step_follows_its_fastest_member_in_either_order(header, models):
+def test_a_light_member_keeps_its_single_solve_in_either_order(header, models):
     # 0.5 fF beside two members at 100 fF, solved by backward Euler; the light member
     # must keep the crossings of its own single-member solve to 0.5 % or 0.1 ps
     options = Options(formula="be")
@@ -118,6 +121,106 @@ def test_batch_step_follows_its_fastest_member_in_either_order(header, models):
             assert abs(ours - own) <= max(0.005 * abs(own), 0.1e-12), (light, alone)
     for one, other in zip(first, reversed(last)):
         assert one == pytest.approx(other, rel=1e-3, abs=0.05e-12)
+
+
+# ==============================================================================
+# Members with their own corners
+# ==============================================================================
+
+def test_a_pwl_of_own_corners_gives_each_member_its_value():
+    pwl = Pwl([[0.0, 10e-12, 30e-12], [5e-12, 20e-12, 40e-12]], [[0.0, 1.0, 3.0], [2.0, 0.0, 1.0]])
+    members = np.array([0, 1, 1, 0])
+    np.testing.assert_allclose(pwl.at(np.array([5e-12, 0.0, 30e-12, 50e-12]), members),
+                               [0.5, 2.0, 0.5, 3.0], rtol=1e-12)
+    # exactly on the corners, either way round
+    np.testing.assert_array_equal(pwl.at(np.array([10e-12, 40e-12]), np.array([0, 1])), [1.0, 1.0])
+    np.testing.assert_array_equal(pwl.at(np.array([40e-12, 10e-12]), np.array([1, 0])), [1.0, 1.0])
+
+
+def test_a_pwl_of_shared_corners_and_one_row_serves_every_member():
+    pwl = Pwl([0.0, 10e-12], [[0.0, 1.8]])
+    np.testing.assert_allclose(pwl.at(np.array([2.5e-12, 20e-12, -1.0]), np.array([0, 5, 9])), [0.45, 1.8, 0.0])
+
+
+@pytest.mark.parametrize("times, values, match", [
+    ([[0.0, 1e-12], [0.0, 2e-12]], [[0.0, 1.0]] * 3, "corner times for 2 members"),
+    ([[0.0, 1e-12], [2e-12, 2e-12]], [[0.0, 1.0]] * 2, "must increase"),
+    ([0.0, 1e-12], [[0.0, 1.0, 2.0]], "do not match"),
+])
+def test_a_garbled_pwl_is_refused(times, values, match):
+    with pytest.raises(StageError, match=match):
+        Pwl(times, values)
+
+
+def ramp_batch(header, models, ramps, loads):
+    """inv_1 with A rising over each member's own ramp time into its own load."""
+    cell = read_cell(ROOT / "build" / "extracted" / "sky130_fd_sc_hd__inv_1.spice")
+    times = np.array([[0.0, ramp] for ramp in ramps])
+    values = np.tile([0.0, header.vdd], (len(ramps), 1))
+    stage = Stage(cell, models, header.vdd, {"A": Pwl(times, values)}, [Element("c", "Y", GROUND, loads)])
+    result = solve(stage, Watch(edges={"Y": ["fall"] * len(ramps)}), Options())
+    figures = []
+    for member in range(len(ramps)):
+        figures.append((
+            measure.delay(*result.wave("A", member), "rise", *result.wave("Y", member), "fall", header,
+                          header.vdd),
+            measure.slew(*result.wave("Y", member), header, "fall", header.vdd),
+        ))
+    return result, figures
+
+
+def test_members_with_their_own_corners_keep_their_single_solves(header, models):
+    ramps = [5e-12, 200e-12, 1.5e-9]
+    loads = [0.5e-15, 100e-15, 20e-15]
+    alone = [ramp_batch(header, models, [ramp], [load])[1][0] for ramp, load in zip(ramps, loads)]
+    for order in ([0, 1, 2], [2, 1, 0]):
+        result, figures = ramp_batch(header, models, [ramps[i] for i in order], [loads[i] for i in order])
+        assert len(set(result.counts)) == len(order)
+        for position, member in enumerate(order):
+            for ours, own in zip(figures[position], alone[member]):
+                assert abs(ours - own) <= max(0.005 * abs(own), 0.1e-12), (member, ours, own)
+
+
+def test_the_line_bound_holds_between_samples_of_a_slow_edge(header, models):
+    # inv_1 with A falling over 0.87 ns into 8.4 fF, against steps 100 times tighter.
+    # Crossings are read by a straight line between samples, which must stay within the
+    # bound of the solve's own samples; without the bound it strays three times as far.
+    from navolt.library import characterise
+    prepared = characterise.prepare("sky130_fd_sc_hd__inv_1", models, header)
+
+    def wave(options):
+        _, result, _ = characterise.batch(prepared.cell, models, header, prepared.arcs, prepared.inputs,
+                                          prepared.outputs, [0.873056e-9], "fall", [8.39643e-15], options)
+        return result.wave("Y", 0)
+
+    fine_times, fine = wave(Options(lte_volts=0.002e-3, lte_coulombs=0.01e-18))
+    for options, bound in ((Options(), None), (Options(line_volts=1.0), 2 * Options().line_volts)):
+        times, values = wave(options)
+        middle = 0.5 * (times[1:] + times[:-1])
+        line = np.max(np.abs(0.5 * (values[1:] + values[:-1]) - np.interp(middle, fine_times, fine)))
+        samples = np.max(np.abs(values - np.interp(times, fine_times, fine)))
+        if bound is None:
+            assert line <= options.line_volts + samples
+        else:
+            assert line > bound
+
+
+def test_the_charge_bound_keeps_the_energy_of_a_slow_heavy_point(header, models):
+    # nor3_4 B rising over 1.29 ns into 180 fF gives 2.89 fJ of fall energy with steps 100
+    # times tighter; without the charge bound the default steps give 11 % more
+    from navolt.library import characterise
+    prepared = characterise.prepare("sky130_fd_sc_hd__nor3_4", models, header)
+    arc = [arc for arc in prepared.arcs if arc.pin == "B"]
+    energies = {}
+    for label, options in (("default", Options()), ("loose", Options(lte_coulombs=1.0)),
+                           ("tight", Options(lte_volts=0.002e-3, lte_coulombs=0.01e-18))):
+        stage, result, members = characterise.batch(
+            prepared.cell, models, header, arc, prepared.inputs, prepared.outputs, [1.29102e-9], "rise",
+            [0.18e-12], options)
+        energies[label] = characterise.measure_batch(stage, result, members, header, "rise", options)[0][2]
+    error = abs(energies["default"] - energies["tight"])
+    assert error <= 0.05 * abs(energies["tight"])
+    assert error < 0.5 * abs(energies["loose"] - energies["tight"])
 
 
 def test_movement_over_the_span_before_each_sample():
@@ -145,7 +248,7 @@ def test_a_quiet_watch_waits_for_a_slow_inner_node(header):
     assert quick.node("Z")[0, -1] < 0.5 * header.vdd
     # at rest once Z moves less than the band in 100 ps, so within 0.18 V of the rail on a 10 ns RC
     assert rested.node("Z")[0, -1] >= header.vdd - 1.05 * band * 10e-9 / 100e-12
-    moved = solver.movement(rested.times, rested.voltages[:, :, rested.names.index("Z")][..., None],
+    moved = solver.movement(rested.times[0], rested.voltages[:, :, rested.names.index("Z")][..., None],
                             Options().quiet_time)[0]
     assert moved[-1] <= band < moved[-2]
 
@@ -185,7 +288,7 @@ def test_full_adder_sum_with_static_carry_ends(header, models):
     drives = {"A": Pwl(times, [values]), "B": Pwl([0.0], [[0.0]]), "CIN": Pwl([0.0], [[0.0]])}
     stage = Stage(cell, models, header.vdd, drives, [Element("c", "SUM", GROUND, 5e-15)])
     result = solve(stage, Watch(edges={"SUM": ["rise"], "COUT": [None]}), Options())
-    assert result.steps < 1000
+    assert np.max(result.steps) < 1000
     assert result.static_peaks["COUT"][0] < 0.1 * header.vdd
 
 
@@ -215,15 +318,15 @@ def test_inverter_against_ngspice(header, models, edge, tmp_path):
     result = solve(stage, Watch(edges={"Y": [out_edge] * 3}), Options())
     for member, load in enumerate(loads):
         wave = run_stage(cell, path, header, {"A": (times, values)}, [Element("c", "Y", GROUND, load)],
-                         1.3 * result.times[-1], ["A", "Y"], tmp_path / f"run{member}")
+                         1.3 * result.times[member, -1], ["A", "Y"], tmp_path / f"run{member}")
         for kind in ("delay", "slew"):
             if kind == "delay":
-                ours = measure.delay(result.times, result.node("A")[member], edge, result.times,
-                                     result.node("Y")[member], out_edge, header, header.vdd)
+                ours = measure.delay(*result.wave("A", member), edge, *result.wave("Y", member), out_edge,
+                                     header, header.vdd)
                 theirs = measure.delay(wave["time"], wave["A"], edge, wave["time"], wave["Y"], out_edge,
                                        header, header.vdd)
             else:
-                ours = measure.slew(result.times, result.node("Y")[member], header, out_edge, header.vdd)
+                ours = measure.slew(*result.wave("Y", member), header, out_edge, header.vdd)
                 theirs = measure.slew(wave["time"], wave["Y"], header, out_edge, header.vdd)
             assert abs(ours - theirs) <= max(0.05 * abs(theirs), 2e-12), (kind, load, ours, theirs)
 
@@ -238,8 +341,8 @@ def test_stacked_nor_against_ngspice(header, models, edge, tmp_path):
     out_edge = "fall" if edge == "rise" else "rise"
     result = solve(stage, Watch(edges={"Y": [out_edge]}), Options())
     wave = run_stage(cell, path, header, {"A": (times, values), "B": ([0.0], [0.0]), "C": ([0.0], [0.0])},
-                     [Element("c", "Y", GROUND, 1e-15)], 1.3 * result.times[-1], ["A", "Y"], tmp_path)
-    ours = measure.delay(result.times, result.node("A")[0], edge, result.times, result.node("Y")[0],
+                     [Element("c", "Y", GROUND, 1e-15)], 1.3 * result.times[0, -1], ["A", "Y"], tmp_path)
+    ours = measure.delay(*result.wave("A", 0), edge, *result.wave("Y", 0),
                          out_edge, header, header.vdd)
     theirs = measure.delay(wave["time"], wave["A"], edge, wave["time"], wave["Y"], out_edge, header, header.vdd)
     assert abs(ours - theirs) <= max(0.05 * theirs, 2e-12), (ours, theirs)

@@ -8,8 +8,8 @@ import zipfile
 import numpy as np
 import pytest
 
-from navolt.devices.tables import CAPACITANCES, JUNCTION_FACTORS, JUNCTION_SHIFTS
-from navolt.devices.stm import ModelError, OutOfGrid, Table1, Table3, load_models
+from navolt.devices.tables import CAPACITANCES, JUNCTION_FACTORS, JUNCTION_SHIFTS, Grid
+from navolt.devices.stm import Axis, ModelError, OutOfGrid, Table1, Table3, cell_index, load_models
 
 # non-uniform axes, the cube is the first cell of each
 X_AXIS = np.array([0.0, 0.3, 1.0])
@@ -109,6 +109,52 @@ def last_interval_points(axes):
 CUBE_POINTS  = tetrahedron_points(CUBE_AXES, (0, 0, 0)) + pair_points(CUBE_AXES, (0, 0, 0))
 TABLE_POINTS = (tetrahedron_points(AXES, (1, 0, 1)) + pair_points(AXES, (0, 1, 0))
                 + pair_points(AXES, (1, 1, 1)) + last_interval_points(AXES))
+
+
+# ==============================================================================
+# Arithmetic index
+# ==============================================================================
+
+# every axis of the device tables, and the uneven axes of the tables below
+INDEX_AXES = {"vgs": Grid().vgs, "vds": Grid().vds, "vbs": Grid().vbs, "vbj": Grid().vj,
+              "x": X_AXIS, "y": Y_AXIS, "line": np.array([0.0, 0.5, 2.0])}
+
+
+def index_points(values):
+    span = values[-1] - values[0]
+    last = values[-2] + np.array([0.25, 0.5, 0.999999]) * (values[-1] - values[-2])
+    ends = [values[0] + 1e-12 * span, values[-1] - 1e-12 * span]
+    rng = np.random.default_rng(11)
+    return np.concatenate([values, 0.5 * (values[1:] + values[:-1]), ends, last,
+                           rng.uniform(values[0], values[-1], 2000)])
+
+
+@pytest.mark.parametrize("name", INDEX_AXES)
+def test_arithmetic_index_equals_searchsorted(name):
+    values = INDEX_AXES[name]
+    points = index_points(values)
+    index, local, inverse = Axis(values, name).index(points)
+    expected_index, expected_local = cell_index(values, points, name)
+    np.testing.assert_array_equal(index, expected_index)
+    np.testing.assert_allclose(local, expected_local, rtol=0, atol=1e-12)
+    np.testing.assert_allclose(inverse, 1.0 / np.diff(values)[expected_index], rtol=1e-15)
+    # the top end lies in the last interval, at its far edge
+    assert index[len(values) - 1] == len(values) - 2 and local[len(values) - 1] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("name", INDEX_AXES)
+@pytest.mark.parametrize("side", [0, -1])
+def test_a_value_just_outside_an_axis_fails_by_name(name, side):
+    values = INDEX_AXES[name]
+    outside = values[side] + (1e-9 if side else -1e-9)
+    with pytest.raises(OutOfGrid, match=name) as caught:
+        Axis(values, name).index(np.array([values[1], outside]))
+    assert caught.value.axis == name and caught.value.value == outside
+
+
+def test_an_axis_that_does_not_increase_is_refused():
+    with pytest.raises(ModelError, match="vds"):
+        Axis(np.array([0.0, 0.1, 0.1, 0.2]), "vds")
 
 
 # ==============================================================================

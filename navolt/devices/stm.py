@@ -9,6 +9,8 @@ import numpy as np
 
 from .tables import CAPACITANCES, JUNCTION_FACTORS, JUNCTION_SHIFTS, UNIT_SCALE
 
+FEMTO = 1e-15
+
 CDB_D = CAPACITANCES.index("cdb_d")
 CDS_D = CAPACITANCES.index("cds_d")
 CSB_S = CAPACITANCES.index("csb_s")
@@ -34,19 +36,69 @@ class ModelError(RuntimeError):
 # Interpolation
 # ==============================================================================
 
-def cell_index(axis, values, name, widths=None):
-    values = np.asarray(values, dtype=float)
-    low, high = axis[0], axis[-1]
-    if values.size:
-        smallest, largest = values.min(), values.max()
-        if not (smallest >= low and largest <= high):
-            bad = ~((values >= low) & (values <= high))
+# an axis cut into more bins than this is refused, so that its bin map stays small
+BIN_LIMIT = 100000
+
+
+class Axis:
+    """A strictly increasing table axis whose interval is found by arithmetic.
+
+    The axis is cut into bins as wide as its narrowest interval. Each bin names the
+    interval that holds its start, so a value's interval is read from its bin. A bin
+    holds at most one interval edge, so one comparison with the upper edge moves a value
+    past that edge, and one with the lower edge moves back a value that rounding put in
+    the next bin. The result equals numpy's searchsorted on the inner points, side right,
+    with the top end in the last interval. The device tables' axes are piecewise uniform
+    on a common step, so there every bin lies inside one interval.
+    """
+
+    def __init__(self, values, name):
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or len(values) < 2 or np.any(np.diff(values) <= 0.0):
+            raise ModelError(f"axis {name} is not strictly increasing")
+        self.values = values
+        self.name = name
+        self.low, self.high = float(values[0]), float(values[-1])
+        widths = np.diff(values)
+        self.inverse = 1.0 / widths
+        step = float(widths.min())
+        count = int(np.ceil((self.high - self.low) / step)) + 2
+        if count > BIN_LIMIT:
+            raise ModelError(f"axis {name} needs {count} bins, more than {BIN_LIMIT}")
+        starts = self.low + step * np.arange(count)
+        self.bins = np.minimum(np.searchsorted(values[1:-1], starts, side="right"), len(values) - 2)
+        self.scale = 1.0 / step
+        # edges of each interval, open at both ends of the axis
+        self.upper = np.append(values[1:-1], np.inf)
+        self.lower = np.concatenate([[-np.inf], values[1:-1]])
+
+    def __len__(self):
+        return len(self.values)
+
+    def index(self, x):
+        """Interval, local coordinate in it and its inverse width, for every value."""
+        x = np.asarray(x, dtype=float)
+        if x.size and not (x.min() >= self.low and x.max() <= self.high):
+            bad = ~((x >= self.low) & (x <= self.high))
             first = np.flatnonzero(bad.ravel())[0]
-            raise OutOfGrid(name, float(values.ravel()[first]), low, high)
+            raise OutOfGrid(self.name, float(x.ravel()[first]), self.low, self.high)
+        index = self.bins[((x - self.low) * self.scale).astype(np.intp)]
+        index += x >= self.upper[index]
+        index -= x < self.lower[index]
+        inverse = self.inverse[index]
+        return index, (x - self.values[index]) * inverse, inverse
+
+
+def cell_index(axis, values, name):
+    """Interval and local coordinate by numpy's searchsorted, which Axis.index must equal."""
+    axis = np.asarray(axis, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.size and not (values.min() >= axis[0] and values.max() <= axis[-1]):
+        bad = ~((values >= axis[0]) & (values <= axis[-1]))
+        first = np.flatnonzero(bad.ravel())[0]
+        raise OutOfGrid(name, float(values.ravel()[first]), axis[0], axis[-1])
     index = np.searchsorted(axis[1:-1], values, side="right")
-    width = (axis[index + 1] - axis[index]) if widths is None else widths[index]
-    local = (values - axis[index]) / width
-    return index, local, width
+    return index, (values - axis[index]) / (axis[index + 1] - axis[index])
 
 
 @dataclass
@@ -55,8 +107,8 @@ class Located:
     step1: np.ndarray
     step2: np.ndarray
     weights: tuple
-    widths: tuple
-    ranks: tuple
+    inverse: tuple
+    order: tuple
 
 
 def kuhn(ix, iy, iz, ux, uy, uz, strides):
@@ -64,78 +116,103 @@ def kuhn(ix, iy, iz, ux, uy, uz, strides):
     sx, sy, sz = strides
     base = ix * sx + iy * sy + iz * sz
 
-    # order the local coordinates by comparisons, largest first
+    # order the local coordinates by comparisons, largest first; sums of comparisons stand
+    # in for np.where, which costs several times more
     xy = ux >= uy
     yz = uy >= uz
     xz = ux >= uz
-    step1 = np.where(xy, np.where(xz, sx, sz), np.where(yz, sy, sz))
-    last = np.where(xy, np.where(yz, sz, sy), np.where(xz, sz, sx))
-    step2 = (sx + sy + sz) - last
-    u1 = np.where(xy, np.where(xz, ux, uz), np.where(yz, uy, uz))
-    u3 = np.where(xy, np.where(yz, uz, uy), np.where(xz, uz, ux))
+    x_first = xy & xz
+    y_first = yz & ~xy
+    z_last = xy & yz | xz & ~xy
+    y_last = xy & ~yz
+    step1 = sz + x_first * (sx - sz) + y_first * (sy - sz)
+    step2 = (sx + sy) - y_last * (sy - sz) - ~(z_last | y_last) * (sx - sz)
+    u1 = np.maximum(np.maximum(ux, uy), uz)
+    u3 = np.minimum(np.minimum(ux, uy), uz)
     u2 = ux + uy + uz - u1 - u3
+    weights = (1.0 - u1, u1 - u2, u2 - u3, u3)
+    return base, step1, step2, weights, (xy, yz, xz)
 
-    # rank of each axis in that order, for the gradient
+
+def ranks(order):
+    """Place of each axis in the order of its local coordinate, largest first."""
+    xy, yz, xz = order
     rank_x = np.where(xy & xz, 0, np.where(~xy & ~xz, 2, 1))
     rank_y = np.where(~xy & yz, 0, np.where(xy & ~yz, 2, 1))
-    rank_z = 3 - rank_x - rank_y
-    weights = (1.0 - u1, u1 - u2, u2 - u3, u3)
-    return base, step1, step2, weights, (rank_x, rank_y, rank_z)
+    return rank_x, rank_y, 3 - rank_x - rank_y
 
 
 class Table3:
     """Values on a rectilinear grid, blended over the Kuhn tetrahedra of each cube."""
 
     def __init__(self, axes, values, names=("vgs", "vds", "vbs")):
-        self.axes = [np.asarray(axis, dtype=float) for axis in axes]
+        self.axes = [Axis(axis, name) for axis, name in zip(axes, names)]
         values = np.asarray(values, dtype=float)
         if values.ndim == 3:
             values = values[..., None]
         shape = tuple(len(axis) for axis in self.axes)
         if values.shape[:3] != shape:
             raise ModelError(f"table shape {values.shape[:3]} does not match its axes {shape}")
-        for axis, name in zip(self.axes, names):
-            if len(axis) < 2 or np.any(np.diff(axis) <= 0.0):
-                raise ModelError(f"axis {name} is not strictly increasing")
         self.names = names
         self.shape = shape
-        self.widths = [np.diff(axis) for axis in self.axes]
         self.flat = np.ascontiguousarray(values.reshape(-1, values.shape[-1]))
         self.strides = (shape[1] * shape[2], shape[2], 1)
         self.corner = sum(self.strides)
 
+    def axis_values(self, number):
+        return self.axes[number].values
+
     def locate(self, x, y, z, offset=0):
-        ix, ux, hx = cell_index(self.axes[0], x, self.names[0], self.widths[0])
-        iy, uy, hy = cell_index(self.axes[1], y, self.names[1], self.widths[1])
-        iz, uz, hz = cell_index(self.axes[2], z, self.names[2], self.widths[2])
-        base, step1, step2, weights, ranks = kuhn(ix, iy, iz, ux, uy, uz, self.strides)
-        return Located(base + offset, step1, step2, weights, (hx, hy, hz), ranks)
+        ix, ux, hx = self.axes[0].index(x)
+        iy, uy, hy = self.axes[1].index(y)
+        iz, uz, hz = self.axes[2].index(z)
+        base, step1, step2, weights, order = kuhn(ix, iy, iz, ux, uy, uz, self.strides)
+        return Located(base + offset, step1, step2, weights, (hx, hy, hz), order)
+
+    def offsets(self, located):
+        return (located.base, located.base + located.step1, located.base + located.step2,
+                located.base + self.corner)
 
     def corners(self, located, flat=None):
         flat = self.flat if flat is None else flat
-        return (
-            flat[located.base],
-            flat[located.base + located.step1],
-            flat[located.base + located.step2],
-            flat[located.base + self.corner],
-        )
+        # np.take reads whole rows several times faster than indexing; for single values
+        # indexing is the faster
+        if flat.ndim == 1:
+            return tuple(flat[offset] for offset in self.offsets(located))
+        return tuple(np.take(flat, offset, axis=0) for offset in self.offsets(located))
 
     def evaluate(self, located, flat=None):
-        c0, c1, c2, c3 = self.corners(located, flat)
+        """Values at the located points; a one-dimensional flat table gives one value a point."""
+        flat = self.flat if flat is None else flat
         w0, w1, w2, w3 = located.weights
-        return c0 * w0[:, None] + c1 * w1[:, None] + c2 * w2[:, None] + c3 * w3[:, None]
+        if flat.ndim == 1:
+            c0, c1, c2, c3 = self.corners(located, flat)
+            return c0 * w0 + c1 * w1 + c2 * w2 + c3 * w3
+
+        # Each point's sum is taken in the same order whatever the batch, so that a member's
+        # result does not depend on the members beside it.
+        total = None
+        for offset, weight in zip(self.offsets(located), located.weights):
+            term = np.take(flat, offset, axis=0) * weight[:, None]
+            total = term if total is None else total.__iadd__(term)
+        return total
 
     def evaluate_with_gradient(self, located, flat=None):
         """Values and their derivatives along the three axes, per unit of voltage."""
         c0, c1, c2, c3 = self.corners(located, flat)
+        single = c0.ndim == 1
+        if single:
+            c0, c1, c2, c3 = (c[:, None] for c in (c0, c1, c2, c3))
         w0, w1, w2, w3 = located.weights
         value = c0 * w0[:, None] + c1 * w1[:, None] + c2 * w2[:, None] + c3 * w3[:, None]
         slopes = (c1 - c0, c2 - c1, c3 - c2)
         gradient = np.empty(value.shape + (3,))
-        for axis in range(3):
-            rank = located.ranks[axis][:, None]
+        for axis, rank in enumerate(ranks(located.order)):
+            rank = rank[:, None]
             slope = np.where(rank == 0, slopes[0], np.where(rank == 1, slopes[1], slopes[2]))
-            gradient[..., axis] = slope / located.widths[axis][:, None]
+            gradient[..., axis] = slope * located.inverse[axis][:, None]
+        if single:
+            return value[:, 0], gradient[:, 0, :]
         return value, gradient
 
     def __call__(self, x, y, z):
@@ -146,28 +223,26 @@ class Table1:
     """Values on one axis, linear between points."""
 
     def __init__(self, axis, values, name="v"):
-        self.axis = np.asarray(axis, dtype=float)
+        self.axis = Axis(axis, name)
         values = np.asarray(values, dtype=float)
         if values.ndim == 1:
             values = values[:, None]
         if values.shape[0] != len(self.axis):
             raise ModelError(f"table of {values.shape[0]} points on an axis of {len(self.axis)}")
-        if len(self.axis) < 2 or np.any(np.diff(self.axis) <= 0.0):
-            raise ModelError(f"axis {name} is not strictly increasing")
         self.values = values
         self.name = name
 
     def __call__(self, x):
-        index, local, _ = cell_index(self.axis, x, self.name)
+        index, local, _ = self.axis.index(x)
         low = self.values[index]
         high = self.values[index + 1]
         return low + (high - low) * local[..., None]
 
     def evaluate_with_gradient(self, x):
-        index, local, width = cell_index(self.axis, x, self.name)
+        index, local, inverse = self.axis.index(x)
         low = self.values[index]
         high = self.values[index + 1]
-        return low + (high - low) * local[..., None], (high - low) / width[..., None]
+        return low + (high - low) * local[..., None], (high - low) * inverse[..., None]
 
 
 # ==============================================================================
@@ -228,11 +303,19 @@ class DeviceModel:
         return bank.channel(located, np.ravel(vds))
 
     def capacitances(self, vgs, vds, vbs, drain_geometry, source_geometry, folded=False):
+        """Per-terminal capacitances at points in the device's own polarity; a geometry is
+        (area, perimeter) of that side, each a number or one a point, in the netlist's units."""
         bank = Bank([self])
-        kinds = np.zeros(np.size(vgs), dtype=int)
+        size = np.size(vgs)
+        kinds = np.zeros(size, dtype=int)
         located = bank.locate(vgs, vds, vbs, kinds)
-        return bank.capacitances(located, np.ravel(vds), np.ravel(vbs), kinds,
-                                 drain_geometry, source_geometry, folded)
+        sides = [np.broadcast_to(np.ravel(np.asarray(value, dtype=float)), (size,))
+                 for value in (*drain_geometry, *source_geometry)]
+        junctions = bank.junctions(np.zeros(2 * size, dtype=int), np.concatenate([sides[0], sides[2]]),
+                                   np.concatenate([sides[1], sides[3]]))
+        rows = junctions.row_of
+        return bank.capacitances(located, np.ravel(vds), np.ravel(vbs), rows[:size], rows[size:],
+                                 junctions, folded)
 
 
 class Bank:
@@ -244,21 +327,35 @@ class Bank:
         template = models[0].capacitance
         for model in models:
             for axis, other in zip(template.axes, model.capacitance.axes):
-                if not np.array_equal(axis, other):
+                if not np.array_equal(axis.values, other.values):
                     raise ModelError(f"device {model.name} has other table axes than {models[0].name}")
-            if not np.array_equal(model.junction.axis, models[0].junction.axis):
+            if not np.array_equal(model.junction.axis.values, models[0].junction.axis.values):
                 raise ModelError(f"device {model.name} has another junction axis")
         self.models = list(models)
         self.template = template
         self.points = int(np.prod(template.shape))
-        self.current_flat = np.concatenate([model.current.flat for model in models])
-        self.cap_flat = np.concatenate([model.capacitance.flat for model in models])
+        self.current_flat = np.concatenate([model.current.flat[:, 0] for model in models])
+        # Capacitance rows are gathered from hundreds of megabytes at random, so they are
+        # kept in single precision, in fF, without the columns that are zero in every model.
+        caps = np.concatenate([model.capacitance.flat for model in models])
+        caps[:, :len(CAPACITANCES)] *= 1.0 / FEMTO
+        self.cap_columns = np.flatnonzero(np.any(caps != 0.0, axis=0))
+        self.cap_flat = np.ascontiguousarray(caps[:, self.cap_columns], dtype=np.float32)
+
+        # where each term sits among the kept columns: the nine capacitances, the share of
+        # each that follows the drain and the source junction, and the two junction shifts
+        place = {column: number for number, column in enumerate(self.cap_columns)}
+        count = len(CAPACITANCES)
+
+        def part(offset, size=count):
+            kept = [term for term in range(size) if offset + term in place]
+            return np.array(kept, dtype=int), np.array([place[offset + term] for term in kept], dtype=int)
+
+        self.cap_parts = (part(0), part(count), part(2 * count), part(3 * count, 2))
+        self.count = count
         self.junction_axis = models[0].junction.axis
-        self.junction_widths = np.diff(self.junction_axis)
-        self.junction_values = np.concatenate([model.junction.values for model in models])
-        self.junction_points = len(self.junction_axis)
+        self.junction_parts = np.stack([model.junction.values for model in models])
         self.vt = models[0].thermal_voltage
-        self.count = len(CAPACITANCES)
 
     def locate(self, vgs, vds, vbs, kinds):
         return self.template.locate(np.ravel(vgs), np.ravel(vds), np.ravel(vbs), offset=kinds * self.points)
@@ -267,47 +364,41 @@ class Bank:
         """Channel current in A, own polarity, drain to source; with its gradient if asked."""
         factor = -np.expm1(-vds / self.vt)
         if not gradient:
-            transformed = self.template.evaluate(located, self.current_flat)[:, 0]
+            transformed = self.template.evaluate(located, self.current_flat)
             return factor * CURRENT_KNEE * np.sinh(transformed)
         transformed, slopes = self.template.evaluate_with_gradient(located, self.current_flat)
-        transformed = transformed[:, 0]
-        slopes = slopes[:, 0, :]
         sinh = np.sinh(transformed)
         value = factor * CURRENT_KNEE * sinh
         result = (factor * CURRENT_KNEE * np.cosh(transformed))[:, None] * slopes
         result[:, 1] += np.exp(-vds / self.vt) / self.vt * CURRENT_KNEE * sinh
         return value, result
 
-    def junction(self, vbj, kinds):
-        """Junction parts (capacitance cj0 cja cjp, current ij0 ija ijp) and their slopes."""
-        index, local, width = cell_index(self.junction_axis, vbj, "vbj", self.junction_widths)
-        index = index + kinds * self.junction_points
-        low = self.junction_values[index]
-        high = self.junction_values[index + 1]
-        return low + (high - low) * local[:, None], (high - low) / width[:, None]
+    def junctions(self, kinds, areas, perimeters):
+        """Junction tables of the given terminals, with their geometry folded in."""
+        return Junctions(self, kinds, areas, perimeters)
 
-    def junction_current(self, vbj, kinds, geometry):
+    def junction_current(self, vbj, rows, junctions):
         """Bulk-to-terminal junction current in A, own polarity, and its slope."""
-        values, slopes = self.junction(vbj, kinds)
-        return junction_value(values[:, 3:], geometry), junction_value(slopes[:, 3:], geometry)
+        return junctions.current(vbj, rows)
 
-    def capacitances(self, located, vds, vbs, kinds, drain_geometry, source_geometry, folded=False):
+    def capacitances(self, located, vds, vbs, drain_rows, source_rows, junctions, folded=False):
         """Per-terminal capacitances in F, with each device's junctions.
 
-        A geometry is (area, perimeter) of that side, in the netlist's units. Folded, the
-        drain-source transcapacitance goes into Cdb and Csb, which leaves the five
-        capacitances of the thesis' model.
+        drain_rows and source_rows name each device's junction table, on the side that is
+        its drain and its source in its own polarity. Folded, the drain-source
+        transcapacitance goes into Cdb and Csb, which leaves the five capacitances of the
+        thesis' model.
         """
-        count = self.count
         values = self.template.evaluate(located, self.cap_flat)
-        drain_shift = values[:, 3 * count]
-        source_shift = values[:, 3 * count + 1]
-        drain_parts, _ = self.junction(vbs - vds + drain_shift, kinds)
-        source_parts, _ = self.junction(vbs + source_shift, kinds)
-        drain = junction_value(drain_parts[:, :3], drain_geometry)
-        source = junction_value(source_parts[:, :3], source_geometry)
-        caps = (values[:, :count] + drain[:, None] * values[:, count:2 * count]
-                + source[:, None] * values[:, 2 * count:3 * count])
+        base, drain_part, source_part, (shift_targets, shift_columns) = self.cap_parts
+        shifts = np.zeros((len(vds), 2))
+        shifts[:, shift_targets] = values[:, shift_columns]
+        drain = junctions.capacitance(vbs - vds + shifts[:, 0], drain_rows)
+        source = junctions.capacitance(vbs + shifts[:, 1], source_rows)
+        caps = np.zeros((len(vds), self.count))
+        caps[:, base[0]] = values[:, base[1]] * FEMTO
+        for (targets, columns), junction in ((drain_part, drain), (source_part, source)):
+            caps[:, targets] += junction[:, None] * values[:, columns]
         if folded:
             caps[:, CDB_D] += caps[:, CDS_D]
             caps[:, CSB_S] += caps[:, CDS_S]
@@ -316,9 +407,46 @@ class Bank:
         return caps
 
 
-def junction_value(parts, geometry):
-    area, perimeter = geometry
-    return parts[:, 0] + parts[:, 1] * area + parts[:, 2] * perimeter
+class Junctions:
+    """One table a terminal geometry: junction capacitance and current, each part times its
+    share of the geometry (constant, area, perimeter), summed at every point of the axis.
+
+    Rows are the distinct (model, area, perimeter) triples; row_of gives each terminal's.
+    Every look-up reads two values and one slope from the stacked tables.
+    """
+
+    def __init__(self, bank, kinds, areas, perimeters):
+        triples = np.stack(np.broadcast_arrays(np.ravel(kinds).astype(float), np.ravel(areas).astype(float),
+                                               np.ravel(perimeters).astype(float)), axis=1)
+        unique, self.row_of = np.unique(triples, axis=0, return_inverse=True)
+        self.row_of = self.row_of.ravel()
+        self.axis = bank.junction_axis
+        self.points = len(self.axis)
+        parts = bank.junction_parts[unique[:, 0].astype(int)]
+        area = unique[:, 1][:, None]
+        perimeter = unique[:, 2][:, None]
+        capacitance = parts[..., 0] + parts[..., 1] * area + parts[..., 2] * perimeter
+        current = parts[..., 3] + parts[..., 4] * area + parts[..., 5] * perimeter
+        self.capacitance_values, self.capacitance_rises = self.flatten(capacitance)
+        self.current_values, self.current_rises = self.flatten(current)
+
+    @staticmethod
+    def flatten(values):
+        rises = np.zeros_like(values)
+        rises[:, :-1] = np.diff(values, axis=1)
+        return values.ravel(), rises.ravel()
+
+    def capacitance(self, vbj, rows):
+        index, local, _ = self.axis.index(vbj)
+        flat = rows * self.points + index
+        return self.capacitance_values[flat] + self.capacitance_rises[flat] * local
+
+    def current(self, vbj, rows):
+        """Current and its slope."""
+        index, local, inverse = self.axis.index(vbj)
+        flat = rows * self.points + index
+        rise = self.current_rises[flat]
+        return self.current_values[flat] + rise * local, rise * inverse
 
 
 def read_unit(data, key, kind):

@@ -119,25 +119,28 @@ def netlist_path(cell):
     return EXTRACTED / f"{kit.full_name(cell)}.spice"
 
 
-def batch(cell, models, header, arcs, inputs, outputs, slew, edge, loads, options, folded=False):
-    """Every arc at one input slew and edge, over all loads, in one solve."""
-    stage, watch, members = batch_stage(cell, models, header, arcs, inputs, outputs, slew, edge, loads,
+def batch(cell, models, header, arcs, inputs, outputs, slews, edge, loads, options, folded=False):
+    """Every arc at every given input slew of one edge, over all loads, in one solve."""
+    stage, watch, members = batch_stage(cell, models, header, arcs, inputs, outputs, slews, edge, loads,
                                         folded)
     return stage, solve(stage, watch, options), members
 
 
-def batch_stage(cell, models, header, arcs, inputs, outputs, slew, edge, loads, folded=False):
-    """Stage, watched edges and (arc, load) members of one batch."""
+def batch_stage(cell, models, header, arcs, inputs, outputs, slews, edge, loads, folded=False):
+    """Stage, watched edges and (arc, slew, load) members of one batch.
+
+    Each member's input ramp has its own corners, so members of every slew share one solve.
+    """
     vdd = header.vdd
-    members = [(arc, load) for arc in arcs for load in loads]
-    ramp = header.ramp_time(slew, edge)
-    times = np.array([0.0, ramp])
+    slews = np.atleast_1d(np.asarray(slews, dtype=float))
+    members = [(arc, slew, load) for arc in arcs for slew in slews for load in loads]
+    times = np.array([[0.0, header.ramp_time(slew, edge)] for _, slew, _ in members])
     start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
 
     drives = {}
     for pin in inputs:
         rows = []
-        for arc, _ in members:
+        for arc, _, _ in members:
             if pin == arc.pin:
                 rows.append([start, end])
             else:
@@ -147,17 +150,18 @@ def batch_stage(cell, models, header, arcs, inputs, outputs, slew, edge, loads, 
 
     load = []
     for output in outputs:
-        values = np.array([value if arc.output == output else 0.0 for arc, value in members])
+        values = np.array([value if arc.output == output else 0.0 for arc, _, value in members])
         load.append(Element("c", output, GROUND, values))
 
     stage = Stage(cell, models, vdd, drives, load, members=len(members), folded=folded)
-    edges = {output: [arc.edges(edge)[output] for arc, _ in members] for output in outputs}
+    edges = {output: [arc.edges(edge)[output] for arc, _, _ in members] for output in outputs}
     return stage, Watch(edges=edges, quiet=True), members
 
 
 def end_state(stage, result, options):
     """Node voltages and fixed-node currents with every input held at its last value."""
     fixed = stage.fixed(stage.corners()[-1])
+    # a member's padded samples repeat its last one
     guess = result.voltages[:, -1, stage.fixed_count:]
     voltages = operating_point(stage, fixed, options, guess=guess)
     current, _ = stage.currents(voltages, with_jacobian=False)
@@ -167,22 +171,23 @@ def end_state(stage, result, options):
 def settled_points(stage, result, members, edge, options):
     """Per member, the first sample after its last input corner from which every output stays
     within the settle band of its rail and no node moves by more than that band in quiet_time."""
-    times = result.times
-    last_corner = int(np.searchsorted(times, stage.corners()[-1] * (1.0 - 1e-12)))
     band = options.settle * stage.vdd
     unknown = slice(stage.fixed_count, stage.count)
     points = []
-    for number, (arc, _) in enumerate(members):
+    for number, (arc, _, _) in enumerate(members):
+        times = result.member_times(number)
+        corner = max(pwl.member_times(number)[-1] for pwl in stage.drives.values())
+        last_corner = int(np.searchsorted(times, corner * (1.0 - 1e-12)))
         outside = np.zeros(len(times), dtype=bool)
         for output, out_edge in arc.edges(edge).items():
-            wave = result.voltages[number, :, stage.index[output]]
+            wave = result.voltages[number, :len(times), stage.index[output]]
             if out_edge is None:
                 target = stage.vdd if wave[0] > stage.vdd / 2.0 else 0.0
             else:
                 target = stage.vdd if out_edge == "rise" else 0.0
             outside |= np.abs(wave - target) > band
-        point = rest_index(times, result.voltages[number, :, unknown], outside, band, options.quiet_time,
-                           last_corner)
+        point = rest_index(times, result.voltages[number, :len(times), unknown], outside, band,
+                           options.quiet_time, last_corner)
         if point is None:
             raise CharacteriseError(f"{stage.cell.name}: {arc.label} has not come to rest when its solve ends")
         points.append(point)
@@ -192,18 +197,18 @@ def settled_points(stage, result, members, edge, options):
 def measure_batch(stage, result, members, header, edge, options=Options()):
     vdd = header.vdd
     supplies = [index for index, name in enumerate(result.fixed_names) if SUPPLY_PORTS.get(name) == "vdd"]
-    times = result.times
     final, end_current = end_state(stage, result, options)
     points = settled_points(stage, result, members, edge, options)
     at_points = result.voltages[np.arange(len(members)), points]
     capacitance = stage.capacitance(at_points)
 
     rows = []
-    for number, (arc, load) in enumerate(members):
+    for number, (arc, _, load) in enumerate(members):
         out_edge = arc.output_edge(edge)
-        delay = measure.delay(times, result.node(arc.pin)[number], edge,
-                              times, result.node(arc.output)[number], out_edge, header, vdd)
-        transition = measure.slew(times, result.node(arc.output)[number], header, out_edge, vdd)
+        times, wave_in = result.wave(arc.pin, number)
+        _, wave_out = result.wave(arc.output, number)
+        delay = measure.delay(times, wave_in, edge, times, wave_out, out_edge, header, vdd)
+        transition = measure.slew(times, wave_out, header, out_edge, vdd)
 
         # supply charge up to the settled point
         point = points[number]
@@ -222,7 +227,7 @@ def measure_batch(stage, result, members, header, edge, options=Options()):
                 charge += capacitance[number, node, node] * swing
 
         # leakage of the start state up to the input's midpoint, of the end state after it
-        ramp = stage.drives[arc.pin].times
+        ramp = stage.drives[arc.pin].member_times(number)
         switch = 0.5 * (ramp[0] + ramp[-1])
         leak = (result.start_current[number, supplies].sum() * (switch - times[0])
                 + end_current[number, supplies].sum() * (times[point] - switch))
@@ -353,20 +358,20 @@ def characterise(cell_name, models, header, grid=None, options=Options(), runs=N
     middle = (len(grid.slews) // 2, len(grid.loads) // 2)
 
     for edge in EDGES:
-        for slew_index, slew in enumerate(grid.slews):
-            stage, result, members = batch(cell, models, header, arcs, inputs, outputs, slew, edge,
-                                           grid.loads, options, folded)
-            rows = measure_batch(stage, result, members, header, edge, options)
-            for (arc, load), (delay, transition, energy, cap) in zip(members, rows):
-                load_index = int(np.flatnonzero(grid.loads == load)[0])
-                out_edge = arc.output_edge(edge)
-                results[arc].delay[out_edge][slew_index, load_index] = delay
-                results[arc].transition[out_edge][slew_index, load_index] = transition
-                results[arc].energy[out_edge][slew_index, load_index] = energy
-                if (slew_index, load_index) == middle:
-                    pin_caps[(arc.pin, edge)].append(cap)
-            log(f"{kit.short_name(full)}: {edge} slew {slew * 1e12:.1f} ps, {len(members)} members, "
-                f"{result.steps} steps, {result.iterations} iterations")
+        stage, result, members = batch(cell, models, header, arcs, inputs, outputs, grid.slews, edge,
+                                       grid.loads, options, folded)
+        rows = measure_batch(stage, result, members, header, edge, options)
+        for (arc, slew, load), (delay, transition, energy, cap) in zip(members, rows):
+            slew_index = int(np.flatnonzero(grid.slews == slew)[0])
+            load_index = int(np.flatnonzero(grid.loads == load)[0])
+            out_edge = arc.output_edge(edge)
+            results[arc].delay[out_edge][slew_index, load_index] = delay
+            results[arc].transition[out_edge][slew_index, load_index] = transition
+            results[arc].energy[out_edge][slew_index, load_index] = energy
+            if (slew_index, load_index) == middle:
+                pin_caps[(arc.pin, edge)].append(cap)
+        log(f"{kit.short_name(full)}: {edge}, {len(grid.slews)} slews, {len(members)} members, "
+            f"{result.member_steps} steps in {result.passes} passes, {result.iterations} iterations")
 
     capacitance = {}
     for pin in inputs:

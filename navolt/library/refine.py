@@ -18,16 +18,16 @@ def solve_points(cell, models, header, arcs, inputs, outputs, slews, loads):
     """Delay and transition of every arc and input edge on a slew-by-load grid."""
     tables = {}
     for edge in EDGES:
-        for slew_index, slew in enumerate(slews):
-            stage, result, members = batch(cell, models, header, arcs, inputs, outputs, slew, edge,
-                                           loads, Options())
-            rows = measure_batch(stage, result, members, header, edge)
-            for (arc, load), (delay, transition, _, _) in zip(members, rows):
-                load_index = int(np.flatnonzero(loads == load)[0])
-                for name, value in (("delay", delay), ("transition", transition)):
-                    key = (arc.label, edge, name)
-                    tables.setdefault(key, np.zeros((len(slews), len(loads))))
-                    tables[key][slew_index, load_index] = value
+        stage, result, members = batch(cell, models, header, arcs, inputs, outputs, slews, edge, loads,
+                                       Options())
+        rows = measure_batch(stage, result, members, header, edge)
+        for (arc, slew, load), (delay, transition, _, _) in zip(members, rows):
+            slew_index = int(np.flatnonzero(slews == slew)[0])
+            load_index = int(np.flatnonzero(loads == load)[0])
+            for name, value in (("delay", delay), ("transition", transition)):
+                key = (arc.label, edge, name)
+                tables.setdefault(key, np.zeros((len(slews), len(loads))))
+                tables[key][slew_index, load_index] = value
     return tables
 
 

@@ -347,8 +347,9 @@ def navolt_case(case):
         solved.failure = f"navolt: {error}"
         return solved
     solved.seconds = time.perf_counter() - started
-    solved.stop = max(STOP_SHARE * result.times[-1], result.times[-1] + STOP_MARGIN)
-    solved.waves = {output: (result.times, result.node(output)[0]) for output in case.outputs}
+    times = result.member_times(0)
+    solved.stop = max(STOP_SHARE * times[-1], times[-1] + STOP_MARGIN)
+    solved.waves = {output: result.wave(output, 0) for output in case.outputs}
     solved.static_peaks = {pin: float(peak[0]) for pin, peak in result.static_peaks.items()}
     return solved
 

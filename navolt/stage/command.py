@@ -205,7 +205,8 @@ class Solution:
 
     def __init__(self, result, request, models, vdd, options):
         self.result = result
-        self.times = result.times
+        # one member, so its own times are the whole of them
+        self.times = result.member_times(0)
         self.request = request
         self.models = models
         self.vdd = vdd

@@ -13,6 +13,8 @@ from .network import DeviceOutOfGrid, StageError
 class Options:
     formula: str = "tr"
     lte_volts: float = 0.25e-3
+    line_volts: float = 1e-3
+    lte_coulombs: float = 10e-18
     quantum: float = 10e-12 / 256
     levels: int = 16
     start_level: int = 2
@@ -52,23 +54,44 @@ class Watch:
 
 @dataclass
 class Result:
+    """Waveforms of every member on its own time points.
+
+    times is (members, samples), voltages (members, samples, nodes) and charges (members,
+    samples, fixed nodes). A member with fewer samples than the longest repeats its last
+    one; counts gives each member's own number.
+    """
     names: list
     times: np.ndarray
     voltages: np.ndarray
     charges: np.ndarray
+    counts: np.ndarray
     fixed_names: list
     static_peaks: dict
     start_current: np.ndarray
-    steps: int
+    steps: np.ndarray
     iterations: int
     factorisations: int
     rejections: int
+    passes: int
 
     def node(self, name):
         return self.voltages[:, :, self.names.index(name)]
 
     def charge(self, name):
         return self.charges[:, :, self.fixed_names.index(name)]
+
+    def member_times(self, member):
+        """A member's own time points, without the repeated last one."""
+        return self.times[member, :self.counts[member]]
+
+    def wave(self, name, member):
+        """A member's own time points and the voltage of one node at them."""
+        count = self.counts[member]
+        return self.times[member, :count], self.voltages[member, :count, self.names.index(name)]
+
+    @property
+    def member_steps(self):
+        return int(np.sum(self.steps))
 
 
 class SolveError(StageError):
@@ -106,38 +129,60 @@ def operating_point(stage, fixed, options, guess=None):
 # ==============================================================================
 
 class Chord:
-    """Inverse of J = k C + G at the point where it was last factorised."""
+    """Per member, the inverse of J = k C + G at the point where it was last factorised,
+    with the step and formula it was factorised for."""
 
-    def __init__(self):
-        self.key = None
-        self.inverse = None
+    def __init__(self, members, unknowns):
+        self.inverse = np.zeros((members, unknowns, unknowns))
+        self.step = np.full(members, np.nan)
+        self.trapezoidal = np.zeros(members, dtype=bool)
         self.count = 0
 
-    def factorise(self, stage, voltages, capacitance, coefficient, key):
+    def stale(self, members, step, trapezoidal):
+        return ~((self.step[members] == step) & (self.trapezoidal[members] == trapezoidal))
+
+    def forget(self, members):
+        self.step[members] = np.nan
+
+    def factorise(self, stage, members, voltages, capacitance, coefficient, step, trapezoidal):
         unknown = slice(stage.fixed_count, stage.count)
-        _, jacobian = stage.currents(voltages)
-        matrix = coefficient * capacitance[:, unknown, unknown] + jacobian[:, unknown, unknown]
-        self.inverse = np.linalg.inv(matrix)
-        self.key = key
-        self.count += 1
+        _, jacobian = stage.currents(voltages, members=members)
+        matrix = coefficient[:, None, None] * capacitance[:, unknown, unknown] + jacobian[:, unknown, unknown]
+        self.inverse[members] = np.linalg.inv(matrix)
+        self.step[members] = step
+        self.trapezoidal[members] = trapezoidal
+        self.count += len(members)
 
 
-def lte_estimate(history, formula):
-    """Local truncation error of the last step from divided differences."""
-    times = np.array([entry[0] for entry in history])
-    values = np.stack([entry[1] for entry in history])
-    need = 4 if formula == "tr" else 3
-    if len(times) < need:
-        return None
-    times = times[-need:]
-    values = values[-need:]
-    first = (values[1:] - values[:-1]) / (times[1:] - times[:-1])[:, None, None]
-    second = (first[1:] - first[:-1]) / (times[2:] - times[:-2])[:, None, None]
-    step = times[-1] - times[-2]
-    if formula == "be":
-        return step ** 2 * np.max(np.abs(second[-1]))
-    third = (second[1:] - second[:-1]) / (times[3:] - times[:-3])[:, None, None]
-    return step ** 3 / 2.0 * np.max(np.abs(third[-1]))
+def lte_estimate(times, values, count, trapezoidal, outputs=()):
+    """Local truncation error of each member's last step from divided differences, and the
+    error of a straight line across it at the outputs.
+
+    times is (members, points) and values (members, points, nodes), the newest point last;
+    count gives how many of the newest points each member has, and outputs the node
+    columns that are measured. A member with fewer points than a figure needs reads NaN.
+    """
+    error = np.full(len(times), np.nan)
+    bend = np.full(len(times), np.nan)
+    three = count >= 3
+    if np.any(three):
+        t = times[three, -3:]
+        v = values[three, -3:]
+        first = (v[:, 1:] - v[:, :-1]) / (t[:, 1:] - t[:, :-1])[..., None]
+        second = (first[:, 1] - first[:, 0]) / (t[:, 2] - t[:, 0])[:, None]
+        step = t[:, -1] - t[:, -2]
+        bend[three] = step ** 2 / 4.0 * np.max(np.abs(second[:, list(outputs)]), axis=-1, initial=0.0)
+        backward = ~trapezoidal[three]
+        error[np.flatnonzero(three)[backward]] = (step ** 2 * np.max(np.abs(second), axis=-1))[backward]
+    four = trapezoidal & (count >= 4)
+    if np.any(four):
+        t = times[four]
+        v = values[four]
+        first = (v[:, 1:] - v[:, :-1]) / (t[:, 1:] - t[:, :-1])[..., None]
+        second = (first[:, 1:] - first[:, :-1]) / (t[:, 2:] - t[:, :-2])[..., None]
+        third = (second[:, 1] - second[:, 0]) / (t[:, 3] - t[:, 0])[:, None]
+        error[four] = (t[:, -1] - t[:, -2]) ** 3 / 2.0 * np.max(np.abs(third), axis=-1)
+    return error, bend
 
 
 def movement(times, voltages, span):
@@ -169,252 +214,405 @@ def rest_index(times, nodes, outside, band, span, start):
     return max(start, int(late[-1]) + 1 if len(late) else 0)
 
 
+class Samples:
+    """Each member's accepted points, in buffers that grow as the longest member needs."""
+
+    def __init__(self, times, voltages, fixed_count):
+        members = len(times)
+        self.size = 256
+        self.times = np.full((members, self.size), np.inf)
+        self.voltages = np.zeros((members, self.size, voltages.shape[1]))
+        self.charges = np.zeros((members, self.size, fixed_count))
+        self.counts = np.zeros(members, dtype=int)
+        self.add(np.arange(members), times, voltages, np.zeros((members, fixed_count)))
+
+    def add(self, members, times, voltages, charges):
+        if np.max(self.counts[members]) >= self.size:
+            grow = self.size
+            self.times = np.concatenate([self.times, np.full((len(self.times), grow), np.inf)], axis=1)
+            self.voltages = np.concatenate([self.voltages, np.zeros((len(self.times), grow) + self.voltages.shape[2:])],
+                                           axis=1)
+            self.charges = np.concatenate([self.charges, np.zeros((len(self.times), grow) + self.charges.shape[2:])],
+                                          axis=1)
+            self.size += grow
+        at = self.counts[members]
+        self.times[members, at] = times
+        self.voltages[members, at] = voltages
+        self.charges[members, at] = charges
+        self.counts[members] += 1
+
+    def moved(self, members, span, unknown):
+        """Largest change of any unknown node over the span before each member's last point,
+        infinite where the span reaches back before its first point."""
+        counts = self.counts[members]
+        last = counts - 1
+        now = self.times[members, last]
+        back = now - span
+        before = np.maximum(np.count_nonzero(self.times[members] <= back[:, None], axis=1) - 1, 0)
+        after = np.minimum(before + 1, last)
+        t0, t1 = self.times[members, before], self.times[members, after]
+        gap = t1 - t0
+        share = np.where(gap > 0.0, (back - t0) / np.where(gap > 0.0, gap, 1.0), 0.0)
+        v0 = self.voltages[members, before, unknown]
+        v1 = self.voltages[members, after, unknown]
+        earlier = v0 + share[:, None] * (v1 - v0)
+        moved = np.max(np.abs(self.voltages[members, last, unknown] - earlier), axis=1)
+        moved[back < self.times[members, 0]] = np.inf
+        return moved
+
+    def padded(self):
+        """Times, voltages and charges with each member's last point repeated to the longest."""
+        longest = int(self.counts.max())
+        index = np.minimum(np.arange(longest)[None, :], self.counts[:, None] - 1)
+        rows = np.arange(len(self.counts))[:, None]
+        return self.times[rows, index], self.voltages[rows, index], self.charges[rows, index]
+
+
 def solve(stage, watch, options=Options(), start=None):
-    """Transient from the operating point at the first corner until every output settles."""
+    """Transient of every member from the operating point at its first corner until its
+    outputs settle.
+
+    Members are independent circuits, so each takes its own steps, set by its own error
+    estimate and landing on its own corners; they share every array operation of a pass.
+    """
     unknown = slice(stage.fixed_count, stage.count)
-    corners = stage.corners()
-    time = corners[0] if start is None else start
+    fixed_count = stage.fixed_count
+    members = stage.members
+    vdd = stage.vdd
+    band = options.settle * vdd
+    corners = stage.member_corners()
+    time = corners[:, 0].copy() if start is None else np.full(members, float(start))
     fixed = stage.fixed(time)
     voltages = operating_point(stage, fixed, options)
     current, _ = stage.currents(voltages, with_jacobian=False)
-    start_current = current[:, :stage.fixed_count].copy()
+    start_current = current[:, :fixed_count].copy()
+    last_corner = np.max(np.where(np.isfinite(corners), corners, -np.inf), axis=1)
 
     # per output and member: the target rail and whether it must switch
     outputs = {}
     for pin in watch.free:
         if pin in watch.edges:
             raise SolveError(f"{stage.cell.name}: {pin} is given both edges and free")
-    edges_of = {**watch.edges, **{pin: [None] * stage.members for pin in watch.free}}
+    edges_of = {**watch.edges, **{pin: [None] * members for pin in watch.free}}
     for pin, edges in edges_of.items():
         edges = list(edges)
-        if len(edges) != stage.members:
-            raise SolveError(f"{stage.cell.name}: {len(edges)} edges given for {stage.members} members at {pin}")
+        if len(edges) != members:
+            raise SolveError(f"{stage.cell.name}: {len(edges)} edges given for {members} members at {pin}")
         initial = voltages[:, stage.index[pin]]
         switching = np.array([edge is not None for edge in edges])
         rising = np.array([edge == "rise" for edge in edges])
-        rail = np.where(initial > stage.vdd / 2.0, stage.vdd, 0.0)
-        target = np.where(switching, np.where(rising, stage.vdd, 0.0), rail)
-        last = np.where(rising, watch.last_levels["rise"], watch.last_levels["fall"]) * stage.vdd
+        rail = np.where(initial > vdd / 2.0, vdd, 0.0)
+        target = np.where(switching, np.where(rising, vdd, 0.0), rail)
+        last = np.where(rising, watch.last_levels["rise"], watch.last_levels["fall"]) * vdd
         for member, edge in enumerate(edges):
-            if edge is not None and abs(initial[member] - (0.0 if edge == "rise" else stage.vdd)) > 0.1 * stage.vdd:
+            if edge is not None and abs(initial[member] - (0.0 if edge == "rise" else vdd)) > 0.1 * vdd:
                 raise SolveError(f"{stage.cell.name}: {pin} does not start at the rail its {edge} needs")
         outputs[pin] = {
             "index": stage.index[pin], "switching": switching, "rising": rising,
             "target": target, "last": last, "rail": rail,
-            "passed": ~switching, "peak": np.zeros(stage.members), "free": pin in watch.free,
+            "passed": ~switching, "peak": np.zeros(members), "free": pin in watch.free,
         }
+    watched = [state for state in outputs.values() if not state["free"]]
+    outputs_columns = np.array([state["index"] - fixed_count for state in outputs.values()], dtype=int)
 
-    times = [time]
-    stored = [voltages.copy()]
-    charges = [np.zeros((stage.members, stage.fixed_count))]
-    history = [(time, voltages[:, unknown].copy())]
-    chord = Chord()
-    level = options.start_level
-    formula = "be"
-    halvings = 0
-    steps = iterations = rejections = 0
-    pending = [c for c in corners if c > time]
-    resting = 0
+    samples = Samples(time, voltages, fixed_count)
+    # the last four accepted points of each member, the newest last
+    unknowns = stage.count - fixed_count
+    history_times = np.zeros((members, 4))
+    history_values = np.zeros((members, 4, unknowns))
+    history_times[:, -1] = time
+    history_values[:, -1] = voltages[:, unknown]
+    history_charges = np.zeros((members, 4, fixed_count))
+    history_count = np.ones(members, dtype=int)
+    chord = Chord(members, unknowns)
+    level = np.full(members, options.start_level)
+    trapezoidal = np.zeros(members, dtype=bool)
+    halvings = np.zeros(members, dtype=int)
+    steps = np.zeros(members, dtype=int)
+    iterations = rejections = passes = 0
+    pending = np.count_nonzero(corners <= time[:, None], axis=1)
+    resting = np.zeros(members, dtype=int)
+    done = np.zeros(members, dtype=bool)
+    use_tr = options.formula == "tr"
 
-    while True:
-        if steps >= options.step_limit:
-            raise SolveError(f"{stage.cell.name}: step limit reached at {time * 1e12:.3f} ps")
+    while not np.all(done):
+        active = np.flatnonzero(~done)
+        passes += 1
+        if np.any(steps[active] >= options.step_limit):
+            member = active[np.argmax(steps[active])]
+            raise SolveError(f"{stage.cell.name}: step limit reached at {time[member] * 1e12:.3f} ps "
+                             f"in member {member}")
 
-        step = options.step(level)
-        landing = bool(pending) and pending[0] <= time + step * (1.0 + 1e-9)
-        if landing:
-            step = pending[0] - time
-        next_time = time + step
-        next_fixed = stage.fixed(next_time)
+        now = time[active]
+        step = options.quantum * 2.0 ** level[active]
+        corner = corners[active, np.minimum(pending[active], corners.shape[1] - 1)]
+        corner = np.where(pending[active] < corners.shape[1], corner, np.inf)
+        landing = corner <= now + step * (1.0 + 1e-9)
+        step = np.where(landing, corner - now, step)
+        next_time = now + step
+        next_fixed = stage.fixed(next_time, active)
 
         # predictor from the last two points
-        guess = voltages.copy()
-        guess[:, :stage.fixed_count] = next_fixed
-        if len(history) >= 2 and formula == "tr":
-            previous_time, previous = history[-2]
-            slope = (voltages[:, unknown] - previous) / (time - previous_time)
-            guess[:, unknown] = np.clip(voltages[:, unknown] + slope * step, stage.low, stage.high)
+        tr = trapezoidal[active]
+        last_v = voltages[active]
+        guess = last_v.copy()
+        guess[:, :fixed_count] = next_fixed
+        predict = tr & (history_count[active] >= 2)
+        if np.any(predict):
+            rows = active[predict]
+            slope = ((history_values[rows, -1] - history_values[rows, -2])
+                     / (history_times[rows, -1] - history_times[rows, -2])[:, None])
+            guess[predict, unknown] = np.clip(history_values[rows, -1] + slope * step[predict, None],
+                                              stage.low, stage.high)
 
-        coefficient = (2.0 if formula == "tr" else 1.0) / step
-        key = (round(step, 18), formula)
-        delta_fixed = next_fixed - fixed
-        history_term = current[:, unknown] if formula == "tr" else 0.0
+        coefficient = np.where(tr, 2.0, 1.0) / step
+        rounded = np.round(step, 18)
+        delta_fixed = next_fixed - fixed[active]
+        history_term = np.where(tr[:, None], current[active][:, unknown], 0.0)
 
-        outcome = chord_step(stage, chord, voltages, guess, delta_fixed, coefficient, key,
+        outcome = chord_step(stage, chord, active, last_v, guess, delta_fixed, coefficient, rounded, tr,
                              history_term, options)
-        iterations += outcome["iterations"]
-        if outcome["converged"]:
-            new_voltages = outcome["voltages"]
-            candidate = history + [(next_time, new_voltages[:, unknown].copy())]
-            error = lte_estimate(candidate, formula)
-            if error is not None and error > options.lte_volts and level > 0:
-                accepted = False
-            else:
-                accepted = True
-        else:
-            accepted = False
+        iterations += int(np.sum(outcome["iterations"]))
+        converged = outcome["converged"]
+        new_voltages = outcome["voltages"]
 
-        if not accepted:
-            rejections += 1
-            halvings += 1
-            if halvings > options.halving_limit or level == 0:
-                worst = outcome.get("residual", float("nan"))
-                reason = f", {outcome['clipped']}" if outcome.get("clipped") else ""
+        # charge delivered by every fixed node over the step
+        if "capacitance" in outcome:
+            delta = new_voltages - last_v
+            flow = np.matmul(outcome["capacitance"][:, :fixed_count, :], delta[..., None])[..., 0]
+            old_current = current[active, :fixed_count]
+            new_current = outcome["current"][:, :fixed_count]
+            flow += np.where(tr[:, None], 0.5 * step[:, None] * (old_current + new_current),
+                             step[:, None] * new_current)
+            charges_after = history_charges[active, -1] + flow
+        else:
+            delta = np.zeros_like(last_v)
+            charges_after = np.full((len(active), fixed_count), np.nan)
+
+        # local truncation error against the history with the new point
+        candidate_times = np.concatenate([history_times[active, 1:], next_time[:, None]], axis=1)
+        candidate_values = np.concatenate([history_values[active, 1:], new_voltages[:, None, unknown]], axis=1)
+        points = np.minimum(history_count[active] + 1, 4)
+        error, bend = lte_estimate(candidate_times, candidate_values, points, tr, outputs_columns)
+        candidate_charges = np.concatenate([history_charges[active, 1:], charges_after[:, None]], axis=1)
+        charge_error, _ = lte_estimate(candidate_times, candidate_charges, points, tr)
+        too_large = (((error > options.lte_volts) | (bend > options.line_volts)
+                      | (charge_error > options.lte_coulombs)) & (level[active] > 0))
+        accepted = converged & ~too_large
+
+        # rejected: halve the step
+        if not np.all(accepted):
+            rows = active[~accepted]
+            rejections += len(rows)
+            halvings[rows] += 1
+            failed = (halvings[rows] > options.halving_limit) | (level[rows] == 0)
+            if np.any(failed):
+                position = np.flatnonzero(~accepted)[np.argmax(failed)]
+                member = active[position]
+                worst = outcome["residual"][position]
+                clipped = outcome["clipped"].get(position)
+                reason = f", {clipped}" if clipped else ""
                 raise SolveError(
-                    f"{stage.cell.name}: no convergence at {time * 1e12:.3f} ps after {halvings} halvings "
-                    f"(residual {worst:.3g} A{reason})"
+                    f"{stage.cell.name}: no convergence at {time[member] * 1e12:.3f} ps after "
+                    f"{halvings[member]} halvings in member {member} (residual {worst:.3g} A{reason})"
                 )
-            level -= 1
-            chord.key = None
+            level[rows] -= 1
+            chord.forget(rows)
+        if not np.any(accepted):
             continue
 
-        # accept
-        halvings = 0
-        steps += 1
-        new_current = outcome["current"]
-        capacitance = outcome["capacitance"]
-        delta = new_voltages - voltages
-        flow = np.einsum("mij,mj->mi", capacitance, delta)[:, :stage.fixed_count]
-        if formula == "tr":
-            flow += 0.5 * step * (current[:, :stage.fixed_count] + new_current[:, :stage.fixed_count])
-        else:
-            flow += step * new_current[:, :stage.fixed_count]
-        charges.append(charges[-1] + flow)
-        time, voltages, fixed, current = next_time, new_voltages, next_fixed, new_current
-        times.append(time)
-        stored.append(voltages.copy())
+        # accepted
+        take = np.flatnonzero(accepted)
+        rows = active[take]
+        halvings[rows] = 0
+        steps[rows] += 1
+        new_v = new_voltages[take]
+        delta = delta[take]
+        samples.add(rows, next_time[take], new_v, charges_after[take])
+        time[rows] = next_time[take]
+        voltages[rows] = new_v
+        fixed[rows] = next_fixed[take]
+        current[rows] = outcome["current"][take]
 
-        if landing:
-            pending.pop(0)
-            history = [(time, voltages[:, unknown].copy())]
-            formula = "be"
-            level = min(level, options.start_level)
-        else:
-            history.append((time, voltages[:, unknown].copy()))
-            history = history[-4:]
-            formula = options.formula
-            if error is not None and error * 16.0 < options.lte_volts and level < options.levels - 1:
-                level += 1
+        landed = landing[take]
+        moved_on = rows[~landed]
+        history_times[moved_on, :-1] = history_times[moved_on, 1:]
+        history_values[moved_on, :-1] = history_values[moved_on, 1:]
+        history_charges[moved_on, :-1] = history_charges[moved_on, 1:]
+        history_count[moved_on] = np.minimum(history_count[moved_on] + 1, 4)
+        history_times[rows, -1] = time[rows]
+        history_values[rows, -1] = new_v[:, unknown]
+        history_charges[rows, -1] = charges_after[take]
+        landers = rows[landed]
+        pending[landers] += 1
+        history_count[landers] = 1
+        trapezoidal[landers] = False
+        level[landers] = np.minimum(level[landers], options.start_level)
+        trapezoidal[moved_on] = use_tr
+        grow = ((~landed) & (error[take] * 16.0 < options.lte_volts) & ~(bend[take] * 4.0 >= options.line_volts)
+                & ~(charge_error[take] * 16.0 >= options.lte_coulombs) & (level[rows] < options.levels - 1))
+        level[rows[grow]] += 1
 
         # outputs
         for pin, state in outputs.items():
             if state["free"]:
                 continue
-            value = voltages[:, state["index"]]
-            reached = np.where(state["rising"], value >= state["last"], value <= state["last"])
-            state["passed"] |= state["switching"] & reached
-            excursion = np.where(state["switching"], 0.0, np.abs(value - state["rail"]))
-            state["peak"] = np.maximum(state["peak"], excursion)
-            if np.any(excursion >= watch.middle * stage.vdd):
-                member = int(np.argmax(excursion))
+            value = new_v[:, state["index"]]
+            reached = np.where(state["rising"][rows], value >= state["last"][rows], value <= state["last"][rows])
+            state["passed"][rows] |= state["switching"][rows] & reached
+            excursion = np.where(state["switching"][rows], 0.0, np.abs(value - state["rail"][rows]))
+            state["peak"][rows] = np.maximum(state["peak"][rows], excursion)
+            if np.any(excursion >= watch.middle * vdd):
+                member = rows[int(np.argmax(excursion))]
                 raise SolveError(
-                    f"{stage.cell.name}: static output {pin} crossed mid-rail at {time * 1e12:.2f} ps "
+                    f"{stage.cell.name}: static output {pin} crossed mid-rail at {time[member] * 1e12:.2f} ps "
                     f"in member {member}"
                 )
 
         # An output that comes to rest off its rail would otherwise run to the step limit at
-        # the largest step, which takes minutes, so a stage that stays at the largest step
+        # the largest step, which takes minutes, so a member that stays at the largest step
         # without ending fails.
-        largest = level == options.levels - 1
-        moved = float(np.max(np.abs(delta[:, unknown])))
-        resting = resting + 1 if not pending and largest and moved < options.settle * stage.vdd else 0
-        if resting >= options.rest_steps:
-            levels = ", ".join(f"{pin} at {np.min(voltages[:, state['index']]):.4g} to "
-                               f"{np.max(voltages[:, state['index']]):.4g} V" for pin, state in outputs.items())
-            raise SolveError(f"{stage.cell.name}: at rest at {time * 1e12:.0f} ps without ending ({levels})")
+        free_of_corners = pending[rows] >= np.count_nonzero(np.isfinite(corners[rows]), axis=1)
+        largest = level[rows] == options.levels - 1
+        still = np.max(np.abs(delta[:, unknown]), axis=1) < band
+        resting[rows] = np.where(free_of_corners & largest & still, resting[rows] + 1, 0)
+        if np.any(resting[rows] >= options.rest_steps):
+            member = rows[np.argmax(resting[rows])]
+            levels = ", ".join(f"{pin} at {voltages[member, state['index']]:.4g} V"
+                               for pin, state in outputs.items())
+            raise SolveError(f"{stage.cell.name}: member {member} at rest at {time[member] * 1e12:.0f} ps "
+                             f"without ending ({levels})")
 
-        if not pending and all(np.all(state["passed"]) for state in outputs.values()):
-            settled = all(
-                np.all(np.abs(voltages[:, state["index"]] - state["target"]) <= options.settle * stage.vdd)
-                for state in outputs.values()
-            )
+        # a member ends once its corners are behind it and every watched output has passed
+        # and settled
+        ending = free_of_corners.copy()
+        for state in watched:
+            ending &= state["passed"][rows]
+        for state in outputs.values():
+            ending &= np.abs(voltages[rows, state["index"]] - state["target"][rows]) <= band
+        if (watch.free or watch.quiet) and np.any(ending):
             # A free output can be back at its rail while an inner stage is still on its way
             # to move it again, so every node must also have come to rest.
-            if settled and (watch.free or watch.quiet):
-                back = time - options.quiet_time
-                first = max(0, int(np.searchsorted(times, back, side="right")) - 1)
-                moved = movement(times[first:], np.stack(stored[first:], axis=1)[:, :, unknown],
-                                 options.quiet_time)[:, -1]
-                settled = back >= corners[-1] and np.all(moved <= options.settle * stage.vdd)
-            if settled:
-                break
+            candidates = rows[ending]
+            quiet = ((time[candidates] - options.quiet_time >= last_corner[candidates])
+                     & (samples.moved(candidates, options.quiet_time, unknown) <= band))
+            ending[ending] = quiet
+        done[rows[ending]] = True
 
     static = {pin: state for pin, state in outputs.items() if not state["free"]}
     for pin, state in static.items():
-        if np.any(state["peak"] > options.static_limit * stage.vdd):
+        if np.any(state["peak"] > options.static_limit * vdd):
             raise SolveError(
                 f"{stage.cell.name}: static output {pin} moved {np.max(state['peak']):.3f} V from its rail"
             )
 
+    times, stored, charges = samples.padded()
     return Result(
-        names=stage.names, times=np.array(times), voltages=np.stack(stored, axis=1),
-        charges=np.stack(charges, axis=1), fixed_names=stage.fixed_names,
+        names=stage.names, times=times, voltages=stored, charges=charges, counts=samples.counts.copy(),
+        fixed_names=stage.fixed_names,
         static_peaks={pin: state["peak"] for pin, state in static.items()},
-        start_current=start_current,
-        steps=steps, iterations=iterations, factorisations=chord.count, rejections=rejections,
+        start_current=start_current, steps=steps, iterations=iterations, factorisations=chord.count,
+        rejections=rejections, passes=passes,
     )
 
 
-def chord_step(stage, chord, voltages, guess, delta_fixed, coefficient, key, history_term, options):
-    """Solve one step by chord iteration.
+def chord_step(stage, chord, members, voltages, guess, delta_fixed, coefficient, step, trapezoidal,
+               history_term, options):
+    """Solve one step of each given member by chord iteration.
 
     Capacitances are taken once, at the mid-step voltages of the predictor, so their
     error is of the order of the predictor's and the local truncation error bounds it.
+    Each member iterates until its own update and residual are small; a member that has
+    converged is left out of the later iterations.
     """
     unknown = slice(stage.fixed_count, stage.count)
     fixed_count = stage.fixed_count
+    count = len(members)
     iterate = guess.copy()
-    residual_norm = float("nan")
-    clipped = None
+    converged = np.zeros(count, dtype=bool)
+    spent = np.full(count, options.iteration_limit)
+    residual_norm = np.full(count, np.nan)
+    current = np.zeros_like(iterate)
+    clipped_node = np.full(count, -1)
+    clipped_high = np.zeros(count, dtype=bool)
     try:
-        capacitance = stage.capacitance(0.5 * (voltages + iterate))
+        capacitance = stage.capacitance(0.5 * (voltages + iterate), members)
     except DeviceOutOfGrid:
-        return {"converged": False, "iterations": 0}
-    if chord.key != key:
-        chord.factorise(stage, iterate, capacitance, coefficient, key)
+        return {"converged": converged, "iterations": np.zeros(count, dtype=int), "voltages": iterate,
+                "residual": residual_norm, "clipped": {}}
+    stale = chord.stale(members, step, trapezoidal)
+    failed = np.zeros(count, dtype=bool)
+    if np.any(stale):
+        chord.factorise(stage, members[stale], iterate[stale], capacitance[stale], coefficient[stale],
+                        step[stale], trapezoidal[stale])
     inner = capacitance[:, unknown, unknown]
-    fixed_part = np.einsum("mij,mj->mi", capacitance[:, unknown, :fixed_count], delta_fixed)
+    fixed_part = np.matmul(capacitance[:, unknown, :fixed_count], delta_fixed[..., None])[..., 0]
 
-    previous_update = np.inf
-    since_factor = 0
+    work = np.arange(count)
+    previous_update = np.full(count, np.inf)
+    since_factor = np.zeros(count, dtype=int)
     for iteration in range(options.iteration_limit):
+        if not len(work):
+            break
+        ids = members[work]
         try:
-            current, _ = stage.currents(iterate, with_jacobian=False)
+            now, _ = stage.currents(iterate[work], with_jacobian=False, members=ids)
         except DeviceOutOfGrid:
-            chord.factorise(stage, voltages, capacitance, coefficient, key)
-            iterate = guess.copy()
-            continue
-        delta = iterate[:, unknown] - voltages[:, unknown]
-        residual = (coefficient * (np.einsum("mij,mj->mi", inner, delta) + fixed_part)
-                    + current[:, unknown] + history_term)
-        update = -np.einsum("mij,mj->mi", chord.inverse, residual)
-        largest = float(np.max(np.abs(update)))
-        residual_norm = float(np.max(np.abs(residual)))
-        if largest < options.update_tolerance and residual_norm < options.residual_tolerance:
-            return {
-                "converged": True, "iterations": iteration + 1, "voltages": iterate,
-                "current": current, "capacitance": capacitance,
-            }
-        candidate = iterate[:, unknown] + update
-        beyond = (candidate < stage.low) | (candidate > stage.high)
-        outside = bool(np.any(beyond))
-        if outside:
-            member, node = np.argwhere(beyond)[0]
-            edge = stage.high if candidate[member, node] > stage.high else stage.low
-            clipped = f"{stage.names[stage.fixed_count + node]} held at the table edge ({edge:.3f} V)"
-        else:
-            clipped = None
-        iterate[:, unknown] = np.clip(candidate, stage.low, stage.high)
-        since_factor += 1
-        if outside or largest > previous_update or since_factor >= options.chord_limit:
             try:
-                chord.factorise(stage, iterate, capacitance, coefficient, key)
+                chord.factorise(stage, ids, voltages[work], capacitance[work], coefficient[work], step[work],
+                                trapezoidal[work])
             except DeviceOutOfGrid:
-                return {"converged": False, "iterations": iteration + 1, "residual": residual_norm,
-                        "clipped": clipped}
-            since_factor = 0
-            previous_update = np.inf
-        else:
-            previous_update = largest
-    return {"converged": False, "iterations": options.iteration_limit, "residual": residual_norm,
-            "clipped": clipped if options.iteration_limit else None}
+                failed[work] = True
+                spent[work] = iteration + 1
+                work = work[:0]
+                break
+            iterate[work] = guess[work]
+            continue
+        delta = iterate[work, unknown] - voltages[work, unknown]
+        residual = (coefficient[work, None] * (np.matmul(inner[work], delta[..., None])[..., 0] + fixed_part[work])
+                    + now[:, unknown] + history_term[work])
+        update = -np.matmul(chord.inverse[ids], residual[..., None])[..., 0]
+        largest = np.max(np.abs(update), axis=1)
+        norm = np.max(np.abs(residual), axis=1)
+        residual_norm[work] = norm
+        finished = (largest < options.update_tolerance) & (norm < options.residual_tolerance)
+        if np.any(finished):
+            rows = work[finished]
+            converged[rows] = True
+            spent[rows] = iteration + 1
+            current[rows] = now[finished]
+            keep = ~finished
+            work, update, largest, now = work[keep], update[keep], largest[keep], now[keep]
+            if not len(work):
+                break
+        candidate = iterate[work, unknown] + update
+        beyond = (candidate < stage.low) | (candidate > stage.high)
+        outside = np.any(beyond, axis=1)
+        # the first node each member held at the table edge in its last iteration
+        first = np.argmax(beyond, axis=1)
+        clipped_node[work] = np.where(outside, first, -1)
+        clipped_high[work] = candidate[np.arange(len(work)), first] > stage.high
+        iterate[work, unknown] = np.clip(candidate, stage.low, stage.high)
+        since_factor[work] += 1
+        refresh = outside | (largest > previous_update[work]) | (since_factor[work] >= options.chord_limit)
+        if np.any(refresh):
+            rows = work[refresh]
+            try:
+                chord.factorise(stage, members[rows], iterate[rows], capacitance[rows], coefficient[rows],
+                                step[rows], trapezoidal[rows])
+            except DeviceOutOfGrid:
+                failed[rows] = True
+                spent[rows] = iteration + 1
+                work = work[~refresh]
+                continue
+            since_factor[rows] = 0
+            previous_update[rows] = np.inf
+        previous_update[work[~refresh]] = largest[~refresh]
+    converged &= ~failed
+    clipped = {}
+    for position in np.flatnonzero(~converged & (clipped_node >= 0)):
+        edge = stage.high if clipped_high[position] else stage.low
+        clipped[int(position)] = (f"{stage.names[fixed_count + clipped_node[position]]} held at the table edge "
+                                  f"({edge:.3f} V)")
+    return {"converged": converged, "iterations": spent, "voltages": iterate, "current": current,
+            "capacitance": capacitance, "residual": residual_norm, "clipped": clipped}

@@ -26,7 +26,7 @@ The package holds one sub-package for each layer of the method, as the table bel
 
 One ngspice session loads `libs.tech/combined/sky130.lib.spice` once and sweeps every transistor size found in the extracted netlists over gate, drain and bulk voltage. It stores the channel current and the terminal capacitance matrix of each device. ngspice reports BSIM4's capacitances at the inner drain and source nodes, behind the series resistances, so navolt moves them to the terminals with the channel conductances before they are stored. Each capacitance is kept at both of its terminals, and the drain-source transcapacitance is kept as a sixth element beside the five capacitances of the thesis' model, because folding it into Cdb and Csb misses 5 % on the pfet stack of nor3_4 (doc/design_review.rst, row N3). Junction capacitance and junction current, including ngspice's gmin, are separate one-dimensional tables scaled by each instance's AD, AS, PD and PS.
 
-A stage is one cell with piecewise-linear inputs and an RC load. It is integrated with the trapezoidal rule (backward Euler on the first step and after every input corner), each step is solved by the simplified chord method, and the step size follows the local truncation error in factors of two. Many stimuli of one cell are solved together as a batch.
+A stage is one cell with piecewise-linear inputs and an RC load. It is integrated with the trapezoidal rule (backward Euler on the first step and after every input corner), each step is solved by the simplified chord method, and the step size follows the local truncation error in factors of two. Every stimulus of one cell and input edge (each timing group at each slew and load) is solved in one batch. Each member takes its own steps and lands on its own input corners, and the members share every array operation of a pass. Besides the truncation error of the node voltages, a step is bounded by the error of a straight line between samples at the outputs (1 mV), because crossings are read by linear interpolation, and by the truncation error of the charge that each supply and input delivers (10 aC), from which energy and pin capacitance are read.
 
 ## 2 Setting up
 
@@ -53,7 +53,7 @@ Two commands do all of the work on a fresh machine.
 | `make lib`  | extraction, device tables, characterisation and the merged Liberty                      |
 | `make test` | `make lib`, the unit tests, `navolt check-devices`, `check-grid`, `check-energy`, `stage-bench` and `signoff run` |
 
-`make bench` prints the cost per point of navolt and ngspice on the same nor3_4 stage, with ngspice's cost taken from its own account of the transient analysis and navolt's from the wall time of its solve. It is not run in CI. `python -m navolt refine-grid CELL` adds table points where bilinear interpolation misses and rewrites cells/grids/CELL.toml, which is committed.
+`make bench` prints the cost per point of navolt and ngspice on nor3_4 with its input falling, for one point, for every timing group over every load at 1.5 ns, and for the whole cell (every timing group, slew and load of the edge in one solve). ngspice's cost is taken from its own account of the transient analysis and navolt's from the wall time of its solve, with every navolt solve run before ngspice starts. `python -m navolt bench --jobs N` runs N ngspice sessions at a time (every core by default). It is not run in CI. `python -m navolt refine-grid CELL` adds table points where bilinear interpolation misses and rewrites cells/grids/CELL.toml, which is committed. `python -m navolt compare-libraries BEFORE AFTER` compares two builds of the libraries (two files, or two folders such as build/lib/full/tt of two commits) entry by entry. It fails when a delay or transition entry moves by more than 0.5 % or 0.5 ps, and prints the largest change of every energy table and pin capacitance without judging it. It is run by hand when the solver changes.
 
 `python -m navolt stage-bench` runs navolt and ngspice on the stage bench cases of every characterised cell (tests/cases/stage/CELL.toml) and compares the crossings of every switching output at the delay and slew thresholds of the kit header, each taken as an interval from the input's delay-threshold crossing, and the output slew. The bound is 5 % of the ngspice figure or 2 ps, whichever is larger, and every figure must meet it. The bench prints, for every arc, a histogram of the errors as shares of the bound and its worst figure, and fails when an arc misses. An arc that stands in signoff/pending as `arc:CELL:LABEL` is run and printed and does not fail the bench, but it fails the bench when it passes, because its row is then stale. `--formula be` and `--folded` run the same cases with backward Euler and with the drain-source capacitance folded into Cdb and Csb. ngspice runs all cases of a set of up to 16 in one session, with `alter` lines between them, because loading the model library takes about 7 s.
 
