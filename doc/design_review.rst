@@ -503,8 +503,9 @@ plan, the issue and the code, and who showed each fault with a run. Each changed
 ==============================================
 
 Rows S1 to S8 were found while every slew of an edge was put into one solve. Each changed
-the solver or the tables. The figures come from runs of the working tree before commit, on
-nor3_4 and inv_1 with one thread.
+the solver, the tables or a test. The figures of the shared step and of the old look-ups come
+from the code of commit 2172c24, the others from commit 94958bd with the bound in question
+switched off where a row says so, each on one thread.
 
 .. list-table::
    :header-rows: 1

@@ -153,7 +153,7 @@ on the same stages with a 1 ps maximum step and reltol 1e-4, one session for eac
 slew. ngspice's cost is its own account of the transient analyses of a session (``rusage
 trantime``), which leaves out the model load, and navolt's is the wall time of its solve
 alone. Both run on one thread, and every navolt solve runs before ngspice starts. The table
-below gives ``python -m navolt bench --jobs 4`` of commit COMMIT on this machine (8 cores,
+below gives ``python -m navolt bench --jobs 4`` of commit 94958bd on this machine (8 cores,
 four ngspice sessions at a time), for nor3_4 and, with ``--cell``, for inv_1 and buf_8.
 
 .. list-table::
@@ -223,7 +223,7 @@ over every point of the batch.
 
 The table below gives the profile of the falling edge of nor3_4 as ``navolt characterise``
 solves it, before this change (15 batches of one slew, commit 2172c24) and after it (one
-batch, commit COMMIT), as the processor time spent in each function itself under cProfile and
+batch, commit 94958bd), as the processor time spent in each function itself under cProfile and
 its share of the profiled solve. Both ran on one core each of this machine at the same time.
 The last row is the wall time of the same solves without the profiler.
 
@@ -705,7 +705,7 @@ step is accepted when three bounds hold: the truncation error of every node volt
 the step squared times the second divided difference), and the truncation error of the
 charge that every supply and input has delivered (10 aC). The table below gives what each
 bound does on a slow inv_1 edge (A falling over 0.87 ns) against the same solve with steps
-about 100 times tighter (0.002 mV and 0.01 aC), from runs of the tree of commit COMMIT.
+about 100 times tighter (0.002 mV and 0.01 aC), from runs of the tree of commit 94958bd.
 
 .. list-table::
    :header-rows: 1
@@ -742,7 +742,7 @@ about 100 times tighter (0.002 mV and 0.01 aC), from runs of the tree of commit 
      - 622.83 ps
 
 ``python -m navolt compare-libraries`` compared the libraries of inv_1, nor3_4 and buf_8 that
-commit COMMIT writes with those of commit 2172c24, whose batches shared one step over the
+commit 94958bd writes with those of commit 2172c24, whose batches shared one step over the
 loads of one slew. Every entry of the 20 delay and transition tables agrees within 0.5 % or
 0.5 ps. The worst share of that bound is 0.50, nor3_4 A to Y fall transition at 0.294 ns and
 35.8 fF (100.461 ps to 100.711 ps), and the largest change in per cent is 0.69 %, inv_1 rise
