@@ -92,21 +92,26 @@ def test_members_of_unlike_time_constants_match_the_rc_response(header):
             assert delay == pytest.approx(math.log(2.0) * 1e3 * capacitance, rel=0.01), (member, capacitance)
 
 
-def inverter_batch(header, models, loads, options):
+def inverter_figures(header, models, times, values, loads, options):
+    """inv_1 with A rising on the given PWL into each member's load, and each member's
+    delay and slew."""
     cell = read_cell(ROOT / "build" / "extracted" / "sky130_fd_sc_hd__inv_1.spice")
-    times, values = measure.ramp(0.0, 20e-12, "rise", header, header.vdd)
-    loads = np.asarray(loads)
-    stage = Stage(cell, models, header.vdd, {"A": Pwl(times, np.tile(values, (len(loads), 1)))},
-                  [Element("c", "Y", GROUND, loads)])
+    stage = Stage(cell, models, header.vdd, {"A": Pwl(times, values)}, [Element("c", "Y", GROUND, loads)])
     result = solve(stage, Watch(edges={"Y": ["fall"] * len(loads)}), options)
-    crossings = []
+    figures = []
     for member in range(len(loads)):
-        crossings.append((
+        figures.append((
             measure.delay(*result.wave("A", member), "rise", *result.wave("Y", member), "fall", header,
                           header.vdd),
             measure.slew(*result.wave("Y", member), header, "fall", header.vdd),
         ))
-    return crossings
+    return result, figures
+
+
+def inverter_batch(header, models, loads, options):
+    times, values = measure.ramp(0.0, 20e-12, "rise", header, header.vdd)
+    return inverter_figures(header, models, times, np.tile(values, (len(loads), 1)), np.asarray(loads),
+                            options)[1]
 
 
 def test_a_light_member_keeps_its_single_solve_in_either_order(header, models):
@@ -154,19 +159,9 @@ def test_a_garbled_pwl_is_refused(times, values, match):
 
 def ramp_batch(header, models, ramps, loads):
     """inv_1 with A rising over each member's own ramp time into its own load."""
-    cell = read_cell(ROOT / "build" / "extracted" / "sky130_fd_sc_hd__inv_1.spice")
     times = np.array([[0.0, ramp] for ramp in ramps])
     values = np.tile([0.0, header.vdd], (len(ramps), 1))
-    stage = Stage(cell, models, header.vdd, {"A": Pwl(times, values)}, [Element("c", "Y", GROUND, loads)])
-    result = solve(stage, Watch(edges={"Y": ["fall"] * len(ramps)}), Options())
-    figures = []
-    for member in range(len(ramps)):
-        figures.append((
-            measure.delay(*result.wave("A", member), "rise", *result.wave("Y", member), "fall", header,
-                          header.vdd),
-            measure.slew(*result.wave("Y", member), header, "fall", header.vdd),
-        ))
-    return result, figures
+    return inverter_figures(header, models, times, values, np.asarray(loads), Options())
 
 
 def test_members_with_their_own_corners_keep_their_single_solves(header, models):
