@@ -503,7 +503,12 @@ plan, the issue and the code, and who showed each fault with a run. Each changed
 ==============================================
 
 Rows S1 to S8 were found while every slew of an edge was put into one solve. Each changed
-the solver, the tables or a test. The figures of the shared step and of the old look-ups come
+the solver, the tables or a test. Rows S9 to S14 come from a review of commit fac6b76 by a
+reviewer who had no part in the change and who showed each finding with a run. It compared
+every member of whole-edge batches of inv_1, nor3_4, a221oi_1 and buf_8 with its single
+solve (worst 1e-13 relative), the currents, Jacobian and capacitances with the code of commit
+2172c24 on 200 random voltage sets, and the interval search with searchsorted, and found them
+sound, then tried one-token changes of the new code against the unit tests. The figures of the shared step and of the old look-ups come
 from the code of commit 2172c24, the others from commit 94958bd with the bound in question
 switched off where a row says so, each on one thread.
 
@@ -594,3 +599,55 @@ switched off where a row says so, each on one thread.
      - the test now checks that the table's crossing is the crossing of the waveform written
        to the CSV.
      - ``test_full_adder_sum_runt_writes_its_csv``.
+   * - S9
+     - the turn of a reversed device to its physical drain and source was untested: taking
+       the drain-side junction table for both sides of a reversed device, and leaving Cds
+       unswapped, passed every unit test.
+     - medium
+     - a test assembles the node currents and capacitance matrix of nor3_4, a221oi_1 and fa_1
+       one device at a time in its own polarity, from the table's own columns in double
+       precision, at 120 voltage sets reaching 0.4 V past the rails so that every device
+       meets both orientations, and checks the Jacobian against central differences.
+     - ``test_stage_matches_a_loop_over_its_devices`` (fails with either change).
+   * - S10
+     - the drain-side junction shift was untested: reading the source side's shift for the
+       drain junction passed every unit test, though the two differ by up to 0.22 V.
+     - medium
+     - the bank's capacitances are checked against the table columns with unlike drain and
+       source geometry.
+     - ``test_bank_capacitances_match_the_table_columns_with_unlike_sides`` and S9's test.
+   * - S11
+     - the restart after an input corner was unpinned: keeping two points of history at a
+       landing, taking the larger of the old and the start level after it, and growing the
+       step with only a quarter of the line bound's room each passed every unit test.
+     - medium
+     - the acceptance and growth of a step are one function of the three figures. No error
+       estimate may reach back across a corner, and the first step after a landing must be
+       at the start level at most.
+     - ``test_a_step_just_past_each_bound_is_refused``, ``test_a_step_grows_only_with_room_in_every_bound``,
+       ``test_the_error_estimates_read_only_the_points_they_are_given``,
+       ``test_the_first_step_after_every_corner_starts_small``.
+   * - S12
+     - the fa_1 runt test of row S8 no longer held its failing pin, against the rule that a
+       failing case stays in.
+     - low
+     - the pin stands as a listed miss with its figures (452.522 ps against 453.669 ps within
+       1 ps), and the runt crossing is compared with ngspice within the stage bench's bound
+       (445.096 ps).
+     - ``test_full_adder_sum_runt_keeps_its_pinned_crossing`` (strict xfail);
+       ``test_full_adder_sum_runt_against_ngspice``.
+   * - S13
+     - ``navolt compare-libraries`` passed two libraries whose table indices differed.
+     - low
+     - a table whose indices differ fails, and so does one whose values do not fill them.
+     - ``test_a_table_on_other_indices_fails``.
+   * - S14
+     - a member driven past the tables failed its batch in the name of another device and no
+       member, and the exception paths of the chord iteration reset every member still
+       iterating.
+     - low
+     - after a failed evaluation, each member is tried alone. Only the members outside the
+       tables fail their step or are set back, and the message names the member, the device
+       and the node.
+     - ``test_rows_outside_the_tables_are_found_one_at_a_time``;
+       ``test_a_member_driven_past_the_tables_fails_by_member_and_device``.

@@ -88,22 +88,24 @@ which found no point outside the bounds.
 3 Agreement with ngspice
 ========================
 
-In the CI run of commit e3c58dd (section 9) ``signoff run`` passed. Its 40 delay and slew
+In the CI run of commit 7b9aa09 (section 9) ``signoff run`` passed. Its 40 delay and slew
 items, at a grid point and between grid points of every table of the three cells, lie within
-0.97 % of ngspice, the worst being the fall slew of nor3_4 A to Y between grid points
-(0.48 ps). Its six planted-fault entries were caught: the threshold swap by arcs and by the
+0.91 % of ngspice, the worst being the fall slew of inv_1 between grid points (0.15 ps on
+16.6 ps). Its six planted-fault entries were caught: the threshold swap by arcs and by the
 stage bench, cap_units by the refused build and by check-devices, and the buf_8 Cgd fault by
-arcs (the fall delay at 479 ps and 6.562 fF, 10.2 % short) and by the stage bench. 528 unit
+arcs (the fall delay at 479 ps and 6.562 fF, 10.2 % short) and by the stage bench. 579 unit
 tests passed and two listed misses failed as expected (a hazard of fa_1 in ``navolt solve``,
 design review row R11, and the folded drain-source capacitance on nor3_4, section 11). The
-stage bench passed on its 77 cases, section 10 gives its figures.
+stage bench passed on its 83 cases, and ``navolt check-energy`` on its 10 points, the worst
+1.33 % from ngspice (nor3_4 B to Y fall at 212 ps and 180 fF, 3.311 fJ against 3.268 fJ).
 
 4 Agreement with the kit
 ========================
 
-signoff's median error against the kit's tt tables is 8.10 % over 3,952 entries, with inv_1
-furthest at 9.83 % and buf_8 at 7.28 % (the CI run of commit e3c58dd, and signoff's
-reference.tt.csv of the signoff run made when buf_8 was added for the per-cell figures). The limit is
+signoff's median error against the kit's tt tables is 8.07 % over 3,952 entries in the CI
+run of commit 7b9aa09, against 8.10 % in that of commit e3c58dd. The per-cell figures, inv_1
+furthest at 9.83 % and buf_8 at 7.28 %, come from signoff's reference.tt.csv of the signoff
+run made when buf_8 was added. The limit is
 10 %. Row N6 of doc/design_review.rst gives the reason the margin is thin: the output-rise
 tables run 17 % to 60 % longer than the kit's, because the present hvt pfet model is weaker
 than the one the kit was characterised with, while the fall tables agree within a few percent.
@@ -547,40 +549,58 @@ between edges, its internal energy is that much higher than the tables give.
 9 CI
 ====
 
-The CI run of commit e3c58dd on two cores (``taskset -c 0,1``) with an empty HOME, in a
-fresh clone beside a copy of the shared folder, took 17.8 minutes while stage bench runs took
-the other six cores. The table below gives its steps. The steps of ``make test`` run two at a
-time, so their times add up to more than its wall time.
+The CI run of commit 7b9aa09 on two cores (``taskset -c 0,1``) with an empty HOME, in a
+fresh clone beside a copy of the shared folder, took 13.1 minutes while a review of the
+change ran on four of the other cores. The table below gives its steps beside those of the CI
+run of commit 2172c24, the last before batches spanned every slew (19.0 minutes). The steps
+of ``make test`` run two at a time, so their times add up to more than its wall time.
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - time
+     - 7b9aa09
+     - 2172c24
    * - ``make lib`` (Python environment, extraction, tables, characterisation)
-     - 6.1 min
+     - 3.1 min
+     - 6.0 min
    * - device tables, one ngspice session
-     - 165 s
+     - 113 s
+     - 160 s
    * - characterise buf_8
-     - 76 s
+     - 22 s
+     - 68 s
    * - characterise inv_1
-     - 70 s
+     - 22 s
+     - 66 s
    * - characterise nor3_4
-     - 161 s
+     - 42 s
+     - 152 s
    * - ``make test`` after ``make lib``
-     - 11.6 min
-   * - unit tests (528 passed, 2 listed misses)
-     - 211 s
+     - 9.9 min
+     - 13.0 min
+   * - unit tests (579 passed and 2 listed misses, against 534 and 2)
+     - 238 s
+     - 209 s
    * - check-devices
-     - 84 s
+     - 81 s
+     - 83 s
    * - check-grid
      - 2 s
+     - 2 s
    * - check-energy
-     - 203 s
-   * - stage bench (77 cases)
-     - 159 s
+     - 157 s
+     - 220 s
+   * - stage bench (83 cases)
+     - 196 s
+     - 149 s
    * - ``signoff run`` with its six planted-fault entries
-     - 407 s
+     - 354 s
+     - 472 s
+
+Of a characterisation, the two solves take 5 to 25 s. The rest is loading the device tables
+(about 5 s), the DC solves of the truth table and the leakage run in ngspice (about 10 s,
+most of it the model load).
 
 10 Stage bench
 ==============

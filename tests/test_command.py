@@ -14,6 +14,7 @@ from navolt.stage import measure
 from navolt.stage.command import (CommandError, InputEdge, Request, cause_of, edge_rows, number, read_pwl,
                                   read_request, solve_request, table_text)
 from navolt.stage.network import GROUND, OVERSHOOT, Element, Pwl, Stage
+from navolt.stage.reference import run_stage
 from navolt.stage.solver import Options, SolveError, Watch, solve
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -552,9 +553,36 @@ def test_full_adder_sum_runt_writes_its_csv(run, tmp_path):
     assert all(row["note"] == "-" for row in rows if row["output"] == "COUT")
 
 
+# SUM dips 3 mV below its delay threshold, so the crossing moves with every step; the
+# bound is the stage bench's
+def test_full_adder_sum_runt_against_ngspice(models, header, tmp_path):
+    path = EXTRACTED / "sky130_fd_sc_hd__fa_1.spice"
+    cell = read_cell(path)
+    times = np.array([0.0, 10.0, 150.0, 160.0]) * PS
+    drives = {"A": (times, np.array([0.0, VDD, VDD, 0.0])), "B": ([0.0], [VDD]), "CIN": ([0.0], [0.0])}
+    load = [Element("c", "SUM", GROUND, 5e-15), Element("c", "COUT", GROUND, 5e-15)]
+    stage = Stage(cell, models, VDD, {pin: Pwl(pwl_times, [values]) for pin, (pwl_times, values) in drives.items()},
+                  load)
+    result = solve(stage, Watch(free=("SUM", "COUT")), Options())
+    ours = measure.crossing(*result.wave("SUM", 0), 0.5 * VDD, "fall")
+    wave = run_stage(cell, path, header, drives, load, 1.3 * result.times[0, -1], ["A", "SUM"], tmp_path)
+    theirs = measure.crossing(wave["time"], wave["SUM"], 0.5 * VDD, "fall")
+    assert abs(ours - theirs) <= max(0.05 * theirs, 2e-12), (ours, theirs)
+
+
 # ==============================================================================
 # Listed misses
 # ==============================================================================
+
+# The pin was navolt's own crossing before each member took its own steps (commit 2172c24).
+@pytest.mark.xfail(strict=True, reason=(
+    "fa_1 SUM runt crossing pinned at 453.669 ps within 1 ps reads 452.522 ps; it is 449.790 ps with "
+    "steps 100 times tighter and 445.096 ps in ngspice, because SUM dips only 3 mV below 0.9 V"))
+def test_full_adder_sum_runt_keeps_its_pinned_crossing(run, tmp_path):
+    drives = [word for drive in FULL_ADDER for word in ("--drive", drive)]
+    code, out, _ = run("fa_1", *drives, "--load", "SUM=5f", "--load", "COUT=5f", "--csv", str(tmp_path / "fa_1.csv"))
+    falls = [row for row in table_rows(out) if row["output"] == "SUM" and row["edge"] == "fall"]
+    assert code == 0 and abs(falls[0]["at"] - 453.669) <= 1.0
 
 # The SUM dip comes from A's fall through the two paths of the adder, but A's fall takes
 # SUM's DC level up, so no DC test credits it, and the dip is paired with A's rise.

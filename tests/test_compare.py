@@ -88,6 +88,14 @@ def test_the_larger_of_two_changes_is_the_worst_in_either_order(tmp_path, order)
     assert worst["rise_transition"].percent == pytest.approx(0.4)
 
 
+def test_a_table_on_other_indices_fails(tmp_path):
+    before = read_tables(write(tmp_path / "before.lib"))
+    (tmp_path / "after.lib").write_text(write(tmp_path / "same.lib").read_text().replace(
+        'index_1 ("0.01, 0.1");', 'index_1 ("0.02, 0.2");', 1))
+    with pytest.raises(CompareError, match="other indices"):
+        compare(before, read_tables(tmp_path / "after.lib"))
+
+
 def test_a_table_in_one_library_only_fails(tmp_path):
     before = read_tables(write(tmp_path / "before.lib"))
     fewer = {kind: values for kind, values in BASE.items() if kind != "fall_transition"}

@@ -13,7 +13,7 @@ from navolt.stage import measure, solver
 from navolt.devices.netlist import parse_cell, read_cell
 from navolt.stage.reference import run_stage
 from navolt.stage.solver import Options, SolveError, Watch, solve
-from navolt.stage.network import GROUND, Element, Pwl, Stage, StageError
+from navolt.stage.network import GROUND, DeviceOutOfGrid, Element, Pwl, Stage, StageError
 
 ROOT = Path(__file__).resolve().parent.parent
 RC_CELL = """
@@ -216,6 +216,108 @@ def test_the_charge_bound_keeps_the_energy_of_a_slow_heavy_point(header, models)
     error = abs(energies["default"] - energies["tight"])
     assert error <= 0.05 * abs(energies["tight"])
     assert error < 0.5 * abs(energies["loose"] - energies["tight"])
+
+
+# ==============================================================================
+# Step bounds
+# ==============================================================================
+
+@pytest.mark.parametrize("figure", ["error", "bend", "charge"])
+def test_a_step_just_past_each_bound_is_refused(figure):
+    options = Options()
+    bounds = {"error": options.lte_volts, "bend": options.line_volts, "charge": options.lte_coulombs}
+    for share, refused in ((1.001, True), (0.999, False)):
+        values = {name: np.array([0.01 * bound]) for name, bound in bounds.items()}
+        values[figure] = np.array([share * bounds[figure]])
+        too_large, small = solver.step_verdict(values["error"], values["bend"], values["charge"], options)
+        assert bool(too_large[0]) == refused and not small[0]
+
+
+@pytest.mark.parametrize("figure, room", [("error", 16.0), ("bend", 4.0), ("charge", 16.0)])
+def test_a_step_grows_only_with_room_in_every_bound(figure, room):
+    options = Options()
+    bounds = {"error": options.lte_volts, "bend": options.line_volts, "charge": options.lte_coulombs}
+    for share, grows in ((0.999 / room, True), (1.001 / room, False)):
+        values = {name: np.array([0.01 * bound]) for name, bound in bounds.items()}
+        values[figure] = np.array([share * bounds[figure]])
+        too_large, small = solver.step_verdict(values["error"], values["bend"], values["charge"], options)
+        assert bool(small[0]) == grows and not too_large[0]
+
+
+def test_a_step_without_its_figures_is_kept_and_does_not_grow():
+    nan = np.array([np.nan])
+    too_large, small = solver.step_verdict(nan, nan, nan, Options())
+    assert not too_large[0] and not small[0]
+
+
+def test_the_error_estimates_read_only_the_points_they_are_given():
+    # slots older than a member's count hold NaN, as after a corner, and must not be read
+    times = np.array([[np.nan, np.nan, 0.0, 1e-12], [np.nan, 0.0, 1e-12, 3e-12], [0.0, 1e-12, 3e-12, 6e-12]] * 2)
+    values = np.stack([np.zeros(4), np.zeros(4)], axis=-1)[None].repeat(6, axis=0)
+    values[:, :, 0] = [0.0, 0.0, 0.0, 0.0]
+    values[:, :, 0] = np.where(np.isnan(times), np.nan, (times * 1e11) ** 3)
+    count = np.array([2, 3, 4, 2, 3, 4])
+    trapezoidal = np.array([True, True, True, False, False, False])
+    error, bend = solver.lte_estimate(times, values, count, trapezoidal, outputs=(0,))
+    np.testing.assert_array_equal(np.isfinite(error), [False, False, True, False, True, True])
+    np.testing.assert_array_equal(np.isfinite(bend), [False, True, True, False, True, True])
+    # a cubic: the third divided difference is exactly its cubic coefficient
+    assert error[2] == pytest.approx((3e-12) ** 3 / 2.0 * 1e33)
+
+
+def test_the_first_step_after_every_corner_starts_small(header, models, monkeypatch):
+    # inv_1 with A's ramp broken at 200 ps and 350 ps; a member lands on each corner and
+    # must restart at the start level however large its step was before, and no error
+    # estimate may reach back across a corner
+    times = [[0.0, 200e-12, 350e-12, 700e-12]]
+    values = [[0.0, 0.6, 0.7, header.vdd]]
+    windows = []
+    original = solver.lte_estimate
+
+    def recording(candidate_times, candidate_values, count, trapezoidal, outputs=()):
+        windows.extend(row[-number:] for row, number in zip(candidate_times, count))
+        return original(candidate_times, candidate_values, count, trapezoidal, outputs)
+
+    monkeypatch.setattr(solver, "lte_estimate", recording)
+    result, _ = inverter_figures(header, models, times, values, np.array([20e-15]), Options())
+    for window in windows:
+        assert not any(window[0] < corner < window[-1] for corner in times[0]), window
+    own = result.member_times(0)
+    start = Options().step(Options().start_level)
+    for corner in times[0][1:]:
+        landing = int(np.flatnonzero(np.isclose(own, corner, rtol=0.0, atol=1e-18))[0])
+        assert own[landing] - own[landing - 1] > start
+        assert own[landing + 1] - own[landing] <= start * (1.0 + 1e-9)
+
+
+def test_samples_grow_past_their_first_size_and_pad_with_the_last_point():
+    samples = solver.Samples(np.zeros(3), np.zeros((3, 2)), 1)
+    for number in range(1, 301):
+        samples.add(np.array([0, 2]), np.full(2, number * 1e-12), np.full((2, 2), float(number)),
+                    np.full((2, 1), -float(number)))
+    times, voltages, charges = samples.padded()
+    np.testing.assert_array_equal(samples.counts, [301, 1, 301])
+    assert times.shape == (3, 301) and times[0, -1] == 300e-12 and voltages[2, 150, 0] == 150.0
+    np.testing.assert_array_equal(times[1], np.zeros(301))
+    assert charges[0, -1, 0] == -300.0
+
+
+def test_rows_outside_the_tables_are_found_one_at_a_time():
+    def evaluate(rows):
+        if set(rows.tolist()) & {1, 3}:
+            raise DeviceOutOfGrid(f"row {rows[0]} is outside the table")
+    reasons = {}
+    outside = solver.rows_outside(evaluate, 5, reasons)
+    np.testing.assert_array_equal(outside, [False, True, False, True, False])
+    assert reasons == {1: "row 1 is outside the table", 3: "row 3 is outside the table"}
+
+
+def test_a_member_driven_past_the_tables_fails_by_member_and_device(header, models):
+    cell = read_cell(ROOT / "build" / "extracted" / "sky130_fd_sc_hd__inv_1.spice")
+    drive = Pwl([[0.0, 50e-12], [0.0, 50e-12]], [[0.0, header.vdd], [0.0, 3.4]])
+    stage = Stage(cell, models, header.vdd, {"A": drive}, [Element("c", "Y", GROUND, [5e-15, 5e-15])])
+    with pytest.raises(SolveError, match=r"in member 1 .*member 1, device X0 .* is outside the table"):
+        solve(stage, Watch(edges={"Y": ["fall", "fall"]}), Options())
 
 
 def test_movement_over_the_span_before_each_sample():

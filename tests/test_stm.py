@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from navolt.devices.tables import CAPACITANCES, JUNCTION_FACTORS, JUNCTION_SHIFTS, Grid
-from navolt.devices.stm import Axis, ModelError, OutOfGrid, Table1, Table3, cell_index, load_models
+from navolt.devices.stm import Axis, ModelError, OutOfGrid, Table1, Table3, load_models
 
 # non-uniform axes, the cube is the first cell of each
 X_AXIS = np.array([0.0, 0.3, 1.0])
@@ -118,6 +118,13 @@ TABLE_POINTS = (tetrahedron_points(AXES, (1, 0, 1)) + pair_points(AXES, (0, 1, 0
 # every axis of the device tables, and the uneven axes of the tables below
 INDEX_AXES = {"vgs": Grid().vgs, "vds": Grid().vds, "vbs": Grid().vbs, "vbj": Grid().vj,
               "x": X_AXIS, "y": Y_AXIS, "line": np.array([0.0, 0.5, 2.0])}
+
+
+def cell_index(axis, values, name):
+    """Interval and local coordinate by numpy's searchsorted, which Axis.index must equal."""
+    values = np.asarray(values, dtype=float)
+    index = np.searchsorted(axis[1:-1], values, side="right")
+    return index, (values - axis[index]) / (axis[index + 1] - axis[index])
 
 
 def index_points(values):

@@ -89,18 +89,6 @@ class Axis:
         return index, (x - self.values[index]) * inverse, inverse
 
 
-def cell_index(axis, values, name):
-    """Interval and local coordinate by numpy's searchsorted, which Axis.index must equal."""
-    axis = np.asarray(axis, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if values.size and not (values.min() >= axis[0] and values.max() <= axis[-1]):
-        bad = ~((values >= axis[0]) & (values <= axis[-1]))
-        first = np.flatnonzero(bad.ravel())[0]
-        raise OutOfGrid(name, float(values.ravel()[first]), axis[0], axis[-1])
-    index = np.searchsorted(axis[1:-1], values, side="right")
-    return index, (values - axis[index]) / (axis[index + 1] - axis[index])
-
-
 @dataclass
 class Located:
     base: np.ndarray
@@ -158,9 +146,6 @@ class Table3:
         self.flat = np.ascontiguousarray(values.reshape(-1, values.shape[-1]))
         self.strides = (shape[1] * shape[2], shape[2], 1)
         self.corner = sum(self.strides)
-
-    def axis_values(self, number):
-        return self.axes[number].values
 
     def locate(self, x, y, z, offset=0):
         ix, ux, hx = self.axes[0].index(x)
@@ -376,10 +361,6 @@ class Bank:
     def junctions(self, kinds, areas, perimeters):
         """Junction tables of the given terminals, with their geometry folded in."""
         return Junctions(self, kinds, areas, perimeters)
-
-    def junction_current(self, vbj, rows, junctions):
-        """Bulk-to-terminal junction current in A, own polarity, and its slope."""
-        return junctions.current(vbj, rows)
 
     def capacitances(self, located, vds, vbs, drain_rows, source_rows, junctions, folded=False):
         """Per-terminal capacitances in F, with each device's junctions.

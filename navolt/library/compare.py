@@ -40,6 +40,12 @@ class Difference:
         return abs(self.change) / allowance
 
 
+@dataclass
+class Table:
+    values: np.ndarray
+    indices: tuple
+
+
 def text_of(value):
     return str(value).strip().strip('"').strip()
 
@@ -61,7 +67,7 @@ def read_tables(path):
         for pin in cell.get_groups("pin"):
             pin_name = text_of(pin.args[0])
             if "capacitance" in pin:
-                tables[(name, pin_name, "", "", "capacitance")] = np.array([[float(pin["capacitance"])]])
+                tables[(name, pin_name, "", "", "capacitance")] = Table(np.array([[float(pin["capacitance"])]]), ())
             for group in pin.get_groups("timing") + pin.get_groups("internal_power"):
                 related = text_of(group.get("related_pin", ""))
                 when = text_of(group.get("when", ""))
@@ -70,13 +76,17 @@ def read_tables(path):
                         key = (name, pin_name, related, when, kind)
                         try:
                             values = np.atleast_2d(np.asarray(table.get_array("values"), dtype=float))
+                            indices = tuple(np.ravel(np.asarray(table.get_array(name), dtype=float))
+                                            for name in ("index_1", "index_2"))
                         except (AttributeError, TypeError, ValueError) as error:
                             raise CompareError(f"{path}: {' '.join(key)} is not readable ({error})") from error
                         if key in tables:
                             raise CompareError(f"{path}: {' '.join(key)} is given twice")
                         if not np.all(np.isfinite(values)):
                             raise CompareError(f"{path}: {' '.join(key)} holds a value that is not a number")
-                        tables[key] = values
+                        if values.shape != tuple(len(index) for index in indices):
+                            raise CompareError(f"{path}: {' '.join(key)} values do not fill its indices")
+                        tables[key] = Table(values, indices)
     if not tables:
         raise CompareError(f"{path} holds no table")
     return tables
@@ -90,9 +100,10 @@ def compare(before, after):
         raise CompareError("tables in one library only: " + ", ".join(" ".join(key) for key in missing))
     worst = []
     for key in sorted(before):
-        old, new = before[key], after[key]
-        if old.shape != new.shape:
-            raise CompareError(f"{' '.join(key)} is {old.shape} before and {new.shape} after")
+        if len(before[key].indices) != len(after[key].indices) or not all(
+                np.array_equal(one, other) for one, other in zip(before[key].indices, after[key].indices)):
+            raise CompareError(f"{' '.join(key)} has other indices after than before")
+        old, new = before[key].values, after[key].values
         differences = [Difference(key, float(old[index]), float(new[index]), index)
                        for index in np.ndindex(old.shape)]
         if key[-1] in TIMING_KINDS:

@@ -316,7 +316,7 @@ class Stage:
                self.sign * (voltages[:, self.bulk] - v_source))
         return forward, own
 
-    def out_of_grid(self, voltages, error):
+    def out_of_grid(self, voltages, error, members=None):
         forward, own = self.own_voltages(voltages)
         drain = np.where(forward, self.drain, self.source)
         source = np.where(forward, self.source, self.drain)
@@ -332,11 +332,13 @@ class Stage:
         for values, node_of in candidates:
             bad = np.argwhere(~((values >= error.low) & (values <= error.high)))
             if len(bad):
-                member, device = bad[0]
-                node = self.names[int(np.broadcast_to(node_of, values.shape)[member, device])]
+                row, device = bad[0]
+                node = self.names[int(np.broadcast_to(node_of, values.shape)[row, device])]
+                member = row if members is None else int(members[row])
+                where = f"member {member}, " if self.members > 1 else ""
                 return DeviceOutOfGrid(
-                    f"{self.cell.name}: device {self.device_names[device]} at node {node}, "
-                    f"{error.axis} = {values[member, device]:.4f} V is outside the table"
+                    f"{self.cell.name}: {where}device {self.device_names[device]} at node {node}, "
+                    f"{error.axis} = {values[row, device]:.4f} V is outside the table"
                 )
         return DeviceOutOfGrid(f"{self.cell.name}: {error}")
 
@@ -360,7 +362,7 @@ class Stage:
             located = self.bank.locate(own[0], own[1], own[2], self.kinds[:rows * count])
             diode, conductance = self.junctions.current(vbj.ravel(), self.junction_rows[:rows].ravel())
         except OutOfGrid as error:
-            raise self.out_of_grid(voltages, error) from error
+            raise self.out_of_grid(voltages, error, members) from error
         vds = own[1].ravel()
         if with_jacobian:
             value, gradient = self.bank.channel(located, vds, gradient=True)
@@ -410,7 +412,7 @@ class Stage:
             caps = self.bank.capacitances(located, own[1].ravel(), own[2].ravel(), drain_rows, source_rows,
                                           self.junctions, self.folded)
         except OutOfGrid as error:
-            raise self.out_of_grid(voltages, error) from error
+            raise self.out_of_grid(voltages, error, members) from error
         # to the physical drain and source: a reversed device swaps its gate's two
         # capacitances and its drain's three for its source's
         physical = np.where(forward[:, None], caps, caps[:, REVERSED])

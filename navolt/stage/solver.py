@@ -145,13 +145,42 @@ class Chord:
         self.step[members] = np.nan
 
     def factorise(self, stage, members, voltages, capacitance, coefficient, step, trapezoidal):
+        """Factorise the given members; return the rows whose voltages leave the tables, which
+        are left as they were."""
         unknown = slice(stage.fixed_count, stage.count)
-        _, jacobian = stage.currents(voltages, members=members)
-        matrix = coefficient[:, None, None] * capacitance[:, unknown, unknown] + jacobian[:, unknown, unknown]
-        self.inverse[members] = np.linalg.inv(matrix)
-        self.step[members] = step
-        self.trapezoidal[members] = trapezoidal
-        self.count += len(members)
+        outside = np.zeros(len(members), dtype=bool)
+        try:
+            _, jacobian = stage.currents(voltages, members=members)
+        except DeviceOutOfGrid:
+            outside = rows_outside(lambda rows: stage.currents(voltages[rows], with_jacobian=False,
+                                                               members=members[rows]), len(members))
+            if np.all(outside):
+                return outside
+            _, jacobian = stage.currents(voltages[~outside], members=members[~outside])
+        inside = ~outside
+        chosen = members[inside]
+        matrix = (coefficient[inside, None, None] * capacitance[inside][:, unknown, unknown]
+                  + jacobian[:, unknown, unknown])
+        self.inverse[chosen] = np.linalg.inv(matrix)
+        self.step[chosen] = step[inside]
+        self.trapezoidal[chosen] = trapezoidal[inside]
+        self.count += len(chosen)
+        return outside
+
+
+def rows_outside(evaluate, count, reasons=None):
+    """Rows whose voltages leave the device tables, each tried alone once their batch has
+    failed, so that one member's failure touches no other member. reasons, if given, takes
+    each such row's message."""
+    outside = np.zeros(count, dtype=bool)
+    for row in range(count):
+        try:
+            evaluate(np.array([row]))
+        except DeviceOutOfGrid as error:
+            outside[row] = True
+            if reasons is not None:
+                reasons[row] = str(error)
+    return outside
 
 
 def lte_estimate(times, values, count, trapezoidal, outputs=()):
@@ -183,6 +212,20 @@ def lte_estimate(times, values, count, trapezoidal, outputs=()):
         third = (second[:, 1] - second[:, 0]) / (t[:, 3] - t[:, 0])[:, None]
         error[four] = (t[:, -1] - t[:, -2]) ** 3 / 2.0 * np.max(np.abs(third), axis=-1)
     return error, bend
+
+
+def step_verdict(error, bend, charge_error, options):
+    """Per member, whether the step is too large for any of its three bounds, and whether it
+    is small enough for all of them at twice its size.
+
+    The truncation errors grow eightfold with the step (TR, fourfold for BE) and the line
+    error fourfold, so 16 and 4 leave room. A step whose figures cannot be had yet (NaN, too
+    few points since the start or a corner) is not refused and does not grow.
+    """
+    too_large = (error > options.lte_volts) | (bend > options.line_volts) | (charge_error > options.lte_coulombs)
+    small = ((error * 16.0 < options.lte_volts) & ~(bend * 4.0 >= options.line_volts)
+             & ~(charge_error * 16.0 >= options.lte_coulombs))
+    return too_large, small
 
 
 def movement(times, voltages, span):
@@ -228,13 +271,11 @@ class Samples:
 
     def add(self, members, times, voltages, charges):
         if np.max(self.counts[members]) >= self.size:
-            grow = self.size
-            self.times = np.concatenate([self.times, np.full((len(self.times), grow), np.inf)], axis=1)
-            self.voltages = np.concatenate([self.voltages, np.zeros((len(self.times), grow) + self.voltages.shape[2:])],
-                                           axis=1)
-            self.charges = np.concatenate([self.charges, np.zeros((len(self.times), grow) + self.charges.shape[2:])],
-                                          axis=1)
-            self.size += grow
+            rows = len(self.times)
+            self.times = np.concatenate([self.times, np.full((rows, self.size), np.inf)], axis=1)
+            self.voltages = np.concatenate([self.voltages, np.zeros_like(self.voltages)], axis=1)
+            self.charges = np.concatenate([self.charges, np.zeros_like(self.charges)], axis=1)
+            self.size *= 2
         at = self.counts[members]
         self.times[members, at] = times
         self.voltages[members, at] = voltages
@@ -396,9 +437,8 @@ def solve(stage, watch, options=Options(), start=None):
         error, bend = lte_estimate(candidate_times, candidate_values, points, tr, outputs_columns)
         candidate_charges = np.concatenate([history_charges[active, 1:], charges_after[:, None]], axis=1)
         charge_error, _ = lte_estimate(candidate_times, candidate_charges, points, tr)
-        too_large = (((error > options.lte_volts) | (bend > options.line_volts)
-                      | (charge_error > options.lte_coulombs)) & (level[active] > 0))
-        accepted = converged & ~too_large
+        too_large, small = step_verdict(error, bend, charge_error, options)
+        accepted = converged & ~(too_large & (level[active] > 0))
 
         # rejected: halve the step
         if not np.all(accepted):
@@ -410,8 +450,8 @@ def solve(stage, watch, options=Options(), start=None):
                 position = np.flatnonzero(~accepted)[np.argmax(failed)]
                 member = active[position]
                 worst = outcome["residual"][position]
-                clipped = outcome["clipped"].get(position)
-                reason = f", {clipped}" if clipped else ""
+                why = outcome["reasons"].get(position)
+                reason = f", {why}" if why else ""
                 raise SolveError(
                     f"{stage.cell.name}: no convergence at {time[member] * 1e12:.3f} ps after "
                     f"{halvings[member]} halvings in member {member} (residual {worst:.3g} A{reason})"
@@ -449,8 +489,7 @@ def solve(stage, watch, options=Options(), start=None):
         trapezoidal[landers] = False
         level[landers] = np.minimum(level[landers], options.start_level)
         trapezoidal[moved_on] = use_tr
-        grow = ((~landed) & (error[take] * 16.0 < options.lte_volts) & ~(bend[take] * 4.0 >= options.line_volts)
-                & ~(charge_error[take] * 16.0 >= options.lte_coulombs) & (level[rows] < options.levels - 1))
+        grow = (~landed) & small[take] & (level[rows] < options.levels - 1)
         level[rows[grow]] += 1
 
         # outputs
@@ -535,45 +574,57 @@ def chord_step(stage, chord, members, voltages, guess, delta_fixed, coefficient,
     current = np.zeros_like(iterate)
     clipped_node = np.full(count, -1)
     clipped_high = np.zeros(count, dtype=bool)
-    try:
-        capacitance = stage.capacitance(0.5 * (voltages + iterate), members)
-    except DeviceOutOfGrid:
-        return {"converged": converged, "iterations": np.zeros(count, dtype=int), "voltages": iterate,
-                "residual": residual_norm, "clipped": {}}
-    stale = chord.stale(members, step, trapezoidal)
+    # a member whose mid-step voltages leave the tables fails this step alone
+    middle = 0.5 * (voltages + iterate)
     failed = np.zeros(count, dtype=bool)
-    if np.any(stale):
-        chord.factorise(stage, members[stale], iterate[stale], capacitance[stale], coefficient[stale],
-                        step[stale], trapezoidal[stale])
+    reasons = {}
+    try:
+        capacitance = stage.capacitance(middle, members)
+    except DeviceOutOfGrid:
+        failed = rows_outside(lambda rows: stage.capacitance(middle[rows], members[rows]), count, reasons)
+        capacitance = np.full((count, stage.count, stage.count), np.nan)
+        if np.any(~failed):
+            capacitance[~failed] = stage.capacitance(middle[~failed], members[~failed])
+    stale = np.flatnonzero(chord.stale(members, step, trapezoidal) & ~failed)
+    if len(stale):
+        failed[stale] = chord.factorise(stage, members[stale], iterate[stale], capacitance[stale],
+                                        coefficient[stale], step[stale], trapezoidal[stale])
+    spent[failed] = 0
     inner = capacitance[:, unknown, unknown]
     fixed_part = np.matmul(capacitance[:, unknown, :fixed_count], delta_fixed[..., None])[..., 0]
 
-    work = np.arange(count)
+    work = np.flatnonzero(~failed)
     previous_update = np.full(count, np.inf)
     since_factor = np.zeros(count, dtype=int)
     for iteration in range(options.iteration_limit):
         if not len(work):
             break
-        ids = members[work]
+
+        # A member that leaves the tables is refactorised at the start of the step and set
+        # back to its guess for the next iteration; the others go on with this one.
         try:
-            now, _ = stage.currents(iterate[work], with_jacobian=False, members=ids)
+            now, _ = stage.currents(iterate[work], with_jacobian=False, members=members[work])
+            returning = work[:0]
         except DeviceOutOfGrid:
-            try:
-                chord.factorise(stage, ids, voltages[work], capacitance[work], coefficient[work], step[work],
-                                trapezoidal[work])
-            except DeviceOutOfGrid:
-                failed[work] = True
-                spent[work] = iteration + 1
-                work = work[:0]
-                break
-            iterate[work] = guess[work]
-            continue
+            outside = rows_outside(lambda rows: stage.currents(iterate[work[rows]], with_jacobian=False,
+                                                               members=members[work[rows]]), len(work))
+            reset = work[outside]
+            lost = chord.factorise(stage, members[reset], voltages[reset], capacitance[reset], coefficient[reset],
+                                   step[reset], trapezoidal[reset])
+            failed[reset[lost]] = True
+            spent[reset[lost]] = iteration + 1
+            iterate[reset] = guess[reset]
+            returning = reset[~lost]
+            work = work[~outside]
+            now = (stage.currents(iterate[work], with_jacobian=False, members=members[work])[0] if len(work)
+                   else np.zeros((0, stage.count)))
+
         delta = iterate[work, unknown] - voltages[work, unknown]
         residual = (coefficient[work, None] * (np.matmul(inner[work], delta[..., None])[..., 0] + fixed_part[work])
                     + now[:, unknown] + history_term[work])
-        update = -np.matmul(chord.inverse[ids], residual[..., None])[..., 0]
-        largest = np.max(np.abs(update), axis=1)
-        norm = np.max(np.abs(residual), axis=1)
+        update = -np.matmul(chord.inverse[members[work]], residual[..., None])[..., 0]
+        largest = np.max(np.abs(update), axis=1, initial=0.0)
+        norm = np.max(np.abs(residual), axis=1, initial=0.0)
         residual_norm[work] = norm
         finished = (largest < options.update_tolerance) & (norm < options.residual_tolerance)
         if np.any(finished):
@@ -582,9 +633,8 @@ def chord_step(stage, chord, members, voltages, guess, delta_fixed, coefficient,
             spent[rows] = iteration + 1
             current[rows] = now[finished]
             keep = ~finished
-            work, update, largest, now = work[keep], update[keep], largest[keep], now[keep]
-            if not len(work):
-                break
+            work, update, largest = work[keep], update[keep], largest[keep]
+
         candidate = iterate[work, unknown] + update
         beyond = (candidate < stage.low) | (candidate > stage.high)
         outside = np.any(beyond, axis=1)
@@ -595,24 +645,21 @@ def chord_step(stage, chord, members, voltages, guess, delta_fixed, coefficient,
         iterate[work, unknown] = np.clip(candidate, stage.low, stage.high)
         since_factor[work] += 1
         refresh = outside | (largest > previous_update[work]) | (since_factor[work] >= options.chord_limit)
+        previous_update[work[~refresh]] = largest[~refresh]
         if np.any(refresh):
             rows = work[refresh]
-            try:
-                chord.factorise(stage, members[rows], iterate[rows], capacitance[rows], coefficient[rows],
-                                step[rows], trapezoidal[rows])
-            except DeviceOutOfGrid:
-                failed[rows] = True
-                spent[rows] = iteration + 1
-                work = work[~refresh]
-                continue
+            lost = chord.factorise(stage, members[rows], iterate[rows], capacitance[rows], coefficient[rows],
+                                   step[rows], trapezoidal[rows])
+            failed[rows[lost]] = True
+            spent[rows[lost]] = iteration + 1
             since_factor[rows] = 0
             previous_update[rows] = np.inf
-        previous_update[work[~refresh]] = largest[~refresh]
+            work = np.concatenate([work[~refresh], rows[~lost]])
+        work = np.sort(np.concatenate([work, returning]))
     converged &= ~failed
-    clipped = {}
     for position in np.flatnonzero(~converged & (clipped_node >= 0)):
         edge = stage.high if clipped_high[position] else stage.low
-        clipped[int(position)] = (f"{stage.names[fixed_count + clipped_node[position]]} held at the table edge "
-                                  f"({edge:.3f} V)")
+        reasons.setdefault(int(position), f"{stage.names[fixed_count + clipped_node[position]]} held at the "
+                                          f"table edge ({edge:.3f} V)")
     return {"converged": converged, "iterations": spent, "voltages": iterate, "current": current,
-            "capacitance": capacitance, "residual": residual_norm, "clipped": clipped}
+            "capacitance": capacitance, "residual": residual_norm, "reasons": reasons}
