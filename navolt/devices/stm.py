@@ -393,7 +393,7 @@ class Junctions:
     share of the geometry (constant, area, perimeter), summed at every point of the axis.
 
     Rows are the distinct (model, area, perimeter) triples; row_of gives each terminal's.
-    Every look-up reads two values and one slope from the stacked tables.
+    A look-up reads the value at the point below and the rise to the next one.
     """
 
     def __init__(self, bank, kinds, areas, perimeters):

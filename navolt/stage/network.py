@@ -168,16 +168,12 @@ class Stage:
         self.linear_g = shared(linear_g)
 
         # every device in one bank
-        sizes = []
         for device in cell.devices:
             if device.mult != 1:
                 raise StageError(f"{cell.name}: device {device.name} has m={device.mult}, not handled")
             if device.size not in models:
                 raise StageError(f"{cell.name}: no table for {device.model} w={device.w} l={device.l}")
-            if device.size not in sizes:
-                sizes.append(device.size)
-        self.bank = bank_of(models) if sizes else None
-        sizes = list(models)
+        self.bank = bank_of(models) if cell.devices else None
         self.folded = folded
         # a hair inside the overshoot, so that clipped iterates stay on the tables
         self.low = -OVERSHOOT + 1e-9
@@ -195,7 +191,8 @@ class Stage:
         self.bulk = np.array([self.index[d.bulk] for d in devices])
         self.sign = np.array([models[d.size].sign for d in devices])
         count = len(devices)
-        kinds = np.array([sizes.index(d.size) for d in devices])
+        place = {size: number for number, size in enumerate(models)}
+        kinds = np.array([place[d.size] for d in devices])
         self.kinds = np.tile(kinds, members)
 
         # one junction table for each distinct terminal geometry, the physical drains' rows
@@ -389,11 +386,7 @@ class Stage:
             (turn * d_gate)[..., None] * self.at_gate + to_drain[..., None] * self.at_drain
             + to_source[..., None] * self.at_source + (turn * d_bulk)[..., None] * self.at_bulk
         )
-        conductance = conductance.reshape(rows, 2 * count)
-        junction = np.concatenate([
-            conductance[:, :count, None] * (self.at_bulk - self.at_drain),
-            conductance[:, count:, None] * (self.at_bulk - self.at_source),
-        ], axis=1)
+        junction = conductance.reshape(rows, 2 * count)[..., None] * self.incidence[count:]
         jacobian = linear_g + np.matmul(self.incidence.T, np.concatenate([slopes, junction], axis=1))
         return current, jacobian
 
