@@ -23,6 +23,17 @@ def vectors(inputs):
     return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
 
 
+def level(name, pin, value, vdd, row):
+    """Logic level of a DC output voltage, which must lie within a tenth of VDD of a rail."""
+    if value >= HIGH_SHARE * vdd:
+        return 1
+    if value <= LOW_SHARE * vdd:
+        return 0
+    state = " ".join(f"{k}={v}" for k, v in row.items())
+    raise LogicError(f"{name}: {pin} is at {value:.6g} V for {state}, between the {LOW_SHARE * vdd:.6g} V "
+                     f"and {HIGH_SHARE * vdd:.6g} V limits, no defined level")
+
+
 def truth_table(cell, models, vdd, inputs, outputs):
     """Output level of every input vector, from one batched DC solve."""
     rows = vectors(inputs)
@@ -31,18 +42,26 @@ def truth_table(cell, models, vdd, inputs, outputs):
     voltages = operating_point(stage, stage.fixed(0.0), Options())
     table = []
     for member, row in enumerate(rows):
-        levels = {}
-        for pin in outputs:
-            value = voltages[member, stage.index[pin]]
-            if value >= HIGH_SHARE * vdd:
-                levels[pin] = 1
-            elif value <= LOW_SHARE * vdd:
-                levels[pin] = 0
-            else:
-                state = " ".join(f"{k}={v}" for k, v in row.items())
-                raise LogicError(f"{cell.name}: {pin} is at {value:.3f} V for {state}, no defined level")
+        levels = {pin: level(cell.name, pin, voltages[member, stage.index[pin]], vdd, row) for pin in outputs}
         table.append((row, levels))
     return table
+
+
+def check_table(table, inputs, outputs):
+    """Every input vector exactly once, each with a 0 or 1 on every output."""
+    seen = set()
+    for row, levels in table:
+        if sorted(row) != sorted(inputs) or any(row[pin] not in (0, 1) for pin in inputs):
+            raise LogicError(f"truth table row {row} is not a 0 or 1 on each of {', '.join(inputs)}")
+        if any(levels.get(output) not in (0, 1) for output in outputs):
+            raise LogicError(f"truth table row {row} gives {levels}, not a 0 or 1 on each of {', '.join(outputs)}")
+        key = tuple(row[pin] for pin in inputs)
+        if key in seen:
+            raise LogicError(f"truth table holds {row} twice")
+        seen.add(key)
+    if len(seen) != 2 ** len(inputs):
+        missing = next(row for row in vectors(inputs) if tuple(row.values()) not in seen)
+        raise LogicError(f"truth table holds {len(seen)} of {2 ** len(inputs)} input vectors, {missing} missing")
 
 
 # ==============================================================================
@@ -99,6 +118,7 @@ def minimum_cover(primes, terms):
 
 def function_text(table, inputs, output):
     """Liberty function of an output as a minimised sum of products."""
+    check_table(table, inputs, [output])
     terms = minterms(table, output)
     if not terms:
         return "0"
@@ -122,7 +142,9 @@ def function_text(table, inputs, output):
 class Arc:
     """One input, one output and the side-input vector that sensitises it.
 
-    others holds each other output with its level for the input low and high.
+    others holds each other output with its level for the input low and high. side is in pin
+    name order and others in output name order, so a label or when string does not change with
+    the order of the netlist ports.
     """
     pin: str
     output: str
@@ -136,7 +158,7 @@ class Arc:
 
     @property
     def when(self):
-        return "&".join(pin if value else f"!{pin}" for pin, value in self.side) or ""
+        return "&".join(pin if value else f"!{pin}" for pin, value in self.side)
 
     @property
     def sdf_cond(self):
@@ -163,6 +185,7 @@ class Arc:
 
 def sensitised_arcs(table, inputs, outputs):
     """Every side-input vector under which an output follows an input is an arc."""
+    check_table(table, inputs, outputs)
     lookup = {tuple(row[p] for p in inputs): levels for row, levels in table}
     arcs = []
     for pin in inputs:
@@ -175,6 +198,6 @@ def sensitised_arcs(table, inputs, outputs):
                 if low[output] == high[output]:
                     continue
                 sense = "positive_unate" if high[output] == 1 else "negative_unate"
-                others = tuple((o, low[o], high[o]) for o in outputs if o != output)
-                arcs.append(Arc(pin, output, tuple(side.items()), sense, others))
+                others = tuple((o, low[o], high[o]) for o in sorted(outputs) if o != output)
+                arcs.append(Arc(pin, output, tuple(sorted(side.items())), sense, others))
     return arcs
