@@ -166,7 +166,7 @@ def test_csv_on_standard_output(run, target):
     (["inv_1", "--drive", "A=0 0 100p"], r"drive of A holds 3 numbers"),
     (["inv_1", "--drive", "A="], r"drive of A holds no value"),
     (["inv_1", "--drive", "A"], r"--drive needs PIN=VALUE, not 'A'"),
-    (["inv_1", "--drive", "A=0 0 100p 2.31"], r"drive of A: 2.31 is outside the table range"),
+    (["inv_1", "--drive", "A=0 0 100p 2.46"], r"drive of A: 2.46 is outside the table range"),
     (["inv_1", "--drive", "A=0 0 100x 1.8"], r"drive of A: cannot read '100x' as a time"),
     (["inv_1", "--drive", "A=0 0 100p 1.8W"], r"drive of A: cannot read '1.8W' as a voltage"),
     (["inv_1", "--drive", "A=0", "--load", "Y=10q"], r"load of Y: cannot read '10q' as a capacitance"),

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +14,10 @@ from navolt.stage import measure, solver
 from navolt.devices.netlist import parse_cell, read_cell
 from navolt.stage.reference import run_stage
 from navolt.stage.solver import Options, SolveError, Watch, solve
+from navolt.devices.tables import MARGIN, Grid
 from navolt.stage.network import GROUND, DeviceOutOfGrid, Element, Pwl, Stage, StageError
+
+VDD = 1.8
 
 ROOT = Path(__file__).resolve().parent.parent
 RC_CELL = """
@@ -369,6 +373,27 @@ def test_a_stage_at_rest_off_its_rail_fails_by_count(header, models):
 # ==============================================================================
 # Cells
 # ==============================================================================
+
+def test_a_node_past_the_tables_fails_by_name_with_its_voltage(header, models):
+    # 200 fF from A to Y kicks Y far above VDD plus the margin on a 1 ps edge
+    cell = read_cell(ROOT / "build" / "extracted" / "sky130_fd_sc_hd__inv_1.spice")
+    stage = Stage(cell, models, header.vdd, {"A": Pwl([0.0, 1e-12], [[0.0, header.vdd]])},
+                  [Element("c", "A", "Y", 200e-15), Element("c", "Y", GROUND, 1e-15)])
+    assert stage.high == pytest.approx(header.vdd + MARGIN, abs=1e-6)
+    with pytest.raises(SolveError, match=r"Y held at the table edge \(2\.450 V\) on its way to") as caught:
+        solve(stage, Watch(edges={"Y": ["fall"]}), Options())
+    reached = float(re.search(r"on its way to (-?[0-9.]+) V", str(caught.value)).group(1))
+    assert reached > header.vdd + MARGIN
+
+
+def test_the_device_tables_reach_the_margin_on_every_terminal():
+    grid = Grid()
+    span = VDD + 2.0 * MARGIN
+    assert grid.vgs[0] <= -span and grid.vgs[-1] >= span
+    assert grid.vds[-1] >= span
+    assert grid.vbs[0] <= -(VDD + MARGIN) and grid.vbs[-1] >= MARGIN
+    assert grid.vj[0] <= -(VDD + MARGIN) and grid.vj[-1] >= MARGIN
+
 
 def test_static_output_that_switches_fails_by_name(header, models):
     cell = read_cell(ROOT / "build" / "extracted" / "sky130_fd_sc_hd__inv_1.spice")

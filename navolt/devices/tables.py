@@ -27,10 +27,16 @@ JUNCTION_FACTORS = tuple("jd_" + name for name in CAPACITANCES) + tuple("js_" + 
 JUNCTION_SHIFTS = ("jd_shift", "js_shift")
 
 # currents below this give no usable series-resistance drop
-RESISTANCE_CURRENT = 1e-6
+RESISTANCE_CURRENT = 10e-6
 
 # first drain voltage of the sweep, standing for vds = 0
 VDS_PROBE = 1e-6
+
+# Junction area (um2) and perimeter (um) of the swept devices. Left out, the kit's default
+# junction passes 4.8 uA at a forward bias of 0.65 V (pfet W=0.42) through the series
+# resistance and so into the channel's tables, where the cell's own junction passes 64 nA.
+# The junctions are tabulated apart, per geometry, below.
+SWEEP_JUNCTION = 1e-6
 
 # junction geometries per um of width: (area um2/um, perimeter um/um)
 JUNCTION_GEOMETRY = ((0.15, 2.0), (0.30, 2.0), (0.15, 4.0))
@@ -53,12 +59,18 @@ def segment(start, stop, step):
     return [round(start + index * step, 6) for index in range(count + 1)]
 
 
+# Every node may pass either rail by this much. fa_1's floating stack nodes reach 2.393 V and
+# -0.568 V in ngspice, and a capacitance error within the device check moves that peak by
+# about 35 mV, so the margin holds both.
+MARGIN = 0.65
+
+
 @dataclass(frozen=True)
 class Grid:
-    vgs_segments: tuple = ((-2.8, 0.2, 0.05), (0.2, 1.4, 0.0125), (1.4, 2.8, 0.05))
-    vds_segments: tuple = ((0.0, 0.0125, 0.0025), (0.0125, 0.1, 0.0125), (0.1, 0.3, 0.025), (0.3, 2.8, 0.05))
-    vbs_segments: tuple = ((-2.3, 0.3, 0.1), (0.3, 0.5, 0.05))
-    junction_segment: tuple = (-2.8, 0.7, 0.025)
+    vgs_segments: tuple = ((-3.1, 0.2, 0.05), (0.2, 1.4, 0.0125), (1.4, 3.1, 0.05))
+    vds_segments: tuple = ((0.0, 0.0125, 0.0025), (0.0125, 0.1, 0.0125), (0.1, 0.3, 0.025), (0.3, 3.1, 0.05))
+    vbs_segments: tuple = ((-2.5, 0.3, 0.1), (0.3, 0.65, 0.05))
+    junction_segment: tuple = (-3.1, 0.85, 0.025)
 
     @staticmethod
     def axis(segments):
@@ -102,7 +114,8 @@ def instances_text(sizes, grid):
         lines += [
             f"* {size_name(size)}",
             f"vd{index} d{index} {d} 0",
-            f"x{index} d{index} {g} 0 {b} {model} w={w} l={l}",
+            f"x{index} d{index} {g} 0 {b} {model} w={w} l={l} "
+            f"ad={SWEEP_JUNCTION:g} pd={SWEEP_JUNCTION:g} as={SWEEP_JUNCTION:g} ps={SWEEP_JUNCTION:g}",
             f"xja{index} 0 0 0 {j} {model} w={w} l={l} "
             f"ad={area1 * w:.6g} pd={perim1 * w:.6g} as={area2 * w:.6g} ps={perim1 * w:.6g}",
             f"xjb{index} 0 0 0 {j} {model} w={w} l={l} "
@@ -181,8 +194,10 @@ def deck_text(sizes, header, grid=Grid()):
 # ==============================================================================
 
 def cache_key(deck):
+    """Digest of the deck, the model library, ngspice's version and this module, whose
+    post-processing shapes the tables as much as the deck does."""
     library = kit.model_library()
-    return digest(deck, library.read_bytes(), ngspice_version())
+    return digest(deck, library.read_bytes(), ngspice_version(), Path(__file__).read_bytes())
 
 
 def tabulate(sizes, header, grid=Grid(), cache=CACHE, runs=None):
@@ -293,36 +308,24 @@ D, G, S, B = range(4)
 def series_resistances(grid, current, point):
     """Drain and source series resistance from the drop between the outer and inner nodes.
 
-    The channel current leaves through the source resistance together with the source
-    junction current, and enters through the drain resistance less the drain junction
-    current, which matters where a junction is forward biased.
+    Under rdsmod 0 the kit's resistances are the diffusion sheet resistance times its
+    squares, so they do not depend on bias. Each is taken as the median of the drops over
+    the currents where the channel carries at least RESISTANCE_CURRENT and neither junction
+    is forward biased, because a point-by-point figure divides by currents that cancel near
+    vds = 0.
     """
-    vgs, vds = np.meshgrid(grid.vgs, grid.vds, indexing="ij")
-    vgs = vgs[..., None]
-    vds = vds[..., None]
+    vgs, vds, vbs = np.meshgrid(grid.vgs, grid.vds, grid.vbs, indexing="ij")
     through_source = current + point["ibs"]
     through_drain = current - point["ibd"]
-    valid = (np.abs(through_source) >= RESISTANCE_CURRENT) & (np.abs(through_drain) >= RESISTANCE_CURRENT)
-    source = np.where(valid, (vgs - point["vgs"]) / np.where(valid, through_source, 1.0), np.nan)
-    drain = np.where(valid, (vds - point["vds"] - source * through_source)
-                     / np.where(valid, through_drain, 1.0), np.nan)
-    return fill_missing(drain), fill_missing(source)
-
-
-def fill_missing(values):
-    """Nearest valid value along the drain axis, then along the gate axis, else zero."""
-    values = values.copy()
-    for axis in (1, 0):
-        moved = np.moveaxis(values, axis, -1).copy()
-        flat = moved.reshape(-1, moved.shape[-1])
-        positions = np.arange(flat.shape[1])
-        for row in flat:
-            known = np.flatnonzero(np.isfinite(row))
-            if 0 < len(known) < len(row):
-                nearest = known[np.abs(positions[:, None] - known[None, :]).argmin(axis=1)]
-                row[:] = row[nearest]
-        values = np.moveaxis(flat.reshape(moved.shape), -1, axis)
-    return np.nan_to_num(values, nan=0.0)
+    clean = ((np.abs(through_source) >= RESISTANCE_CURRENT) & (np.abs(through_drain) >= RESISTANCE_CURRENT)
+             & (vbs <= 0.0))
+    if not np.any(clean):
+        raise TableError(f"no point carries {RESISTANCE_CURRENT:g} A with both junctions off, so the series "
+                         f"resistances cannot be found")
+    source = (vgs - point["vgs"])[clean] / through_source[clean]
+    drain = (vds - point["vds"])[clean] / through_drain[clean] - source * through_source[clean] / through_drain[clean]
+    shape = current.shape
+    return np.full(shape, float(np.median(drain))), np.full(shape, float(np.median(source)))
 
 
 def per_terminal(matrix):

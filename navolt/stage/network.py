@@ -8,11 +8,11 @@ import numpy as np
 
 from ..devices.netlist import SUPPLY_PORTS
 from ..devices.stm import Bank, OutOfGrid
+from ..devices.tables import MARGIN
 
 GROUND = "0"
-# Nodes may swing this far past the rails. inv_1 at a 5 ps edge into 0.5 fF reaches 0.37 V
-# in ngspice, and past 0.5 V the source junctions conduct enough to spoil the tables.
-OVERSHOOT = 0.5
+# nodes may swing as far past the rails as the device tables reach
+OVERSHOOT = MARGIN
 
 
 class StageError(RuntimeError):

@@ -574,6 +574,7 @@ def chord_step(stage, chord, members, voltages, guess, delta_fixed, coefficient,
     current = np.zeros_like(iterate)
     clipped_node = np.full(count, -1)
     clipped_high = np.zeros(count, dtype=bool)
+    clipped_value = np.zeros(count)
     # a member whose mid-step voltages leave the tables fails this step alone
     middle = 0.5 * (voltages + iterate)
     failed = np.zeros(count, dtype=bool)
@@ -641,7 +642,8 @@ def chord_step(stage, chord, members, voltages, guess, delta_fixed, coefficient,
         # the first node each member held at the table edge in its last iteration
         first = np.argmax(beyond, axis=1)
         clipped_node[work] = np.where(outside, first, -1)
-        clipped_high[work] = candidate[np.arange(len(work)), first] > stage.high
+        clipped_value[work] = candidate[np.arange(len(work)), first]
+        clipped_high[work] = clipped_value[work] > stage.high
         iterate[work, unknown] = np.clip(candidate, stage.low, stage.high)
         since_factor[work] += 1
         refresh = outside | (largest > previous_update[work]) | (since_factor[work] >= options.chord_limit)
@@ -660,6 +662,7 @@ def chord_step(stage, chord, members, voltages, guess, delta_fixed, coefficient,
     for position in np.flatnonzero(~converged & (clipped_node >= 0)):
         edge = stage.high if clipped_high[position] else stage.low
         reasons.setdefault(int(position), f"{stage.names[fixed_count + clipped_node[position]]} held at the "
-                                          f"table edge ({edge:.3f} V)")
+                                          f"table edge ({edge:.3f} V) on its way to "
+                                          f"{clipped_value[position]:.3f} V")
     return {"converged": converged, "iterations": spent, "voltages": iterate, "current": current,
             "capacitance": capacitance, "residual": residual_norm, "reasons": reasons}

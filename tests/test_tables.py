@@ -1,0 +1,67 @@
+# ------------------------------------------------------------------------------
+# test_tables.py    series resistances of the device sweep
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from navolt.devices.tables import RESISTANCE_CURRENT, Grid, TableError, series_resistances
+
+GRID = Grid(vgs_segments=((0.0, 1.0, 0.5),), vds_segments=((0.0, 1.0, 0.5),),
+            vbs_segments=((-0.5, 0.5, 0.5),))
+
+
+def sweep(drain_r, source_r, current, junction=0.0):
+    """Inner voltages of a device whose channel and junctions carry the given currents."""
+    vgs, vds, vbs = np.meshgrid(GRID.vgs, GRID.vds, GRID.vbs, indexing="ij")
+    current = np.broadcast_to(current, vgs.shape).astype(float)
+    ibs = np.where(vbs > 0.0, junction, 0.0)
+    ibd = np.where(vbs - vds > 0.0, junction, 0.0)
+    through_source = current + ibs
+    through_drain = current - ibd
+    point = {
+        "ibs": ibs, "ibd": ibd,
+        "vgs": vgs - source_r * through_source,
+        "vds": vds - source_r * through_source - drain_r * through_drain,
+    }
+    return current, point
+
+
+def test_drain_and_source_resistances_come_out_unswapped_at_every_point():
+    current, point = sweep(300.0, 125.0, 50e-6)
+    drain, source = series_resistances(GRID, current, point)
+    assert drain.shape == current.shape
+    np.testing.assert_allclose(drain, 300.0)
+    np.testing.assert_allclose(source, 125.0)
+
+
+def test_forward_biased_points_do_not_move_the_resistances():
+    # a junction current that nearly cancels the channel's spoils a point-by-point figure
+    current, point = sweep(300.0, 125.0, 50e-6, junction=49e-6)
+    forward = np.meshgrid(GRID.vgs, GRID.vds, GRID.vbs, indexing="ij")[2] > 0.0
+    point["vgs"] = np.where(forward, point["vgs"] - 0.01, point["vgs"])
+    drain, source = series_resistances(GRID, current, point)
+    np.testing.assert_allclose(drain, 300.0)
+    np.testing.assert_allclose(source, 125.0)
+
+
+@pytest.mark.parametrize("share, counted", [(1.001, True), (0.999, False)])
+def test_a_point_just_under_the_current_floor_is_left_out(share, counted):
+    # one point per bulk voltage carries the floor; the rest carry a tenth of it with a wrong drop
+    current = np.full((3, 3, 3), 0.1 * RESISTANCE_CURRENT)
+    current[2, 2, :] = share * RESISTANCE_CURRENT
+    _, point = sweep(200.0, 100.0, current)
+    wrong = current < RESISTANCE_CURRENT
+    point["vgs"] = np.where(wrong, point["vgs"] - 0.05, point["vgs"])
+    if counted:
+        _, source = series_resistances(GRID, current, point)
+        np.testing.assert_allclose(source, 100.0)
+    else:
+        with pytest.raises(TableError, match="cannot be found"):
+            series_resistances(GRID, current, point)
+
+
+def test_a_sweep_without_a_clean_point_fails():
+    current, point = sweep(300.0, 125.0, 1e-9)
+    with pytest.raises(TableError, match="series resistances cannot be found"):
+        series_resistances(GRID, current, point)
