@@ -127,6 +127,69 @@ def test_the_largest_held_output_peak_is_reported(order):
     assert "held outputs within 54.0 mV of their rails" in lines[0]
 
 
+# ==============================================================================
+# Peak of an inner node
+# ==============================================================================
+
+def peak_case():
+    case = outcome_of("p", "B->SUM[A=1,CIN=1]", []).case
+    case.peak = "a_1091_413#"
+    return case
+
+
+@pytest.mark.parametrize("navolt_v, passed", [
+    (2.4 + 0.0301, False), (2.4 + 0.0299, True), (2.4 - 0.0301, False), (2.4 - 0.0299, True),
+])
+def test_a_peak_just_past_five_percent_of_its_excursion_fails(navolt_v, passed):
+    # ngspice 2.4 V is 0.6 V past VDD, so the bound is 30 mV
+    peak = bench.peak_of(peak_case(), np.array([1.8, navolt_v, 1.9]), np.array([1.8, 2.4, 1.9]), 1.8)
+    assert peak.rail == 1.8 and peak.bound == pytest.approx(0.030)
+    assert peak.passed is passed
+
+
+def test_a_peak_below_ground_is_judged_against_ground():
+    peak = bench.peak_of(peak_case(), np.array([0.0, -0.55, 0.1]), np.array([0.0, -0.568, 0.2]), 1.8)
+    assert peak.rail == 0.0 and peak.ngspice == pytest.approx(-0.568)
+    assert peak.bound == pytest.approx(0.05 * 0.568) and peak.passed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_farther_excursion_is_the_peak_in_either_order(order):
+    values = np.array([1.9, 0.5, -0.3])[::order]
+    assert bench.extreme(values, 1.8) == (-0.3, 0.0)
+    values = np.array([2.2, 0.5, -0.3])[::order]
+    assert bench.extreme(values, 1.8) == (pytest.approx(2.2), 1.8)
+
+
+@pytest.mark.parametrize("navolt_values, spice_values, match", [
+    ([1.0, 2.0], [1.0, 1.7], "ngspice a_1091_413# stays between the rails"),
+    ([1.0, 1.7], [1.0, 2.4], "navolt a_1091_413# does not pass the rail at 1.8 V"),
+    ([1.0, -0.5], [1.0, 2.4], "navolt a_1091_413# does not pass the rail at 1.8 V"),
+    ([1.0, np.nan], [1.0, 2.4], "not a number"),
+    ([], [1.0, 2.4], "empty"),
+])
+def test_a_peak_that_cannot_be_compared_fails(navolt_values, spice_values, match):
+    with pytest.raises(bench.measure.MeasureError, match=match):
+        bench.peak_of(peak_case(), np.array(navolt_values), np.array(spice_values), 1.8)
+
+
+def test_a_peak_that_misses_fails_its_arc_by_name():
+    outcome = outcome_of("a", "A->Y", [figure(100.0, 100.0)])
+    outcome.peak = bench.Peak("a", "a_1091_413#", 2.45, 2.39, 1.8)
+    lines = []
+    failing = bench.report(bench.summarise([outcome]), log=lines.append)
+    assert len(failing) == 1 and "peak a a_1091_413#" in failing[0] and "MISS" in failing[0]
+
+
+@pytest.mark.parametrize("peak, match", [("Y", "not an inner node"), ("nowhere", "not an inner node"),
+                                         (3, "not an inner node")])
+def test_a_peak_on_a_port_or_an_unknown_node_is_refused(tmp_path, peak, match):
+    text = GOOD_CASE + (f'peak    = "{peak}"\n' if isinstance(peak, str) else f"peak    = {peak}\n")
+    path, netlists = write_cases(tmp_path, text)
+    with pytest.raises(CaseError, match=match):
+        bench.read_cases(path, 1.8, netlists)
+
+
 def test_a_case_that_could_not_run_fails_its_arc():
     outcomes = [outcome_of("a", "A->Y", [], failure="ngspice: no raw file")]
     failing = bench.report(bench.summarise(outcomes), log=lambda line: None)

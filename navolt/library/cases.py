@@ -33,6 +33,16 @@ REVIEW_CASES = (
     ("sky130_fd_sc_hd__nor3_4", "A", "rise", 100e-12, 1e-15),
 )
 
+# Floating stack nodes that coupling pushes past a rail, whose peak is compared as well:
+# (cell, pin, input edge, held inputs, slew, load on every output, node). Only the node's
+# junction to the well clamps it, so these set the margin of the device tables.
+PEAK_CASES = (
+    ("sky130_fd_sc_hd__fa_1", "B", "rise", {"A": 1, "CIN": 1}, 5e-12, 0.5e-15, "a_1091_413#"),
+    ("sky130_fd_sc_hd__fa_1", "B", "fall", {"A": 0, "CIN": 0}, 5e-12, 0.5e-15, "a_1091_47#"),
+    ("sky130_fd_sc_hd__fa_1", "B", "rise", {"A": 1, "CIN": 1}, 20e-12, 0.5e-15, "a_1091_413#"),
+    ("sky130_fd_sc_hd__fa_1", "B", "fall", {"A": 0, "CIN": 0}, 20e-12, 0.5e-15, "a_1091_47#"),
+)
+
 
 # ==============================================================================
 # Draws
@@ -106,14 +116,17 @@ def load_entry(pin, total, resistance=None, near_share=None, segments=1):
     return {"pin": pin, "near": near, "ladder": [part] * segments}
 
 
-def case_entry(name, arc, kind, edge, times, values, loads, vdd):
+def case_entry(name, arc, kind, edge, times, values, loads, vdd, peak=None):
     outputs = {output: (edge_of or "hold") for output, edge_of in arc.edges(edge).items()}
-    return {
+    entry = {
         "name": name, "arc": arc.label, "kind": kind, "pin": arc.pin, "edge": edge,
         "times": times, "volts": values,
         "hold": {pin: float(value) * vdd for pin, value in arc.side_values.items()},
         "outputs": outputs, "loads": loads,
     }
+    if peak:
+        entry["peak"] = peak
+    return entry
 
 
 def cell_cases(full, arcs, grid, header, rng):
@@ -122,11 +135,11 @@ def cell_cases(full, arcs, grid, header, rng):
     short = kit.short_name(full)
     entries = []
 
-    def add(arc, kind, edge, slew, loads, lead=0.0):
+    def add(arc, kind, edge, slew, loads, lead=0.0, peak=None):
         ramp = header.ramp_time(slew, edge)
         times, shares = shape(kind if kind in SHAPES else "ramp", ramp, rng, lead)
         entries.append(case_entry(f"{short}-{len(entries) + 1:03d}", arc, kind, edge, times,
-                                  volts(shares, edge, vdd), loads, vdd))
+                                  volts(shares, edge, vdd), loads, vdd, peak))
 
     # between grid points, each arc and edge, until the cell has enough
     rounds = 0
@@ -163,6 +176,16 @@ def cell_cases(full, arcs, grid, header, rng):
         add(first, "ladder", edge, between(rng, grid.slews),
             [load_entry(first.output, between(rng, grid.loads), log_uniform(rng, *RESISTANCES),
                         rng.uniform(*NEAR_SHARE), LADDER_SEGMENTS)])
+
+    # floating nodes past the rails
+    for cell, pin, edge, side, slew, load, node in PEAK_CASES:
+        if cell != full:
+            continue
+        arc = next((arc for arc in arcs if arc.pin == pin and arc.side_values == side), None)
+        if arc is None:
+            raise CaseError(f"{short}: no arc of {pin} with {side} for the peak of {node}")
+        outputs = [arc.output] + [output for output, _, _ in arc.others]
+        add(arc, "peak", edge, slew, [load_entry(output, load) for output in outputs], peak=node)
     return entries
 
 
@@ -184,6 +207,8 @@ def entry_text(entry):
     lines.append(f"hold    = {{{hold}}}" if hold else "hold    = {}")
     outputs = ", ".join(f'{pin} = "{edge}"' for pin, edge in entry["outputs"].items())
     lines.append(f"outputs = {{{outputs}}}")
+    if "peak" in entry:
+        lines.append(f'peak    = "{entry["peak"]}"')
 
     def field_text(key, value):
         if key == "pin":

@@ -70,6 +70,7 @@ class Case:
     hold: dict
     outputs: dict
     loads: list = field(default_factory=list)
+    peak: str = ""
 
     def drives(self):
         drives = {self.pin: (self.times, self.volts)}
@@ -78,7 +79,7 @@ class Case:
         return drives
 
 
-CASE_KEYS = {"name", "arc", "kind", "pin", "edge", "times", "volts", "hold", "outputs", "loads"}
+CASE_KEYS = {"name", "arc", "kind", "pin", "edge", "times", "volts", "hold", "outputs", "loads", "peak"}
 LOAD_KEYS = {"pin", "near", "resistance", "far", "ladder"}
 
 
@@ -121,7 +122,7 @@ def read_load(load, edges, where):
 def read_case(entry, cell, vdd, where):
     if not isinstance(entry, dict):
         raise CaseError(f"{where}: a case must be a table")
-    missing = CASE_KEYS - {"loads"} - set(entry)
+    missing = CASE_KEYS - {"loads", "peak"} - set(entry)
     unknown = set(entry) - CASE_KEYS
     if missing or unknown:
         raise CaseError(f"{where}: missing keys {sorted(missing)}, unknown keys {sorted(unknown)}")
@@ -185,11 +186,15 @@ def read_case(entry, cell, vdd, where):
         raise CaseError(f"{where}: arc {entry['arc']} does not name the switching pin, a switching "
                         f"output and the held inputs of the case")
 
+    peak = entry.get("peak", "")
+    if "peak" in entry and (not isinstance(peak, str) or peak not in cell.nodes or peak in cell.ports):
+        raise CaseError(f"{where}: peak {peak!r} is not an inner node of {cell.name}")
+
     level = 0.5 * vdd
     if len(measure.crossings(times, volts, level)) != 1:
         raise CaseError(f"{where}: the input crosses {level:g} V more than once")
     return Case(entry["name"], cell.name, entry["arc"], entry["kind"], entry["pin"],
-                entry["edge"], times, volts, {p: float(v) for p, v in hold.items()}, edges, loads)
+                entry["edge"], times, volts, {p: float(v) for p, v in hold.items()}, edges, loads, peak)
 
 
 def read_cases(path, vdd, netlists):
@@ -250,15 +255,66 @@ class Figure:
 
 
 @dataclass
+class Peak:
+    """The voltage farthest past a rail of one inner node, navolt against ngspice. The bound
+    is 5 % of ngspice's excursion past that rail."""
+    case: str
+    node: str
+    navolt: float
+    ngspice: float
+    rail: float
+
+    @property
+    def error(self):
+        return self.navolt - self.ngspice
+
+    @property
+    def bound(self):
+        return BOUND_PCT / 100.0 * abs(self.ngspice - self.rail)
+
+    @property
+    def share(self):
+        return self.error / self.bound
+
+    @property
+    def passed(self):
+        return abs(self.share) <= 1.0
+
+
+def extreme(values, vdd):
+    """Voltage farthest past a rail and that rail; None where the node stays between them."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a peak wave is empty or not a number")
+    above, below = float(values.max()) - vdd, -float(values.min())
+    if max(above, below) <= 0.0:
+        return None
+    return (float(values.max()), vdd) if above >= below else (float(values.min()), 0.0)
+
+
+def peak_of(case, navolt_values, spice_values, vdd):
+    """Both sides' peaks of the case's inner node; they must pass the same rail."""
+    theirs = extreme(spice_values, vdd)
+    if theirs is None:
+        raise measure.MeasureError(f"ngspice {case.peak} stays between the rails")
+    ours = extreme(navolt_values, vdd)
+    if ours is None or ours[1] != theirs[1]:
+        raise measure.MeasureError(f"navolt {case.peak} does not pass the rail at {theirs[1]:g} V")
+    return Peak(case.name, case.peak, ours[0], theirs[0], theirs[1])
+
+
+@dataclass
 class Outcome:
     case: Case
     figures: list = field(default_factory=list)
     failure: str = ""
     static_peaks: dict = field(default_factory=dict)
+    peak: Peak = None
 
     @property
     def passed(self):
-        return not self.failure and all(figure.passed for figure in self.figures)
+        return (not self.failure and all(figure.passed for figure in self.figures)
+                and (self.peak is None or self.peak.passed))
 
 
 def input_reference(case, header, vdd):
@@ -350,6 +406,8 @@ def navolt_case(case):
     times = result.member_times(0)
     solved.stop = max(STOP_SHARE * times[-1], times[-1] + STOP_MARGIN)
     solved.waves = {output: result.wave(output, 0) for output in case.outputs}
+    if case.peak:
+        solved.waves[case.peak] = result.wave(case.peak, 0)
     solved.static_peaks = {pin: float(peak[0]) for pin, peak in result.static_peaks.items()}
     return solved
 
@@ -364,10 +422,11 @@ def spice_set(job):
     cases, stops, folder = job
     cell, netlist = WORKER["cells"][cases[0].cell]
     outputs = list(dict.fromkeys(pin for case in cases for pin in case.outputs))
+    inner = list(dict.fromkeys(f"xdut.{case.peak}" for case in cases if case.peak))
     members = [member_of(case, stop) for case, stop in zip(cases, stops)]
     started = time.perf_counter()
     try:
-        waves = run_set(cell, netlist, WORKER["header"], members, outputs, folder)
+        waves = run_set(cell, netlist, WORKER["header"], members, outputs + inner, folder)
     except SpiceError as error:
         return f"ngspice: {error}", 0.0
     return waves, time.perf_counter() - started
@@ -400,6 +459,8 @@ def compare_case(case, solved, spice, header):
                 single_edge(*waves[output], header, edge, vdd, f"{side} {output}")
         reference = input_reference(case, header, vdd)
         outcome.figures = figures_of(case, reference, solved.waves, spice_waves, header, vdd)
+        if case.peak:
+            outcome.peak = peak_of(case, solved.waves[case.peak][1], spice[f"xdut.{case.peak}"], vdd)
     except measure.MeasureError as error:
         outcome.failure = f"crossing: {error}"
     return outcome
@@ -486,6 +547,13 @@ def figure_text(figure):
             f"{figure.error * 1e12:+.2f} ps ({percent:+.2f} %), {figure.share:+.2f} of the bound")
 
 
+def peak_text(peak):
+    verdict = "" if peak.passed else ", MISS"
+    return (f"peak {peak.case} {peak.node}: navolt {peak.navolt:.4f} V, ngspice {peak.ngspice:.4f} V, "
+            f"{peak.error * 1e3:+.1f} mV, {peak.share:+.2f} of {BOUND_PCT:g} % of its "
+            f"{abs(peak.ngspice - peak.rail) * 1e3:.0f} mV past the rail{verdict}")
+
+
 @dataclass
 class ArcSummary:
     cell: str
@@ -495,6 +563,7 @@ class ArcSummary:
     figures: list
     listed: bool
     peak: float = 0.0
+    inner: list = field(default_factory=list)
 
     @property
     def worst(self):
@@ -502,7 +571,8 @@ class ArcSummary:
 
     @property
     def passed(self):
-        return not self.failures and all(figure.passed for figure in self.figures)
+        return (not self.failures and all(figure.passed for figure in self.figures)
+                and all(item.passed for item in self.inner))
 
 
 def summarise(outcomes, listed=frozenset()):
@@ -515,6 +585,8 @@ def summarise(outcomes, listed=frozenset()):
         summary.cases += 1
         summary.figures += outcome.figures
         summary.peak = max([summary.peak, *outcome.static_peaks.values()])
+        if outcome.peak is not None:
+            summary.inner.append(outcome.peak)
         if outcome.failure:
             summary.failures.append(f"{outcome.case.name} ({outcome.case.kind}): {outcome.failure}")
     return list(arcs.values())
@@ -534,11 +606,15 @@ def report(summaries, log=print):
             for line in histogram_lines([figure.share for figure in summary.figures]):
                 log(line)
             log(f"  worst {figure_text(summary.worst)}")
+        for item in summary.inner:
+            log(f"  {peak_text(item)}")
         for failure in summary.failures:
             log(f"  failed {failure}")
         if summary.listed and summary.passed:
             failing.append(f"{summary.cell} {summary.arc} passes but stands in signoff/pending (stale row)")
         elif not summary.listed and not summary.passed:
-            reason = summary.failures[0] if summary.failures else figure_text(summary.worst)
+            missed = [peak_text(item) for item in summary.inner if not item.passed]
+            reason = (summary.failures[0] if summary.failures else missed[0] if missed
+                      else figure_text(summary.worst))
             failing.append(f"{summary.cell} {summary.arc}: {reason}")
     return failing
