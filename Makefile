@@ -82,7 +82,7 @@ build/navolt_tt.lib: $(FULL)
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: lib unit check-devices check-grid check-energy stage-bench signoff
+test: lib unit check-devices check-grid check-energy stage-bench signoff map
 
 unit: $(VENV)/done $(NETLISTS) $(TABLES)
 	$(call timed,$(VENV)/bin/python -m pytest -q tests,unit tests)
@@ -104,6 +104,11 @@ signoff: lib
 
 bench: $(TABLES)
 	$(NAVOLT) bench
+
+# the adder of tests/cases/map mapped onto the library by Yosys and proven equal
+.PHONY: map
+map: build/navolt_tt.lib
+	$(call timed,$(NAVOLT) map,map)
 
 clean:
 	rm -rf build

@@ -286,6 +286,16 @@ def command_solve(arguments):
     return 0
 
 
+def command_map(arguments):
+    from .library.mapping import MappingError, map_design
+    try:
+        map_design(Path(arguments.source), arguments.top, Path(arguments.library), Path(arguments.folder))
+    except MappingError as error:
+        print(f"navolt map: FAIL, {error}")
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="navolt", description="transistor-level delay calculator")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -342,6 +352,12 @@ def main(argv=None):
                      help="capacitance (Y=10f) or pi load (Y=pi:2f,500,8f)")
     sub.add_argument("--csv", metavar="FILE", help="waveform file, - for standard output")
 
+    sub = commands.add_parser("map", help="a design mapped onto the library by Yosys, proven equal")
+    sub.add_argument("--library", default=str(ROOT / "build" / "navolt_tt.lib"))
+    sub.add_argument("--source", default=str(ROOT / "tests" / "cases" / "map" / "adder4.v"))
+    sub.add_argument("--top", default="adder4")
+    sub.add_argument("--folder", default=str(ROOT / "build" / "map"), help="netlist, scripts and logs")
+
     arguments = parser.parse_args(argv)
     handlers = {
         "tabulate": command_tabulate,
@@ -357,6 +373,7 @@ def main(argv=None):
         "solve": command_solve,
         "stage-cases": command_stage_cases,
         "stage-bench": command_stage_bench,
+        "map": command_map,
     }
     from .bench import BenchError
     from .library.characterise import CharacteriseError
