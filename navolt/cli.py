@@ -128,8 +128,10 @@ def command_merge(arguments):
 
 
 def command_refine_grid(arguments):
-    from .library.refine import refine
+    from .library.refine import refine, start_grid
     header = kit.read_header()
+    if arguments.start:
+        return start_grid(arguments.cell, header, load_device_models(header))
     return refine(arguments.cell, arguments.rounds, header, load_device_models(header))
 
 
@@ -305,6 +307,7 @@ def main(argv=None):
     sub = commands.add_parser("refine-grid", help="add table points where interpolation misses")
     sub.add_argument("cell")
     sub.add_argument("--rounds", type=int, default=3)
+    sub.add_argument("--start", action="store_true", help="write the starting grid instead, not refined")
 
     sub = commands.add_parser("check-grid", help="top loads of written libraries against 1.5 ns")
     sub.add_argument("libraries", nargs="+")

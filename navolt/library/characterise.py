@@ -69,7 +69,18 @@ def read_grid(cell, path=None):
     return Grid(slews, loads)
 
 
-def write_grid(cell, grid, note, path=None):
+def stored_values(values, scale):
+    """Index values in ns or pF, as many digits as the grid file holds."""
+    return [float(f"{value * scale:.6g}") for value in values]
+
+
+def stored_grid(grid):
+    """The grid as read_grid gives it back once written."""
+    return Grid(np.array(stored_values(grid.slews, 1e9)) * 1e-9,
+                np.array(stored_values(grid.loads, 1e12)) * 1e-12)
+
+
+def write_grid(cell, grid, note, path=None, command="navolt refine-grid"):
     path = Path(path) if path else grid_path(cell)
     path.parent.mkdir(parents=True, exist_ok=True)
     slews = ", ".join(f"{value * 1e9:.6g}" for value in grid.slews)
@@ -77,7 +88,7 @@ def write_grid(cell, grid, note, path=None):
     rule = "# " + "-" * 78
     path.write_text(
         f"{rule}\n# {path.name:<18} table indices of {kit.short_name(cell)}\n{rule}\n"
-        f"# Written by navolt refine-grid. {note}\n\n"
+        f"# Written by {command}. {note}\n\n"
         f"[index]\n"
         f"input_net_transition         = [{slews}]    # ns\n"
         f"total_output_net_capacitance = [{loads}]    # pF\n"
