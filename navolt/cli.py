@@ -153,7 +153,7 @@ def command_check_energy(arguments):
     from .library.energy import BOUND_PCT, EnergyError, check_energy
     header = kit.read_header()
     try:
-        failures = check_energy([Path(p) for p in arguments.libraries], header)
+        failures = check_energy([Path(p) for p in arguments.libraries], header, workers=arguments.jobs)
     except EnergyError as error:
         print(f"check-energy: FAIL, {error}")
         return 1
@@ -311,6 +311,7 @@ def main(argv=None):
 
     sub = commands.add_parser("check-energy", help="internal energy of written libraries against ngspice")
     sub.add_argument("libraries", nargs="+")
+    sub.add_argument("--jobs", type=int, default=None, help="ngspice sessions at a time (default: every core)")
 
     sub = commands.add_parser("compare-libraries", help="two builds of the libraries, entry by entry")
     sub.add_argument("before", help="a library, or a folder of them")

@@ -2,6 +2,8 @@
 # test_energy.py    internal energy of a batch and its ngspice check
 # ------------------------------------------------------------------------------
 
+import os
+
 import numpy as np
 import pytest
 
@@ -12,6 +14,7 @@ from navolt.library.characterise import Grid
 from navolt.library.energy import EnergyError, Point, Row
 from navolt.spice import SpiceError
 from navolt.stage import reference
+from navolt.stage.network import GROUND, Element
 from navolt.stage.solver import Options
 
 INVERTER = "sky130_fd_sc_hd__inv_1"
@@ -177,6 +180,8 @@ def test_point_off_the_table_fails(tmp_path):
 def test_missing_library_fails_on_the_command_line(tmp_path, capsys):
     assert main(["check-energy", str(tmp_path / "absent.lib")]) == 1
     assert "check-energy: FAIL, missing library" in capsys.readouterr().out
+    assert main(["check-energy", "--jobs", "0", str(tmp_path / "absent.lib")]) == 1
+    assert "check-energy: FAIL, 0 workers" in capsys.readouterr().out
 
 
 # ==============================================================================
@@ -189,51 +194,212 @@ def arc_points(edge_energy=1e-15):
     return rise, fall
 
 
-def test_ngspice_failure_fails_by_name(header, tmp_path, monkeypatch):
+@pytest.fixture(scope="module")
+def inverter_cell():
+    return read_cell(characterise.netlist_path(INVERTER), INVERTER)
+
+
+def arc_cases(header):
+    return [energy.case_of(item, header) for item in arc_points()]
+
+
+def fake_vectors(samples=50, stop=1e-9):
+    return {"time": np.linspace(0.0, stop, samples), "v(y)": np.zeros(samples),
+            "i(vvpwr)": np.zeros(samples), "i(vvpb)": np.zeros(samples)}
+
+
+def fake_session(monkeypatch, vectors, written=None):
+    """An ngspice that leaves empty raw files for the written members, read back as vectors."""
+    def run_deck(text, folder, name="run"):
+        folder.mkdir(parents=True, exist_ok=True)
+        for number in range(text.count("\ntran ")) if written is None else written:
+            (folder / f"member_{number:03d}.raw").touch()
+
+    monkeypatch.setattr(reference, "run_deck", run_deck)
+    monkeypatch.setattr(reference, "read_raw", lambda path: [{"vectors": vectors}])
+
+
+def test_ngspice_failure_fails_by_name(header, inverter_cell, tmp_path, monkeypatch):
     def failing(text, folder, name="run"):
         raise SpiceError("ngspice failed on stage.sp (exit 1)")
 
     monkeypatch.setattr(reference, "run_deck", failing)
-    cell = read_cell(characterise.netlist_path(INVERTER), INVERTER)
-    with pytest.raises(EnergyError, match=r"inv_1 A->Y rise: ngspice failed"):
-        energy.reference_pair(cell, header, *arc_points(), tmp_path)
+    with pytest.raises(EnergyError, match=r"inv_1 A->Y rise, A->Y fall: ngspice failed"):
+        energy.reference_runs(arc_cases(header), {INVERTER: inverter_cell}, header, tmp_path, workers=1)
 
 
-def test_unsettled_run_fails_by_name(header, tmp_path):
-    runs = []
-
-    def unsettled(cell, header, point, stop, folder):
-        runs.append(stop)
-        times = np.linspace(0.0, stop, 50)
-        output = np.full(50, 0.99 * header.vdd)
-        return {"time": times, "output": output, "current": np.zeros(50), "nodes": output[:, None]}
-
-    cell = read_cell(characterise.netlist_path(INVERTER), INVERTER)
-    with pytest.raises(EnergyError, match=r"inv_1 A->Y rise: output is 1.782000 V .* not settled"):
-        energy.reference_pair(cell, header, *arc_points(), tmp_path, run=unsettled)
-    assert len(runs) == energy.STOP_ROUNDS
-    assert runs[1] == pytest.approx(energy.STOP_GROWTH * runs[0])
+def test_a_set_member_without_its_transient_fails_by_name(header, inverter_cell, tmp_path, monkeypatch):
+    fake_session(monkeypatch, fake_vectors(), written=[0])
+    with pytest.raises(EnergyError, match=r"inv_1 A->Y fall: ngspice failed, .*member 1 wrote no transient"):
+        energy.reference_runs(arc_cases(header), {INVERTER: inverter_cell}, header, tmp_path, workers=1)
 
 
-def test_reference_energy_by_hand(header, tmp_path):
+@pytest.mark.parametrize("change, message", [
+    (lambda vectors: vectors.pop("i(vvpb)"), r"lacks i\(vvpb\)"),
+    (lambda vectors: vectors.update({"i(vvpwr)": np.zeros(49)}), r"i\(vvpwr\) is garbled, 49 samples"),
+    (lambda vectors: vectors["i(vvpb)"].__setitem__(7, np.nan), r"i\(vvpb\) is garbled"),
+])
+def test_a_missing_or_garbled_supply_current_fails(header, inverter_cell, tmp_path, monkeypatch, change, message):
+    vectors = fake_vectors()
+    change(vectors)
+    fake_session(monkeypatch, vectors)
+    members = [energy.member_of(inverter_cell, header, case) for case in arc_cases(header)]
+    netlist = characterise.netlist_path(INVERTER)
+    with pytest.raises(SpiceError, match=message):
+        reference.run_set(inverter_cell, netlist, header, members, ["Y"], tmp_path, supply=True)
+    with pytest.raises(EnergyError, match=r"inv_1 A->Y rise, A->Y fall: ngspice failed, .*" + message):
+        energy.reference_runs(arc_cases(header), {INVERTER: inverter_cell}, header, tmp_path, workers=1)
+
+
+def test_a_set_returns_supply_current_and_saved_nodes(header, inverter_cell, tmp_path, monkeypatch):
+    vectors = fake_vectors(samples=2)
+    vectors.update({"i(vvpwr)": np.array([-1e-6, -2e-6]), "i(vvpb)": np.array([-1e-9, 0.0]),
+                    "v(xdut.inner_1)": np.array([0.3, 0.4])})
+    fake_session(monkeypatch, vectors)
+    members = [energy.member_of(inverter_cell, header, case) for case in arc_cases(header)]
+    netlist = characterise.netlist_path(INVERTER)
+    waves = reference.run_set(inverter_cell, netlist, header, members, ["Y"], tmp_path,
+                              nodes=["xdut.inner:1"], supply=True)
+    assert waves[1]["supply_current"] == pytest.approx([1.001e-6, 2e-6])
+    assert waves[1]["xdut.inner:1"] == pytest.approx([0.3, 0.4])
+    text = reference.set_deck_text(inverter_cell, netlist, header, members, ["Y"], nodes=["xdut.inner:1"],
+                                   supply=True)
+    assert "save v(Y) v(xdut.inner_1) i(vvpb) i(vvpwr)" in text
+    assert "cnear_xdut" not in text
+
+
+def stuck_sets(header, stuck_rounds, calls):
+    """Sets whose output rise stays 1 % short of vdd for stuck_rounds rounds, with the fall at rest."""
+    def run_set(cell, netlist, header, members, probes, folder, nodes=(), supply=False, name=""):
+        calls.append([member.stop for member in members])
+        waves = []
+        for member in members:
+            level = 0.0
+            if member.drives["A"][1][0] > member.drives["A"][1][-1]:
+                level = 0.99 * header.vdd if len(calls) <= stuck_rounds else header.vdd
+            times = np.linspace(0.0, member.stop, 50)
+            waves.append({"time": times, "Y": np.full(50, level), "supply_current": np.zeros(50)})
+        return waves
+    return run_set
+
+
+def test_an_unsettled_case_runs_again_alone_and_fails_by_name_after_the_last_round(
+        header, inverter_cell, tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(energy, "run_set", stuck_sets(header, energy.STOP_ROUNDS, calls))
+    with pytest.raises(EnergyError, match=r"inv_1 A->Y rise: output is 1.782000 V .* not settled") as caught:
+        energy.reference_runs(arc_cases(header), {INVERTER: inverter_cell}, header, tmp_path, workers=1)
+    assert "A->Y fall" not in str(caught.value)
+    assert len(calls) == energy.STOP_ROUNDS
+    assert [len(stops) for stops in calls] == [2] + [1] * (energy.STOP_ROUNDS - 1)
+    assert calls[1][0] == pytest.approx(energy.STOP_GROWTH * calls[0][0])
+    assert calls[-1][0] == pytest.approx(energy.STOP_GROWTH ** (energy.STOP_ROUNDS - 1) * calls[0][0])
+
+
+def test_a_case_that_settles_on_its_rerun_passes(header, inverter_cell, tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(energy, "run_set", stuck_sets(header, 1, calls))
+    cases = arc_cases(header)
+    lines = []
+    assert energy.reference_runs(cases, {INVERTER: inverter_cell}, header, tmp_path, workers=1,
+                                 log=lines.append) == 2
+    assert [len(stops) for stops in calls] == [2, 1]
+    assert all(case.index is not None for case in cases)
+    assert "in 2 sessions" in lines[-1]
+
+
+def test_sets_hold_one_cell_and_at_most_sixteen_cases(header, inverter_cell):
+    other = "sky130_fd_sc_hd__other_1"
+    cases = [energy.case_of(point(1.0), header) for _ in range(34)]
+    cases += [energy.case_of(Point(**{**point(1.0).__dict__, "cell": other}), header) for _ in range(3)]
+    jobs = energy.set_jobs(cases, {INVERTER: inverter_cell, other: inverter_cell}, header, 0)
+    assert sorted(len(chunk) for chunk, _ in jobs) == [3, 11, 11, 12]
+    for chunk, (name, members, label) in jobs:
+        assert {case.point.cell for case in chunk} == {name} and len(members) == len(chunk)
+        assert label.startswith("other_1_round1_set" if name == other else "inv_1_round1_set")
+    assert sum(len(chunk) for chunk, _ in jobs) == len(cases)
+
+
+def test_every_worker_keeps_its_own_folder(header, inverter_cell, tmp_path, monkeypatch):
+    def run_set(cell, netlist, header, members, probes, folder, nodes=(), supply=False, name=""):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.pid").write_text(str(os.getpid()))
+        times = np.linspace(0.0, 1e-9, 50)
+        levels = [header.vdd * (member.drives["A"][1][0] > member.drives["A"][1][-1]) for member in members]
+        return [{"time": times, "Y": np.full(50, level), "supply_current": np.zeros(50)} for level in levels]
+
+    monkeypatch.setattr(energy, "run_set", run_set)
+    cells = {f"{INVERTER}{number}": inverter_cell for number in range(4)}
+    cases = [energy.case_of(Point(**{**item.__dict__, "cell": name}), header)
+             for name in cells for item in arc_points()]
+    assert energy.reference_runs(cases, cells, header, tmp_path, workers=2, log=lambda line: None) == 4
+    folders = sorted(tmp_path.glob("worker_*"))
+    assert 1 <= len(folders) <= 2
+    for folder in folders:
+        assert len({path.read_text() for path in folder.glob("*.pid")}) == 1
+    assert len(list(tmp_path.glob("worker_*/*.pid"))) == 4
+
+
+def test_a_worker_that_dies_fails(header, inverter_cell, tmp_path, monkeypatch):
+    def dying(cell, netlist, header, members, probes, folder, nodes=(), supply=False, name=""):
+        os._exit(3)
+
+    monkeypatch.setattr(energy, "run_set", dying)
+    cells = {f"{INVERTER}{number}": inverter_cell for number in range(2)}
+    cases = [energy.case_of(Point(**{**item.__dict__, "cell": name}), header)
+             for name in cells for item in arc_points()]
+    with pytest.raises(EnergyError, match="an ngspice worker died"):
+        energy.reference_runs(cases, cells, header, tmp_path, workers=2)
+
+
+def test_zero_workers_fail(header, tmp_path):
+    with pytest.raises(EnergyError, match="0 workers"):
+        energy.check_energy([tmp_path / "absent.lib"], header, runs=tmp_path, workers=0)
+
+
+def test_reference_energy_by_hand(header):
     # a pulse of supply current on top of leakage, ending as the output settles
     vdd = header.vdd
     leak = {"rise": 2e-12, "fall": 5e-12}
-
-    def square(cell, header, point, stop, folder):
+    rise, fall = arc_cases(header)
+    for case in (rise, fall):
+        edge = case.point.edge
         times = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
         pulse = np.array([0.0, 100e-6, 100e-6, 0.0, 0.0])
-        current = pulse + np.where(times < 0.1e-9, leak[point.edge], leak["fall" if point.edge == "rise" else "rise"])
+        current = pulse + np.where(times < 0.1e-9, leak[edge], leak["fall" if edge == "rise" else "rise"])
         swing = np.array([0.0, 0.5, 0.9, 1.0, 1.0]) * vdd
-        output = swing if point.edge == "rise" else vdd - swing
-        return {"time": times, "output": output, "current": current, "nodes": output[:, None]}
-
-    cell = read_cell(characterise.netlist_path(INVERTER), INVERTER)
-    rise, fall = arc_points()
-    found = energy.reference_pair(cell, header, rise, fall, tmp_path, run=square)
+        output = swing if edge == "rise" else vdd - swing
+        case.wave = {"time": times, "output": output, "current": current, "nodes": output[:, None]}
+        case.index = 4
+    found = energy.pair_energies(header, rise, fall)
     charge = 200e-6 * 1e-9
-    assert found[0] == pytest.approx(vdd * charge - rise.load * vdd ** 2, rel=1e-3)
+    assert found[0] == pytest.approx(vdd * charge - rise.point.load * vdd ** 2, rel=1e-3)
     assert found[1] == pytest.approx(vdd * charge, rel=1e-3)
+
+
+def test_a_set_member_draws_the_charge_of_the_same_case_run_alone(header, inverter_cell, tmp_path):
+    grid = characterise.read_grid(INVERTER)
+    middle = dict(slew=float(grid.slews[len(grid.slews) // 2]), load=float(grid.loads[-1]))
+    cases = [energy.case_of(Point(**{**item.__dict__, **middle}), header) for item in arc_points()]
+    members = [energy.member_of(inverter_cell, header, case) for case in cases]
+    netlist = characterise.netlist_path(INVERTER)
+    _, outputs, inner = energy.probe_lists(inverter_cell)
+    waves = reference.run_set(inverter_cell, netlist, header, members, outputs, tmp_path / "set",
+                              nodes=inner, supply=True)
+    load = [Element("c", "Y", GROUND, middle["load"])]
+    alone = reference.run_stage(inverter_cell, netlist, header, members[0].drives, load, members[0].stop,
+                                outputs + inner, tmp_path / "alone")
+
+    def charge(wave):
+        current = wave["supply_current"]
+        return float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(wave["time"])))
+
+    assert cases[0].point.edge == "rise"
+    assert charge(alone) > 0.9 * middle["load"] * header.vdd
+
+    # the deck's reltol is the tolerance, the ladder that a set adds to Y carries no current
+    assert charge(waves[0]) == pytest.approx(charge(alone), rel=1e-4)
+    assert waves[0]["Y"][-1] == pytest.approx(alone["Y"][-1], abs=1e-4)
 
 
 def test_an_inner_node_still_moving_holds_the_settled_point(header):

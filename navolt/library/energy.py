@@ -2,7 +2,12 @@
 # energy.py    internal energy of written libraries against ngspice
 # ------------------------------------------------------------------------------
 
-import re
+import multiprocessing
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,8 +16,7 @@ import numpy as np
 from .. import kit
 from ..devices.netlist import NetlistError, pin_directions, read_cell
 from ..spice import SpiceError
-from ..stage.network import GROUND, Element
-from ..stage.reference import run_stage
+from ..stage.reference import Member, MemberError, run_set
 from ..stage.solver import Options, rest_index
 from .characterise import CharacteriseError, netlist_path, read_grid
 
@@ -25,6 +29,7 @@ QUIET  = Options().quiet_time
 STOP_TRANSITIONS = 12
 STOP_ROUNDS = 3
 STOP_GROWTH = 4.0
+SET_SIZE = 16
 
 POWER_EDGES = (("rise_power", "rise", "cell_rise", "rise_transition"),
                ("fall_power", "fall", "cell_fall", "fall_transition"))
@@ -170,6 +175,26 @@ def read_points(path, grids=read_grid):
 # ngspice
 # ==============================================================================
 
+@dataclass
+class Case:
+    """One output edge of a timing group as an ngspice member, with its settled wave."""
+    point: Point
+    ramp: float
+    stop: float
+    wave: dict = None
+    index: int = None
+
+    @property
+    def name(self):
+        return f"{self.point.arc} {self.point.edge}"
+
+
+def case_of(point, header):
+    ramp = header.ramp_time(point.slew, point.input_edge)
+    stop = ramp + max(point.delay, 0.0) + STOP_TRANSITIONS * point.transition
+    return Case(point, ramp, stop)
+
+
 def settled_index(wave, rail, vdd, start):
     """First sample from the input's last corner on from which the output stays within SETTLE of
     its rail and no node moves by more than that over QUIET, or None if the run ends first."""
@@ -178,62 +203,172 @@ def settled_index(wave, rail, vdd, start):
     return rest_index(wave["time"], wave["nodes"], outside, band, QUIET, start)
 
 
-def transient(cell, header, point, stop, folder):
-    """Time, output voltage and total vdd supply current of one ngspice run."""
-    vdd = header.vdd
-    ramp = header.ramp_time(point.slew, point.input_edge)
-    start, end = (0.0, vdd) if point.input_edge == "rise" else (vdd, 0.0)
+def probe_lists(cell):
+    """Outputs, which carry the loads, and the inner nodes of a cell."""
     try:
         inputs, _ = pin_directions(cell)
     except NetlistError as error:
-        raise EnergyError(f"{point.cell}: pins not found ({error})") from error
+        raise EnergyError(f"{cell.name}: pins not found ({error})") from error
+    outputs = [port for port in cell.signal_ports if port not in inputs]
+    inner = [f"xdut.{node}" for node in cell.nodes if node not in cell.ports]
+    return inputs, outputs, inner
+
+
+def member_of(cell, header, case):
+    point = case.point
+    vdd = header.vdd
+    start, end = (0.0, vdd) if point.input_edge == "rise" else (vdd, 0.0)
+    inputs, _, _ = probe_lists(cell)
     drives = {}
     for pin in inputs:
         if pin == point.pin:
-            drives[pin] = (np.array([0.0, ramp]), np.array([start, end]))
+            drives[pin] = (np.array([0.0, case.ramp]), np.array([start, end]))
         elif pin in point.side:
             drives[pin] = (np.array([0.0]), np.array([point.side[pin] * vdd]))
         else:
             raise EnergyError(f"{point.cell} {point.arc}: when leaves input {pin} open")
-    load = [Element("c", point.output, GROUND, point.load)]
-    outputs = [port for port in cell.signal_ports if port not in inputs]
-    inner = [f"xdut.{node}" for node in cell.nodes if node not in cell.ports]
-    run = run_stage(cell, netlist_path(cell.name), header, drives, load, stop, outputs + inner, folder)
-    return {
-        "time": run["time"], "output": run[point.output], "current": run["supply_current"],
-        "nodes": np.stack([run[node] for node in outputs + inner], axis=-1),
-    }
+    return Member(drives, {point.output: (point.load, ())}, case.stop)
 
 
-def reference_pair(cell, header, rise, fall, folder, run=transient):
-    """ngspice energies of the output rise and fall of one arc, in that order."""
-    vdd = header.vdd
-    waves = {}
-    for point in (rise, fall):
-        ramp = header.ramp_time(point.slew, point.input_edge)
-        stop = ramp + max(point.delay, 0.0) + STOP_TRANSITIONS * point.transition
-        rail = vdd if point.edge == "rise" else 0.0
-        for _ in range(STOP_ROUNDS):
-            try:
-                wave = run(cell, header, point, stop, Path(folder) / point.edge)
-            except SpiceError as error:
-                raise EnergyError(f"{point.cell} {point.arc} {point.edge}: ngspice failed, {error}") from error
-            index = settled_index(wave, rail, vdd, int(np.searchsorted(wave["time"], ramp)))
-            if index is not None:
+# ==============================================================================
+# Sessions
+# ==============================================================================
+
+WORKER = {}
+
+
+def start_worker(counter, runs):
+    with counter.get_lock():
+        number = counter.value
+        counter.value += 1
+    WORKER["folder"] = Path(runs) / f"worker_{number:02d}"
+
+
+@contextmanager
+def session_pool(workers, runs):
+    """A map over ngspice sessions, each worker with its own run folder."""
+    context = multiprocessing.get_context("fork")
+    counter = context.Value("i", 0)
+    if workers == 1:
+        start_worker(counter, runs)
+        yield lambda function, jobs: [function(job) for job in jobs]
+        return
+
+    # an executor rather than a Pool, because a Pool waits for ever on a worker that died
+    def session_map(function, jobs):
+        try:
+            return list(pool.map(function, jobs))
+        except BrokenProcessPool as error:
+            raise EnergyError(f"an ngspice worker died ({error})") from error
+
+    with ProcessPoolExecutor(workers, mp_context=context, initializer=start_worker,
+                             initargs=(counter, runs)) as pool:
+        yield session_map
+
+
+def spice_set(job):
+    """Waves of one set of cases of a cell, or why the session gave none.
+
+    A failure comes back as text with the failing member, if there is one, because an
+    exception that holds the member does not survive the pool.
+    """
+    name, members, label = job
+    cell = WORKER["cells"][name]
+    _, outputs, inner = probe_lists(cell)
+    try:
+        runs = run_set(cell, netlist_path(name), WORKER["header"], [member for _, member in members],
+                       outputs, WORKER["folder"], nodes=inner, supply=True, name=label)
+    except MemberError as error:
+        return None, str(error), error.member
+    except SpiceError as error:
+        return None, str(error), None
+    waves = []
+    for (output, _), run in zip(members, runs):
+        waves.append({
+            "time": run["time"], "output": run[output], "current": run["supply_current"],
+            "nodes": np.stack([run[node] for node in outputs + inner], axis=-1),
+        })
+    return waves, "", None
+
+
+def set_jobs(cases, cells, header, round_number):
+    """Sets of at most SET_SIZE cases of one cell, split evenly, largest first."""
+    by_cell = {}
+    for case in cases:
+        by_cell.setdefault(case.point.cell, []).append(case)
+    jobs = []
+    for name, group in by_cell.items():
+        count = -(-len(group) // SET_SIZE)
+        bounds = [len(group) * number // count for number in range(count + 1)]
+        for number in range(count):
+            chunk = group[bounds[number]:bounds[number + 1]]
+            members = [(case.point.output, member_of(cells[name], header, case)) for case in chunk]
+            label = f"{kit.short_name(name)}_round{round_number + 1}_set{number:02d}"
+            jobs.append((chunk, (name, members, label)))
+    return sorted(jobs, key=lambda job: -len(job[0]))
+
+
+def take_waves(chunk, outcome, vdd):
+    waves, failure, member = outcome
+    if failure:
+        failed = chunk if member is None else [chunk[member]]
+        names = ", ".join(case.name for case in failed)
+        raise EnergyError(f"{chunk[0].point.cell} {names}: ngspice failed, {failure}")
+    if len(waves) != len(chunk):
+        raise EnergyError(f"{chunk[0].point.cell}: {len(waves)} waves for a set of {len(chunk)}")
+    for case, wave in zip(chunk, waves):
+        rail = vdd if case.point.edge == "rise" else 0.0
+        case.wave = wave
+        case.index = settled_index(wave, rail, vdd, int(np.searchsorted(wave["time"], case.ramp)))
+
+
+def unsettled_text(case):
+    wave = case.wave
+    return (f"{case.point.cell} {case.name}: output is {wave['output'][-1]:.6f} V at "
+            f"{wave['time'][-1] * 1e9:.3g} ns, not settled within {SETTLE:g} of the rail with every "
+            f"node at rest after {STOP_ROUNDS} runs")
+
+
+def reference_runs(cases, cells, header, runs=RUNS, workers=None, log=print):
+    """Run every case in sets until each has settled; return the number of sessions."""
+    jobs = set_jobs(cases, cells, header, 0)
+    workers = max(1, min(workers or len(os.sched_getaffinity(0)), len(jobs)))
+    WORKER.update(header=header, cells=cells)
+    started = time.perf_counter()
+    sessions = 0
+    pending = list(cases)
+    with session_pool(workers, runs) as session_map:
+        for round_number in range(STOP_ROUNDS):
+            if round_number:
+                jobs = set_jobs(pending, cells, header, round_number)
+            outcomes = session_map(spice_set, [job for _, job in jobs])
+            for (chunk, _), outcome in zip(jobs, outcomes):
+                take_waves(chunk, outcome, header.vdd)
+            sessions += len(jobs)
+
+            # only the unsettled cases run again, as new sets with a longer stop
+            pending = [case for case in pending if case.index is None]
+            if not pending:
                 break
-            stop *= STOP_GROWTH
-        else:
-            raise EnergyError(
-                f"{point.cell} {point.arc} {point.edge}: output is {wave['output'][-1]:.6f} V at "
-                f"{wave['time'][-1] * 1e9:.3g} ns, not settled within {SETTLE:g} of the rail with every "
-                f"node at rest after {STOP_ROUNDS} runs")
-        waves[point.edge] = (wave, index, ramp)
+            for case in pending:
+                case.stop *= STOP_GROWTH
+    if pending:
+        raise EnergyError("\n".join(unsettled_text(case) for case in pending))
+    log(f"check-energy: {len(cases)} cases on {workers} workers, ngspice {time.perf_counter() - started:.0f} s "
+        f"in {sessions} sessions")
+    return sessions
+
+
+def pair_energies(header, rise, fall):
+    """ngspice energies of the output rise and fall of one arc, in that order, from their
+    settled cases."""
+    vdd = header.vdd
 
     # the end state of each edge is the start state of the other
-    leakage = {edge: float(wave["current"][0]) for edge, (wave, _, _) in waves.items()}
+    leakage = {case.point.edge: float(case.wave["current"][0]) for case in (rise, fall)}
     energies = []
-    for point, other in ((rise, "fall"), (fall, "rise")):
-        wave, index, ramp = waves[point.edge]
+    for case, other in ((rise, "fall"), (fall, "rise")):
+        point, wave, index, ramp = case.point, case.wave, case.index, case.ramp
         times = wave["time"][:index + 1]
         current = wave["current"][:index + 1]
         charge = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times)))
@@ -276,21 +411,28 @@ def row_text(row):
             f"{row.error:8.2f}{verdict}")
 
 
-def check_energy(paths, header, runs=RUNS, log=print, grids=read_grid):
+def check_energy(paths, header, runs=RUNS, log=print, grids=read_grid, workers=None):
     if not paths:
         raise EnergyError("no library given")
+    if workers is not None and workers < 1:
+        raise EnergyError(f"{workers} workers, at least one is needed")
+
+    # both edges of every timing group, one pair a library and arc
+    pairs = {}
+    cells = {}
+    for number, path in enumerate(paths):
+        for point in read_points(path, grids):
+            if point.cell not in cells:
+                try:
+                    cells[point.cell] = read_cell(netlist_path(point.cell), point.cell)
+                except (OSError, NetlistError) as error:
+                    raise EnergyError(f"{point.cell}: extracted netlist not readable ({error})") from error
+            pairs.setdefault((number, point.cell, point.arc), {})[point.edge] = case_of(point, header)
+
+    cases = [case for edges in pairs.values() for case in (edges["rise"], edges["fall"])]
+    reference_runs(cases, cells, header, runs, workers, log)
     rows = []
-    for path in paths:
-        points = read_points(path, grids)
-        pairs = {}
-        for point in points:
-            pairs.setdefault((point.cell, point.arc), {})[point.edge] = point
-        for (name, arc), edges in pairs.items():
-            try:
-                cell = read_cell(netlist_path(name), name)
-            except (OSError, NetlistError) as error:
-                raise EnergyError(f"{name}: extracted netlist not readable ({error})") from error
-            folder = Path(runs) / kit.short_name(name) / re.sub(r"[^A-Za-z0-9]+", "_", arc).strip("_")
-            energies = reference_pair(cell, header, edges["rise"], edges["fall"], folder)
-            rows += [Row(edges["rise"], energies[0]), Row(edges["fall"], energies[1])]
+    for edges in pairs.values():
+        energies = pair_energies(header, edges["rise"], edges["fall"])
+        rows += [Row(edges["rise"].point, energies[0]), Row(edges["fall"].point, energies[1])]
     return compare(rows, log)

@@ -65,8 +65,7 @@ def deck_text(cell, netlist, header, drives, load, stop, probes, max_step=MAX_ST
         value = float(np.asarray(element.values).ravel()[0])
         node1, node2 = node_name(element.node1), node_name(element.node2)
         lines.append(f"{element.kind}load{number} {node1} {node2} {value:.6e}")
-    saves = [f"v({node_name(p)})" for p in probes]
-    saves += [f"i(v{port.lower()})" for port in cell.ports if SUPPLY_PORTS.get(port) == "vdd"]
+    saves = [f"v({node_name(p)})" for p in probes] + supply_saves(cell)
     return fill(cell, netlist, header, sources, lines, saves, [tran_line(stop, max_step), "write stage.raw"])
 
 
@@ -91,17 +90,28 @@ def run_stage(cell, netlist, header, drives, load, stop, probes, folder, max_ste
     path = Path(folder) / "stage.raw"
     vectors = read_raw(path)[-1]["vectors"]
     result = probe_waves(vectors, probes, path)
+    result["supply_current"] = supply_current(cell, vectors, result["time"], path)
+    return result
 
-    # ngspice counts current into the + node, so a supply that delivers reads negative
-    result["supply_current"] = np.zeros_like(result["time"])
-    for port in cell.ports:
-        if SUPPLY_PORTS.get(port) != "vdd":
-            continue
-        key = f"i(v{port.lower()})"
+
+def supply_saves(cell):
+    return [f"i(v{port.lower()})" for port in cell.ports if SUPPLY_PORTS.get(port) == "vdd"]
+
+
+def supply_current(cell, vectors, times, path):
+    """Current that the vdd supplies deliver, summed."""
+    total = np.zeros_like(times)
+    for key in supply_saves(cell):
         if key not in vectors:
             raise SpiceError(f"{path}: transient lacks {key}")
-        result["supply_current"] = result["supply_current"] - np.real(vectors[key])
-    return result
+        current = np.real(vectors[key])
+        if current.shape != times.shape or not np.all(np.isfinite(current)):
+            raise SpiceError(f"{path}: {key} is garbled, {current.size} samples against "
+                             f"{times.size} times or not finite")
+
+        # ngspice counts current into the + node, so a supply that delivers reads negative
+        total = total - current
+    return total
 
 
 # ==============================================================================
@@ -117,8 +127,17 @@ class Member:
     stop: float
 
 
-def set_deck_text(cell, netlist, header, members, probes, max_step=MAX_STEP):
+class MemberError(SpiceError):
+    """A member of a set without its transient; member is its place in the set."""
+
+    def __init__(self, message, member):
+        super().__init__(message)
+        self.member = member
+
+
+def set_deck_text(cell, netlist, header, members, probes, max_step=MAX_STEP, nodes=(), supply=False):
     """Every member of one cell in one session, each after alter lines for its sources and loads.
+    Probes are the outputs, which carry the loads, and nodes are only saved.
 
     Every output carries a ladder as deep as the deepest of the set. A member without a load
     on an output gets zero capacitance there, and a shorter ladder is filled out at its far end
@@ -163,19 +182,28 @@ def set_deck_text(cell, netlist, header, members, probes, max_step=MAX_STEP):
                 runs += [f"alter rload_{pin.lower()}_{step} {resistance:.6e}",
                          f"alter cfar_{pin.lower()}_{step} {capacitance:.6e}"]
         runs += [tran_line(member.stop, max_step), f"write member_{number:03d}.raw", "destroy all"]
-    saves = [f"v({node_name(p)})" for p in probes]
+    saves = [f"v({node_name(p)})" for p in list(probes) + list(nodes)]
+    if supply:
+        saves += supply_saves(cell)
     return fill(cell, netlist, header, sources, loads, saves, runs)
 
 
-def run_set(cell, netlist, header, members, probes, folder, max_step=MAX_STEP):
-    """Times and probe voltages of every member, from one ngspice session."""
+def run_set(cell, netlist, header, members, probes, folder, max_step=MAX_STEP, nodes=(), supply=False,
+            name="stage_set"):
+    """Times and probe voltages of every member, from one ngspice session, with the voltages
+    of nodes and, if supply is set, the current that the vdd supplies deliver."""
     if not members:
         raise SpiceError(f"{cell.name}: an empty set of stimuli")
-    run_deck(set_deck_text(cell, netlist, header, members, probes, max_step), folder, name="stage_set")
+    text = set_deck_text(cell, netlist, header, members, probes, max_step, nodes, supply)
+    run_deck(text, folder, name=name)
     waves = []
     for number in range(len(members)):
         path = Path(folder) / f"member_{number:03d}.raw"
         if not path.is_file():
-            raise SpiceError(f"{folder}: member {number} wrote no transient")
-        waves.append(probe_waves(read_raw(path)[-1]["vectors"], probes, path))
+            raise MemberError(f"{folder}: member {number} wrote no transient", number)
+        vectors = read_raw(path)[-1]["vectors"]
+        wave = probe_waves(vectors, list(probes) + list(nodes), path)
+        if supply:
+            wave["supply_current"] = supply_current(cell, vectors, wave["time"], path)
+        waves.append(wave)
     return waves
