@@ -19,6 +19,7 @@ $(if $(EXTRACTED),,$(error cells/cells.toml gave no extracted cell, with $(PYTHO
 $(if $(CELLS),,$(error cells/cells.toml gave no characterised cell, with $(PYTHON)))
 
 NETLISTS   := $(EXTRACTED:%=build/extracted/$(LIBRARY)__%.spice)
+SAMPLE     := build/sample/buf_8.lib
 FULL       := $(CELLS:%=build/lib/full/tt/%.lib)
 TABLES     := build/devices/tables.done
 
@@ -32,7 +33,7 @@ define timed
     echo "make: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: lib test extract tables check-devices check-grid check-energy stage-bench unit signoff bench clean
+.PHONY: lib test extract tables check-devices check-grid check-energy stage-bench unit signoff bench sample clean
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -79,6 +80,13 @@ build/lib/full/tt/%.lib: $(TABLES) cells/grids/%.toml signoff/pending decks/leak
 build/navolt_tt.lib: $(FULL)
 	$(NAVOLT) merge $@ $(wildcard $(CELLS:%=build/lib/tt/%.lib))
 
+# the committed sample is buf_8 on three slews and three loads; signoff compares it with this
+sample: $(SAMPLE)
+	cp $(SAMPLE) samples/buf_8.lib
+
+$(SAMPLE): $(TABLES) samples/buf_8.toml decks/leakage_op.sp $(wildcard navolt/*.py navolt/*/*.py)
+	$(NAVOLT) characterise buf_8 --grid samples/buf_8.toml --sample $@
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -99,7 +107,7 @@ check-energy: lib
 stage-bench: $(TABLES)
 	$(call timed,$(NAVOLT) stage-bench,stage bench)
 
-signoff: lib
+signoff: lib $(SAMPLE)
 	$(call timed,signoff run signoff/navolt.toml,signoff run)
 
 bench: $(TABLES)
