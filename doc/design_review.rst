@@ -41,9 +41,11 @@ The table below holds the twelve findings of the first review.
    * - 2
      - ``abc -liberty`` stops with "ABC failed with status B" on a library of the six cells.
      - high
-     - sky130_fd_sc_hd__inv_1 and nand2_1 are extracted and tabulated with the six, and inv_1
-       is characterised. nand2_1 follows with the other cells.
-     - the mapping test with an equivalence proof (pending ``map:yosys``).
+     - sky130_fd_sc_hd__inv_1 and nand2_1 are extracted, tabulated and characterised with
+       the six. ABC also needs a buffer, so buf_8 stays in the library (row T4).
+     - ``make map`` in CI: the adder of tests/cases/map mapped onto 43 cells and proven equal
+       to its source; tests/test_mapping.py, with the fault tests/faults/map_cout_gate.patch
+       failing the proof.
    * - 3
      - fa_1 A to SUM with B = CIN = 0 keeps COUT low, so a solve waiting for every output
        never ends.
@@ -54,7 +56,9 @@ The table below holds the twelve findings of the first review.
      - tests/test_solver.py ``test_full_adder_sum_with_static_carry_ends`` (ends in under
        1,000 steps, COUT within 10 %) and ``test_static_output_that_switches_fails_by_name``.
        The stage bench holds a held output and checks in ngspice that it does not cross
-       50 %. fa_1's cases come with fa_1 (pending ``cell:sky130_fd_sc_hd__fa_1``).
+       50 %. Its 82 fa_1 cases include A to SUM with B = CIN = 0 on both edges, and every held
+       output of the eight cells stayed within 58.5 mV of its rail in the stage bench of
+       commit 4339f92.
    * - 4
      - cap_units leaves no load that reaches a 1.5 ns slew, and a literal rise and fall swap
        of the kit's 50 % thresholds changes nothing, so both faults would stop the build or
@@ -97,8 +101,9 @@ The table below holds the twelve findings of the first review.
      - ``navolt refine-grid`` solves the midpoints of every interval along both axes and
        every cell centre, and splits the interval whose midpoints miss 2 % or 0.4 ps. The
        refined indices are committed.
-     - the refine-grid rounds written into cells/grids/CELL.toml; signoff arcs between
-       points.
+     - the refine-grid rounds written into cells/grids/CELL.toml (results, section 5), the
+       last round of each of the eight cells splitting nothing; signoff arcs between points;
+       tests/test_refine.py (estimates and split decisions worked by hand).
    * - 9
      - numpy costs of 1.5 to 2 ms a step made characterisation 9 to 16 minutes on two cores.
      - medium
@@ -651,3 +656,178 @@ switched off where a row says so, each on one thread.
        and the node.
      - ``test_rows_outside_the_tables_are_found_one_at_a_time``;
        ``test_a_member_driven_past_the_tables_fails_by_member_and_device``.
+
+9 Findings of the later reviews of the plan
+===========================================
+
+The plan was reviewed twice more after the first cells were built: once on the path, the
+multiple-input switching and the next release (findings 13 to 17), and once on playback, the
+cause of a path stage, the eight-cell budget and the table margin (findings 18 to 28). The
+table below holds every finding of those reviews. A part that is not built yet names the
+pending row that carries it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 13
+     - an inv_1 victim with 13.8 fF to an inv_4 aggressor is driven to -0.83 V, past the
+       tables, and its first crossing jumps by 222 ps between offsets 10 ps apart.
+     - high
+     - not built yet. The coupling is at most half of the victim's capacitance, an excursion
+       past the tables fails by name, and the delay is taken at the last crossing.
+     - pending ``next:crosstalk``.
+   * - 14
+     - a current-factor variable counts the threshold spread twice, and differences taken
+       about zero move the centre of the hvt pfet.
+     - high
+     - not built yet. One threshold variable per device, differences about the nominal
+       delvto.
+     - pending ``next:sensitivity``.
+   * - 15
+     - a series-stack skew point measured from the earlier input reads 283 ps, with a bound
+       3.4 times that of the gate delay.
+     - medium
+     - not built yet. Every point is measured from the input that decides the output.
+     - pending ``skew:a221oi_1``.
+   * - 16
+     - report_checks prints "No paths found" on the unclocked chain.
+     - medium
+     - not built yet. sta/path.tcl uses -unconstrained, and navolt fails on that line.
+     - pending ``path:chain``.
+   * - 17
+     - 300 um of met1 gives under 10 ps of Elmore delay.
+     - low
+     - not built yet. Routing on met1 and met2, the two cells at least 500 um apart, and the
+       far-end Elmore delay of at least 10 ps read from the SPEF.
+     - pending ``path:chain``.
+   * - 18
+     - inv_1 into nor3_4 A came out 9.7 % late in OpenSTA, because the pin capacitance is
+       the charge over the whole swing.
+     - medium
+     - not built yet. A third rerun replaces the receiver by its pin capacitance.
+     - pending ``path:chain``.
+   * - 19
+     - a playback reference that makes up the grid load would need -1.75 fF at buf_8's
+       lightest point.
+     - high
+     - not built yet. The reference driver is loaded by the grid capacitor alone.
+     - pending ``bench:playback``.
+   * - 20
+     - inv_1 Y into nor3_4 A loaded directly misses the playback by 6.0 %, from the
+       receiver's Miller charge.
+     - high
+     - not built yet. The reference output is copied to the receiver by a unity
+       voltage-controlled source.
+     - pending ``bench:playback``.
+   * - 21
+     - a waveform written at the wrong place in time gives the same downstream delay.
+     - medium
+     - not built yet. Playback also compares the driver's own delay.
+     - pending ``bench:playback``.
+   * - 22
+     - the measured steps of the budget ran two at a time, and a line scaled by timing
+       groups would alone pass the limit.
+     - high
+     - each line is measured with eight cells: the CI run of commit 4339f92 on two cores gives
+       every step's own time against its line (results, section 9). check-energy runs its
+       128 cases in sets of up to 16 a session, and the stage bench its 361 cases likewise.
+     - the step times of .ci/run in results, section 9.
+   * - 23
+     - fa_1's whole-edge batch stopped at 6.7 ps with a_1091_413# held at the table edge of
+       2.300 V. In ngspice that node reaches 2.393 V, and a_1091_47# -0.568 V.
+     - high
+     - the tables reach 0.65 V past each rail on every terminal, and the stage solver's node
+       range is the same margin. check-devices passes over the widened range (results,
+       section 2), once row T1 was fixed. fa_1 is characterised on its own grid.
+     - ``navolt check-devices``; ``test_the_device_tables_reach_the_margin_on_every_terminal``;
+       ``test_a_node_past_the_tables_fails_by_name_with_its_voltage``; the fa_1 peak cases of
+       the stage bench (navolt 2.3920 V against 2.3923 V on a_1091_413#, -0.5672 V against
+       -0.5676 V on a_1091_47#, at 5 ps).
+   * - 24
+     - one deck of 400 nor3_4 copies ran 49 core-minutes and 9.6 GB without finishing.
+     - high
+     - not built yet. The copies run in sets of 50, and CI runs inv_1 afresh with committed
+       references for the larger cells.
+     - pending ``next:sensitivity``.
+   * - 25
+     - a 0.6 V margin leaves fa_1's peak 7 mV of room, and an allowed capacitance error moves
+       that peak by about 34 mV.
+     - high
+     - the margin is 0.65 V (row 23). The stage bench compares navolt's peak on the two
+       floating nodes with ngspice's, within 5 % of ngspice's excursion past the rail.
+     - the four fa_1 peak cases of the stage bench (worst share 0.01 of the bound);
+       tests/test_stage_bench.py peak tests.
+   * - 26
+     - one fixed seed draws the same mismatch in every set of Monte Carlo copies.
+     - high
+     - not built yet. Each set has its own seed.
+     - pending ``next:sensitivity``.
+   * - 27
+     - the Monte Carlo bound holds two sampling errors.
+     - medium
+     - not built yet. The drawn delvto of every copy is read back and used by navolt.
+     - pending ``next:sensitivity``.
+   * - 28
+     - the sensitivity sweep would triple the device tables' time.
+     - medium
+     - not built yet. The sensitivity tables use a coarser grid.
+     - pending ``next:sensitivity``.
+
+10 Findings of the eight-cell work
+==================================
+
+Rows T1 to T4 were found while the margin was widened and the five cells were added. Each
+changed the tables or the mapping and is shown with the run that found it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - with the 0.65 V margin, check-devices missed 77 points, all at Vbs above 0.58 V, by up
+       to 8.5 times the allowance, and by as much at the tables' own grid points. The swept
+       devices had no AD, AS, PD or PS, so ngspice gave the kit's subcircuit a default
+       junction that passes 4.8 uA at 0.65 V of forward bias (pfet_01v8_hvt W=0.42, against
+       64 nA with a cell's own geometry). Its conductance, 1.5e-4 S, coupled the bulk to the
+       inner source through the 783 ohm series resistance, and the table's gate-bulk
+       capacitance at (2.9 V, 0.0125 V, 0.65 V) came out 0.065 fF, where an AC run with the
+       cell's geometry gives 0.013 fF.
+     - high
+     - the swept devices carry a negligible junction (1e-6 um2 and 1e-6 um). The junctions
+       are tabulated apart per geometry, as before.
+     - ``navolt check-devices`` over the widened range (results, section 2).
+   * - T2
+     - the series resistances were estimated at every grid point from the drop across them,
+       dividing by the channel current less the junction currents, which cancel near Vds = 0
+       in forward bias.
+     - medium
+     - under rdsmod 0 the resistance is the diffusion sheet resistance times its squares
+       (783 ohm for pfet_01v8_hvt W=0.42, 125 ohm for nfet_01v8 W=0.65), so each device takes
+       the median of the drops where the channel carries at least 10 uA and no junction is
+       forward biased.
+     - tests/test_tables.py (resistances unswapped, forward-biased points without effect, a
+       point just under 10 uA left out, a sweep without a clean point failing).
+   * - T3
+     - the table cache was keyed by the deck, the model library and ngspice's version only,
+       so a change to the post-processing in tables.py loaded stale tables.
+     - medium
+     - the key holds the source of tables.py too.
+     - the Makefile rebuilds the tables when tables.py changes, and the key then differs.
+   * - T4
+     - ABC maps nothing onto inv_1 and nand2_1 alone ("Library with only 2 cell classes")
+       nor onto inv_1, nand2_1 and nor3_4 (status B, no buffer found).
+     - medium
+     - the library keeps buf_8 beside inv_1 and nand2_1, and ``navolt map`` names the three
+       kinds ABC needs when it fails.
+     - ``make map`` in CI.

@@ -5,10 +5,11 @@ navolt results
 1 Library
 =========
 
-The tt library holds sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nor3_4 and
-sky130_fd_sc_hd__buf_8, characterised at 25 C and 1.8 V on their Magic extractions. The other
-five cells of the plan are extracted and their devices tabulated, and stand in
-signoff/pending. The table below gives the arcs and the committed indices of each cell.
+The tt library holds the eight cells of the plan, characterised at 25 C and 1.8 V on their
+Magic extractions: a221oi_1, mux2i_2, fa_1, nor3_4, o2bb2ai_1 and buf_8 of the statement of
+work, and inv_1 and nand2_1, without which ABC maps no design. The table below gives the
+timing groups and the committed indices of each cell. Every index starts at 5 ps and 0.5 fF
+and ends at 1.5 ns and at the load whose output transition at 5 ps is 1.5 ns.
 
 .. list-table::
    :header-rows: 1
@@ -17,73 +18,111 @@ signoff/pending. The table below gives the arcs and the committed indices of eac
      - timing groups
      - slew points
      - load points
-     - slew range
-     - load range
-   * - inv_1
-     - 1
-     - 16
+     - top load
+     - top-load transition
+   * - a221oi_1
+     - 21
+     - 15
+     - 10
+     - 42.5 fF
+     - 1,500 ps
+   * - mux2i_2
+     - 6
+     - 15
+     - 11
+     - 135.5 fF
+     - 1,499 ps
+   * - fa_1
      - 18
-     - 5 ps to 1.5 ns
-     - 0.5 fF to 141 fF
+     - 11
+     - 7
+     - 140.9 fF
+     - 1,500 ps
    * - nor3_4
      - 3
      - 15
      - 16
-     - 5 ps to 1.5 ns
-     - 0.5 fF to 180 fF
+     - 180 fF
+     - 1,485 ps
+   * - o2bb2ai_1
+     - 12
+     - 13
+     - 11
+     - 68.8 fF
+     - 1,499 ps
    * - buf_8
      - 1
      - 12
      - 8
-     - 5 ps to 1.5 ns
-     - 0.5 fF to 1,130 fF
+     - 1,130 fF
+     - 1,495 ps
+   * - inv_1
+     - 1
+     - 16
+     - 18
+     - 141 fF
+     - 1,495 ps
+   * - nand2_1
+     - 2
+     - 15
+     - 12
+     - 140.3 fF
+     - 1,500 ps
 
-The top load of each cell gives an output transition of 1,495 ps (inv_1), 1,484 ps
-(nor3_4) and 1,495 ps (buf_8) at the fastest input slew, against the aim of 1.5 ns
-(``navolt check-grid``). buf_8's top load is the load at which navolt solves at a 5 ps input
-slew put its output rise, the slower edge, at 1.5 ns. Its figure comes from the refine-grid
-run that wrote the committed indices, merged in commit c3e16f9, and check-grid gave the same.
+The 64 timing groups follow from the functions that navolt finds by DC solves of each cell's
+transistors. The top-load transitions come from ``navolt check-grid`` on the libraries of
+commit 4339f92. The top loads of the five cells added last were found by navolt solves at
+5 ps on nine loads from 20 fF to 400 fF, interpolated in log-log, which ``refine-grid
+--start`` now does on thirteen loads.
 
-In the signoff run of the buf_8 change before it was merged into commit c3e16f9, buf_8's
-eight delay and slew items lie within 0.58 % of ngspice, the worst being the fall slew
-between grid points (0.18 ps). The median error of its 352 entries against the kit's tt
-tables is 7.28 %, and that of the whole library 8.10 %.
-Zeroing the gate-drain capacitance of its eight output pull-ups (the planted fault
-buf8_pullup_cgd) failed four of those items, by up to 11.5 % on the fall delay between grid
-points and 19.9 % on the rise slew at a grid point.
+In the signoff run of commit 4339f92 every one of its 573 delay and slew items, at a grid
+point and between grid points of every table, lies within 5 % or 2 ps of ngspice, and the six
+planted-fault entries were each caught. ``navolt map`` maps the 4-bit ripple-carry adder of
+tests/cases/map onto 13 inv_1, 26 nand2_1, 1 nor3_4 and 3 o2bb2ai_1 and proves the 43-cell
+netlist equal to its source (all five output equivalences, and the miter at the first of
+four steps).
 
 2 Device tables
 ===============
 
-Each device is checked at 3,656 points: 200 fixed-seed points off the grid, some in the last
-interval of every axis, and the threshold-band map. The table below gives the worst
-quantity of each device as its error over the allowance (current 5 % or 1 uA, capacitance
-5 % or 0.0046 fF). It comes from ``navolt check-devices`` in the CI run of commit 11573c7,
-which found no point outside the bounds.
+The tables reach 0.65 V past each rail on every terminal: Vgs from -3.1 V to 3.1 V, Vds to
+3.1 V and Vbs from -2.5 V to 0.65 V. Each device is checked at 3,656 points: 200 fixed-seed
+points off the grid, some in the last interval of every axis, and the threshold-band map.
+The table below gives the worst quantity of each device as its error over the allowance
+(current 5 % or 1 uA, capacitance 5 % or 0.0046 fF). It comes from ``navolt check-devices``
+on the tables of commit d0ca9da, which found no point outside the bounds.
 
 .. list-table::
    :header-rows: 1
 
    * - device
-     - worst current
-     - worst capacitance
-     - at (Vgs, Vds, Vbs) in V
+     - worst current, at (Vgs, Vds, Vbs) in V
+     - worst capacitance, at (Vgs, Vds, Vbs) in V
    * - nfet_01v8 W=0.42
-     - 0.275
-     - 0.322 (Cds at the drain)
-     - 0.644, 0.019, -0.050
+     - 0.613 (0.714, 3.076, 0.616)
+     - 0.323, Cds at the drain (0.644, 0.019, -0.050)
    * - nfet_01v8 W=0.65
-     - 0.274
-     - 0.464 (Cds at the drain)
-     - 0.706, 0.019, -2.050
+     - 0.624 (0.714, 3.076, 0.616)
+     - 0.464, Cds at the drain (0.706, 0.019, -2.050)
    * - pfet_01v8_hvt W=0.42
-     - 0.065
-     - 0.350 (Cds at the drain)
-     - 0.681, 0.019, -0.050
+     - 0.052 (2.307, 0.335, 0.615)
+     - 0.422, Cgs at the gate (0.122, 3.063, 0.618)
    * - pfet_01v8_hvt W=1.0
-     - 0.092
-     - 0.817 (Cds at the drain)
-     - 0.856, 0.019, -2.050
+     - 0.100 (3.062, 0.033, 0.645)
+     - 0.834, Cds at the drain (2.918, 0.295, 0.636)
+
+With the margin first widened, the same check missed 77 points, every one at Vbs above
+0.58 V, by up to 8.5 times the allowance (Cgb of pfet_01v8_hvt W=0.42 at 3.06 V, 0.03 V,
+0.65 V: 0.053 fF against 0.013 fF). Halving the Vbs step above 0.5 V did not help, because
+the tables were wrong at their own grid points. The swept devices carried the kit's default
+junction, whose forward current coupled the bulk into the intrinsic tables through the
+series resistance (doc/design_review.rst, row T1). With a negligible junction on the swept
+devices the check passed on the 0.05 V Vbs step.
+
+Widening the margin and the fixes of rows T1 and T2 leave the three cells that were signed
+off before within ``navolt compare-libraries``' bound: every delay and transition entry of
+inv_1, nor3_4 and buf_8 moved by at most 0.001 % against main at commit 77b85df, and the
+largest energy change is 0.04 %.
 
 3 Agreement with ngspice
 ========================
@@ -116,9 +155,12 @@ than the one the kit was characterised with, while the fall tables agree within 
 ``navolt refine-grid`` started from 8 geometric slew points and 7 geometric load points and
 split every interval whose midpoint or cell centre missed bilinear interpolation by 2 % or
 0.4 ps. The rounds below come from the refine-grid runs that wrote the committed indices,
-on the device tables with a 0.6 V margin. buf_8's rounds come from the refine-grid run of
-commit c3e16f9, whose third round split nothing, so it ran no fourth. The worst error is the
-largest miss over its allowance before the round.
+on the device tables with a 0.6 V margin for inv_1 and nor3_4. buf_8's rounds come from the
+refine-grid run of commit c3e16f9, whose third round split nothing, so it ran no fourth. The
+rounds of a221oi_1, mux2i_2, fa_1, o2bb2ai_1 and nand2_1 come from refine-grid runs of the
+code of commit 77b85df on the tables with the 0.65 V margin, before the fix of row T1, which
+moved no delay or transition entry of the first three cells by more than 0.001 %. The worst
+error is the largest miss over its allowance before the round.
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +184,31 @@ largest miss over its allowance before the round.
      - 1.96
      - 1.32
      - 0.95, nothing split
+     - not run
+   * - a221oi_1
+     - 3.77
+     - 1.34
+     - 0.97, nothing split
+     - not run
+   * - mux2i_2
+     - 3.23
+     - 1.32
+     - 0.88, nothing split
+     - not run
+   * - fa_1
+     - 1.50
+     - 1.45
+     - 0.93, nothing split
+     - not run
+   * - o2bb2ai_1
+     - 3.28
+     - 1.31
+     - 1.00, nothing split
+     - not run
+   * - nand2_1
+     - 3.89
+     - 1.32
+     - 0.90, nothing split
      - not run
 
 6 Speed

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_mapping.py    the adder mapped onto navolt cells by Yosys and proven equal
+# test_mapping.py    adder mapping and its equivalence proof
 # ------------------------------------------------------------------------------
 # The library of these tests is characterised here by navolt on a grid of two slews and
 # two loads, so that they read neither build/navolt_tt.lib nor the cell list. buf_8,

@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from navolt.cli import device_tables
 from navolt.devices.tables import RESISTANCE_CURRENT, Grid, TableError, series_resistances
 
 GRID = Grid(vgs_segments=((0.0, 1.0, 0.5),), vds_segments=((0.0, 1.0, 0.5),),
@@ -65,3 +66,26 @@ def test_a_sweep_without_a_clean_point_fails():
     current, point = sweep(300.0, 125.0, 1e-9)
     with pytest.raises(TableError, match="series resistances cannot be found"):
         series_resistances(GRID, current, point)
+
+
+# sheet resistance of each model bin as ngspice's showmod prints it, over 0.14 um / W squares
+SHEET = {
+    "nfet_01v8_w0.42_l0.15": 655.643,
+    "nfet_01v8_w0.65_l0.15": 580.577,
+    "pfet_01v8_hvt_w0.42_l0.15": 2348.52,
+    "pfet_01v8_hvt_w1_l0.15": 1850.0,
+}
+
+
+def test_the_tabulated_resistances_are_the_sheet_resistance_times_its_squares(header):
+    # the junction shifts are the resistances times the channel current
+    data = np.load(device_tables(header))
+    for size, sheet in SHEET.items():
+        width = float(size.split("_w")[1].split("_")[0])
+        expected = sheet * 0.14 / width
+        current = data[f"{size}/id"] * 1e-6
+        on = np.abs(current) > 50e-6
+        drain = data[f"{size}/jd_shift"][on] / current[on]
+        source = -data[f"{size}/js_shift"][on] / current[on]
+        np.testing.assert_allclose(drain, expected, rtol=1e-3)
+        np.testing.assert_allclose(source, expected, rtol=1e-3)

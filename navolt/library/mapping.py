@@ -1,12 +1,6 @@
 # ------------------------------------------------------------------------------
-# mapping.py    a design mapped onto the navolt library by Yosys and proven equal
+# mapping.py    design mapped onto the library and proven equal
 # ------------------------------------------------------------------------------
-# Yosys synthesises the source and maps it with abc -liberty onto the library, the
-# mapped netlist is read back and its cells counted, and Yosys proves it equal to the
-# source twice in one run: equiv_make, equiv_simple and equiv_induct match every output
-# bit by name, and sat proves the miter of the two by temporal induction, which gives a
-# counterexample when they differ. Every limit of the proof is a count of time steps;
-# none is a time.
 
 import hashlib
 import json

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# network.py  nodal equations of one cell with its drive and load
+# network.py  nodal equations of a cell with its drive and load
 # ------------------------------------------------------------------------------
 
 from dataclasses import dataclass

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# solver.py    transient solve of a stage by the simplified chord method
+# solver.py   transient stage solve by the simplified chord method
 # ------------------------------------------------------------------------------
 
 from dataclasses import dataclass, field

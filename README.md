@@ -24,7 +24,7 @@ The package holds one sub-package for each layer of the method, as the table bel
 | navolt/library/  | function and arcs, characterisation, Liberty, grid refinement | 3 |
 | navolt/timing/   | path and multiple-input switching                       | 4, 5     |
 
-One ngspice session loads `libs.tech/combined/sky130.lib.spice` once and sweeps every transistor size found in the extracted netlists over gate, drain and bulk voltage. It stores the channel current and the terminal capacitance matrix of each device. ngspice reports BSIM4's capacitances at the inner drain and source nodes, behind the series resistances, so navolt moves them to the terminals with the channel conductances before they are stored. Each capacitance is kept at both of its terminals, and the drain-source transcapacitance is kept as a sixth element beside the five capacitances of the thesis' model, because folding it into Cdb and Csb misses 5 % on the pfet stack of nor3_4 (doc/design_review.rst, row N3). Junction capacitance and junction current, including ngspice's gmin, are separate one-dimensional tables scaled by each instance's AD, AS, PD and PS.
+One ngspice session loads `libs.tech/combined/sky130.lib.spice` once and sweeps every transistor size found in the extracted netlists over gate, drain and bulk voltage, with every node allowed 0.65 V past either rail. fa_1's floating stack nodes reach 2.393 V and -0.568 V in ngspice, and a capacitance error that the device check allows moves that peak by about 35 mV. The session stores the channel current and the terminal capacitance matrix of each device. ngspice reports BSIM4's capacitances at the inner drain and source nodes, behind the series resistances, so navolt moves them to the terminals with the channel conductances before they are stored. The series resistances are the diffusion sheet resistance times its squares (the kit runs rdsmod 0), one value for each device. The swept devices are given a negligible junction, because the kit's default one would couple the bulk into the intrinsic tables through the series resistance once it is forward biased (doc/design_review.rst, row T1). The tables are cached by a hash of the deck, the model library, ngspice's version and tables.py. Each capacitance is kept at both of its terminals, and the drain-source transcapacitance is kept as a sixth element beside the five capacitances of the thesis' model, because folding it into Cdb and Csb misses 5 % on the pfet stack of nor3_4 (doc/design_review.rst, row N3). Junction capacitance and junction current, including ngspice's gmin, are separate one-dimensional tables scaled by each instance's AD, AS, PD and PS.
 
 A stage is one cell with piecewise-linear inputs and an RC load. It is integrated with the trapezoidal rule (backward Euler on the first step and after every input corner), each step is solved by the simplified chord method, and the step size follows the local truncation error in factors of two. Every stimulus of one cell and input edge (each timing group at each slew and load) is solved in one batch. Each member takes its own steps and lands on its own input corners, and the members share every array operation of a pass. Besides the truncation error of the node voltages, a step is bounded by the error of a straight line between samples at the outputs (1 mV), because crossings are read by linear interpolation, and by the truncation error of the charge that each supply and input delivers (10 aC), from which energy and pin capacitance are read.
 
@@ -51,20 +51,26 @@ Two commands do all of the work on a fresh machine.
 | command     | does                                                                                     |
 |-------------|------------------------------------------------------------------------------------------|
 | `make lib`  | extraction, device tables, characterisation and the merged Liberty                      |
-| `make test` | `make lib`, the unit tests, `navolt check-devices`, `check-grid`, `check-energy`, `stage-bench` and `signoff run` |
+| `make test` | `make lib`, the unit tests, `navolt check-devices`, `check-grid`, `check-energy`, `stage-bench`, `map` and `signoff run` |
 
-`make bench` prints the cost per point of navolt and ngspice on nor3_4 with its input falling, for one point, for every timing group over every load at 1.5 ns, and for the whole cell (every timing group, slew and load of the edge in one solve). ngspice's cost is taken from its own account of the transient analysis and navolt's from the wall time of its solve, with every navolt solve run before ngspice starts. `python -m navolt bench --jobs N` runs N ngspice sessions at a time (every core by default). It is not run in CI. `python -m navolt refine-grid CELL` adds table points where bilinear interpolation misses and rewrites cells/grids/CELL.toml, which is committed. `python -m navolt compare-libraries BEFORE AFTER` compares two builds of the libraries (two files, or two folders such as build/lib/full/tt of two commits) entry by entry. It fails when a delay or transition entry moves by more than 0.5 % or 0.5 ps, and prints the largest change of every energy table and pin capacitance without judging it. It is run by hand when the solver changes.
+`make bench` prints the cost per point of navolt and ngspice on nor3_4 with its input falling, for one point, for every timing group over every load at 1.5 ns, and for the whole cell (every timing group, slew and load of the edge in one solve). ngspice's cost is taken from its own account of the transient analysis and navolt's from the wall time of its solve, with every navolt solve run before ngspice starts. `python -m navolt bench --jobs N` runs N ngspice sessions at a time (every core by default). It is not run in CI. `python -m navolt refine-grid CELL` adds table points where bilinear interpolation misses by more than 2 % or 0.4 ps and rewrites cells/grids/CELL.toml, which is committed. `refine-grid CELL --start` writes a new cell's starting grid instead: 8 geometric slews from 5 ps to 1.5 ns and 7 geometric loads from 0.5 fF to the load at which the worst output transition at 5 ps reaches 1.5 ns, interpolated between navolt solves at 13 loads from 1 fF to 4.1 pF. It fails by name when 1.5 ns lies outside that range. `python -m navolt compare-libraries BEFORE AFTER` compares two builds of the libraries (two files, or two folders such as build/lib/full/tt of two commits) entry by entry. It fails when a delay or transition entry moves by more than 0.5 % or 0.5 ps, and prints the largest change of every energy table and pin capacitance without judging it. It is run by hand when the solver changes.
 
 `python -m navolt stage-bench` runs navolt and ngspice on the stage bench cases of every characterised cell (tests/cases/stage/CELL.toml) and compares the crossings of every switching output at the delay and slew thresholds of the kit header, each taken as an interval from the input's delay-threshold crossing, and the output slew. The bound is 5 % of the ngspice figure or 2 ps, whichever is larger, and every figure must meet it. The bench prints, for every arc, a histogram of the errors as shares of the bound and its worst figure, and fails when an arc misses. An arc that stands in signoff/pending as `arc:CELL:LABEL` is run and printed and does not fail the bench, but it fails the bench when it passes, because its row is then stale. `--formula be` and `--folded` run the same cases with backward Euler and with the drain-source capacitance folded into Cdb and Csb. ngspice runs all cases of a set of up to 16 in one session, with `alter` lines between them, because loading the model library takes about 7 s.
 
-The cases are written by `python -m navolt stage-cases CELL` with a fixed seed and committed. Each arc and input edge gets a ramp and a shaped input (a slow tail, a two-slope edge or a glitch shoulder), at slews and loads drawn in the middle half of a random interval of the committed grid, the shaped ones into a pi load of 10 ohm to 2 kohm. The first arc of a cell also gets fast edges into light loads, a 1 ns flat lead-in before a 5 ps edge into 0.5 fF, and a ramp into a ladder of three RC segments for each edge. A case file gives a load as its near capacitance with either `resistance` and `far` (a pi) or `ladder`, a list of resistance and capacitance pairs. `--study` draws from a fixed grid of 5 ps to 1.5 ns and 0.5 fF to 60 fF instead, for cells that have no committed grid.
+`make map` maps the 4-bit ripple-carry adder of tests/cases/map/adder4.v onto build/navolt_tt.lib with Yosys (`synth`, then `abc -liberty`), prints the count of each cell used and proves the mapped netlist equal to the source with Yosys's equiv_simple, equiv_induct and a sat miter, each bounded by a count of time steps. It fails by name on a missing or foreign library, a netlist without navolt cells or with unmapped gates, and a proof that fails or is not decided. ABC maps only onto a library that holds a buffer, an inverter and a two-input gate, which is why buf_8, inv_1 and nand2_1 are characterised beside the six cells of the statement of work.
 
-`python -m navolt solve CELL` solves one stage and writes the waveform of every signal port and load node as CSV (seconds and volts). Every input must be driven with `--drive PIN=PWL`, given as time-value pairs with SPICE scale suffixes or as one constant value. An output is loaded with `--load PIN=10f` or with a pi load `--load PIN=pi:NEAR,R,FAR`, and otherwise carries only its own capacitance. The table lists every edge of every output at the thresholds of the kit's Liberty header, with the delay from the input edge that started last before it among those whose change takes the output's DC level across its delay threshold the same way, which may be negative, or a dash where there is none. An edge that misses one of its slew thresholds, such as either edge of a pulse that turns back early, is marked runt in the last column and has no slew. Without `--csv FILE` the CSV goes to standard output and the table to standard error. A PWL that holds a negative value with a suffix (`-100m`) must be quoted as one word, because the option parser takes it for an option otherwise. The run below, a 100 ps ramp into 10 fF, printed this table.
+`make sample` writes samples/buf_8.lib, buf_8 on the three slews and three loads of samples/buf_8.toml, which is committed. `signoff run` compares it with the one this build writes (its [[rebuilt]] entry).
+
+`python -m navolt check-energy LIB...` runs its ngspice cases in sets of up to 16 a session, spread over `--jobs N` worker processes (every core by default).
+
+The cases are written by `python -m navolt stage-cases CELL` with a fixed seed and committed. Each arc and input edge gets a ramp and a shaped input (a slow tail, a two-slope edge or a glitch shoulder), at slews and loads drawn in the middle half of a random interval of the committed grid, the shaped ones into a pi load of 10 ohm to 2 kohm. The first arc of a cell also gets fast edges into light loads, a 1 ns flat lead-in before a 5 ps edge into 0.5 fF, and a ramp into a ladder of three RC segments for each edge. fa_1 adds four cases whose case file names an inner node with `peak` (a_1091_413# with B rising and A = CIN = 1, and a_1091_47# with B falling and A = CIN = 0, at 5 ps and 20 ps into 0.5 fF on both outputs). These floating stack nodes pass the rails by up to 0.59 V, and the bench compares navolt's peak with ngspice's within 5 % of ngspice's excursion past the rail. A case file gives a load as its near capacitance with either `resistance` and `far` (a pi) or `ladder`, a list of resistance and capacitance pairs. `--study` draws from a fixed grid of 5 ps to 1.5 ns and 0.5 fF to 60 fF instead, for cells that have no committed grid.
+
+`python -m navolt solve CELL` solves one stage and writes the waveform of every signal port and load node as CSV (seconds and volts). Every input must be driven with `--drive PIN=PWL`, given as time-value pairs with SPICE scale suffixes or as one constant value. An output is loaded with `--load PIN=10f` or with a pi load `--load PIN=pi:NEAR,R,FAR`, and otherwise carries only its own capacitance. The table lists every edge of every output at the thresholds of the kit's Liberty header, with the delay from the input edge that started last before it among those whose change takes the output's DC level across its delay threshold the same way, which may be negative, or a dash where there is none. An edge that misses one of its slew thresholds, such as either edge of a pulse that turns back early, is marked runt in the last column and has no slew. Without `--csv FILE` the CSV goes to standard output and the table to standard error. A PWL that holds a negative value with a suffix (`-100m`) must be quoted as one word, because the option parser takes it for an option otherwise. The run below, a 100 ps ramp into 10 fF, printed this table on commit 4339f92.
 
 ```
 $ python -m navolt solve inv_1 --drive A=0 0 100p 1.8 --load Y=10f --csv build/inv_1.csv
 output  edge  delay at (ps)  slew from (ps)  slew to (ps)  slew (ps)  delay (ps)  input  note
-Y       fall        113.672          89.618       139.492     49.874      63.672  A      -
+Y       fall        113.593          89.851       139.449     49.599      63.593  A      -
 ```
 
 ## 4 Results
