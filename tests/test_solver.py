@@ -404,6 +404,22 @@ def test_static_output_that_switches_fails_by_name(header, models):
         solve(stage, Watch(edges={"Y": [None]}), Options())
 
 
+@pytest.mark.parametrize("coupling, peak, passes", [(0.20e-15, 0.1796, True), (0.22e-15, 0.1829, False)])
+def test_a_static_output_just_past_its_band_fails_by_name(header, models, coupling, peak, passes):
+    # nand2_1 with B low holds Y high while A rises in 20 ps; a coupling from A to Y sets the bump
+    cell = read_cell(ROOT / "build" / "extracted" / "sky130_fd_sc_hd__nand2_1.spice")
+    drives = {"A": Pwl([0.0, 20e-12], [[0.0, header.vdd]]), "B": Pwl([0.0], [[0.0]])}
+    load = [Element("c", "Y", GROUND, 2e-15), Element("c", "A", "Y", coupling)]
+    stage = Stage(cell, models, header.vdd, drives, load)
+    watch = Watch(edges={"Y": [None]}, quiet=True)
+    assert 0.1 * header.vdd == pytest.approx(0.18)
+    if passes:
+        assert solve(stage, watch, Options()).static_peaks["Y"][0] == pytest.approx(peak, abs=1e-3)
+    else:
+        with pytest.raises(SolveError, match=r"static output Y moved 0\.18[0-9] V from its rail"):
+            solve(stage, watch, Options())
+
+
 def test_full_adder_sum_with_static_carry_ends(header, models):
     cell = read_cell(ROOT / "build" / "extracted" / "sky130_fd_sc_hd__fa_1.spice")
     times, values = measure.ramp(0.0, 100e-12, "rise", header, header.vdd)
