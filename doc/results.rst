@@ -127,27 +127,78 @@ largest energy change is 0.04 %.
 3 Agreement with ngspice
 ========================
 
-In the CI run of commit 7b9aa09 (section 9) ``signoff run`` passed. Its 40 delay and slew
-items, at a grid point and between grid points of every table of the three cells, lie within
-0.91 % of ngspice, the worst being the fall slew of inv_1 between grid points (0.15 ps on
-16.6 ps). Its six planted-fault entries were caught: the threshold swap by arcs and by the
-stage bench, cap_units by the refused build and by check-devices, and the buf_8 Cgd fault by
-arcs (the fall delay at 479 ps and 6.562 fF, 10.2 % short) and by the stage bench. 579 unit
-tests passed and two listed misses failed as expected (a hazard of fa_1 in ``navolt solve``,
-design review row R11, and the folded drain-source capacitance on nor3_4, section 11). The
-stage bench passed on its 83 cases, and ``navolt check-energy`` on its 10 points, the worst
-1.33 % from ngspice (nor3_4 B to Y fall at 212 ps and 180 fF, 3.311 fJ against 3.268 fJ).
+In the CI run of commit 4339f92 (section 9) ``signoff run`` passed on the eight cells. Its
+573 delay and slew items, at a grid point and between grid points of every table of the 64
+timing groups, lie within 5 % or 2 ps of ngspice, and its six planted-fault entries were each
+caught: the threshold swap by arcs and by the stage bench, cap_units by the refused build and
+by check-devices, and the buf_8 Cgd fault by arcs and by the stage bench. 736 unit tests
+passed and three listed misses failed as expected. The stage bench passed on its 361 cases
+(section 10), and ``navolt check-energy`` on its 128 points, the worst 1.33 % from ngspice
+(nor3_4 B to Y fall at 212 ps and 180 fF, 3.311 fJ against 3.268 fJ).
 
 4 Agreement with the kit
 ========================
 
-signoff's median error against the kit's tt tables is 8.07 % over 3,952 entries in the CI
-run of commit 7b9aa09, against 8.10 % in that of commit e3c58dd. The per-cell figures, inv_1
-furthest at 9.83 % and buf_8 at 7.28 %, come from signoff's reference.tt.csv of the signoff
-run made when buf_8 was added. The limit is
-10 %. Row N6 of doc/design_review.rst gives the reason the margin is thin: the output-rise
-tables run 17 % to 60 % longer than the kit's, because the present hvt pfet model is weaker
-than the one the kit was characterised with, while the fall tables agree within a few percent.
+signoff's median error against the kit's tt tables is 6.85 % over 31,792 entries of the
+eight cells in the CI run of commit 4339f92, against a limit of 10 %. The table below gives
+each cell's own median, worked from the same run's reference.tt.csv, with the median signed
+error of its rise and fall tables (navolt less the kit, over the kit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - entries
+     - median error
+     - cell_rise and rise_transition
+     - cell_fall and fall_transition
+   * - a221oi_1
+     - 11,760
+     - 5.61 %
+     - -0.9 %, -1.1 %
+     - +1.6 %, -2.4 %
+   * - mux2i_2
+     - 3,360
+     - 11.04 %
+     - -13.6 %, -15.9 %
+     - -6.0 %, -7.4 %
+   * - fa_1
+     - 5,040
+     - 8.05 %
+     - +9.0 %, +10.5 %
+     - +2.7 %, +3.9 %
+   * - nor3_4
+     - 2,520
+     - 7.81 %
+     - -7.7 %, -10.0 %
+     - +2.6 %, -5.4 %
+   * - o2bb2ai_1
+     - 6,336
+     - 5.34 %
+     - +6.3 %, +6.1 %
+     - +0.8 %, -2.3 %
+   * - buf_8
+     - 352
+     - 7.28 %
+     - -6.2 %, -13.8 %
+     - -3.5 %, -8.7 %
+   * - inv_1
+     - 1,080
+     - 9.84 %
+     - +25.8 %, +16.3 %
+     - -3.5 %, +0.9 %
+   * - nand2_1
+     - 1,344
+     - 8.59 %
+     - +17.7 %, +15.5 %
+     - +5.0 %, +6.6 %
+
+The limit holds for the library, not for each cell. mux2i_2 is the one cell past 10 % on its
+own: its output rises 14 % to 16 % faster than the kit's tables say, while every one of its
+items in signoff's arcs check lies within 5 % or 2 ps of ngspice on the same extracted
+netlist. inv_1 and nand2_1 go the other way, 16 % to 26 % slow on their rise, which row N6 of
+doc/design_review.rst puts down to the hvt pfet model being weaker than the one the kit was
+characterised with. The cause of the difference for mux2i_2 was not looked into further.
 
 5 Grid refinement
 =================
@@ -282,6 +333,51 @@ four ngspice sessions at a time), for nor3_4 and, with ``--cell``, for inv_1 and
      - 0.749
      - 24.0
      - 0.08 %
+
+``python -m navolt bench --cell a221oi_1 --jobs 4`` of commit 4339f92 gives the largest
+cell's rows below, from a run on four of the machine's cores while CI ran on two others and a
+review on the last two. Its whole cell is every one of the 21 timing groups at all 15 slews
+of the falling edge over all 10 loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - case
+     - points
+     - passes
+     - steps a point
+     - navolt ms a point
+     - ngspice s a point
+     - ratio
+     - worst delay
+   * - a221oi_1
+     - one point
+     - 1
+     - 132
+     - 125
+     - 477
+     - 0.203
+     - 0.4
+     - 0.04 %
+   * - a221oi_1
+     - one slew
+     - 210
+     - 153
+     - 111
+     - 7.05
+     - 0.655
+     - 93.0
+     - 0.15 %
+   * - a221oi_1
+     - whole cell
+     - 3,150
+     - 158
+     - 113
+     - 3.41
+     - 0.504
+     - 147.7
+     - 0.34 %
 
 A pass solves one step of every member that has not ended, so its fixed cost of about 1 ms is
 shared by all of them. The nor3_4 batch of the whole cell meets the aim of one hundredth of
@@ -526,7 +622,79 @@ its rail and no node of the cell has moved by more than that band (1.8 mV) over 
 a rising output. ``navolt check-energy`` runs ngspice on the extracted cell at the middle
 slew and the top load of every timing group, for both output edges, saves every node, counts
 the supply charge by the same rule and compares. The bound is 5 % of the ngspice figure.
-The table below comes from ``make check-energy`` on the code of commit 16fa0a5.
+ngspice runs the cases of a cell in sets of up to 16 in one session, because loading the
+model library costs about 7 s, and the sessions are spread over a pool of worker processes,
+each with its own run folder and one thread. A case whose output has not settled is run again
+in a new set of the unsettled cases with four times the stop time, at most three runs in all, and then
+fails by name.
+
+On the eight cells, ``navolt check-energy --jobs 2`` of commit 4339f92 on two otherwise idle
+cores compared 128 points in 14 sessions in 134 s. The table below gives the worst point of
+each cell. Every point lies within 1.33 % of ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - output edge
+     - navolt (fJ)
+     - ngspice (fJ)
+     - error
+   * - a221oi_1
+     - C1 to Y, A1 = A2 = B1 = B2 = 0
+     - fall
+     - 0.6191
+     - 0.6135
+     - 0.92 %
+   * - mux2i_2
+     - A1 to Y, A0 = S = 1
+     - fall
+     - 3.0351
+     - 3.0264
+     - 0.29 %
+   * - fa_1
+     - A to SUM, B = CIN = 0
+     - rise
+     - 3.6337
+     - 3.6249
+     - 0.24 %
+   * - nor3_4
+     - B to Y, A = C = 0
+     - fall
+     - 3.3111
+     - 3.2676
+     - 1.33 %
+   * - o2bb2ai_1
+     - A2_N to Y, A1_N = 1, B1 = 0, B2 = 1
+     - rise
+     - 7.9012
+     - 7.8882
+     - 0.17 %
+   * - buf_8
+     - A to X
+     - rise
+     - 49.1565
+     - 49.1002
+     - 0.11 %
+   * - inv_1
+     - A to Y
+     - fall
+     - -0.3409
+     - -0.3443
+     - 0.98 %
+   * - nand2_1
+     - A to Y, B = 1
+     - fall
+     - 0.2636
+     - 0.2603
+     - 1.26 %
+
+fa_1's point lies at 294 ps rather than the 212 ps of the other cells, because its grid has
+eleven slews. When one input edge switches both outputs of fa_1, each output's
+internal_power group holds the energy of the whole event. The kit's fa_1 also carries
+internal_power groups of the same input on both COUT and SUM. The table below, from ``make check-energy`` on the code of commit
+16fa0a5, gives every point of the first three cells with one session a case.
 
 .. list-table::
    :header-rows: 1
@@ -616,56 +784,60 @@ between edges, its internal energy is that much higher than the tables give.
 9 CI
 ====
 
-The CI run of commit 7b9aa09 on two cores (``taskset -c 0,1``) with an empty HOME, in a
-fresh clone beside a copy of the shared folder, took 13.1 minutes while a review of the
-change ran on four of the other cores. The table below gives its steps beside those of the CI
-run of commit 2172c24, the last before batches spanned every slew (19.0 minutes). The steps
-of ``make test`` run two at a time, so their times add up to more than its wall time.
+The CI run of commit 4339f92 with the eight cells on two cores (``taskset -c 0,1``) with an
+empty HOME, in a fresh clone beside a read-only copy of the shared folder, took 17.0 minutes
+and passed. Other work ran on the machine's six other cores meanwhile. The table below gives
+each step's own wall time beside its line in the plan's eight-cell budget. The steps of
+``make lib`` and of ``make test`` run two at a time, so each step shares the two cores with
+another, and the times add up to 30.7 minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - 7b9aa09
-     - 2172c24
-   * - ``make lib`` (Python environment, extraction, tables, characterisation)
-     - 3.1 min
-     - 6.0 min
+     - 4339f92
+     - budget line
+   * - Python environment and extraction
+     - 0.4 min
+     - 0.5 min
    * - device tables, one ngspice session
-     - 113 s
-     - 160 s
-   * - characterise buf_8
-     - 22 s
-     - 68 s
-   * - characterise inv_1
-     - 22 s
-     - 66 s
-   * - characterise nor3_4
-     - 42 s
-     - 152 s
-   * - ``make test`` after ``make lib``
-     - 9.9 min
-     - 13.0 min
-   * - unit tests (579 passed and 2 listed misses, against 534 and 2)
-     - 238 s
-     - 209 s
-   * - check-devices
-     - 81 s
-     - 83 s
-   * - check-grid
-     - 2 s
-     - 2 s
-   * - check-energy
-     - 157 s
-     - 220 s
-   * - stage bench (83 cases)
-     - 196 s
-     - 149 s
+     - 2.1 min
+     - 3.6 min
+   * - characterisation of the eight cells (a221oi_1 44 s, fa_1 66 s)
+     - 4.0 min
+     - 6 min
+   * - check-devices and check-grid
+     - 0.8 min
+     - 1.6 min
+   * - unit tests (736 passed and 3 listed misses)
+     - 4.3 min
+     - 6 min
+   * - check-energy (128 points in 14 sessions)
+     - 3.8 min
+     - 3 min
+   * - stage bench (361 cases in 27 sessions)
+     - 8.1 min
+     - 7 min
    * - ``signoff run`` with its six planted-fault entries
-     - 354 s
-     - 472 s
+     - 7.2 min
+     - 7 min
+   * - ``make map``
+     - 0.0 min
+     - none
+   * - ``make lib`` and ``make test``, wall time
+     - 4.6 and 12.4 min
+     -
+   * - total, wall time
+     - 17.0 min
+     - 60 min
 
-Of a characterisation, the two solves take 5 to 25 s. The rest is loading the device tables
+Three steps pass their lines while they share the two cores. check-energy ran beside the unit
+tests, and the same command alone on two idle cores took 2.2 minutes (section 8). The stage
+bench holds 361 cases where the line counted about 220, because each arc and edge of the 21
+groups of a221oi_1 and the 18 of fa_1 gets a ramp and a shaped case. signoff's faults took
+400 s of its 432 s. The whole run stays within the limit of 60 minutes by 43 minutes.
+
+In the three-cell runs, the two solves of a characterisation took 5 to 25 s. The rest is loading the device tables
 (about 5 s), the DC solves of the truth table and the leakage run in ngspice (about 10 s,
 most of it the model load).
 
@@ -682,11 +854,15 @@ RC segments for each edge. nor3_4 adds the three cases of the design review at 1
 is taken as an interval from the input's delay-threshold crossing, and the output slew is
 compared as well. Each must lie within 5 % of the ngspice figure or 2 ps.
 
+fa_1 adds four cases whose peak on a floating stack node is compared as well, within 5 % of
+ngspice's excursion past the rail (a_1091_413# with B rising and A = CIN = 1, a_1091_47# with
+B falling and A = CIN = 0, at 5 ps and 20 ps into 0.5 fF on both outputs).
+
 The table below gives the worst figure of each cell as a share of its bound, from the stage
-bench of commit 49590d0 with TR and Cds kept, run on the committed cases of the three
-characterised cells and on cases of a221oi_1 and o2bb2ai_1 drawn on a study grid of 5 ps to
-1.5 ns and 0.5 fF to 60 fF (tests/cases/stage/study). ngspice ran with a 1 ps maximum step
-and reltol 1e-4. Every arc of every cell passed.
+bench in the CI run of commit 4339f92, with TR and Cds kept, on the 361 committed cases of
+the eight cells. ngspice ran with a 1 ps maximum step and reltol 1e-4. Every arc of every
+cell passed, every held output stayed within 58.5 mV of its rail, and the four peaks agreed
+within 0.4 mV.
 
 .. list-table::
    :header-rows: 1
@@ -696,32 +872,80 @@ and reltol 1e-4. Every arc of every cell passed.
      - arcs
      - worst share
      - worst figure
-   * - inv_1
-     - 22
-     - 1
-     - 0.72
-     - inv_1-013, Y fall, 80 % crossing, -1.44 ps (-33.69 ps against -32.25 ps)
-   * - nor3_4
-     - 33
-     - 3
-     - 0.15
-     - nor3_4-013, Y fall, 80 % crossing, -0.29 ps
-   * - buf_8
-     - 28
-     - 1
-     - 0.12
-     - buf_8-014 (slow tail), X rise slew, +0.64 ps (+0.59 %)
    * - a221oi_1
      - 90
      - 21
-     - 0.27
-     - a221oi_1-053, Y fall, 80 % crossing, -1.48 ps (-1.34 %)
+     - 0.09
+     - a221oi_1-081, Y fall, 80 % crossing, -0.19 ps (-0.71 %)
+   * - mux2i_2
+     - 30
+     - 6
+     - 0.09
+     - mux2i_2-028 (lead-in), Y rise delay, +0.26 ps (+0.44 %)
+   * - fa_1
+     - 82
+     - 18
+     - 0.08
+     - fa_1-020 (slow tail), SUM rise slew, +0.16 ps (+0.41 %)
+   * - nor3_4
+     - 33
+     - 3
+     - 0.12
+     - nor3_4-011, Y rise slew, +0.46 ps (+0.59 %)
    * - o2bb2ai_1
      - 54
      - 12
-     - 0.19
-     - o2bb2ai_1-014 (slow tail), Y rise slew, +0.43 ps (+0.93 %)
+     - 0.08
+     - o2bb2ai_1-014 (slow tail), Y rise slew, +0.21 ps (+0.38 %)
+   * - buf_8
+     - 28
+     - 1
+     - 0.05
+     - buf_8-004 (two-slope), X fall slew, +0.20 ps (+0.27 %)
+   * - inv_1
+     - 22
+     - 1
+     - 0.12
+     - inv_1-009, Y fall, 80 % crossing, -0.23 ps (-1.93 %)
+   * - nand2_1
+     - 22
+     - 2
+     - 0.07
+     - nand2_1-010 (two-slope), Y fall slew, +0.19 ps (+0.36 %)
 
+The peaks of the floating nodes are given below from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - node
+     - navolt
+     - ngspice
+     - excursion past the rail
+   * - fa_1-079, B rise at 5 ps
+     - a_1091_413#
+     - 2.3920 V
+     - 2.3923 V
+     - 592 mV
+   * - fa_1-081, B rise at 20 ps
+     - a_1091_413#
+     - 2.3835 V
+     - 2.3838 V
+     - 584 mV
+   * - fa_1-080, B fall at 5 ps
+     - a_1091_47#
+     - -0.5672 V
+     - -0.5676 V
+     - 568 mV
+   * - fa_1-082, B fall at 20 ps
+     - a_1091_47#
+     - -0.5601 V
+     - -0.5602 V
+     - 560 mV
+
+In the stage bench of commit 49590d0, on the code of the three-cell library, the worst figure
+of inv_1 was 0.72 of its bound (inv_1-013, Y fall, 80 % crossing, -1.44 ps against -32.25 ps).
 The worst case of inv_1 is a slow input into a light load, where the output passes 80 % before
 the input reaches 50 %, so its bound is the 2 ps floor. Applied to a copy, the buf_8 Cgd fault
 put 80 of buf_8's 104 figures outside the bound, the worst the 80 % crossing of the rising
