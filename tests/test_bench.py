@@ -42,7 +42,7 @@ def test_the_analysis_time_lies_between_the_process_and_wall_times(tmp_path):
 
 
 def test_a_figure_is_read_from_its_own_line():
-    assert account_figure(ACCOUNT, "Transient analysis time") == pytest.approx(0.0587)
+    assert account_figure(ACCOUNT, "Transient analysis time") == pytest.approx(0.0587, rel=1e-6, abs=0)
     assert account_figure(ACCOUNT, "Transient timepoints") == 8058
 
 

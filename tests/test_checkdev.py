@@ -35,9 +35,9 @@ def missed(table, reference, pct, floor):
 # ==============================================================================
 
 def test_floor_of_the_kit_header(header, floor):
-    assert floor == pytest.approx(FLOOR_5PS, rel=1e-12)
-    assert floor == pytest.approx(4.63e-18, rel=1e-3)
-    assert capacitance_floor(FASTEST_SLEW, header, "fall") == pytest.approx(FLOOR_5PS, rel=1e-12)
+    assert floor == pytest.approx(FLOOR_5PS, rel=1e-12, abs=0)
+    assert floor == pytest.approx(4.63e-18, rel=1e-3, abs=0)
+    assert capacitance_floor(FASTEST_SLEW, header, "fall") == pytest.approx(FLOOR_5PS, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("slew", [0.0, -1e-12])
@@ -132,14 +132,14 @@ def test_compare_counts_misses_and_keeps_the_worst_point(floor):
     current = results["id"]
     assert (current.misses, current.points) == (1, 3)
     assert current.worst_point == tuple(points[1])
-    assert current.worst_ratio == pytest.approx(10.0 / CURRENT_PCT, rel=1e-9)
-    assert current.table == pytest.approx(110e-6)
-    assert current.reference == pytest.approx(100e-6)
+    assert current.worst_ratio == pytest.approx(10.0 / CURRENT_PCT, rel=1e-9, abs=0)
+    assert current.table == pytest.approx(110e-6, rel=1e-6, abs=0)
+    assert current.reference == pytest.approx(100e-6, rel=1e-6, abs=0)
 
     gate = results["cgs_g"]
     assert gate.misses == 1
     assert gate.worst_point == tuple(points[0])
-    assert gate.worst_ratio == pytest.approx(0.01e-15 / floor, rel=1e-9)
+    assert gate.worst_ratio == pytest.approx(0.01e-15 / floor, rel=1e-9, abs=0)
 
     for quantity in QUANTITIES:
         if quantity not in ("id", "cgs_g"):
@@ -221,10 +221,10 @@ def test_reference_is_read_per_device():
     np.testing.assert_allclose(pfet["id"], [3e-6, 3e-6], rtol=1e-9)
 
     admittance = dict(zip(AC_READS, ADMITTANCE_FF))
-    assert nfet["cgs_g"][0] == pytest.approx(admittance[("s", "g")] * 1e-15, rel=1e-9)
-    assert nfet["cgd_d"][1] == pytest.approx(admittance[("g", "d")] * 1e-15, rel=1e-9)
+    assert nfet["cgs_g"][0] == pytest.approx(admittance[("s", "g")] * 1e-15, rel=1e-9, abs=0)
+    assert nfet["cgd_d"][1] == pytest.approx(admittance[("g", "d")] * 1e-15, rel=1e-9, abs=0)
     cdb_d = -admittance[("d", "d")] - admittance[("g", "d")] - admittance[("s", "d")]
-    assert pfet["cdb_d"][0] == pytest.approx(cdb_d * 1e-15, rel=1e-9)
+    assert pfet["cdb_d"][0] == pytest.approx(cdb_d * 1e-15, rel=1e-9, abs=0)
 
 
 def test_reference_with_a_missing_point():

@@ -135,7 +135,7 @@ def test_csv_columns_and_times(run, tmp_path):
     assert data.shape[1] == 4
     assert np.all(np.diff(data[:, 0]) > 0.0)
     corner = np.flatnonzero(data[:, 0] == 100e-12)
-    assert len(corner) == 1 and data[corner[0], 1] == pytest.approx(VDD)
+    assert len(corner) == 1 and data[corner[0], 1] == pytest.approx(VDD, rel=1e-6, abs=0)
     assert data[0, 2] == pytest.approx(VDD, abs=0.01) and data[-1, 3] == pytest.approx(0.0, abs=0.01)
 
 
@@ -216,7 +216,7 @@ def test_value_at_the_table_range(value, fails):
         with pytest.raises(CommandError, match=f"{value:.4f} is outside the table range"):
             read_pwl("A", text, VDD)
     else:
-        assert read_pwl("A", text, VDD).values[0, -1] == pytest.approx(value)
+        assert read_pwl("A", text, VDD).values[0, -1] == pytest.approx(value, rel=1e-6, abs=0)
 
 
 # ==============================================================================
@@ -228,7 +228,7 @@ def test_value_at_the_table_range(value, fails):
 ])
 @pytest.mark.parametrize("unit", ["", "s"])
 def test_scale_suffixes(suffix, scale, unit):
-    assert number(f"2.5{suffix}{unit}", "time") == pytest.approx(2.5 * scale, rel=1e-15)
+    assert number(f"2.5{suffix}{unit}", "time") == pytest.approx(2.5 * scale, rel=1e-15, abs=0)
 
 
 @pytest.mark.parametrize("token, quantity, value", [
@@ -243,7 +243,7 @@ def test_scale_suffixes(suffix, scale, unit):
     (".5ns", "time", 0.5e-9),
 ])
 def test_numbers_with_units(token, quantity, value):
-    assert number(token, quantity) == pytest.approx(value, rel=1e-15)
+    assert number(token, quantity) == pytest.approx(value, rel=1e-15, abs=0)
 
 
 @pytest.mark.parametrize("token, quantity", [
@@ -292,7 +292,7 @@ def input_edge(start, mark, pin):
 def test_delay_from_the_later_of_two_inputs(first, second, source, header):
     rows = rows_of(header, both, Y=Y_RISE, **{first: HIGH, second: LATER_HIGH})
     assert [(row.edge, row.source) for row in rows] == [("rise", source)]
-    assert rows[0].delay == pytest.approx(20.0 * PS, rel=1e-12)
+    assert rows[0].delay == pytest.approx(20.0 * PS, rel=1e-12, abs=0)
 
 
 # either input alone raises Y, so the later one finds it high already
@@ -300,7 +300,7 @@ def test_delay_from_the_later_of_two_inputs(first, second, source, header):
 def test_delay_from_the_earlier_of_two_inputs_that_either_switch(first, second, header):
     rows = rows_of(header, either, Y=Y_RISE, **{first: HIGH, second: LATER_HIGH})
     assert [(row.edge, row.source) for row in rows] == [("rise", first)]
-    assert rows[0].delay == pytest.approx(30.0 * PS, rel=1e-12)
+    assert rows[0].delay == pytest.approx(30.0 * PS, rel=1e-12, abs=0)
 
 
 # nor3_4 with A high before B rises: B's rise cannot move Y, which is already low
@@ -308,14 +308,14 @@ def test_delay_from_the_earlier_of_two_inputs_that_either_switch(first, second, 
 def test_an_input_that_cannot_move_the_output_is_passed_over(first, second, header):
     rows = rows_of(header, neither, Y=Y_FALL, **{first: HIGH, second: LATER_HIGH})
     assert [(row.edge, row.source) for row in rows] == [("fall", first)]
-    assert rows[0].delay == pytest.approx(30.0 * PS, rel=1e-12)
+    assert rows[0].delay == pytest.approx(30.0 * PS, rel=1e-12, abs=0)
 
 
 # fa_1 COUT follows A, and rises only after A has started to fall
 def test_an_input_edge_that_moves_the_output_the_other_way_is_passed_over(header):
     rows = rows_of(header, lambda A: A, A=[0, VDD, VDD, 0, 0, 0, 0, 0], Y=Y_RISE)
     assert [(row.edge, row.source) for row in rows] == [("rise", "A")]
-    assert rows[0].delay == pytest.approx(30.0 * PS, rel=1e-12)
+    assert rows[0].delay == pytest.approx(30.0 * PS, rel=1e-12, abs=0)
 
 
 # inv_1 input that steps down to 1.4 V at 20 to 30 ps and falls at 60 to 200 ps, so that
@@ -325,8 +325,8 @@ def test_a_shoulder_does_not_start_the_falling_edge(header):
                    Y=[VDD, VDD, VDD, VDD, 0, 0, 0, VDD])
     fall_mark = (60.0 + 0.5 / 1.4 * 140.0) * PS
     assert [(row.edge, row.source) for row in rows] == [("fall", "A"), ("rise", "A")]
-    assert rows[0].delay == pytest.approx(30.0 * PS, rel=1e-12)
-    assert rows[1].delay == pytest.approx(rows[1].mark - fall_mark, rel=1e-12)
+    assert rows[0].delay == pytest.approx(30.0 * PS, rel=1e-12, abs=0)
+    assert rows[1].delay == pytest.approx(rows[1].mark - fall_mark, rel=1e-12, abs=0)
 
 
 # A ramps over 0 to 40 ps, B over 10 to 20 ps, so A is still rising when B starts
@@ -336,7 +336,7 @@ def test_an_input_still_on_its_edge_is_held_at_the_level_it_reaches(slow, fast, 
     ramps = {slow: [0, 0.45, 0.9, 1.35, VDD, VDD, VDD, VDD], fast: LATER_HIGH}
     rows = rows_of(header, logic, Y=[0, 0, 0, 0, 0, VDD, VDD, VDD], **ramps)
     assert [row.source for row in rows] == [slow if decides == "slow" else fast]
-    assert rows[0].delay == pytest.approx(delay * PS, rel=1e-12)
+    assert rows[0].delay == pytest.approx(delay * PS, rel=1e-12, abs=0)
 
 
 # identical ramps: neither input alone moves Y in the first case, and each one alone
@@ -344,7 +344,7 @@ def test_an_input_still_on_its_edge_is_held_at_the_level_it_reaches(slow, fast, 
 @pytest.mark.parametrize("logic", [both, either])
 def test_inputs_that_start_together_switch_together(logic, header):
     rows = rows_of(header, logic, A=HIGH, B=HIGH, Y=Y_RISE)
-    assert [(row.source, row.delay) for row in rows] == [("A", pytest.approx(30.0 * PS, rel=1e-12))]
+    assert [(row.source, row.delay) for row in rows] == [("A", pytest.approx(30.0 * PS, rel=1e-12, abs=0))]
 
 
 # Y's DC level with A high just past and just short of its 50 % threshold
@@ -393,8 +393,8 @@ def test_garbled_waveform_fails(header):
 def test_runt_is_a_row_of_its_own(header):
     rows = rows_of(header, A=[0] * 8, Y=[0, 0, 1.0, 0, 0, 0, 0, 0])
     assert [(row.edge, row.runt) for row in rows] == [("rise", True), ("fall", True)]
-    assert rows[0].mark == pytest.approx(19.0 * PS, rel=1e-12)
-    assert rows[1].mark == pytest.approx(21.0 * PS, rel=1e-12)
+    assert rows[0].mark == pytest.approx(19.0 * PS, rel=1e-12, abs=0)
+    assert rows[1].mark == pytest.approx(21.0 * PS, rel=1e-12, abs=0)
     assert all(row.slew_first is None and row.slew_second is None and row.slew is None for row in rows)
     table = table_rows(table_text(rows))
     assert [(row["from"], row["to"], row["slew"], row["note"]) for row in table] == [(None, None, None, "runt")] * 2
@@ -403,7 +403,7 @@ def test_runt_is_a_row_of_its_own(header):
 def test_runt_before_a_full_edge(header):
     rows = rows_of(header, A=[0] * 8, Y=[0, 0, 1.0, 0, 0, VDD, VDD, VDD])
     assert [(row.edge, row.runt) for row in rows] == [("rise", True), ("fall", True), ("rise", False)]
-    assert rows[2].slew_first == pytest.approx(42.0 * PS, rel=1e-12)
+    assert rows[2].slew_first == pytest.approx(42.0 * PS, rel=1e-12, abs=0)
     assert table_rows(table_text(rows))[2]["note"] == "-"
 
 
@@ -413,8 +413,8 @@ def test_bump_below_the_delay_level_is_not_an_edge(bump, runts, header):
     assert [row.runt for row in rows] == runts
 
     # the slew starts on the last rise, 40 to 50 ps
-    assert rows[-1].slew_first == pytest.approx(42.0 * PS, rel=1e-12)
-    assert rows[-1].slew == pytest.approx(6.0 * PS, rel=1e-12)
+    assert rows[-1].slew_first == pytest.approx(42.0 * PS, rel=1e-12, abs=0)
+    assert rows[-1].slew == pytest.approx(6.0 * PS, rel=1e-12, abs=0)
 
 
 # a dip just past and just short of the 20 % slew level
@@ -430,8 +430,8 @@ def test_runt_keeps_its_delay(header):
     rows = rows_of(header, lambda A: not A, A=[0, VDD, VDD, 0, 0, 0, 0, 0],
                    Y=[VDD, VDD, 0.5, VDD, VDD, VDD, VDD, VDD])
     assert [(row.edge, row.source, row.runt) for row in rows] == [("fall", "A", True), ("rise", "A", True)]
-    assert rows[0].delay == pytest.approx(rows[0].mark - 5.0 * PS, rel=1e-12)
-    assert rows[1].delay == pytest.approx(rows[1].mark - 25.0 * PS, rel=1e-12)
+    assert rows[0].delay == pytest.approx(rows[0].mark - 5.0 * PS, rel=1e-12, abs=0)
+    assert rows[1].delay == pytest.approx(rows[1].mark - 25.0 * PS, rel=1e-12, abs=0)
 
 
 def test_no_edge_is_said_so():

@@ -85,7 +85,7 @@ def test_the_larger_of_two_changes_is_the_worst_in_either_order(tmp_path, order)
     worst = worst_of(tmp_path, [("rise_transition", small, base[small] * 1.001),
                                 ("rise_transition", large, base[large] * 1.004)])
     assert worst["rise_transition"].index == np.unravel_index(large, (2, 2))
-    assert worst["rise_transition"].percent == pytest.approx(0.4)
+    assert worst["rise_transition"].percent == pytest.approx(0.4, rel=1e-6, abs=0)
 
 
 def test_a_table_on_other_indices_fails(tmp_path):

@@ -85,7 +85,7 @@ def test_member_energy_does_not_depend_on_its_batch(inverter, models, header, ed
     light, top = grid.loads[2], grid.loads[-1]
     _, _, alone = solve(inverter, models, header, edge, [light])
     _, _, beside = solve(inverter, models, header, edge, [light, top])
-    assert beside[0] == pytest.approx(alone[0], rel=0.01)
+    assert beside[0] == pytest.approx(alone[0], rel=0.01, abs=0)
 
 
 def test_top_load_rise_energy_against_a_longer_solve(inverter, models, header):
@@ -93,7 +93,7 @@ def test_top_load_rise_energy_against_a_longer_solve(inverter, models, header):
     _, _, batch = solve(inverter, models, header, "fall", grid.loads)
     _, result, longer = solve(inverter, models, header, "fall", grid.loads[-1:], Options(settle=1e-5))
     assert abs(result.node("Y")[0, -1] - VDD) <= 1e-5 * VDD
-    assert batch[-1] == pytest.approx(longer[0], rel=0.05)
+    assert batch[-1] == pytest.approx(longer[0], rel=0.05, abs=0)
 
 
 def test_rising_output_energy_by_hand(inverter, models, header):
@@ -103,7 +103,7 @@ def test_rising_output_energy_by_hand(inverter, models, header):
     _, result, found = solve(inverter, models, header, "fall", [load])
     charge = result.charge("VPWR")[0, -1] + result.charge("VPB")[0, -1]
     hand = header.vdd * charge - load * header.vdd ** 2
-    assert found[0] == pytest.approx(hand, rel=0.01)
+    assert found[0] == pytest.approx(hand, rel=0.01, abs=0)
 
 
 # ==============================================================================
@@ -137,10 +137,10 @@ def test_library_point_at_middle_slew_and_top_load(tmp_path):
     path = tmp_path / "cell.lib"
     path.write_text(library_text(value="4"))
     points = energy.read_points(path, grids=lambda name: GRID)
-    assert [(p.edge, p.energy) for p in points] == [("rise", pytest.approx(4e-12)),
-                                                     ("fall", pytest.approx(4e-12))]
+    assert [(p.edge, p.energy) for p in points] == [("rise", pytest.approx(4e-12, rel=1e-6, abs=0)),
+                                                     ("fall", pytest.approx(4e-12, rel=1e-6, abs=0))]
     assert points[0].input_edge == "fall"
-    assert points[0].slew == pytest.approx(0.2e-9) and points[0].load == pytest.approx(140e-15)
+    assert points[0].slew == pytest.approx(0.2e-9, rel=1e-6, abs=0) and points[0].load == pytest.approx(140e-15, rel=1e-6, abs=0)
 
 
 def test_missing_library_fails(tmp_path):
@@ -260,8 +260,8 @@ def test_a_set_returns_supply_current_and_saved_nodes(header, inverter_cell, tmp
     netlist = characterise.netlist_path(INVERTER)
     waves = reference.run_set(inverter_cell, netlist, header, members, ["Y"], tmp_path,
                               nodes=["xdut.inner:1"], supply=True)
-    assert waves[1]["supply_current"] == pytest.approx([1.001e-6, 2e-6])
-    assert waves[1]["xdut.inner:1"] == pytest.approx([0.3, 0.4])
+    assert waves[1]["supply_current"] == pytest.approx([1.001e-6, 2e-6], rel=1e-6, abs=0)
+    assert waves[1]["xdut.inner:1"] == pytest.approx([0.3, 0.4], rel=1e-6, abs=0)
     text = reference.set_deck_text(inverter_cell, netlist, header, members, ["Y"], nodes=["xdut.inner:1"],
                                    supply=True)
     assert "save v(Y) v(xdut.inner_1) i(vvpb) i(vvpwr)" in text
@@ -292,8 +292,8 @@ def test_an_unsettled_case_runs_again_alone_and_fails_by_name_after_the_last_rou
     assert "A->Y fall" not in str(caught.value)
     assert len(calls) == energy.STOP_ROUNDS
     assert [len(stops) for stops in calls] == [2] + [1] * (energy.STOP_ROUNDS - 1)
-    assert calls[1][0] == pytest.approx(energy.STOP_GROWTH * calls[0][0])
-    assert calls[-1][0] == pytest.approx(energy.STOP_GROWTH ** (energy.STOP_ROUNDS - 1) * calls[0][0])
+    assert calls[1][0] == pytest.approx(energy.STOP_GROWTH * calls[0][0], rel=1e-6, abs=0)
+    assert calls[-1][0] == pytest.approx(energy.STOP_GROWTH ** (energy.STOP_ROUNDS - 1) * calls[0][0], rel=1e-6, abs=0)
 
 
 def test_a_case_that_settles_on_its_rerun_passes(header, inverter_cell, tmp_path, monkeypatch):
@@ -373,8 +373,8 @@ def test_reference_energy_by_hand(header):
         case.index = 4
     found = energy.pair_energies(header, rise, fall)
     charge = 200e-6 * 1e-9
-    assert found[0] == pytest.approx(vdd * charge - rise.point.load * vdd ** 2, rel=1e-3)
-    assert found[1] == pytest.approx(vdd * charge, rel=1e-3)
+    assert found[0] == pytest.approx(vdd * charge - rise.point.load * vdd ** 2, rel=1e-3, abs=0)
+    assert found[1] == pytest.approx(vdd * charge, rel=1e-3, abs=0)
 
 
 def test_a_set_member_draws_the_charge_of_the_same_case_run_alone(header, inverter_cell, tmp_path):
@@ -398,7 +398,7 @@ def test_a_set_member_draws_the_charge_of_the_same_case_run_alone(header, invert
     assert charge(alone) > 0.9 * middle["load"] * header.vdd
 
     # the deck's reltol is the tolerance, the ladder that a set adds to Y carries no current
-    assert charge(waves[0]) == pytest.approx(charge(alone), rel=1e-4)
+    assert charge(waves[0]) == pytest.approx(charge(alone), rel=1e-4, abs=0)
     assert waves[0]["Y"][-1] == pytest.approx(alone["Y"][-1], abs=1e-4)
 
 
@@ -426,4 +426,4 @@ def test_a_run_without_a_supply_current_fails_by_name(header, tmp_path, monkeypa
         reference.run_stage(cell, characterise.netlist_path(INVERTER), header, {}, [], 1e-12, ["Y"], tmp_path)
     vectors["i(vvpb)"] = np.array([-1e-6, -2e-6])
     found = reference.run_stage(cell, characterise.netlist_path(INVERTER), header, {}, [], 1e-12, ["Y"], tmp_path)
-    assert found["supply_current"] == pytest.approx([1e-6, 2e-6])
+    assert found["supply_current"] == pytest.approx([1e-6, 2e-6], rel=1e-6, abs=0)

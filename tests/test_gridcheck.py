@@ -46,14 +46,14 @@ def test_limit_of_ten_percent(tmp_path, worst, failures):
 @pytest.mark.parametrize("rise, fall", [(1.7, 0.4), (0.4, 1.7)])
 def test_worst_edge_is_taken_in_either_order(tmp_path, rise, fall):
     found = top_load_transition(write(tmp_path, rise, fall).read_text())
-    assert found["cell_a"] == pytest.approx(1.7e-9)
+    assert found["cell_a"] == pytest.approx(1.7e-9, rel=1e-6, abs=0)
     assert check_top_loads([write(tmp_path, rise, fall)], log=lambda _: None) == 1
 
 
 def test_corner_is_fastest_slew_and_top_load(tmp_path):
     # the slow-slew row holds 1.6 and 1.7 ns, which must not count
     found = top_load_transition(write(tmp_path, 1.45, 1.2).read_text())
-    assert found["cell_a"] == pytest.approx(1.45e-9)
+    assert found["cell_a"] == pytest.approx(1.45e-9, rel=1e-6, abs=0)
 
 
 def test_garbled_library_fails(tmp_path):

@@ -63,7 +63,7 @@ def test_kit_header(kit_header):
     assert kit_header.slew_levels("fall") == (0.8, 0.2)
     assert kit_header.delay_level("input", "rise") == 0.5
     assert kit_header.delay_level("output", "fall") == 0.5
-    assert kit_header.ramp_time(5e-12, "rise") == pytest.approx(5e-12 / 0.6, rel=1e-12)
+    assert kit_header.ramp_time(5e-12, "rise") == pytest.approx(5e-12 / 0.6, rel=1e-12, abs=0)
 
 
 # ==============================================================================
@@ -84,10 +84,10 @@ def test_slew_levels_run_in_the_edge_direction(tmp_path):
     header = read_header(write_liberty(tmp_path, liberty_text()))
     assert header.slew_levels("rise") == (0.1, 0.9)
     assert header.slew_levels("fall") == (0.7, 0.3)
-    assert header.slew_span("rise") == pytest.approx(0.8)
-    assert header.slew_span("fall") == pytest.approx(0.4)
-    assert header.ramp_time(8e-12, "rise") == pytest.approx(8e-12 * 0.5 / 0.8, rel=1e-12)
-    assert header.ramp_time(8e-12, "fall") == pytest.approx(8e-12 * 0.5 / 0.4, rel=1e-12)
+    assert header.slew_span("rise") == pytest.approx(0.8, rel=1e-6, abs=0)
+    assert header.slew_span("fall") == pytest.approx(0.4, rel=1e-6, abs=0)
+    assert header.ramp_time(8e-12, "rise") == pytest.approx(8e-12 * 0.5 / 0.8, rel=1e-12, abs=0)
+    assert header.ramp_time(8e-12, "fall") == pytest.approx(8e-12 * 0.5 / 0.4, rel=1e-12, abs=0)
 
 
 def test_bad_edge_and_side(tmp_path):

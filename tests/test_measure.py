@@ -34,16 +34,16 @@ def derated(header, derate):
 ])
 def test_pulse_crossings(share, edge, expected_ps):
     time = crossing(PULSE_TIMES, PULSE_VALUES, share * VDD, edge)
-    assert time == pytest.approx(expected_ps * PS, rel=1e-12)
+    assert time == pytest.approx(expected_ps * PS, rel=1e-12, abs=0)
 
 
 def test_first_crossing_in_the_edge_direction():
     # up to 1.2 V, back to 0.3 V, then up to the rail
     times = np.array([0.0, 10.0, 20.0, 30.0]) * PS
     values = np.array([0.0, 1.2, 0.3, VDD])
-    assert crossing(times, values, 0.9, "rise") == pytest.approx(7.5 * PS, rel=1e-12)
-    assert crossing(times, values, 0.9, "fall") == pytest.approx(10.0 * PS + 10.0 * PS / 3.0, rel=1e-12)
-    assert crossing(times, values, 1.5, "rise") == pytest.approx(28.0 * PS, rel=1e-12)
+    assert crossing(times, values, 0.9, "rise") == pytest.approx(7.5 * PS, rel=1e-12, abs=0)
+    assert crossing(times, values, 0.9, "fall") == pytest.approx(10.0 * PS + 10.0 * PS / 3.0, rel=1e-12, abs=0)
+    assert crossing(times, values, 1.5, "rise") == pytest.approx(28.0 * PS, rel=1e-12, abs=0)
 
 
 def test_opposite_edge_is_passed_over():
@@ -51,10 +51,10 @@ def test_opposite_edge_is_passed_over():
     times = np.array([0.0, 10.0, 30.0]) * PS
     falling_first = np.array([VDD, 0.0, VDD])
     rising_first = np.array([0.0, VDD, 0.0])
-    assert crossing(times, falling_first, 0.9, "rise") == pytest.approx(20.0 * PS, rel=1e-12)
-    assert crossing(times, falling_first, 0.9, "fall") == pytest.approx(5.0 * PS, rel=1e-12)
-    assert crossing(times, rising_first, 0.9, "rise") == pytest.approx(5.0 * PS, rel=1e-12)
-    assert crossing(times, rising_first, 0.9, "fall") == pytest.approx(20.0 * PS, rel=1e-12)
+    assert crossing(times, falling_first, 0.9, "rise") == pytest.approx(20.0 * PS, rel=1e-12, abs=0)
+    assert crossing(times, falling_first, 0.9, "fall") == pytest.approx(5.0 * PS, rel=1e-12, abs=0)
+    assert crossing(times, rising_first, 0.9, "rise") == pytest.approx(5.0 * PS, rel=1e-12, abs=0)
+    assert crossing(times, rising_first, 0.9, "fall") == pytest.approx(20.0 * PS, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("values, expected_ps", [
@@ -65,20 +65,20 @@ def test_opposite_edge_is_passed_over():
 ])
 def test_earliest_of_two_rises(values, expected_ps):
     times = np.array([0.0, 10.0, 20.0, 25.0, 45.0]) * PS
-    assert crossing(times, np.array(values), 0.9, "rise") == pytest.approx(expected_ps * PS, rel=1e-12)
+    assert crossing(times, np.array(values), 0.9, "rise") == pytest.approx(expected_ps * PS, rel=1e-12, abs=0)
 
 
 def test_crossing_after_a_time():
     times = np.array([0.0, 10.0, 20.0, 30.0, 40.0]) * PS
     values = np.array([0.0, VDD, 0.0, VDD, VDD])
-    assert crossing(times, values, 0.9, "rise", after=3.0 * PS) == pytest.approx(5.0 * PS, rel=1e-12)
-    assert crossing(times, values, 0.9, "rise", after=12.0 * PS) == pytest.approx(25.0 * PS, rel=1e-12)
+    assert crossing(times, values, 0.9, "rise", after=3.0 * PS) == pytest.approx(5.0 * PS, rel=1e-12, abs=0)
+    assert crossing(times, values, 0.9, "rise", after=12.0 * PS) == pytest.approx(25.0 * PS, rel=1e-12, abs=0)
 
 
 def test_crossing_never_before_after():
     times = np.array([0.0, 10.0, 20.0, 30.0, 40.0]) * PS
     values = np.array([0.0, VDD, 0.0, VDD, VDD])
-    assert crossing(times, values, 0.9, "rise", after=7.0 * PS) == pytest.approx(25.0 * PS, rel=1e-12)
+    assert crossing(times, values, 0.9, "rise", after=7.0 * PS) == pytest.approx(25.0 * PS, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("level, edge", [(1.9, "rise"), (-0.1, "fall"), (0.9, "fall")])
@@ -114,8 +114,8 @@ def test_unknown_edge_raises():
 def test_every_crossing_of_a_pulse():
     found = crossings(PULSE_TIMES, PULSE_VALUES, 0.2 * VDD)
     assert [edge for _, edge in found] == ["rise", "fall"]
-    assert found[0][0] == pytest.approx(22.0 * PS, rel=1e-12)
-    assert found[1][0] == pytest.approx(124.0 * PS, rel=1e-12)
+    assert found[0][0] == pytest.approx(22.0 * PS, rel=1e-12, abs=0)
+    assert found[1][0] == pytest.approx(124.0 * PS, rel=1e-12, abs=0)
 
 
 def test_crossings_agree_with_the_first_crossing():
@@ -127,7 +127,7 @@ def test_crossings_agree_with_the_first_crossing():
     assert found[0][0] == crossing(times, values, 0.9, "rise")
     assert found[1][0] == crossing(times, values, 0.9, "fall")
     assert found[2][0] == crossing(times, values, 0.9, "rise", after=found[1][0])
-    assert found[2][0] == pytest.approx(24.0 * PS, rel=1e-12)
+    assert found[2][0] == pytest.approx(24.0 * PS, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("values, expected", [
@@ -173,23 +173,23 @@ def test_bad_waveform_has_no_crossings(times, values):
 def test_edge_times_of_both_edges(header):
     rise = edge_times(PULSE_TIMES, PULSE_VALUES, header, "rise", "output", VDD)
     fall = edge_times(PULSE_TIMES, PULSE_VALUES, header, "fall", "output", VDD)
-    assert rise["delay"] == pytest.approx(40.0 * PS)
-    assert rise["slew_first"] == pytest.approx(22.0 * PS)
-    assert rise["slew_second"] == pytest.approx(58.0 * PS)
-    assert fall["delay"] == pytest.approx(115.0 * PS)
-    assert fall["slew_first"] == pytest.approx(106.0 * PS)
-    assert fall["slew_second"] == pytest.approx(124.0 * PS)
+    assert rise["delay"] == pytest.approx(40.0 * PS, rel=1e-6, abs=0)
+    assert rise["slew_first"] == pytest.approx(22.0 * PS, rel=1e-6, abs=0)
+    assert rise["slew_second"] == pytest.approx(58.0 * PS, rel=1e-6, abs=0)
+    assert fall["delay"] == pytest.approx(115.0 * PS, rel=1e-6, abs=0)
+    assert fall["slew_first"] == pytest.approx(106.0 * PS, rel=1e-6, abs=0)
+    assert fall["slew_second"] == pytest.approx(124.0 * PS, rel=1e-6, abs=0)
 
 
 def test_slews_are_positive_on_both_edges(header):
-    assert slew(PULSE_TIMES, PULSE_VALUES, header, "rise", VDD) == pytest.approx(36.0 * PS, rel=1e-12)
-    assert slew(PULSE_TIMES, PULSE_VALUES, header, "fall", VDD) == pytest.approx(18.0 * PS, rel=1e-12)
+    assert slew(PULSE_TIMES, PULSE_VALUES, header, "rise", VDD) == pytest.approx(36.0 * PS, rel=1e-12, abs=0)
+    assert slew(PULSE_TIMES, PULSE_VALUES, header, "fall", VDD) == pytest.approx(18.0 * PS, rel=1e-12, abs=0)
 
 
 def test_slew_over_the_derate(header):
     half = derated(header, 0.5)
-    assert slew(PULSE_TIMES, PULSE_VALUES, half, "rise", VDD) == pytest.approx(72.0 * PS, rel=1e-12)
-    assert slew(PULSE_TIMES, PULSE_VALUES, half, "fall", VDD) == pytest.approx(36.0 * PS, rel=1e-12)
+    assert slew(PULSE_TIMES, PULSE_VALUES, half, "rise", VDD) == pytest.approx(72.0 * PS, rel=1e-12, abs=0)
+    assert slew(PULSE_TIMES, PULSE_VALUES, half, "fall", VDD) == pytest.approx(36.0 * PS, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("in_edge, out_edge, expected_ps", [
@@ -198,7 +198,7 @@ def test_slew_over_the_derate(header):
 ])
 def test_delay_between_waveforms(header, in_edge, out_edge, expected_ps):
     value = delay(PULSE_TIMES, PULSE_VALUES, in_edge, PULSE_TIMES, PULSE_VALUES, out_edge, header, VDD)
-    assert value == pytest.approx(expected_ps * PS, rel=1e-12)
+    assert value == pytest.approx(expected_ps * PS, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -206,9 +206,9 @@ def test_delay_between_waveforms(header, in_edge, out_edge, expected_ps):
 def test_ramp_gives_back_its_slew(header, edge, derate):
     header = derated(header, derate)
     times, values = ramp(20.0 * PS, 6.0 * PS, edge, header, VDD)
-    assert times[0] == pytest.approx(20.0 * PS)
-    assert times[1] - times[0] == pytest.approx(6.0 * PS * derate / 0.6, rel=1e-12)
+    assert times[0] == pytest.approx(20.0 * PS, rel=1e-6, abs=0)
+    assert times[1] - times[0] == pytest.approx(6.0 * PS * derate / 0.6, rel=1e-12, abs=0)
     assert (values[0], values[1]) == ((0.0, VDD) if edge == "rise" else (VDD, 0.0))
     times = np.concatenate([[0.0], times, [60.0 * PS]])
     values = np.concatenate([[values[0]], values, [values[-1]]])
-    assert slew(times, values, header, edge, VDD) == pytest.approx(6.0 * PS, rel=1e-12)
+    assert slew(times, values, header, edge, VDD) == pytest.approx(6.0 * PS, rel=1e-12, abs=0)

@@ -39,16 +39,16 @@ def test_estimates_match_the_hand_values():
 
     # along slew: (10+20)/2, (14+27)/2, (30+50)/2 and (20+45)/2, (27+61)/2, (50+95)/2
     assert found.along_slew / PS == pytest.approx(np.array([[15.0, 20.5, 40.0],
-                                                            [32.5, 44.0, 72.5]]), rel=1e-12)
+                                                            [32.5, 44.0, 72.5]]), rel=1e-12, abs=0)
 
     # along load: (10+14)/2, (14+30)/2 and so on down to the last slew, (61+95)/2
     assert found.along_load / PS == pytest.approx(np.array([[12.0, 22.0],
                                                             [23.5, 38.5],
-                                                            [53.0, 78.0]]), rel=1e-12)
+                                                            [53.0, 78.0]]), rel=1e-12, abs=0)
 
     # centres: (10+14+20+27)/4, (14+30+27+50)/4, (20+27+45+61)/4, (27+50+61+95)/4
     assert found.centre / PS == pytest.approx(np.array([[17.75, 30.25],
-                                                        [38.25, 58.25]]), rel=1e-12)
+                                                        [38.25, 58.25]]), rel=1e-12, abs=0)
 
 
 def test_solved_table_at_the_hand_values_splits_nothing():
@@ -83,10 +83,10 @@ def test_two_percent_limit(where, slew, load, share, sign, splits_it):
     values = bilinear_table(100.0, 20.0, 30.0, 5.0)
     estimate = values[where]
     values[where] = estimate / (1.0 - sign * share)
-    assert abs(estimate - values[where]) / PS == pytest.approx(share * values[where] / PS, rel=1e-9)
+    assert abs(estimate - values[where]) / PS == pytest.approx(share * values[where] / PS, rel=1e-9, abs=0)
 
     found = splits(values, 3, 3)
-    assert found.worst == pytest.approx(share / 0.02, rel=1e-6)
+    assert found.worst == pytest.approx(share / 0.02, rel=1e-6, abs=0)
     assert list(found.slew) == (slew if splits_it else [False, False])
     assert list(found.load) == (load if splits_it else [False, False])
 
@@ -100,7 +100,7 @@ def test_picosecond_limit_on_a_small_entry(where, slew, load, error, splits_it):
     values = bilinear_table(5.0, 1.0, 1.5, 0.25)
     values[where] += error * PS
     found = splits(values, 3, 3)
-    assert found.worst == pytest.approx(abs(error) / 0.4, rel=1e-6)
+    assert found.worst == pytest.approx(abs(error) / 0.4, rel=1e-6, abs=0)
     assert list(found.slew) == (slew if splits_it else [False, False])
     assert list(found.load) == (load if splits_it else [False, False])
 
@@ -121,7 +121,7 @@ def test_centre_splits_the_axis_whose_midpoints_miss_more(slew_error, load_error
     values[3, 2] += slew_error * PS
     values[2, 1] += load_error * PS
     found = splits(values, 3, 3)
-    assert found.worst == pytest.approx(1.5, rel=1e-6)
+    assert found.worst == pytest.approx(1.5, rel=1e-6, abs=0)
     assert list(found.slew) == slew
     assert list(found.load) == load
 
@@ -172,7 +172,7 @@ def test_split_grid_reads_back_equal(tmp_path):
     split = split_grid(grid, [True, False, True], [False, True])
 
     # (0.664074 + 1.5) / 2 = 1.082037 ns, held as 1.08204 in the file
-    assert split.slews[-2] * 1e9 == pytest.approx(1.08204, rel=1e-12)
+    assert split.slews[-2] * 1e9 == pytest.approx(1.08204, rel=1e-12, abs=0)
     write_grid("inv_1", split, "Round trip.", path)
     read = read_grid("inv_1", path)
     np.testing.assert_array_equal(read.slews, split.slews)
@@ -302,7 +302,7 @@ LOADS = np.array([2.5, 10.0, 40.0, 160.0]) * FF
     ([100.0, 200.0, 375.0, 1500.0], 160.0),
 ])
 def test_top_load_matches_the_hand_value(transitions, load):
-    assert top_load(LOADS, np.array(transitions) * PS) / FF == pytest.approx(load, rel=1e-12)
+    assert top_load(LOADS, np.array(transitions) * PS) / FF == pytest.approx(load, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("transitions", [
@@ -330,7 +330,7 @@ def test_worst_transition_is_taken_in_either_order(rise, fall):
     tables = {("A", "rise", "transition"): np.array([[100.0, rise], [5000.0, 5000.0]]) * PS,
               ("A", "fall", "transition"): np.array([[150.0, fall], [5000.0, 5000.0]]) * PS,
               ("A", "rise", "delay"): np.array([[9000.0, 9000.0], [9000.0, 9000.0]]) * PS}
-    assert worst_transitions(tables) / PS == pytest.approx([150.0, 900.0], rel=1e-12)
+    assert worst_transitions(tables) / PS == pytest.approx([150.0, 900.0], rel=1e-12, abs=0)
 
 
 def test_worst_transition_without_a_table_fails():
@@ -360,8 +360,8 @@ def test_starting_grid_is_written_and_says_so(tmp_path, monkeypatch):
     assert "# Written by navolt refine-grid --start. Starting grid, not refined" in text
     grid = read_grid("inv_1", path)
     assert len(grid.slews) == 8 and len(grid.loads) == 7
-    assert grid.slews[[0, -1]] / PS == pytest.approx([5.0, 1500.0], rel=1e-12)
-    assert grid.loads[[0, -1]] / FF == pytest.approx([0.5, 100.0], rel=1e-12)
+    assert grid.slews[[0, -1]] / PS == pytest.approx([5.0, 1500.0], rel=1e-12, abs=0)
+    assert grid.loads[[0, -1]] / FF == pytest.approx([0.5, 100.0], rel=1e-12, abs=0)
 
 
 def test_starting_grid_without_a_bracket_fails_by_name(tmp_path, monkeypatch):

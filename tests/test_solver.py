@@ -45,15 +45,15 @@ def test_rc_step_matches_the_analytic_response(header):
     times, output = result.wave("Y", 0)
     delay = measure.crossing(times, output, 0.5 * header.vdd, "rise")
     slew = measure.slew(times, output, header, "rise", header.vdd)
-    assert delay == pytest.approx(math.log(2.0) * tau, rel=0.005)
-    assert slew == pytest.approx(math.log(4.0) * tau, rel=0.005)
+    assert delay == pytest.approx(math.log(2.0) * tau, rel=0.005, abs=0)
+    assert slew == pytest.approx(math.log(4.0) * tau, rel=0.005, abs=0)
 
 
 def test_rc_step_with_backward_euler(header):
     tau = 1e3 * 10e-15
     result = rc_solve(header, Options(formula="be", lte_volts=0.05e-3))
     delay = measure.crossing(*result.wave("Y", 0), 0.5 * header.vdd, "rise")
-    assert delay == pytest.approx(math.log(2.0) * tau, rel=0.01)
+    assert delay == pytest.approx(math.log(2.0) * tau, rel=0.01, abs=0)
 
 
 def test_a_rejected_step_is_refactorised_at_the_new_step(header, monkeypatch):
@@ -93,7 +93,7 @@ def test_members_of_unlike_time_constants_match_the_rc_response(header):
         result = solve(stage, Watch(edges={"Y": ["rise", "rise"]}), Options(formula="be", lte_volts=0.05e-3))
         for member, capacitance in enumerate(values):
             delay = measure.crossing(*result.wave("Y", member), 0.5 * header.vdd, "rise")
-            assert delay == pytest.approx(math.log(2.0) * 1e3 * capacitance, rel=0.01), (member, capacitance)
+            assert delay == pytest.approx(math.log(2.0) * 1e3 * capacitance, rel=0.01, abs=0), (member, capacitance)
 
 
 def inverter_figures(header, models, times, values, loads, options):
@@ -266,7 +266,7 @@ def test_the_error_estimates_read_only_the_points_they_are_given():
     np.testing.assert_array_equal(np.isfinite(error), [False, False, True, False, True, True])
     np.testing.assert_array_equal(np.isfinite(bend), [False, True, True, False, True, True])
     # a cubic: the third divided difference is exactly its cubic coefficient
-    assert error[2] == pytest.approx((3e-12) ** 3 / 2.0 * 1e33)
+    assert error[2] == pytest.approx((3e-12) ** 3 / 2.0 * 1e33, rel=1e-6, abs=0)
 
 
 def test_the_first_step_after_every_corner_starts_small(header, models, monkeypatch):
@@ -331,10 +331,10 @@ def test_movement_over_the_span_before_each_sample():
     for order in ((slow, fast), (fast, slow)):
         moved = solver.movement(times, np.stack(order, axis=-1)[None], 100e-12)[0]
         assert np.all(np.isinf(moved[:2]))
-        assert moved[2:] == pytest.approx([1.0e-3, 1.0e-3, 10e-3])
+        assert moved[2:] == pytest.approx([1.0e-3, 1.0e-3, 10e-3], rel=1e-6, abs=0)
     # a quarter of the way into an interval
     moved = solver.movement(times, slow[None, :, None], 125e-12)[0]
-    assert moved[3] == pytest.approx(2.0e-3 - 0.75e-3)
+    assert moved[3] == pytest.approx(2.0e-3 - 0.75e-3, rel=1e-6, abs=0)
 
 
 def test_a_quiet_watch_waits_for_a_slow_inner_node(header):
@@ -412,7 +412,7 @@ def test_a_static_output_just_past_its_band_fails_by_name(header, models, coupli
     load = [Element("c", "Y", GROUND, 2e-15), Element("c", "A", "Y", coupling)]
     stage = Stage(cell, models, header.vdd, drives, load)
     watch = Watch(edges={"Y": [None]}, quiet=True)
-    assert 0.1 * header.vdd == pytest.approx(0.18)
+    assert 0.1 * header.vdd == pytest.approx(0.18, rel=1e-6, abs=0)
     if passes:
         assert solve(stage, watch, Options()).static_peaks["Y"][0] == pytest.approx(peak, abs=1e-3)
     else:

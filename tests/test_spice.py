@@ -52,7 +52,7 @@ def test_two_plots_are_read_with_their_own_values(tmp_path):
     run_deck(deck, tmp_path)
     plots = read_raw(tmp_path / "out.raw")
     assert [float(plot["vectors"]["v(a)"][0]) for plot in plots] == [1.0, 2.5]
-    assert [float(plot["vectors"]["i(v1)"][0]) for plot in plots] == pytest.approx([-1e-3, -2.5e-3])
+    assert [float(plot["vectors"]["i(v1)"][0]) for plot in plots] == pytest.approx([-1e-3, -2.5e-3], rel=1e-6, abs=0)
 
 
 def test_an_ascii_raw_file_fails_by_name(tmp_path):

@@ -77,9 +77,9 @@ def test_a_negative_interval_is_bounded_by_its_size():
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_figure_whatever_the_order(order):
     figures = [figure(101.0, 100.0), figure(12.9, 10.0), figure(96.0, 100.0)][::order]
-    assert bench.worst(figures).ngspice == pytest.approx(10e-12)
+    assert bench.worst(figures).ngspice == pytest.approx(10e-12, rel=1e-6, abs=0)
     figures = [figure(-12.5, -10.0), figure(11.0, 10.0)][::order]
-    assert bench.worst(figures).navolt == pytest.approx(-12.5e-12)
+    assert bench.worst(figures).navolt == pytest.approx(-12.5e-12, rel=1e-6, abs=0)
 
 
 def test_no_figure_has_no_worst():
@@ -143,14 +143,14 @@ def peak_case():
 def test_a_peak_just_past_five_percent_of_its_excursion_fails(navolt_v, passed):
     # ngspice 2.4 V is 0.6 V past VDD, so the bound is 30 mV
     peak = bench.peak_of(peak_case(), np.array([1.8, navolt_v, 1.9]), np.array([1.8, 2.4, 1.9]), 1.8)
-    assert peak.rail == 1.8 and peak.bound == pytest.approx(0.030)
+    assert peak.rail == 1.8 and peak.bound == pytest.approx(0.030, rel=1e-6, abs=0)
     assert peak.passed is passed
 
 
 def test_a_peak_below_ground_is_judged_against_ground():
     peak = bench.peak_of(peak_case(), np.array([0.0, -0.55, 0.1]), np.array([0.0, -0.568, 0.2]), 1.8)
-    assert peak.rail == 0.0 and peak.ngspice == pytest.approx(-0.568)
-    assert peak.bound == pytest.approx(0.05 * 0.568) and peak.passed
+    assert peak.rail == 0.0 and peak.ngspice == pytest.approx(-0.568, rel=1e-6, abs=0)
+    assert peak.bound == pytest.approx(0.05 * 0.568, rel=1e-6, abs=0) and peak.passed
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -158,7 +158,7 @@ def test_the_farther_excursion_is_the_peak_in_either_order(order):
     values = np.array([1.9, 0.5, -0.3])[::order]
     assert bench.extreme(values, 1.8) == (-0.3, 0.0)
     values = np.array([2.2, 0.5, -0.3])[::order]
-    assert bench.extreme(values, 1.8) == (pytest.approx(2.2), 1.8)
+    assert bench.extreme(values, 1.8) == (pytest.approx(2.2, rel=1e-6, abs=0), 1.8)
 
 
 @pytest.mark.parametrize("navolt_values, spice_values, match", [
@@ -277,7 +277,7 @@ def test_pi_and_ladder_loads_read_into_segments(header, tmp_path):
                                '{pin = "Y", near = 2e-15, ladder = [[100.0, 1e-15], [200.0, 2e-15]]}')
     path, netlists = write_cases(tmp_path, ladder)
     load = bench.read_cases(path, header.vdd, netlists)[2][0].loads[0]
-    assert load.segments == ((100.0, 1e-15), (200.0, 2e-15)) and load.total == pytest.approx(5e-15)
+    assert load.segments == ((100.0, 1e-15), (200.0, 2e-15)) and load.total == pytest.approx(5e-15, rel=1e-6, abs=0)
     kinds = [(element.kind, element.node1, element.node2) for element in load.elements()]
     assert kinds == [("c", "Y", "0"), ("r", "Y", "Y:1"), ("c", "Y:1", "0"), ("r", "Y:1", "Y:2"), ("c", "Y:2", "0")]
 
@@ -433,7 +433,7 @@ def test_bench_against_the_closed_form_of_a_linear_driver(header, tmp_path):
     outcomes = bench.run_cases([(cell, netlist, cases)], {}, header, Options(), False, tmp_path, workers=1,
                                log=lambda line: None)
     resistance = cell.resistors[0].value
-    assert resistance == pytest.approx(1e3)
+    assert resistance == pytest.approx(1e3, rel=1e-6, abs=0)
     for outcome in outcomes:
         assert outcome.passed, outcome.failure
         case = outcome.case
@@ -466,7 +466,7 @@ def test_bench_against_the_closed_form_of_a_linear_driver(header, tmp_path):
     (pi_resistance, far), = load.segments
     elmore = resistance * load.total + pi_resistance * far
     delay = level_time(times, exact, middle, "rise")
-    assert elmore == pytest.approx(17e-12)
+    assert elmore == pytest.approx(17e-12, rel=1e-6, abs=0)
     assert 0.8 * np.log(2.0) * elmore < delay < np.log(2.0) * elmore
 
 

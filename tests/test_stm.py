@@ -146,7 +146,7 @@ def test_arithmetic_index_equals_searchsorted(name):
     np.testing.assert_allclose(local, expected_local, rtol=0, atol=1e-12)
     np.testing.assert_allclose(inverse, 1.0 / np.diff(values)[expected_index], rtol=1e-15)
     # the top end lies in the last interval, at its far edge
-    assert index[len(values) - 1] == len(values) - 2 and local[len(values) - 1] == pytest.approx(1.0)
+    assert index[len(values) - 1] == len(values) - 2 and local[len(values) - 1] == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name", INDEX_AXES)
@@ -203,7 +203,7 @@ def test_main_diagonal_blends_its_two_ends():
     for share in (0.1, 0.5, 0.85):
         point = at_local(CUBE_AXES, (0, 0, 0), (share, share, share))
         expected = (1.0 - share) * CUBE_VALUES[0, 0, 0] + share * CUBE_VALUES[1, 1, 1]
-        assert evaluate(table, [point])[0] == pytest.approx(expected, rel=1e-12)
+        assert evaluate(table, [point])[0] == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def random_points(count, seed=3):
@@ -255,7 +255,7 @@ def test_point_outside_raises(point, axis):
     with pytest.raises(OutOfGrid, match=axis) as caught:
         evaluate(table, [point, (0.5, 0.0, 0.5)])
     assert caught.value.axis == axis
-    assert caught.value.value == pytest.approx(point[("vgs", "vds", "vbs").index(axis)])
+    assert caught.value.value == pytest.approx(point[("vgs", "vds", "vbs").index(axis)], rel=1e-6, abs=0)
 
 
 def test_bad_tables_are_refused():
@@ -282,7 +282,7 @@ LINE_VALUES = np.array([1.0, 3.0, -1.0])
 ])
 def test_line_values(x, expected):
     table = Table1(LINE_AXIS, LINE_VALUES)
-    assert table(np.array([x]))[0, 0] == pytest.approx(expected, rel=1e-12)
+    assert table(np.array([x]))[0, 0] == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_line_slopes():
