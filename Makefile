@@ -22,6 +22,7 @@ NETLISTS   := $(EXTRACTED:%=build/extracted/$(LIBRARY)__%.spice)
 SAMPLE     := build/sample/buf_8.lib
 FULL       := $(CELLS:%=build/lib/full/tt/%.lib)
 TABLES     := build/devices/tables.done
+MODELS     := $(shell find $(KIT)/libs.tech/combined $(KIT)/libs.ref/sky130_fd_pr/spice -name '*.spice' 2>/dev/null)
 
 export PDK_ROOT
 export OPENBLAS_NUM_THREADS := 1
@@ -65,7 +66,7 @@ build/extracted/$(LIBRARY)__%.spice: cells/extract.tcl
 # ------------------------------------------------------------------------------
 tables: $(TABLES)
 
-$(TABLES): $(VENV)/done $(NETLISTS) decks/device_sweep.sp navolt/devices/tables.py
+$(TABLES): $(VENV)/done $(NETLISTS) decks/device_sweep.sp navolt/devices/tables.py $(MODELS)
 	$(call timed,$(NAVOLT) tabulate,device tables)
 	touch $@
 

@@ -760,7 +760,10 @@ pending row that carries it.
        that peak by about 34 mV.
      - high
      - the margin is 0.65 V (row 23). The stage bench compares navolt's peak on the two
-       floating nodes with ngspice's, within 5 % of ngspice's excursion past the rail.
+       floating nodes with ngspice's, within 5 % of ngspice's excursion past the rail. That
+       bound guards the margin only: a uniform 5 % capacitance error moves the peak by about
+       0.4 mV (review of commit 4339f92), so small capacitance errors are left to the device
+       check and the timing figures.
      - the four fa_1 peak cases of the stage bench (worst share 0.01 of the bound);
        tests/test_stage_bench.py peak tests.
    * - 26
@@ -782,8 +785,15 @@ pending row that carries it.
 10 Findings of the eight-cell work
 ==================================
 
-Rows T1 to T4 were found while the margin was widened and the five cells were added. Each
-changed the tables or the mapping and is shown with the run that found it.
+Rows T1 to T4 were found while the margin was widened and the five cells were added. Rows T5
+to T7 come from a review of commit 4339f92 by a reviewer who had no part in the change and
+who showed each finding with a run, and from a reading of the tests. The reviewer also found
+sound: no node of the eight cells passes 0.65 V at 5 ps and 0.5 fF on any input, side vector
+and edge (worst fa_1 2.3923 V and -0.5677 V, then nor3_4 2.3840 V), and with every
+capacitance pushed to the edge of the device check fa_1's peak rises by 27.2 mV, which leaves
+30.5 mV; the sweep junction of row T1 against 150 forward-biased and 90 ordinary points with
+fa_1's own geometries; the resistances of row T2 against ngspice's drop within 0.012 % for
+all four sizes; the four fa_1 peaks; and check-energy with 128 cases in 14 sessions.
 
 .. list-table::
    :header-rows: 1
@@ -820,10 +830,16 @@ changed the tables or the mapping and is shown with the run that found it.
        point just under 10 uA left out, a sweep without a clean point failing).
    * - T3
      - the table cache was keyed by the deck, the model library and ngspice's version only,
-       so a change to the post-processing in tables.py loaded stale tables.
+       so a change to the post-processing in tables.py loaded stale tables. The review of this
+       change then raised sw_vth0 of nfet_01v8 by 0.1 V in a copy of the kit, which cut the
+       current at Vgs = Vds = 1.8 V by 38 %, and the key did not change, because
+       combined/sky130.lib.spice holds little but .include lines.
      - medium
-     - the key holds the source of tables.py too.
-     - the Makefile rebuilds the tables when tables.py changes, and the key then differs.
+     - the key holds the source of tables.py and every model file that the library includes
+       or loads a section of, however deep (194 files, 3.5 MB), and the Makefile rebuilds the
+       tables when any of them changes.
+     - tests/test_tables.py (a change two includes deep changes the key, a section header is
+       not a file, a missing include fails by name).
    * - T4
      - ABC maps nothing onto inv_1 and nand2_1 alone ("Library with only 2 cell classes")
        nor onto inv_1, nand2_1 and nor3_4 (status B, no buffer found).
@@ -831,3 +847,36 @@ changed the tables or the mapping and is shown with the run that found it.
      - the library keeps buf_8 beside inv_1 and nand2_1, and ``navolt map`` names the three
        kinds ABC needs when it fails.
      - ``make map`` in CI.
+   * - T5
+     - at the threshold-band cell centres of Vbs 0.375 V, 0.544 V and 0.644 V, 134 of 10,368
+       points of the four devices miss the device check's bound, the worst by 4.61 times
+       (pfet_01v8_hvt Cds at the drain at 0.581 V, 0.031 V, 0.644 V). With the 0.05 V Vbs step,
+       pfet_01v8_hvt W=1 at 0.755 V, 0.064 V, 0.566 V missed by 2.46 times (-0.1555 fF against
+       -0.1385 fF), and check-devices' own points, which hold one point in that band, did not
+       see it. ngspice's own Cds there jumps by 0.025 fF between Vbs 0.555 V and 0.5575 V, so
+       no grid line spacing removes the miss next to that jump.
+     - medium
+     - not met. Vbs is swept in 12.5 mV steps above 0.5 V, which brings the reviewed point to
+       0.25 of its allowance and leaves the eight cells' tables unchanged. The remaining misses
+       need finer Vgs and Vds steps near threshold at forward bias, where only fa_1's floating
+       nodes go (0.59 V past the rail for a few picoseconds, with peaks within 0.4 mV of
+       ngspice).
+     - listed miss ``test_the_forward_biased_threshold_band_is_within_the_bounds``;
+       ``test_pfet_w1_at_a_forward_biased_point_near_threshold``.
+   * - T6
+     - Section 4.1 of the plan says the kit runs rdsmod 1 with 125 to 260 ohm, and its grid
+       table starts Vbs at -2.45 V. Every bin of both models has rdsmod 0, pfet_01v8_hvt
+       W=0.42 has 782.8 ohm a side, and the code starts Vbs at -2.5 V. Section 11 counts about
+       220 stage cases and eight energy sessions, against 361 and 14.
+     - low
+     - the README and row T2 give the kit's figures, and results, section 9, the measured
+       counts and times. The plan itself is read-only to this project.
+     - results, sections 2 and 9.
+   * - T7
+     - ``pytest.approx(x, rel=...)`` keeps pytest's absolute tolerance of 1e-12, so a value in
+       seconds was held only to about 1 ps and one in farads or joules not at all (116 calls in
+       13 test files, for example the device check's floor of 4.63e-18 F).
+     - medium
+     - every approx without an absolute tolerance takes abs=0, and keeps pytest's relative
+       tolerance of 1e-6 where it gave none. Every test passed on the stricter tolerances.
+     - the unit tests in CI.

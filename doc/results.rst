@@ -86,11 +86,13 @@ four steps).
 ===============
 
 The tables reach 0.65 V past each rail on every terminal: Vgs from -3.1 V to 3.1 V, Vds to
-3.1 V and Vbs from -2.5 V to 0.65 V. Each device is checked at 3,656 points: 200 fixed-seed
-points off the grid, some in the last interval of every axis, and the threshold-band map.
-The table below gives the worst quantity of each device as its error over the allowance
-(current 5 % or 1 uA, capacitance 5 % or 0.0046 fF). It comes from ``navolt check-devices``
-on the tables of commit d0ca9da, which found no point outside the bounds.
+3.1 V and Vbs from -2.5 V to 0.65 V, in steps of 12.5 mV above 0.5 V, where the junctions are
+forward biased. Each device is checked at 3,656 points: 200 fixed-seed points off the grid,
+some in the last interval of every axis, and the threshold-band map at Vbs near 0 V, -1 V
+and -2 V. The table below gives the worst quantity of each device as its error over the
+allowance (current 5 % or 1 uA, capacitance 5 % or 0.0046 fF). It comes from ``navolt
+check-devices`` on the tables of the final commit of this change, which found no point
+outside the bounds.
 
 .. list-table::
    :header-rows: 1
@@ -99,30 +101,36 @@ on the tables of commit d0ca9da, which found no point outside the bounds.
      - worst current, at (Vgs, Vds, Vbs) in V
      - worst capacitance, at (Vgs, Vds, Vbs) in V
    * - nfet_01v8 W=0.42
-     - 0.613 (0.714, 3.076, 0.616)
+     - 0.511 (0.883, 3.085, 0.635)
      - 0.323, Cds at the drain (0.644, 0.019, -0.050)
    * - nfet_01v8 W=0.65
-     - 0.624 (0.714, 3.076, 0.616)
+     - 0.511 (0.883, 3.085, 0.635)
      - 0.464, Cds at the drain (0.706, 0.019, -2.050)
    * - pfet_01v8_hvt W=0.42
-     - 0.052 (2.307, 0.335, 0.615)
-     - 0.422, Cgs at the gate (0.122, 3.063, 0.618)
+     - 0.054 (2.307, 0.335, 0.641)
+     - 0.350, Cds at the drain (0.681, 0.019, -0.050)
    * - pfet_01v8_hvt W=1.0
-     - 0.100 (3.062, 0.033, 0.645)
-     - 0.834, Cds at the drain (2.918, 0.295, 0.636)
+     - 0.196 (2.885, 0.011, 0.642)
+     - 0.817, Cds at the drain (0.856, 0.019, -2.050)
 
 With the margin first widened, the same check missed 77 points, every one at Vbs above
 0.58 V, by up to 8.5 times the allowance (Cgb of pfet_01v8_hvt W=0.42 at 3.06 V, 0.03 V,
-0.65 V: 0.053 fF against 0.013 fF). Halving the Vbs step above 0.5 V did not help, because
-the tables were wrong at their own grid points. The swept devices carried the kit's default
-junction, whose forward current coupled the bulk into the intrinsic tables through the
-series resistance (doc/design_review.rst, row T1). With a negligible junction on the swept
-devices the check passed on the 0.05 V Vbs step.
+0.65 V: 0.053 fF against 0.013 fF). The tables were wrong at their own grid points, because
+the swept devices carried the kit's default junction (doc/design_review.rst, row T1).
 
-Widening the margin and the fixes of rows T1 and T2 leave the three cells that were signed
-off before within ``navolt compare-libraries``' bound: every delay and transition entry of
-inv_1, nor3_4 and buf_8 moved by at most 0.001 % against main at commit 77b85df, and the
-largest energy change is 0.04 %.
+The threshold-band map at forward bias is not met. At its cell centres of Vbs 0.375 V,
+0.544 V and 0.644 V, 134 of 10,368 points of the four devices miss, the worst by 4.61 times
+the allowance, mostly Cds near threshold at low Vds (row T5). It stands as a listed miss in
+tests/test_checkdev.py. The point of the review at which pfet_01v8_hvt W=1 missed by 2.46
+times on the 0.05 V Vbs step (0.755 V, 0.064 V, 0.566 V) lies within 0.25 of the allowance
+on the 12.5 mV step, and a unit test holds it there.
+
+Widening the margin and the fixes of rows T1, T2 and T5 leave the three cells that were
+signed off before within ``navolt compare-libraries``' bound: every delay and transition
+entry of inv_1, nor3_4 and buf_8 moved by at most 0.001 % against main at commit 77b85df, and
+the largest energy change is 0.04 %. The step of 12.5 mV above 0.5 V moved no delay or
+transition entry of the eight cells by more than 0.00 of that bound against the build of
+commit 6fe828e.
 
 3 Agreement with ngspice
 ========================

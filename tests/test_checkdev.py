@@ -249,3 +249,49 @@ def test_reference_with_a_short_line():
     stdout = reference_stdout([-2e-6, 3e-6], 1)
     with pytest.raises(CheckError):
         parse_reference(stdout, [NFET, PFET, NFET], 1)
+
+
+# ==============================================================================
+# Forward-biased threshold band
+# ==============================================================================
+
+FORWARD_BULK = (0.4, 0.55, 0.65)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: at the threshold-band cell centres of Vbs 0.375, 0.544 and 0.644 V, 134 points "
+    "of the four devices miss, worst 4.61 times the allowance (Cds at the drain of "
+    "pfet_01v8_hvt at 0.581, 0.031, 0.644 V), mostly Cds near threshold at low Vds. The "
+    "12.5 mV steps in Vgs and Vds are too coarse there, and ngspice's own Cds of "
+    "pfet_01v8_hvt W=1 jumps by 0.025 fF between Vbs 0.555 and 0.5575 V at Vsg 0.75 V"))
+def test_the_forward_biased_threshold_band_is_within_the_bounds(header, tmp_path):
+    from navolt.cli import device_tables, extracted_cells
+    from navolt.devices.check import run_check
+    results, _ = run_check(device_tables(header), extracted_cells(), FASTEST_SLEW, header, tmp_path,
+                           bulks=FORWARD_BULK)
+    missing = {f"{result.device} {result.quantity}": result.worst_ratio for result in results if result.misses}
+    assert not missing
+
+
+def test_the_forward_map_sits_in_the_forward_band():
+    grid = Grid()
+    bulks = sorted(set(np.round(band_map(grid, FORWARD_BULK)[:, 2], 9)))
+    np.testing.assert_allclose(bulks, [0.375, 0.54375, 0.64375], atol=1e-9)
+
+
+def test_pfet_w1_at_a_forward_biased_point_near_threshold(header, tmp_path):
+    # missed by 2.46 times the allowance (Cds at the drain) on the 0.05 V Vbs step
+    from navolt.cli import device_tables, extracted_cells
+    from navolt.devices.check import deck_text, reference_geometry, table_values
+    from navolt.devices.stm import load_models
+    from navolt.spice import run_deck
+    models = load_models(device_tables(header))
+    size = ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)
+    geometry = reference_geometry(extracted_cells(), size)
+    points = np.array([[0.7549, 0.0635, 0.5663]])
+    stdout = run_deck(deck_text([size], [geometry], [points], header), tmp_path, name="device_check")
+    reference = parse_reference(stdout, [size], 1)[0]
+    table = table_values(models[size], points, geometry)
+    floor = capacitance_floor(FASTEST_SLEW, header)
+    for quantity in QUANTITIES[1:]:
+        assert judge(table[quantity], reference[quantity], CAPACITANCE_PCT, floor)[0] <= 1.0, quantity

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from navolt.cli import device_tables
-from navolt.devices.tables import RESISTANCE_CURRENT, Grid, TableError, series_resistances
+from navolt.devices.tables import (RESISTANCE_CURRENT, Grid, TableError, cache_key, model_files,
+                                  series_resistances)
 
 GRID = Grid(vgs_segments=((0.0, 1.0, 0.5),), vds_segments=((0.0, 1.0, 0.5),),
             vbs_segments=((-0.5, 0.5, 0.5),))
@@ -89,3 +90,36 @@ def test_the_tabulated_resistances_are_the_sheet_resistance_times_its_squares(he
         source = -data[f"{size}/js_shift"][on] / current[on]
         np.testing.assert_allclose(drain, expected, rtol=1e-3)
         np.testing.assert_allclose(source, expected, rtol=1e-3)
+
+
+# ==============================================================================
+# Cache key
+# ==============================================================================
+
+def model_tree(folder):
+    (folder / "cards").mkdir()
+    (folder / "top.lib.spice").write_text(
+        "* .include not_a_file.spice\n.lib tt\n.include cards/fet.spice\n.endl tt\n")
+    (folder / "cards" / "fet.spice").write_text('.lib "../deep.spice" tt\n')
+    (folder / "deep.spice").write_text(".lib tt\n.param vth0 = 0.45\n.endl tt\n")
+    return folder / "top.lib.spice"
+
+
+def test_every_included_file_is_found_and_a_section_header_is_not(tmp_path):
+    library = model_tree(tmp_path)
+    assert sorted(path.name for path in model_files(library)) == ["deep.spice", "fet.spice", "top.lib.spice"]
+
+
+def test_a_change_two_includes_deep_changes_the_cache_key(tmp_path):
+    library = model_tree(tmp_path)
+    before = cache_key("deck", library)
+    assert cache_key("deck", library) == before
+    (tmp_path / "deep.spice").write_text(".lib tt\n.param vth0 = 0.55\n.endl tt\n")
+    assert cache_key("deck", library) != before
+
+
+def test_a_missing_included_file_fails_by_name(tmp_path):
+    library = model_tree(tmp_path)
+    (tmp_path / "deep.spice").unlink()
+    with pytest.raises(TableError, match="model file .*deep.spice is missing"):
+        cache_key("deck", library)

@@ -117,23 +117,23 @@ def random_points(grid, count, seed):
     return points
 
 
-def band_map(grid):
-    """Every cell centre of the threshold band at low drain voltage and three bulk voltages."""
+def band_map(grid, bulks=MAP_BULK):
+    """Every cell centre of the threshold band at low drain voltage and the given bulk voltages."""
     vgs, vds, vbs = grid.vgs, grid.vds, grid.vbs
     centres_gs = 0.5 * (vgs[:-1] + vgs[1:])
     centres_gs = centres_gs[(centres_gs > MAP_BAND[0]) & (centres_gs < MAP_BAND[1])]
     centres_ds = 0.5 * (vds[:-1] + vds[1:])
     centres_ds = centres_ds[centres_ds < MAP_VDS_TOP]
     centres_bs = []
-    for bulk in MAP_BULK:
+    for bulk in bulks:
         index = int(np.clip(np.searchsorted(vbs, bulk) - 1, 0, len(vbs) - 2))
         centres_bs.append(0.5 * (vbs[index] + vbs[index + 1]))
     mesh = np.meshgrid(centres_gs, centres_ds, np.array(centres_bs), indexing="ij")
     return np.stack([axis.ravel() for axis in mesh], axis=1)
 
 
-def check_points(grid, seed=SEED):
-    return np.concatenate([random_points(grid, RANDOM_POINTS, seed), band_map(grid)])
+def check_points(grid, seed=SEED, bulks=MAP_BULK):
+    return np.concatenate([random_points(grid, RANDOM_POINTS, seed), band_map(grid, bulks)])
 
 
 # ==============================================================================
@@ -304,7 +304,7 @@ def compare(name, table, reference, points, floor):
     return results
 
 
-def run_check(tables_path, cells, fastest_slew, header, runs, seed=SEED):
+def run_check(tables_path, cells, fastest_slew, header, runs, seed=SEED, bulks=MAP_BULK):
     models = load_models(tables_path)
     sizes = sorted(models)
     grid_axes = np.load(tables_path)
@@ -312,7 +312,7 @@ def run_check(tables_path, cells, fastest_slew, header, runs, seed=SEED):
     for axis, values in (("vgs", grid.vgs), ("vds", grid.vds), ("vbs", grid.vbs)):
         if not np.allclose(grid_axes[axis], values):
             raise CheckError(f"table axis {axis} differs from the grid of this version")
-    points = check_points(grid, seed)
+    points = check_points(grid, seed, bulks)
     geometries = [reference_geometry(cells, size) for size in sizes]
     per_device = [points] * len(sizes)
     stdout = run_deck(deck_text(sizes, geometries, per_device, header), runs, name="device_check")

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import re
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -69,7 +70,7 @@ MARGIN = 0.65
 class Grid:
     vgs_segments: tuple = ((-3.1, 0.2, 0.05), (0.2, 1.4, 0.0125), (1.4, 3.1, 0.05))
     vds_segments: tuple = ((0.0, 0.0125, 0.0025), (0.0125, 0.1, 0.0125), (0.1, 0.3, 0.025), (0.3, 3.1, 0.05))
-    vbs_segments: tuple = ((-2.5, 0.3, 0.1), (0.3, 0.65, 0.05))
+    vbs_segments: tuple = ((-2.5, 0.3, 0.1), (0.3, 0.5, 0.05), (0.5, 0.65, 0.0125))
     junction_segment: tuple = (-3.1, 0.85, 0.025)
 
     @staticmethod
@@ -193,11 +194,36 @@ def deck_text(sizes, header, grid=Grid()):
 # Tabulation
 # ==============================================================================
 
-def cache_key(deck):
-    """Digest of the deck, the model library, ngspice's version and this module, whose
+INCLUDE = re.compile(r'^[ \t]*\.inc(?:lude)?[ \t]+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
+LIBRARY_FILE = re.compile(r'^[ \t]*\.lib[ \t]+"?([^"\s]+)"?[ \t]+\S+', re.IGNORECASE | re.MULTILINE)
+
+
+def model_files(library):
+    """The model library and every file it includes or loads a section of, however deep.
+
+    The kit's library file holds little but .include lines, so its own bytes do not change
+    when a model card does.
+    """
+    found = []
+    pending = [Path(library).resolve()]
+    while pending:
+        path = pending.pop()
+        if path in found:
+            continue
+        if not path.is_file():
+            raise TableError(f"model file {path} is missing")
+        found.append(path)
+        text = path.read_text(errors="replace")
+        for pattern in (INCLUDE, LIBRARY_FILE):
+            pending += [(path.parent / match.group(1)).resolve() for match in pattern.finditer(text)]
+    return sorted(found)
+
+
+def cache_key(deck, library=None):
+    """Digest of the deck, every model file, ngspice's version and this module, whose
     post-processing shapes the tables as much as the deck does."""
-    library = kit.model_library()
-    return digest(deck, library.read_bytes(), ngspice_version(), Path(__file__).read_bytes())
+    files = model_files(library or kit.model_library())
+    return digest(deck, *(path.read_bytes() for path in files), ngspice_version(), Path(__file__).read_bytes())
 
 
 def tabulate(sizes, header, grid=Grid(), cache=CACHE, runs=None):
