@@ -91,7 +91,7 @@ forward biased. Each device is checked at 3,656 points: 200 fixed-seed points of
 some in the last interval of every axis, and the threshold-band map at Vbs near 0 V, -1 V
 and -2 V. The table below gives the worst quantity of each device as its error over the
 allowance (current 5 % or 1 uA, capacitance 5 % or 0.0046 fF). It comes from ``navolt
-check-devices`` on the tables of the final commit of this change, which found no point
+check-devices`` on the tables of commit 1e3bd33, which found no point
 outside the bounds.
 
 .. list-table::
