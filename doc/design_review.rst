@@ -856,7 +856,7 @@ all four sizes; the four fa_1 peaks; and check-energy with 128 cases in 14 sessi
        see it. ngspice's own Cds there jumps by 0.025 fF between Vbs 0.555 V and 0.5575 V, so
        no grid line spacing removes the miss next to that jump.
      - medium
-     - not met. Vbs is swept in 12.5 mV steps above 0.5 V, which brings the reviewed point to
+     - not met. Vbs is swept in 12.5 mV steps above 0.5 V, which brings the review's point to
        0.25 of its allowance and leaves the eight cells' tables unchanged. The remaining misses
        need finer Vgs and Vds steps near threshold at forward bias, where only fa_1's floating
        nodes go (0.59 V past the rail for a few picoseconds, with peaks within 0.4 mV of

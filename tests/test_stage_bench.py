@@ -175,7 +175,8 @@ def test_a_peak_that_cannot_be_compared_fails(navolt_values, spice_values, match
 
 def test_a_peak_that_misses_fails_its_arc_by_name():
     outcome = outcome_of("a", "A->Y", [figure(100.0, 100.0)])
-    outcome.peak = bench.Peak("a", "a_1091_413#", 2.45, 2.39, 1.8)
+    outcome.peak = bench.Peak("a", "cell", "A->Y", "peak", "a_1091_413#", "peak", "peak", 2.45, 2.39,
+                              node="a_1091_413#", rail=1.8)
     lines = []
     failing = bench.report(bench.summarise([outcome]), log=lines.append)
     assert len(failing) == 1 and "peak a a_1091_413#" in failing[0] and "MISS" in failing[0]

@@ -255,30 +255,15 @@ class Figure:
 
 
 @dataclass
-class Peak:
-    """The voltage farthest past a rail of one inner node, navolt against ngspice. The bound
-    is 5 % of ngspice's excursion past that rail."""
-    case: str
-    node: str
-    navolt: float
-    ngspice: float
-    rail: float
-
-    @property
-    def error(self):
-        return self.navolt - self.ngspice
+class Peak(Figure):
+    """The voltage farthest past a rail of one inner node, navolt against ngspice, in volts.
+    The bound is 5 % of ngspice's excursion past that rail."""
+    node: str = ""
+    rail: float = 0.0
 
     @property
     def bound(self):
         return BOUND_PCT / 100.0 * abs(self.ngspice - self.rail)
-
-    @property
-    def share(self):
-        return self.error / self.bound
-
-    @property
-    def passed(self):
-        return abs(self.share) <= 1.0
 
 
 def extreme(values, vdd):
@@ -300,7 +285,8 @@ def peak_of(case, navolt_values, spice_values, vdd):
     ours = extreme(navolt_values, vdd)
     if ours is None or ours[1] != theirs[1]:
         raise measure.MeasureError(f"navolt {case.peak} does not pass the rail at {theirs[1]:g} V")
-    return Peak(case.name, case.peak, ours[0], theirs[0], theirs[1])
+    return Peak(case.name, case.cell, case.arc, case.kind, case.peak, "peak", "peak", ours[0], theirs[0],
+                node=case.peak, rail=theirs[1])
 
 
 @dataclass
