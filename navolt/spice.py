@@ -3,10 +3,14 @@
 # ------------------------------------------------------------------------------
 
 import hashlib
+import multiprocessing
 import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -164,3 +168,31 @@ def read_plot(data, position, path):
     table = block.reshape(points, count)
     plot = {"name": header.get("plotname", ""), "vectors": dict(zip(names, table.T.copy()))}
     return plot, position
+
+
+# ==============================================================================
+# Worker pool
+# ==============================================================================
+
+@contextmanager
+def worker_pool(workers, initializer=None, initargs=()):
+    """A map, in order, over forked worker processes; one worker runs in this process.
+
+    An executor stands in for multiprocessing.Pool, which waits for ever on a worker that
+    died, so such a worker fails the map instead.
+    """
+    if workers == 1:
+        if initializer:
+            initializer(*initargs)
+        yield lambda function, jobs: [function(job) for job in jobs]
+        return
+
+    def mapped(function, jobs):
+        try:
+            return list(pool.map(function, jobs))
+        except BrokenProcessPool as error:
+            raise SpiceError(f"an ngspice worker died ({error})") from error
+
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(workers, mp_context=context, initializer=initializer, initargs=initargs) as pool:
+        yield mapped

@@ -2,9 +2,11 @@
 # test_spice.py    ngspice runs and raw files
 # ------------------------------------------------------------------------------
 
+import os
+
 import pytest
 
-from navolt.spice import SpiceError, read_raw, run_deck
+from navolt.spice import SpiceError, read_raw, run_deck, worker_pool
 
 DECK = """navolt raw test
 v1 a 0 1
@@ -59,3 +61,35 @@ def test_an_ascii_raw_file_fails_by_name(tmp_path):
     run_deck(DECK.replace("filetype=binary", "filetype=ascii"), tmp_path)
     with pytest.raises(SpiceError, match="ascii"):
         read_raw(tmp_path / "out.raw")
+
+
+# ==============================================================================
+# Worker pool
+# ==============================================================================
+
+SEEN = {}
+
+
+def note_worker(label):
+    SEEN["label"] = label
+
+
+def square(value):
+    return value * value, SEEN.get("label")
+
+
+def die(value):
+    os._exit(3)
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_the_pool_keeps_the_order_of_its_jobs_and_runs_the_initializer(workers):
+    SEEN.clear()
+    with worker_pool(workers, note_worker, ("ready",)) as mapped:
+        assert mapped(square, [3, 1, 2]) == [(9, "ready"), (1, "ready"), (4, "ready")]
+
+
+def test_a_worker_that_dies_fails_the_map():
+    with worker_pool(2) as mapped:
+        with pytest.raises(SpiceError, match="an ngspice worker died"):
+            mapped(die, [1, 2])

@@ -5,9 +5,6 @@
 import multiprocessing
 import os
 import time
-from concurrent.futures import ProcessPoolExecutor
-from concurrent.futures.process import BrokenProcessPool
-from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,7 +12,7 @@ import numpy as np
 
 from .. import kit
 from ..devices.netlist import NetlistError, pin_directions, read_cell
-from ..spice import SpiceError
+from ..spice import SpiceError, worker_pool
 from ..stage.reference import Member, MemberError, run_set
 from ..stage.solver import Options, rest_index
 from .characterise import CharacteriseError, netlist_path, read_grid
@@ -244,28 +241,6 @@ def start_worker(counter, runs):
     WORKER["folder"] = Path(runs) / f"worker_{number:02d}"
 
 
-@contextmanager
-def session_pool(workers, runs):
-    """A map over ngspice sessions, each worker with its own run folder."""
-    context = multiprocessing.get_context("fork")
-    counter = context.Value("i", 0)
-    if workers == 1:
-        start_worker(counter, runs)
-        yield lambda function, jobs: [function(job) for job in jobs]
-        return
-
-    # an executor rather than a Pool, because a Pool waits for ever on a worker that died
-    def session_map(function, jobs):
-        try:
-            return list(pool.map(function, jobs))
-        except BrokenProcessPool as error:
-            raise EnergyError(f"an ngspice worker died ({error})") from error
-
-    with ProcessPoolExecutor(workers, mp_context=context, initializer=start_worker,
-                             initargs=(counter, runs)) as pool:
-        yield session_map
-
-
 def spice_set(job):
     """Waves of one set of cases of a cell, or why the session gave none.
 
@@ -337,11 +312,15 @@ def reference_runs(cases, cells, header, runs=RUNS, workers=None, log=print):
     started = time.perf_counter()
     sessions = 0
     pending = list(cases)
-    with session_pool(workers, runs) as session_map:
+    counter = multiprocessing.get_context("fork").Value("i", 0)
+    with worker_pool(workers, start_worker, (counter, runs)) as session_map:
         for round_number in range(STOP_ROUNDS):
             if round_number:
                 jobs = set_jobs(pending, cells, header, round_number)
-            outcomes = session_map(spice_set, [job for _, job in jobs])
+            try:
+                outcomes = session_map(spice_set, [job for _, job in jobs])
+            except SpiceError as error:
+                raise EnergyError(str(error)) from error
             for (chunk, _), outcome in zip(jobs, outcomes):
                 take_waves(chunk, outcome, header.vdd)
             sessions += len(jobs)

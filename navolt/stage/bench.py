@@ -2,7 +2,6 @@
 # bench.py    stage bench, navolt against ngspice
 # ------------------------------------------------------------------------------
 
-import multiprocessing
 import os
 import re
 import time
@@ -14,7 +13,7 @@ import numpy as np
 
 from ..devices.netlist import pin_directions, read_cell
 from ..kit import EDGES
-from ..spice import SpiceError
+from ..spice import SpiceError, worker_pool
 from . import measure
 from .network import Pwl, Stage, StageError, ladder_load
 from .reference import Member, run_set
@@ -453,10 +452,8 @@ def compare_case(case, solved, spice, header):
 
 
 def pool_map(function, jobs, workers):
-    if workers == 1:
-        return [function(job) for job in jobs]
-    with multiprocessing.get_context("fork").Pool(workers) as pool:
-        return pool.map(function, jobs, chunksize=1)
+    with worker_pool(workers) as mapped:
+        return mapped(function, jobs)
 
 
 def run_cases(groups, models, header, options, folded, runs, workers=None, log=print):
