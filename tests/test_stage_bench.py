@@ -484,6 +484,28 @@ def test_two_sets_of_one_cell_keep_their_own_ngspice_runs(header, tmp_path):
     assert heavy["delay"] > 3.0 * light["delay"]
 
 
+def test_the_bank_is_stacked_before_the_workers_fork(header, models, tmp_path, monkeypatch):
+    # each worker stacking its own bank ran CI out of memory, so the pool must find it built
+    from navolt.stage import network
+    cell, netlist, cases = bench.read_cases(CASES / "inv_1.toml", header.vdd,
+                                            lambda name: EXTRACTED / f"{name}.spice")
+    network.BANKS.clear()
+    seen = []
+
+    class Forked(Exception):
+        pass
+
+    def pool_map(function, jobs, workers):
+        seen.append(any(entry[0] is models for entry in network.BANKS.values()))
+        raise Forked
+
+    monkeypatch.setattr(bench, "pool_map", pool_map)
+    with pytest.raises(Forked):
+        bench.run_cases([(cell, netlist, cases[:1])], models, header, Options(), False, tmp_path, workers=2,
+                        log=lambda line: None)
+    assert seen == [True]
+
+
 # ==============================================================================
 # Generator
 # ==============================================================================

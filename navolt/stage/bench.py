@@ -15,7 +15,7 @@ from ..devices.netlist import pin_directions, read_cell
 from ..kit import EDGES
 from ..spice import SpiceError, worker_pool
 from . import measure
-from .network import Pwl, Stage, StageError, ladder_load
+from .network import Pwl, Stage, StageError, bank_of, ladder_load
 from .reference import Member, run_set
 from .solver import Options, Watch, solve
 
@@ -462,6 +462,11 @@ def run_cases(groups, models, header, options, folded, runs, workers=None, log=p
                   cells={cell.name: (cell, netlist) for cell, netlist, _ in groups})
     workers = workers or len(os.sched_getaffinity(0))
     cases = [case for _, _, group in groups for case in group]
+    # The bank is stacked here, before the workers fork, so that they share its pages. With
+    # each worker stacking its own, the bench on eight workers peaked at 10.4 GB (2.1 GB so),
+    # and beside the other steps of make -j8 test it ran a 24 GB machine out of memory.
+    if any(cell.devices for cell, _, _ in groups):
+        bank_of(models)
 
     started = time.perf_counter()
     solved = pool_map(navolt_case, cases, workers)
