@@ -15,6 +15,7 @@ from ..spice import run_deck
 from ..stage import measure
 from ..stage.network import GROUND, Element, Pwl, Stage
 from ..stage.solver import Options, Watch, operating_point, rest_index, solve
+from .ecsm import LEVELS, level_times
 from .logic import function_text, sensitised_arcs, truth_table, vectors
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -105,6 +106,7 @@ class ArcTables:
     delay: dict = field(default_factory=dict)
     transition: dict = field(default_factory=dict)
     energy: dict = field(default_factory=dict)
+    waveform: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -119,6 +121,7 @@ class CellModel:
     capacitance: dict
     leakage: list
     max_capacitance: float
+    vdd: float
     notes: list = field(default_factory=list)
 
 
@@ -214,12 +217,15 @@ def measure_batch(stage, result, members, header, edge, options=Options()):
     capacitance = stage.capacitance(at_points)
 
     rows = []
-    for number, (arc, _, load) in enumerate(members):
+    for number, (arc, slew, load) in enumerate(members):
         out_edge = arc.output_edge(edge)
         times, wave_in = result.wave(arc.pin, number)
         _, wave_out = result.wave(arc.output, number)
         delay = measure.delay(times, wave_in, edge, times, wave_out, out_edge, header, vdd)
         transition = measure.slew(times, wave_out, header, out_edge, vdd)
+        label = (f"{stage.cell.name} {arc.label} {out_edge} at {slew * 1e9:.6g} ns and "
+                 f"{load * 1e12:.6g} pF")
+        waveform = level_times(times, wave_in, edge, wave_out, out_edge, header, vdd, label)
 
         # supply charge up to the settled point
         point = points[number]
@@ -247,7 +253,7 @@ def measure_batch(stage, result, members, header, edge, options=Options()):
         if out_edge == "rise":
             energy -= load * vdd * vdd
         pin_charge = abs(result.charge(arc.pin)[number, -1])
-        rows.append((delay, transition, energy, pin_charge / vdd))
+        rows.append((delay, transition, energy, pin_charge / vdd, waveform))
     return rows
 
 
@@ -365,6 +371,7 @@ def characterise(cell_name, models, header, grid=None, options=Options(), runs=N
             results[arc].delay[edge] = np.zeros(shape)
             results[arc].transition[edge] = np.zeros(shape)
             results[arc].energy[edge] = np.zeros(shape)
+            results[arc].waveform[edge] = np.zeros(shape + (len(LEVELS),))
     pin_caps = {(pin, edge): [] for pin in inputs for edge in EDGES}
     middle = (len(grid.slews) // 2, len(grid.loads) // 2)
 
@@ -372,13 +379,14 @@ def characterise(cell_name, models, header, grid=None, options=Options(), runs=N
         stage, result, members = batch(cell, models, header, arcs, inputs, outputs, grid.slews, edge,
                                        grid.loads, options, folded)
         rows = measure_batch(stage, result, members, header, edge, options)
-        for (arc, slew, load), (delay, transition, energy, cap) in zip(members, rows):
+        for (arc, slew, load), (delay, transition, energy, cap, waveform) in zip(members, rows):
             slew_index = int(np.flatnonzero(grid.slews == slew)[0])
             load_index = int(np.flatnonzero(grid.loads == load)[0])
             out_edge = arc.output_edge(edge)
             results[arc].delay[out_edge][slew_index, load_index] = delay
             results[arc].transition[out_edge][slew_index, load_index] = transition
             results[arc].energy[out_edge][slew_index, load_index] = energy
+            results[arc].waveform[out_edge][slew_index, load_index] = waveform
             if (slew_index, load_index) == middle:
                 pin_caps[(arc.pin, edge)].append(cap)
         log(f"{kit.short_name(full)}: {edge}, {len(grid.slews)} slews, {len(members)} members, "
@@ -395,5 +403,5 @@ def characterise(cell_name, models, header, grid=None, options=Options(), runs=N
     return CellModel(
         name=full, area=layout_area(full), inputs=inputs, outputs=outputs, functions=functions,
         grid=grid, arcs=[results[arc] for arc in arcs], capacitance=capacitance, leakage=leak,
-        max_capacitance=float(grid.loads[-1]),
+        max_capacitance=float(grid.loads[-1]), vdd=header.vdd,
     )

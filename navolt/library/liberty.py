@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 from .. import kit
+from .ecsm import waveform_lines
 
 SUPPLIES = (
     ("VPWR", "primary_power", "vdd"),
@@ -112,12 +113,14 @@ def template_lines(writer, model):
 # Cell
 # ==============================================================================
 
-def table_lines(writer, kind, template, grid, values, scale):
+def table_lines(writer, kind, template, grid, values, scale, waveforms=None, vdd=None):
     writer.open(f'{kind} ("{template}")')
     writer.line(f'index_1 ("{row(grid.slews, 1e9)}");')
     writer.line(f'index_2 ("{row(grid.loads, 1e12)}");')
     rows = [f'"{row(line, scale)}"' for line in values]
     writer.line("values (" + ", \\\n".join(rows) + ");")
+    if waveforms is not None:
+        waveform_lines(writer, "rise" if kind == "rise_transition" else "fall", waveforms, vdd, number)
     writer.close()
 
 
@@ -176,9 +179,11 @@ def cell_lines(writer, model, skip=()):
                 writer.attribute("when", f'"{arc.when}"')
                 writer.attribute("sdf_cond", f'"{arc.sdf_cond}"')
             table_lines(writer, "cell_rise", delay_template, model.grid, tables.delay["rise"], 1e9)
-            table_lines(writer, "rise_transition", delay_template, model.grid, tables.transition["rise"], 1e9)
+            table_lines(writer, "rise_transition", delay_template, model.grid, tables.transition["rise"], 1e9,
+                        tables.waveform["rise"], model.vdd)
             table_lines(writer, "cell_fall", delay_template, model.grid, tables.delay["fall"], 1e9)
-            table_lines(writer, "fall_transition", delay_template, model.grid, tables.transition["fall"], 1e9)
+            table_lines(writer, "fall_transition", delay_template, model.grid, tables.transition["fall"], 1e9,
+                        tables.waveform["fall"], model.vdd)
             writer.close()
         for tables in model.arcs:
             arc = tables.arc
