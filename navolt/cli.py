@@ -394,6 +394,7 @@ def main(argv=None):
     }
     from .bench import BenchError
     from .library.characterise import CharacteriseError
+    from .library.ecsm import EcsmError
     from .devices.check import CheckError
     from .devices.tables import TableError
     from .library.logic import LogicError
@@ -405,7 +406,7 @@ def main(argv=None):
     from .stage.command import CommandError
     from .devices.stm import ModelError
     from .stage.bench import CaseError
-    known = (CaseError, BenchError, CharacteriseError, CheckError, TableError, LogicError, MeasureError,
+    known = (CaseError, BenchError, CharacteriseError, EcsmError, CheckError, TableError, LogicError, MeasureError,
              NetlistError, SpiceError, StageError, ModelError, PendingError, CommandError)
     try:
         return handlers[arguments.command](arguments)
