@@ -28,6 +28,8 @@ One ngspice session loads `libs.tech/combined/sky130.lib.spice` once and sweeps 
 
 A stage is one cell with piecewise-linear inputs and an RC load. It is integrated with the trapezoidal rule (backward Euler on the first step and after every input corner), each step is solved by the simplified chord method, and the step size follows the local truncation error in factors of two. Every stimulus of one cell and input edge (each timing group at each slew and load) is solved in one batch. Each member takes its own steps and lands on its own input corners, and the members share every array operation of a pass. Besides the truncation error of the node voltages, a step is bounded by the error of a straight line between samples at the outputs (1 mV), because crossings are read by linear interpolation, and by the truncation error of the charge that each supply and input delivers (10 aC), from which energy and pin capacitance are read.
 
+Each timing group of the Liberty files holds cell_rise, cell_fall, rise_transition and fall_transition tables, and every transition table holds one ECSM voltage waveform per grid point, as an `ecsm_waveform (N)` group, where N is the slew index times the number of loads plus the load index. Its index_1 holds the 13 levels of 1 %, 5 %, 10 % to 90 % in steps of 10 %, 95 % and 99 % of VDD in volts, in the order the output passes them (from the top for a fall), and its values hold the times in ns at which the output passes them, measured from the input's delay threshold. The time at the output delay threshold is therefore the cell_rise or cell_fall entry of that point, because both come from the same solve. A coupled bump past the 1 % level before the edge is allowed (buf_8 at 5 ps into 0.5 fF rises past 18 mV and back), and the last pass of that level is written. A waveform that passes any other level more than once, or misses a level, fails the build and names the arc, the edge and the grid point.
+
 ## 2 Setting up
 
 The tools below must be on the path. `.ci/run` checks their version lines and stops with the name of any that is missing.
