@@ -22,6 +22,7 @@ NETLISTS   := $(EXTRACTED:%=build/extracted/$(LIBRARY)__%.spice)
 SAMPLE     := build/sample/buf_8.lib
 FULL       := $(CELLS:%=build/lib/full/tt/%.lib)
 TABLES     := build/devices/tables.done
+FULL_RUN   := build/signoff/navolt-full
 MODELS     := $(shell find $(KIT)/libs.tech/combined $(KIT)/libs.ref/sky130_fd_pr/spice -name '*.spice' 2>/dev/null)
 
 export PDK_ROOT
@@ -34,7 +35,7 @@ define timed
     echo "make: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: lib test extract tables check-devices check-grid check-energy stage-bench unit signoff bench sample clean
+.PHONY: lib test extract tables check-devices check-grid check-energy stage-bench unit signoff renew-arcs bench sample clean
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -91,7 +92,7 @@ $(SAMPLE): $(TABLES) samples/buf_8.toml decks/leakage_op.sp $(wildcard navolt/*.
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: lib unit check-devices check-grid check-energy stage-bench signoff map
+test: lib unit check-devices check-grid check-energy stage-bench signoff renew-arcs map
 
 unit: $(VENV)/done $(NETLISTS) $(TABLES)
 	$(call timed,$(VENV)/bin/python -m pytest -q tests,unit tests)
@@ -110,6 +111,14 @@ stage-bench: $(TABLES)
 
 signoff: lib $(SAMPLE)
 	$(call timed,signoff run signoff/navolt.toml,signoff run)
+
+# every arc of build/lib/full/tt judged by signoff, and the arc rows renewed from it.
+# The run gets its own --out, because signoff empties its folder on every run and a
+# name from [vars] can't hold the slash of full/tt. signoff fails the run while a
+# listed arc still misses, so exit 1 goes on to renew-arcs, and exit 2 stops here.
+renew-arcs: lib
+	$(call timed,signoff run signoff/navolt.toml -D library=full/tt --only arcs --out $(FULL_RUN) || test $$? -eq 1,full-library arcs run)
+	$(call timed,$(NAVOLT) renew-arcs $(FULL_RUN)/report.json,renew-arcs)
 
 bench: $(TABLES)
 	$(NAVOLT) bench

@@ -116,9 +116,12 @@ The table below holds the twelve findings of the first review.
      - an arc that is skipped because signoff/pending names it is never measured again.
      - medium
      - every arc is written to build/lib/full/tt on every run. Only build/lib/tt leaves out
-       what signoff/pending names as ``arc:CELL:LABEL``. Renewing the listed figures and
-       failing on a stale or missing row is not built yet.
-     - pending ``arcs:renewal``, with a planted pending row for an arc that passes.
+       what signoff/pending names as ``arc:CELL:LABEL``. ``make renew-arcs`` runs signoff's
+       arcs check on the full files, and ``navolt renew-arcs`` renews every row whose reason
+       starts with ``signoff`` from that report and fails on a stale or missing row. The
+       stage bench renews its own rows.
+     - tests/test_renewal.py (a planted row for an arc that passes and a failing arc with no
+       row each fail by name); ``make renew-arcs`` in ``make test``.
    * - 11
      - ngspice runs at 27 C unless a deck sets it.
      - medium

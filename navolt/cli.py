@@ -220,6 +220,22 @@ def command_check_pending(arguments):
     return 1 if gates else 0
 
 
+def command_renew_arcs(arguments):
+    from .library.characterise import prepare
+    from .library.renewal import read_report, renew
+    from .pending import read_rows
+    items = read_report(arguments.report)
+    rows = read_rows(arguments.pending)
+    header = kit.read_header()
+    models = load_device_models(header)
+    cells = {kit.full_name(name): prepare(name, models, header).arcs for name in cell_list("characterised")}
+    failing = renew(items, rows, cells)
+    for line in failing:
+        print(f"renew-arcs: {line}")
+    print(f"renew-arcs: {'FAIL, ' + str(len(failing)) + ' findings' if failing else 'pass'}")
+    return 1 if failing else 0
+
+
 def command_stage_cases(arguments):
     from .library.cases import STUDY_GRID, generate
     from .library.characterise import prepare, read_grid
@@ -346,6 +362,10 @@ def main(argv=None):
     sub = commands.add_parser("check-pending", help="print signoff/pending, no gate may stand on it")
     sub.add_argument("path", nargs="?", default=str(PENDING))
 
+    sub = commands.add_parser("renew-arcs", help="arc rows of signoff/pending against a full-library arcs run")
+    sub.add_argument("report", help="report.json of signoff run -D library=full/tt --only arcs")
+    sub.add_argument("--pending", default=str(PENDING))
+
     sub = commands.add_parser("bench", help="navolt against ngspice per point")
     sub.add_argument("--cell", default="nor3_4")
     sub.add_argument("--jobs", type=int, default=None, help="ngspice sessions at a time (default: every core)")
@@ -386,6 +406,7 @@ def main(argv=None):
         "check-energy": command_check_energy,
         "compare-libraries": command_compare_libraries,
         "check-pending": command_check_pending,
+        "renew-arcs": command_renew_arcs,
         "bench": command_bench,
         "solve": command_solve,
         "stage-cases": command_stage_cases,
@@ -405,7 +426,8 @@ def main(argv=None):
     from .stage.command import CommandError
     from .devices.stm import ModelError
     from .stage.bench import CaseError
-    known = (CaseError, BenchError, CharacteriseError, CheckError, TableError, LogicError, MeasureError,
+    from .library.renewal import RenewalError
+    known = (CaseError, RenewalError, BenchError, CharacteriseError, CheckError, TableError, LogicError, MeasureError,
              NetlistError, SpiceError, StageError, ModelError, PendingError, CommandError)
     try:
         return handlers[arguments.command](arguments)
