@@ -34,7 +34,7 @@ define timed
     echo "make: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: lib test extract tables check-devices check-grid check-energy stage-bench unit signoff bench sample clean
+.PHONY: lib test extract tables check-devices check-grid check-energy stage-bench playback unit signoff bench sample clean
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -91,7 +91,7 @@ $(SAMPLE): $(TABLES) samples/buf_8.toml decks/leakage_op.sp $(wildcard navolt/*.
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: lib unit check-devices check-grid check-energy stage-bench signoff map
+test: lib unit check-devices check-grid check-energy stage-bench playback signoff map
 
 unit: $(VENV)/done $(NETLISTS) $(TABLES)
 	$(call timed,$(VENV)/bin/python -m pytest -q tests,unit tests)
@@ -107,6 +107,9 @@ check-energy: lib
 
 stage-bench: $(TABLES)
 	$(call timed,$(NAVOLT) stage-bench,stage bench)
+
+playback: lib
+	$(call timed,$(NAVOLT) playback,playback)
 
 signoff: lib $(SAMPLE)
 	$(call timed,signoff run signoff/navolt.toml,signoff run)

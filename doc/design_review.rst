@@ -90,10 +90,10 @@ The table below holds the twelve findings of the first review.
    * - 7
      - ECSM stored up to 95 % leaves a played-back input 90 mV short of the rail.
      - high
-     - not built yet. The ECSM writer stores 13 levels from 1 % to 99 % and playback
-       continues the last segment to the rail.
-     - the playback case buf_8 X into a221oi_1 C1 (pending ``ecsm:waveforms``,
-       ``bench:playback``).
+     - The ECSM writer stores 13 levels from 1 % to 99 %, and playback continues the last
+       segment to the rail.
+     - ``navolt playback --study``, buf_8 X into a221oi_1 C1 with both level sets against the
+       transistor-driven run (results, section 13).
    * - 8
      - nor3_4 cell_fall of the kit misses a bilinear midpoint by 6 %, and signoff samples one
        point between grid points.
@@ -150,9 +150,10 @@ The second reading of the plan gave the case below.
      - playback covers about 40 of 12,800 waveforms and none from o2bb2ai_1, the last cell of
        the chain, so a wrong waveform there ships with every row passing.
      - high
-     - not built yet. Every cell gets a receiver, a release run plays back every written
-       waveform, and CI plays a fixed sample holding every timing group and edge.
-     - pending ``bench:playback``, which holds this rule.
+     - Every cell has a receiver in cells/receivers.toml, and CI plays a fixed sample of 128
+       cases holding both output edges of every timing group. The release run of every
+       written waveform is not built yet.
+     - ``make playback``; pending ``release:playback``.
 
 4 Findings of later work
 ========================
@@ -716,20 +717,20 @@ pending row that carries it.
      - a playback reference that makes up the grid load would need -1.75 fF at buf_8's
        lightest point.
      - high
-     - not built yet. The reference driver is loaded by the grid capacitor alone.
-     - pending ``bench:playback``.
+     - The reference driver is loaded by the grid capacitor alone.
+     - ``make playback``, whose sample holds the lightest grid load of every cell.
    * - 20
      - inv_1 Y into nor3_4 A loaded directly misses the playback by 6.0 %, from the
        receiver's Miller charge.
      - high
-     - not built yet. The reference output is copied to the receiver by a unity
-       voltage-controlled source.
-     - pending ``bench:playback``.
+     - The reference output is copied to the receiver by a unity voltage-controlled source.
+     - every case of ``make playback``; the directly loaded figure of ``navolt playback
+       --study`` (results, section 13).
    * - 21
      - a waveform written at the wrong place in time gives the same downstream delay.
      - medium
-     - not built yet. Playback also compares the driver's own delay.
-     - pending ``bench:playback``.
+     - Playback also compares the driver's own delay.
+     - ``test_waveform_shifted_in_time_fails_on_the_driver_delay``.
    * - 22
      - the measured steps of the budget ran two at a time, and a line scaled by timing
        groups would alone pass the limit.

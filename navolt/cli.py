@@ -278,6 +278,48 @@ def command_stage_bench(arguments):
     return 0
 
 
+def command_playback(arguments):
+    from .library.playback import (LIBRARIES, REPORT, bench_of, compare_case, listed_arcs, read_receivers,
+                                   report, report_rows, run_cases, sample_cases, study, summarise,
+                                   worst_lines, write_report)
+    from .pending import read_rows
+    header = kit.read_header()
+    cells = [kit.full_name(name) for name in arguments.cells or cell_list("characterised")]
+    parent = ROOT / "build" / "runs" / "playback"
+    parent.mkdir(parents=True, exist_ok=True)
+    runs = Path(tempfile.mkdtemp(prefix="study_" if arguments.study else "sample_", dir=parent))
+    if arguments.study:
+        study(header, read_receivers(cell_list("characterised")), runs)
+        shutil.rmtree(runs)
+        return 0
+
+    # the report of an earlier run must never stand for this one
+    REPORT.unlink(missing_ok=True)
+    try:
+        receivers = read_receivers(cells)
+        cases = sample_cases(cells, header, receivers)
+        benches = {cell: bench_of(cell, receivers[cell]) for cell in cells}
+        listed = listed_arcs(read_rows(PENDING))
+        started = time.time()
+        waves = run_cases(cases, benches, header, runs, workers=arguments.jobs)
+    except Exception as error:
+        write_report(REPORT, "FAIL", [], str(error))
+        raise
+    outcomes = [compare_case(case, wave, header) for case, wave in zip(cases, waves)]
+    print(f"playback: {len(cases)} cases of {len(cells)} cells from {LIBRARIES.relative_to(ROOT)}, "
+          f"{time.time() - started:.0f} s")
+    failing = report(summarise(outcomes, listed))
+    for line in worst_lines(outcomes) + failing:
+        print(f"playback: {line}")
+    write_report(REPORT, "FAIL" if failing else "pass", report_rows(outcomes, listed))
+    if failing:
+        print(f"playback: FAIL, {len(failing)} arcs, ngspice runs kept in {runs.relative_to(ROOT)}")
+        return 1
+    shutil.rmtree(runs)
+    print("playback: pass")
+    return 0
+
+
 def command_solve(arguments):
     from .stage.command import CommandError, csv_text, edge_rows, read_request, solve_request, table_text
     target = None if arguments.csv in (None, "-") else Path(arguments.csv)
@@ -361,6 +403,11 @@ def main(argv=None):
     sub.add_argument("--formula", choices=("tr", "be"), default="tr")
     sub.add_argument("--folded", action="store_true", help="drain-source capacitance folded into Cdb and Csb")
 
+    sub = commands.add_parser("playback", help="ECSM waveforms of the written libraries played back in ngspice")
+    sub.add_argument("cells", nargs="*")
+    sub.add_argument("--jobs", type=int, default=None, help="ngspice sessions at a time (default: every core)")
+    sub.add_argument("--study", action="store_true", help="the buf_8 X into a221oi_1 C1 study, not gated")
+
     sub = commands.add_parser("solve", help="waveforms and crossings of one stage")
     sub.add_argument("cell")
     sub.add_argument("--drive", action="append", nargs="+", metavar="PIN=PWL",
@@ -390,6 +437,7 @@ def main(argv=None):
         "solve": command_solve,
         "stage-cases": command_stage_cases,
         "stage-bench": command_stage_bench,
+        "playback": command_playback,
         "map": command_map,
     }
     from .bench import BenchError
@@ -405,8 +453,9 @@ def main(argv=None):
     from .stage.command import CommandError
     from .devices.stm import ModelError
     from .stage.bench import CaseError
+    from .library.playback import PlaybackError
     known = (CaseError, BenchError, CharacteriseError, CheckError, TableError, LogicError, MeasureError,
-             NetlistError, SpiceError, StageError, ModelError, PendingError, CommandError)
+             NetlistError, SpiceError, StageError, ModelError, PendingError, CommandError, PlaybackError)
     try:
         return handlers[arguments.command](arguments)
     except (kit.KitError, UsageError) as error:

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 # signoff's accuracy checks and navolt's own gates are never waived by a row
-GATES = re.compile(r"^navolt[^:]*:(arcs|reference)(:|$)|^(check-devices|gate):|^(stage-bench|bench:stage)(:|$)")
+GATES = re.compile(r"^navolt[^:]*:(arcs|reference)(:|$)|^(check-devices|gate):"
+                   r"|^(stage-bench|bench:stage|playback|bench:playback)(:|$)")
 
 
 class PendingError(ValueError):

@@ -17,7 +17,7 @@ def write(tmp_path, text):
 @pytest.mark.parametrize("key", [
     "navolt:arcs", "navolt:arcs:sky130_fd_sc_hd__nor3_4/tt/delay/A-Y/fall",
     "navolt-tt:reference", "navolt:reference:tt/extracted", "check-devices:pfet", "gate:playback",
-    "bench:stage", "bench:stage:buf_8", "stage-bench:nor3_4",
+    "bench:stage", "bench:stage:buf_8", "stage-bench:nor3_4", "bench:playback", "playback:buf_8",
 ])
 def test_gate_rows_fail(tmp_path, key):
     path = write(tmp_path, f"# header\n\n{key}    measured 6.1 %\n")
@@ -27,7 +27,7 @@ def test_gate_rows_fail(tmp_path, key):
 
 @pytest.mark.parametrize("key", [
     "navolt:arcsx", "navolt:liberty:sky130_fd_sc_hd__fa_1/tt/present",
-    "arc:sky130_fd_sc_hd__nor3_4:A->Y[B=0,C=0]", "bench:stage-histograms", "bench:playback", "next:crosstalk",
+    "arc:sky130_fd_sc_hd__nor3_4:A->Y[B=0,C=0]", "bench:stage-histograms", "bench:playback-study", "next:crosstalk",
 ])
 def test_other_rows_pass(tmp_path, key):
     path = write(tmp_path, f"{key}    not built yet\n")
