@@ -1086,3 +1086,75 @@ tables are not judged by that bound, which has no energy floor. Their largest ch
 on the smallest entries (inv_1 fall energy at 1.29 ns and 0.5 fF, 0.630 fJ to 0.686 fJ). The
 pin capacitances move by 0.03 % at most. ``navolt check-energy`` judges the energy against
 ngspice in CI (section 9).
+
+
+13 ECSM playback
+================
+
+The playback bench runs each sampled grid point twice in one ngspice transient. In the
+reference, the driving cell's extracted netlist is fed by the grid ramp and loaded by the
+grid capacitor alone, and a unity voltage-controlled source copies its output to one copy of
+the receiver. In the playback, a PWL built from the ECSM waveform of build/lib/full/tt drives a
+second copy. The receivers are those of cells/receivers.toml, each with its side inputs and
+output load, and buf_8 X drives a221oi_1 C1 with 5 fF on Y. The sample holds the rising and
+falling output of all 64 timing groups, 128 cases, each at one grid point of the sample rule
+in section 3 of the README.
+
+In ``navolt playback --jobs 2`` on commit 312425e every one of the 128 cases passed within
+5 % or 2 ps. The run took 118 s of wall time, 112 s of it in 13 ngspice sessions, on a
+machine whose eight cores carried a load average of 7 from other work. The table below gives
+the worst case of each figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - case
+     - reference
+     - playback
+     - share of the bound
+   * - downstream delay
+     - fa_1 B to COUT with A = 0, CIN = 1, COUT rising at 11.3 ps and 140.9 fF, into nor3_4 A
+     - 129.34 ps
+     - 130.70 ps (+1.05 %)
+     - 0.21
+   * - receiver output slew
+     - a221oi_1 A1 to Y with A2 = 1, B1 = B2 = C1 = 0, Y rising at 5 ps and 0.5 fF, into
+       mux2i_2 A0
+     - 59.46 ps
+     - 60.31 ps (+1.43 %)
+     - 0.29
+   * - driver delay
+     - mux2i_2 A0 to Y with A1 = S = 0, Y rising at 5 ps and 0.5 fF, into fa_1 CIN
+     - 59.30 ps
+     - 59.56 ps (+0.44 %)
+     - 0.09
+
+``navolt playback --study`` plays buf_8 X rising into a221oi_1 C1 at the sample's point of
+that case (5 ps and 0.5 fF) in three ways against the same reference. The table below gives
+its figures on commit 312425e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - receiver input
+     - downstream delay
+     - receiver output slew
+   * - reference, buf_8 into 0.5 fF copied to a221oi_1
+     - 39.95 ps
+     - 36.16 ps
+   * - 13 levels, last segment continued to the rail
+     - 40.24 ps (+0.73 %)
+     - 36.20 ps (+0.12 %)
+   * - levels from 5 % to 95 %, held at 95 %
+     - 40.94 ps (+2.48 %)
+     - 38.76 ps (+7.20 %)
+   * - a221oi_1 C1 loading buf_8 directly beside the 0.5 fF
+     - 41.21 ps (+3.15 %)
+     - 36.54 ps (+1.05 %)
+
+The old level set leaves a221oi_1's input at 1.71 V, and its output slew then comes to 1.30
+times the bound, which the 1 % and 99 % levels and the continued last segment remove. The
+directly loaded receiver also moves buf_8's own delay from 53.74 ps to 56.56 ps (+5.24 %), a
+Miller effect that no waveform characterised into a linear load holds, so that arrangement is
+printed and not gated (the architecture, Section 6.3).
