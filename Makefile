@@ -35,7 +35,7 @@ define timed
     echo "make: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: lib test extract tables check-devices check-grid check-energy stage-bench unit signoff renew-arcs bench sample clean
+.PHONY: lib test extract tables check-devices check-grid check-energy stage-bench playback unit signoff renew-arcs bench sample clean
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -92,7 +92,7 @@ $(SAMPLE): $(TABLES) samples/buf_8.toml decks/leakage_op.sp $(wildcard navolt/*.
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: lib unit check-devices check-grid check-energy stage-bench signoff renew-arcs map
+test: lib unit check-devices check-grid check-energy stage-bench playback signoff renew-arcs map
 
 unit: $(VENV)/done $(NETLISTS) $(TABLES)
 	$(call timed,$(VENV)/bin/python -m pytest -q tests,unit tests)
@@ -108,6 +108,9 @@ check-energy: lib
 
 stage-bench: $(TABLES)
 	$(call timed,$(NAVOLT) stage-bench,stage bench)
+
+playback: lib
+	$(call timed,$(NAVOLT) playback,playback)
 
 signoff: lib $(SAMPLE)
 	$(call timed,signoff run signoff/navolt.toml,signoff run)
