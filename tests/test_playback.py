@@ -304,3 +304,24 @@ def test_inverter_waveform_played_back_in_ngspice(tmp_path, header):
     # the played wave crosses 50 % where the library's cell_rise puts it (23.3214 ps)
     driver = next(item for item in outcome.figures if item.kind == "driver delay")
     assert driver.playback == pytest.approx(23.3214e-12, rel=0, abs=0.01e-12)
+
+
+def test_slow_full_adder_edge_runs_past_its_late_corner(tmp_path, header):
+    # With a 1 ps maximum step ngspice stopped at 4.46733 ns, the 1.71 V corner of this
+    # waveform, with "Timestep too small"
+    receivers = tmp_path / "receivers.toml"
+    receivers.write_text('[fa_1]\ncell = "nor3_4"\npin  = "A"\nside = { B = 0, C = 0 }\nload = 10.0\n')
+    found = playback.read_receivers(["fa_1"], CASES, receivers)
+    groups = playback.timing_groups(CASES / "fa_1.lib")
+    group = next(item for item in groups if item.arc.label == "CIN->SUM[A=1,B=1]")
+    waveforms = playback.read_waveforms(CASES / "fa_1.lib")
+    key = (group.cell, "SUM", "CIN", group.arc.when, "rise", 1, 1)
+    case = playback.place(playback.Case("fa_1-slow", group.cell, group.arc, "rise", float(group.slews[1]),
+                                        float(group.loads[1]), (1, 1), waveforms[key], found[group.cell]), header)
+    assert case.played[0][-3] == pytest.approx(4.46733e-9, rel=1e-9, abs=0)
+
+    bench = playback.bench_of(case.cell, case.receiver)
+    waves = playback.run_set(bench, [case], header, tmp_path / "run", "slow")
+    outcome = playback.compare_case(case, waves[0], header)
+    assert not outcome.failure, outcome.failure
+    assert outcome.passed, [playback.figure_text(item) for item in outcome.figures]

@@ -34,11 +34,15 @@ KINDS = ("downstream delay", "receiver slew", "driver delay")
 # cases of one ngspice session, which loads the model library once
 SET_SIZE = 16
 
-# time before the earliest corner of a member, and the run past its last expected edge
+# Time before the earliest corner of a member, and the run past its last expected edge.
+# The maximum step is kept off the 10 fs lattice of the PWL corners, which carry the six
+# digits of the Liberty times. With 1 ps a step can land a few 1e-21 s short of a corner,
+# and ngspice stops with "Timestep too small" (fa_1 CIN->SUM[A=1,B=1] rise at 1.5 ns into
+# 140.9 fF).
 LEAD        = 20e-12
 STOP_MARGIN = 100e-12
 STOP_SHARE  = 0.25
-MAX_STEP    = 1e-12
+MAX_STEP    = 0.9961827e-12
 
 # Liberty writes level voltages with six digits
 LEVEL_TOLERANCE = 1e-4
