@@ -90,8 +90,10 @@ The table below holds the twelve findings of the first review.
    * - 7
      - ECSM stored up to 95 % leaves a played-back input 90 mV short of the rail.
      - high
-     - The ECSM writer stores 13 levels from 1 % to 99 %, and playback continues the last
-       segment to the rail.
+     - the ECSM writer stores 13 levels from 1 % to 99 %, and playback continues the last
+       segment to the rail. In the study of commit 312425e the old level set put a221oi_1's
+       output slew 7.20 % long (1.30 times the bound) and its delay 2.48 % long, where the
+       finding had estimated 6.6 % on the delay. The 13 levels gave +0.12 % and +0.73 %.
      - ``navolt playback --study``, buf_8 X into a221oi_1 C1 with both level sets against the
        transistor-driven run (results, section 13).
    * - 8
@@ -153,7 +155,7 @@ The second reading of the plan gave the case below.
      - playback covers about 40 of 12,800 waveforms and none from o2bb2ai_1, the last cell of
        the chain, so a wrong waveform there ships with every row passing.
      - high
-     - Every cell has a receiver in cells/receivers.toml, and CI plays a fixed sample of 128
+     - every cell has a receiver in cells/receivers.toml, and CI plays a fixed sample of 128
        cases holding both output edges of every timing group. The release run of every
        written waveform is not built yet.
      - ``make playback``; pending ``release:playback``.
@@ -720,20 +722,24 @@ pending row that carries it.
      - a playback reference that makes up the grid load would need -1.75 fF at buf_8's
        lightest point.
      - high
-     - The reference driver is loaded by the grid capacitor alone.
-     - ``make playback``, whose sample holds the lightest grid load of every cell.
+     - the reference driver is loaded by the grid capacitor alone.
+     - ``make playback``, whose sample holds the lightest grid load of every cell (128 of 128
+       cases within the bound on commit 312425e, worst 0.29 of it).
    * - 20
      - inv_1 Y into nor3_4 A loaded directly misses the playback by 6.0 %, from the
        receiver's Miller charge.
      - high
-     - The reference output is copied to the receiver by a unity voltage-controlled source.
+     - the reference output is copied to the receiver by a unity voltage-controlled source.
+       Loaded directly, a221oi_1 C1 moved buf_8's own delay by 5.24 % in the study of commit
+       312425e.
      - every case of ``make playback``; the directly loaded figure of ``navolt playback
        --study`` (results, section 13).
    * - 21
      - a waveform written at the wrong place in time gives the same downstream delay.
      - medium
-     - Playback also compares the driver's own delay.
-     - ``test_waveform_shifted_in_time_fails_on_the_driver_delay``.
+     - playback also compares the driver's own delay.
+     - ``test_waveform_shifted_in_time_fails_on_the_driver_delay``; the planted fault of
+       row E6.
    * - 22
      - the measured steps of the budget ran two at a time, and a line scaled by timing
        groups would alone pass the limit.
@@ -884,3 +890,73 @@ all four sizes; the four fa_1 peaks; and check-energy with 128 cases in 14 sessi
      - every approx without an absolute tolerance takes abs=0, and keeps pytest's relative
        tolerance of 1e-6 where it gave none. Every test passed on the stricter tolerances.
      - the unit tests in CI.
+
+11 Findings of the ECSM and playback work
+=========================================
+
+Rows E1 to E6 were found while the ECSM groups, the playback bench and the renewal of
+left-out arcs were built, and while CI was repaired after the run of commit cbf6674 failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - CI of commit cbf6674 ran ``make -j$(nproc) test`` on a machine of more than two cores,
+       and the kernel killed the unit tests (exit 137) and a stage-bench worker of signoff's
+       fault runs. ``make -j8 test`` here used 23.8 GB of 24 GB. Every stage-bench worker
+       stacked its own device bank, so the bench alone peaked at 10.4 GB on eight workers.
+     - high
+     - the bank is stacked before the workers fork, so they share its pages. The bench then
+       peaked at 2.1 GB, and ``make -j8 test`` at 13.9 GB with playback and the full arcs run
+       added.
+     - ``test_the_bank_is_stacked_before_the_workers_fork``; ``make -j8 test`` on commit
+       1eaee71 (6.5 min, 851 unit tests passed).
+   * - E2
+     - buf_8 A to X rising at 5 ps into 0.5 fF passes the 1 % level at 1.62 ps, falls back
+       through it at 5.76 ps, and rises at 44.89 ps, because the fast input couples to X. A
+       rule of one pass a level failed the build of buf_8.
+     - medium
+     - the first level alone may be passed and passed back before the edge, and its last
+       pass is written. Every other level must be passed exactly once, in the edge's
+       direction.
+     - ``test_a_bump_past_the_first_level_keeps_its_last_pass`` and
+       ``test_a_bump_past_the_second_level_fails``; the playback case buf_8-000 (5 ps,
+       0.5 fF).
+   * - E3
+     - the first whole playback run failed mux2i_2-005 and mux2i_2-007, because ngspice
+       stopped before fa_1 SUM switched, and fa_1 is slow from CIN.
+     - medium
+     - each run lasts until the receiver's own written waveform at the driver's slew has
+       passed its last level, with a margin.
+     - ``make playback``.
+   * - E4
+     - fa_1 CIN to SUM with A = B = 1, rising at 1.5 ns into 140.9 fF, outside the CI sample:
+       with a 1 ps maximum step ngspice stopped at 4.46733 ns, a corner of the played PWL,
+       with "Timestep too small". The corners carry the six digits of the Liberty times, a
+       10 fs lattice that a 1 ps step can meet within rounding.
+     - medium
+     - playback steps at most 0.9961827 ps, off that lattice.
+     - ``test_slow_full_adder_edge_runs_past_its_late_corner``, on two-point libraries of fa_1
+       and nor3_4 committed in tests/cases/playback.
+   * - E5
+     - the full-library arcs run and the whole signoff run both wrote build/signoff/navolt,
+       which signoff empties at the start of a run, and they run side by side under
+       ``make -j``. A name taken from the library variable cannot hold the slash of full/tt.
+     - medium
+     - the full-library run writes to build/signoff/navolt-full with signoff's ``--out``.
+     - ``make renew-arcs`` in ``make test``.
+   * - E6
+     - the playback gate had no planted fault. ECSM times written from the start of the input
+       ramp instead of its delay threshold leave every NLDM table as it is, so signoff's arcs
+       check cannot see them.
+     - medium
+     - a [[fault]] entry plants that bug and runs ``navolt playback buf_8``, which fails on the
+       driver delay (buf_8 A to X falling, 392.26 ps against 215.52 ps, 16.4 times the
+       bound).
+     - signoff's faults check (7 of 7 caught in the run of commit 3cf70d2).

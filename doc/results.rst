@@ -75,6 +75,11 @@ commit 4339f92. The top loads of the five cells added last were found by navolt 
 5 ps on nine loads from 20 fF to 400 fF, interpolated in log-log, which ``refine-grid
 --start`` now does on thirteen loads.
 
+Every transition table carries an ECSM waveform at each of its grid points, 17,412 in the
+eight cells of commit 93512c6 (a221oi_1 6,300, o2bb2ai_1 3,432, fa_1 2,772, mux2i_2 1,980,
+nor3_4 1,440, nand2_1 720, inv_1 576 and buf_8 192), and the per-cell files grew to 6.8 MB
+in all. OpenSTA and Yosys read them without a warning in signoff's liberty check.
+
 In the signoff run of commit 4339f92 every one of its 573 delay and slew items, at a grid
 point and between grid points of every table, lies within 5 % or 2 ps of ngspice, and the six
 planted-fault entries were each caught. ``navolt map`` maps the 4-bit ripple-carry adder of
