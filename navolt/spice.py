@@ -196,3 +196,26 @@ def worker_pool(workers, initializer=None, initargs=()):
     context = multiprocessing.get_context("fork")
     with ProcessPoolExecutor(workers, mp_context=context, initializer=initializer, initargs=initargs) as pool:
         yield mapped
+
+
+# run folder of this worker, set when a numbered pool starts it
+NUMBERED = {}
+
+
+def start_numbered(counter, runs):
+    with counter.get_lock():
+        number = counter.value
+        counter.value += 1
+    NUMBERED["folder"] = Path(runs) / f"worker_{number:02d}"
+
+
+@contextmanager
+def numbered_pool(workers, runs):
+    """A worker_pool whose workers each run ngspice in a numbered folder of their own under runs."""
+    counter = multiprocessing.get_context("fork").Value("i", 0)
+    with worker_pool(workers, start_numbered, (counter, runs)) as mapped:
+        yield mapped
+
+
+def worker_folder():
+    return NUMBERED["folder"]

@@ -2,7 +2,6 @@
 # energy.py    internal energy of written libraries against ngspice
 # ------------------------------------------------------------------------------
 
-import multiprocessing
 import os
 import time
 from dataclasses import dataclass
@@ -12,7 +11,7 @@ import numpy as np
 
 from .. import kit
 from ..devices.netlist import NetlistError, pin_directions, read_cell
-from ..spice import SpiceError, worker_pool
+from ..spice import SpiceError, numbered_pool, worker_folder
 from ..stage.reference import Member, MemberError, run_set
 from ..stage.solver import Options, rest_index
 from .characterise import CharacteriseError, netlist_path, read_grid
@@ -234,13 +233,6 @@ def member_of(cell, header, case):
 WORKER = {}
 
 
-def start_worker(counter, runs):
-    with counter.get_lock():
-        number = counter.value
-        counter.value += 1
-    WORKER["folder"] = Path(runs) / f"worker_{number:02d}"
-
-
 def spice_set(job):
     """Waves of one set of cases of a cell, or why the session gave none.
 
@@ -252,7 +244,7 @@ def spice_set(job):
     _, outputs, inner = probe_lists(cell)
     try:
         runs = run_set(cell, netlist_path(name), WORKER["header"], [member for _, member in members],
-                       outputs, WORKER["folder"], nodes=inner, supply=True, name=label)
+                       outputs, worker_folder(), nodes=inner, supply=True, name=label)
     except MemberError as error:
         return None, str(error), error.member
     except SpiceError as error:
@@ -312,8 +304,7 @@ def reference_runs(cases, cells, header, runs=RUNS, workers=None, log=print):
     started = time.perf_counter()
     sessions = 0
     pending = list(cases)
-    counter = multiprocessing.get_context("fork").Value("i", 0)
-    with worker_pool(workers, start_worker, (counter, runs)) as session_map:
+    with numbered_pool(workers, runs) as session_map:
         for round_number in range(STOP_ROUNDS):
             if round_number:
                 jobs = set_jobs(pending, cells, header, round_number)

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import json
-import multiprocessing
 import os
 import re
 import time
@@ -15,9 +14,9 @@ import numpy as np
 
 from .. import kit
 from ..devices.netlist import SUPPLY_PORTS, NetlistError, pin_directions, read_cell
-from ..spice import SpiceError, read_raw, run_deck, worker_pool
+from ..spice import SpiceError, numbered_pool, read_raw, run_deck, worker_folder
 from ..stage import measure
-from ..stage.bench import BOUND_PCT, BOUND_PS, histogram_lines, worst
+from ..stage.bench import BOUND_PCT, BOUND_PS, bound_of, histogram_lines, worst
 from ..stage.reference import OPTIONS, probe_waves, pwl_text, tran_line
 from .ecsm import LEVELS, EcsmError, Waveform, ordered_levels, read_waveforms
 from .logic import Arc
@@ -491,13 +490,6 @@ def deck_text(bench, cases, header, direct=False, max_step=MAX_STEP):
 WORKER = {}
 
 
-def start_worker(counter, runs):
-    with counter.get_lock():
-        number = counter.value
-        counter.value += 1
-    WORKER["folder"] = Path(runs) / f"worker_{number:02d}"
-
-
 def run_set(bench, cases, header, folder, label, direct=False):
     """Waves of every case of a set, each a dict of probe waves, or the text of its failure."""
     names = probes(bench)
@@ -524,7 +516,7 @@ def run_set(bench, cases, header, folder, label, direct=False):
 def play_set(job):
     bench, cases, label = job
     started = time.perf_counter()
-    waves = run_set(bench, cases, WORKER["header"], WORKER["folder"], label)
+    waves = run_set(bench, cases, WORKER["header"], worker_folder(), label)
     return waves, time.perf_counter() - started
 
 
@@ -548,9 +540,8 @@ def run_cases(cases, benches, header, runs, workers=None, log=print):
     jobs = set_jobs(cases, benches)
     workers = max(1, min(workers or len(os.sched_getaffinity(0)), len(jobs)))
     WORKER.update(header=header)
-    counter = multiprocessing.get_context("fork").Value("i", 0)
     started = time.perf_counter()
-    with worker_pool(workers, start_worker, (counter, runs)) as session_map:
+    with numbered_pool(workers, runs) as session_map:
         sets = session_map(play_set, jobs)
     found = {}
     for (_, chunk, _), (waves, _) in zip(jobs, sets):
@@ -582,7 +573,7 @@ class Figure:
 
     @property
     def bound(self):
-        return max(BOUND_PCT / 100.0 * abs(self.reference), BOUND_PS * 1e-12)
+        return bound_of(self.reference)
 
     @property
     def share(self):

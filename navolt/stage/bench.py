@@ -36,6 +36,11 @@ class CaseError(ValueError):
     pass
 
 
+def bound_of(reference):
+    """5 % of a reference time or 2 ps, whichever is larger, in seconds."""
+    return max(BOUND_PCT / 100.0 * abs(reference), BOUND_PS * 1e-12)
+
+
 # ==============================================================================
 # Cases
 # ==============================================================================
@@ -242,7 +247,7 @@ class Figure:
 
     @property
     def bound(self):
-        return max(BOUND_PCT / 100.0 * abs(self.ngspice), BOUND_PS * 1e-12)
+        return bound_of(self.ngspice)
 
     @property
     def share(self):
