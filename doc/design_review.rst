@@ -896,6 +896,16 @@ all four sizes; the four fa_1 peaks; and check-energy with 128 cases in 14 sessi
 
 Rows E1 to E6 were found while the ECSM groups, the playback bench and the renewal of
 left-out arcs were built, and while CI was repaired after the run of commit cbf6674 failed.
+Rows R1 to R3 come from a review of commits bff39a3 to 7d42b1d by a reviewer who had no part
+in them and who showed each finding with a run. The reviewer also found sound: the 50 % level
+time of every written waveform of the 64 groups against cell_rise and cell_fall (within
+2e-16 ns) and the 20 % to 80 % times against the transition tables (within 1e-5 ns, print
+rounding); the reference's ramp, side inputs, other outputs' loads and copy source against
+characterisation; 112 further cases at the four grid corners of two groups of every cell,
+none failing and none stopped by ngspice; a swapped edge and a load index one off, each
+caught; and the memory fix, since the stage bench is the only pool that forks after the
+device tables are loaded. The reviewer found no ECSM format text against which to check the
+time origin and level order, so that part was not checked.
 
 .. list-table::
    :header-rows: 1
@@ -960,3 +970,30 @@ left-out arcs were built, and while CI was repaired after the run of commit cbf6
        driver delay (buf_8 A to X falling, 392.26 ps against 215.52 ps, 16.4 times the
        bound).
      - signoff's faults check (7 of 7 caught in the run of commit 3cf70d2).
+   * - R1
+     - every time of the 128 sampled waveforms squeezed by 15 % about its 50 % crossing makes
+       each slew three times the bound short, yet inv_1 and buf_8 passed whole (worst 0.99 and
+       0.51 of the bound) and 6 of the 12 groups of o2bb2ai_1 and all of mux2i_2 passed,
+       because their receivers hardly answer to the input slew.
+     - medium
+     - a fourth figure, the driver's slew, compares the played waveform's 20 % to 80 % time
+       with the reference driver output's, within the same bound. Its worst case in the sample
+       is 0.08 of the bound.
+     - ``test_waveform_squeezed_in_time_fails_on_the_driver_slew`` (13.3 % of a 15 ps slew,
+       both ways); ``make playback``.
+   * - R2
+     - an arc that misses both signoff's arcs check and a bench could stand only once, and a
+       row of the bench's reason made renew-arcs pass while signoff's miss had no row.
+     - medium
+     - an arc stands once for each gate it misses, and renew-arcs requires a row whose reason
+       starts with signoff for every arc that misses signoff's items, whatever other rows the
+       arc has.
+     - ``test_a_bench_row_does_not_stand_for_a_signoff_miss`` and
+       ``test_an_arc_may_stand_once_for_each_gate``.
+   * - R3
+     - a bump before the edge that passes the 1 % level and returns is dropped without a word
+       up to just under 5 % of VDD (88 mV in a synthetic rising output).
+     - low
+     - not changed. The bump is bounded by the 5 % level, past which the build fails, and no
+       written waveform of the eight cells is moved by it. Its height is not reported.
+     - ``test_a_bump_past_the_second_level_fails``.

@@ -1135,6 +1135,13 @@ the worst case of each figure.
      - 59.56 ps (+0.44 %)
      - 0.09
 
+A fourth figure, the driver's own slew, compares the played waveform's 20 % to 80 % time
+with the reference driver output's, because a receiver that hardly answers to its input slew
+let a waveform squeezed in time pass the other three (row R1 of doc/design_review.rst). In
+``navolt playback --jobs 3`` on the tree of commit f291cb3 with that figure added, every case
+passed again, its worst at fa_1 CIN to SUM with A = 0, B = 1 rising (43.40 ps against
+43.22 ps, 0.08 of the bound), and the other three worst cases were those of the table above.
+
 ``navolt playback --study`` plays buf_8 X rising into a221oi_1 C1 at the sample's point of
 that case (5 ps and 0.5 fF) in three ways against the same reference. The table below gives
 its figures on commit 312425e.

@@ -185,6 +185,29 @@ def test_figures_against_hand_values(tmp_path, header):
     assert found["downstream delay"] == pytest.approx((35e-12, 35e-12), rel=0, abs=1e-16)
     assert found["receiver slew"] == pytest.approx((30e-12, 30e-12), rel=0, abs=1e-16)
 
+    # hand.lib passes 20 % at 47 ps and 80 % at 62 ps
+    assert found["driver slew"] == pytest.approx((15e-12, 15e-12), rel=0, abs=1e-16)
+
+
+def squeezed(case, factor):
+    """The played waveform with every time scaled by factor about its 50 % crossing."""
+    times, volts = case.played
+    middle = measure.crossing(times, volts, 0.9, case.edge)
+    return middle + (times - middle) * factor, volts
+
+
+@pytest.mark.parametrize("factor, passed", [(0.86, False), (0.87, True), (1.14, False), (1.13, True)])
+def test_waveform_squeezed_in_time_fails_on_the_driver_slew(tmp_path, header, factor, passed):
+    # a 15 ps slew has the 2 ps floor, so a squeeze or stretch by more than 13.3 % fails
+    cases, _ = hand_cases(tmp_path, header)
+    waves = waves_of(cases[0])
+    waves["played"] = squeezed(cases[0], factor)
+    outcome = playback.compare_case(cases[0], waves, header)
+    shares = {item.kind: item.share for item in outcome.figures}
+    assert shares["driver slew"] == pytest.approx(15e-12 * (factor - 1.0) / 2e-12, rel=1e-6, abs=0)
+    assert shares["driver delay"] == pytest.approx(0.0, rel=0, abs=1e-6)
+    assert outcome.passed is passed
+
 
 @pytest.mark.parametrize("shift, passed", [(2.75e-12, False), (2.65e-12, True), (-2.75e-12, False)])
 def test_waveform_shifted_in_time_fails_on_the_driver_delay(tmp_path, header, shift, passed):

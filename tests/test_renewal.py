@@ -81,16 +81,39 @@ def test_missing_row_for_a_failing_arc_fails_by_name(tmp_path):
 
 @pytest.mark.parametrize("prefix", ["stage-bench", "playback"])
 def test_rows_of_other_benches_are_left_to_them(tmp_path, prefix):
-    failing, text = run(tmp_path, ["A->Y[B=1]", "B->Y[A=1]"], reason=f"{prefix}: 6.2 % on a shaped edge")
+    # B->Y[A=1] passes every item of signoff, so only its bench judges the row
+    path = tmp_path / "pending"
+    path.write_text(f"arc:{NAND2}:A->Y[B=1]    {ROW_TEXT['A->Y[B=1]']}\n"
+                    f"arc:{NAND2}:B->Y[A=1]    {prefix}: 6.2 % on a shaped edge\n")
+    lines = []
+    failing = renew(read_report(CASES / "nand2.json"), read_rows(path), nand2_arcs(), log=lines.append)
     assert failing == []
-    assert "0 rows of signoff renewed" in text
-    assert "row    " not in text
+    assert "1 row of signoff renewed" in "\n".join(lines)
+    assert not any("B->Y[A=1]" in line for line in lines)
+
+
+@pytest.mark.parametrize("prefix", ["stage-bench", "playback"])
+def test_a_bench_row_does_not_stand_for_a_signoff_miss(tmp_path, prefix):
+    failing, _ = run(tmp_path, ["A->Y[B=1]"], reason=f"{prefix}: 6.2 % on a shaped edge")
+    assert len(failing) == 1
+    assert "A->Y[B=1] misses and has no arc: row for signoff (missing row)" in failing[0]
+
+
+def test_an_arc_may_stand_once_for_each_gate(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"arc:{NAND2}:A->Y[B=1]    signoff: 8.1 % on delay fall\n"
+                    f"arc:{NAND2}:A->Y[B=1]    playback: 6.2 % on the downstream delay\n")
+    failing = renew(read_report(CASES / "nand2.json"), read_rows(path), nand2_arcs(), log=lambda line: None)
+    assert failing == []
 
 
 def test_row_with_an_unknown_reason_fails(tmp_path):
-    failing, _ = run(tmp_path, ["A->Y[B=1]"], reason="6.2 % on delay fall")
+    path = tmp_path / "pending"
+    path.write_text(f"arc:{NAND2}:A->Y[B=1]    {ROW_TEXT['A->Y[B=1]']}\n"
+                    f"arc:{NAND2}:B->Y[A=1]    6.2 % on delay fall\n")
+    failing = renew(read_report(CASES / "nand2.json"), read_rows(path), nand2_arcs(), log=lambda line: None)
     assert len(failing) == 1
-    assert f"arc:{NAND2}:A->Y[B=1]" in failing[0] and "nothing renews it" in failing[0]
+    assert f"arc:{NAND2}:B->Y[A=1]" in failing[0] and "nothing renews it" in failing[0]
 
 
 @pytest.mark.parametrize("key", [f"arc:{NAND2}:A->Y[B=0]", f"arc:{NAND2}:C->Y[A=1]",
@@ -106,7 +129,7 @@ def test_row_for_an_arc_the_cells_do_not_have_fails(tmp_path, key):
 
 def test_row_that_stands_twice_fails(tmp_path):
     failing, _ = run(tmp_path, ["A->Y[B=1]", "A->Y[B=1]"])
-    assert len(failing) == 1 and "stands twice" in failing[0]
+    assert len(failing) == 1 and "stands twice for signoff" in failing[0]
 
 
 def test_arc_the_report_does_not_judge_fails(tmp_path):

@@ -28,7 +28,7 @@ LIBRARIES = ROOT / "build" / "lib" / "full" / "tt"
 EXTRACTED = ROOT / "build" / "extracted"
 REPORT = ROOT / "build" / "playback" / "report.json"
 
-KINDS = ("downstream delay", "receiver slew", "driver delay")
+KINDS = ("downstream delay", "receiver slew", "driver delay", "driver slew")
 
 # cases of one ngspice session, which loads the model library once
 SET_SIZE = 16
@@ -618,7 +618,12 @@ def edge_marks(wave, header, edge, side, name):
 
 
 def case_figures(case, waves, header):
-    """Downstream delay, receiver slew and driver delay of both runs of a case."""
+    """Downstream delay, receiver slew, driver delay and driver slew of both runs of a case.
+
+    The driver slew holds the waveform's own shape, which a receiver that hardly answers to
+    its input slew would let pass (every time of a buf_8 or inv_1 waveform squeezed by 15 %
+    about its middle passed the first three figures).
+    """
     edge = case.edge
     receiving = case.receiver.arc.output_edge(edge)
     output = case.arc.output
@@ -629,8 +634,8 @@ def case_figures(case, waves, header):
     for side, (receiver_in, receiver_out, driver_out) in sides.items():
         entering, _ = edge_marks(receiver_in, header, edge, "input", f"{side} receiver input")
         leaving, slew = edge_marks(receiver_out, header, receiving, "output", f"{side} receiver output")
-        driven, _ = edge_marks(driver_out, header, edge, "output", f"{side} driver output")
-        found[side] = (leaving - entering, slew, driven - case.input_time)
+        driven, driven_slew = edge_marks(driver_out, header, edge, "output", f"{side} driver output")
+        found[side] = (leaving - entering, slew, driven - case.input_time, driven_slew)
     label = kit.short_name(case.cell)
     return [Figure(case.name, label, case.arc.label, edge, kind, reference, playback)
             for kind, reference, playback in zip(KINDS, found["reference"], found["playback"])]

@@ -206,33 +206,33 @@ def renew(items, rows, cells, corner="tt", log=print):
         if not found:
             failing.append(f"{cell} {label} has no delay or slew item in the report")
 
-    # rows
-    listed, present = {}, set()
+    # rows, one for each gate that an arc misses
+    listed, seen = {}, set()
     for cell, label, row in arc_rows(rows):
-        key = (cell, label)
-        present.add(key)
-        if key not in judged:
+        gate = next((prefix for prefix in (OWN_PREFIX, *BENCH_PREFIXES) if row.reason.startswith(prefix)), None)
+        if (cell, label) not in judged:
             failing.append(f"signoff/pending line {row.line}: {row.key} names an arc the cells do not have")
-        elif key in listed:
-            failing.append(f"signoff/pending line {row.line}: {row.key} stands twice")
-        elif not row.reason.startswith((OWN_PREFIX, *BENCH_PREFIXES)):
+        elif gate is None:
             failing.append(f"signoff/pending line {row.line}: {row.key} gives a reason that starts with none of "
                            f"{', '.join((OWN_PREFIX, *BENCH_PREFIXES))}, so nothing renews it")
+        elif (cell, label, gate) in seen:
+            failing.append(f"signoff/pending line {row.line}: {row.key} stands twice for {gate}")
         else:
-            listed[key] = row
+            seen.add((cell, label, gate))
+            if gate == OWN_PREFIX:
+                listed[(cell, label)] = row
 
-    # renewed figures, stale and missing rows
+    # renewed figures, stale and missing rows; a bench's row does not stand for signoff's miss
     renewed = 0
     for (cell, label), found in judged.items():
         if not found:
             continue
         fails = any(item.status == "fail" for item in found)
-        if (cell, label) not in present:
-            if fails:
-                failing.append(f"{cell} {label} misses and has no arc: row (missing row): {figure_text(found)}")
-            continue
         row = listed.get((cell, label))
-        if row is None or not row.reason.startswith(OWN_PREFIX):
+        if row is None:
+            if fails:
+                failing.append(f"{cell} {label} misses and has no arc: row for signoff (missing row): "
+                               f"{figure_text(found)}")
             continue
         renewed += 1
         log(f"renew-arcs: {cell} {label}")

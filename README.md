@@ -69,7 +69,7 @@ Two commands do all of the work on a fresh machine.
 
 The cases are written by `python -m navolt stage-cases CELL` with a fixed seed and committed. Each arc and input edge gets a ramp and a shaped input (a slow tail, a two-slope edge or a glitch shoulder), at slews and loads drawn in the middle half of a random interval of the committed grid, the shaped ones into a pi load of 10 ohm to 2 kohm. The first arc of a cell also gets fast edges into light loads, a 1 ns flat lead-in before a 5 ps edge into 0.5 fF, and a ramp into a ladder of three RC segments for each edge. fa_1 adds four cases whose case file names an inner node with `peak` (a_1091_413# with B rising and A = CIN = 1, and a_1091_47# with B falling and A = CIN = 0, at 5 ps and 20 ps into 0.5 fF on both outputs). These floating stack nodes pass the rails by up to 0.59 V, and the bench compares navolt's peak with ngspice's within 5 % of ngspice's excursion past the rail. A case file gives a load as its near capacitance with either `resistance` and `far` (a pi) or `ladder`, a list of resistance and capacitance pairs. `--study` draws from a fixed grid of 5 ps to 1.5 ns and 0.5 fF to 60 fF instead, for cells that have no committed grid.
 
-`python -m navolt playback`, which `make playback` runs in CI, plays the ECSM waveforms of build/lib/full/tt back in ngspice. Every characterised cell drives the receiver that cells/receivers.toml gives it, with the receiver's side inputs and output load (buf_8 X drives a221oi_1 C1). In one transient, the cell's extracted netlist is driven by the ramp of a grid point and loaded by that point's capacitor alone, and a unity voltage-controlled source copies its output to one copy of the receiver, which therefore never loads it. A PWL source built from the written waveform drives a second copy. The PWL is placed so that its zero falls on the ramp's crossing of the input delay threshold. Its first segment is extended back to the rail, and its last segment is continued to the other rail, where it holds. The sample holds both output edges of every timing group, 128 cases. Case n of the N cases of a cell, counted in the order of its timing groups in the Liberty file with the rising output first, is placed at slew index floor(n S / N) and load index floor(((N - n) mod N) L / N) of its S slews and L loads, so slews rise and loads fall along a cell, and case 0 is the fastest slew into the lightest load. The downstream delay (from the receiver input's delay-threshold crossing to the receiver output's), the receiver's output slew and the driver's delay (from the ramp's delay-threshold crossing to the waveform's) must each agree between the two copies within 5 % or 2 ps. The report, its histograms and its listed arcs follow the stage bench, with `arc:CELL:LABEL` rows whose reason starts with `playback`, and the result of every case is written to build/playback/report.json. ngspice runs the cases of a cell in sets of up to 16 a session over `--jobs N` workers (every core by default). `playback --study` prints the downstream figures of buf_8 X rising into a221oi_1 C1 with the level set that stopped at 95 % and with a221oi_1 loading buf_8 directly, and is not gated.
+`python -m navolt playback`, which `make playback` runs in CI, plays the ECSM waveforms of build/lib/full/tt back in ngspice. Every characterised cell drives the receiver that cells/receivers.toml gives it, with the receiver's side inputs and output load (buf_8 X drives a221oi_1 C1). In one transient, the cell's extracted netlist is driven by the ramp of a grid point and loaded by that point's capacitor alone, and a unity voltage-controlled source copies its output to one copy of the receiver, which therefore never loads it. A PWL source built from the written waveform drives a second copy. The PWL is placed so that its zero falls on the ramp's crossing of the input delay threshold. Its first segment is extended back to the rail, and its last segment is continued to the other rail, where it holds. The sample holds both output edges of every timing group, 128 cases. Case n of the N cases of a cell, counted in the order of its timing groups in the Liberty file with the rising output first, is placed at slew index floor(n S / N) and load index floor(((N - n) mod N) L / N) of its S slews and L loads, so slews rise and loads fall along a cell, and case 0 is the fastest slew into the lightest load. The downstream delay (from the receiver input's delay-threshold crossing to the receiver output's), the receiver's output slew, the driver's delay (from the ramp's delay-threshold crossing to the waveform's) and the driver's own slew (the waveform's against the reference driver output's) must each agree between the two runs within 5 % or 2 ps. The report, its histograms and its listed arcs follow the stage bench, with `arc:CELL:LABEL` rows whose reason starts with `playback`, and the result of every case is written to build/playback/report.json. ngspice runs the cases of a cell in sets of up to 16 a session over `--jobs N` workers (every core by default). `playback --study` prints the downstream figures of buf_8 X rising into a221oi_1 C1 with the level set that stopped at 95 % and with a221oi_1 loading buf_8 directly, and is not gated.
 
 `python -m navolt solve CELL` solves one stage and writes the waveform of every signal port and load node as CSV (seconds and volts). Every input must be driven with `--drive PIN=PWL`, given as time-value pairs with SPICE scale suffixes or as one constant value. An output is loaded with `--load PIN=10f` or with a pi load `--load PIN=pi:NEAR,R,FAR`, and otherwise carries only its own capacitance. The table lists every edge of every output at the thresholds of the kit's Liberty header, with the delay from the input edge that started last before it among those whose change takes the output's DC level across its delay threshold the same way, which may be negative, or a dash where there is none. An edge that misses one of its slew thresholds, such as either edge of a pulse that turns back early, is marked runt in the last column and has no slew. Without `--csv FILE` the CSV goes to standard output and the table to standard error. A PWL that holds a negative value with a suffix (`-100m`) must be quoted as one word, because the option parser takes it for an option otherwise. The run below, a 100 ps ramp into 10 fF, printed this table on commit 4339f92.
 
