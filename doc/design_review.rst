@@ -994,6 +994,6 @@ time origin and level order, so that part was not checked.
      - a bump before the edge that passes the 1 % level and returns is dropped without a word
        up to just under 5 % of VDD (88 mV in a synthetic rising output).
      - low
-     - not changed. The bump is bounded by the 5 % level, past which the build fails, and no
-       written waveform of the eight cells is moved by it. Its height is not reported.
+     - not changed. The bump is bounded by the 5 % level, past which the build fails. Its
+       height is not reported.
      - ``test_a_bump_past_the_second_level_fails``.
