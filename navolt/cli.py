@@ -221,14 +221,15 @@ def command_check_pending(arguments):
 
 
 def command_renew_arcs(arguments):
-    from .library.characterise import prepare
+    from .library.playback import LIBRARIES, timing_groups
     from .library.renewal import read_report, renew
     from .pending import read_rows
     items = read_report(arguments.report)
     rows = read_rows(arguments.pending)
-    header = kit.read_header()
-    models = load_device_models(header)
-    cells = {kit.full_name(name): prepare(name, models, header).arcs for name in cell_list("characterised")}
+
+    # the arcs of the full-library files that signoff judged, without loading the device tables
+    cells = {kit.full_name(name): [group.arc for group in timing_groups(LIBRARIES / f"{kit.short_name(name)}.lib")]
+             for name in cell_list("characterised")}
     failing = renew(items, rows, cells)
     for line in failing:
         print(f"renew-arcs: {line}")

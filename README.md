@@ -59,7 +59,7 @@ Two commands do all of the work on a fresh machine.
 
 `python -m navolt stage-bench` runs navolt and ngspice on the stage bench cases of every characterised cell (tests/cases/stage/CELL.toml) and compares the crossings of every switching output at the delay and slew thresholds of the kit header, each taken as an interval from the input's delay-threshold crossing, and the output slew. The bound is 5 % of the ngspice figure or 2 ps, whichever is larger, and every figure must meet it. The bench prints, for every arc, a histogram of the errors as shares of the bound and its worst figure, and fails when an arc misses. An arc that stands in signoff/pending as `arc:CELL:LABEL` is run and printed and does not fail the bench, but it fails the bench when it passes, because its row is then stale. `--formula be` and `--folded` run the same cases with backward Euler and with the drain-source capacitance folded into Cdb and Csb. ngspice runs all cases of a set of up to 16 in one session, with `alter` lines between them, because loading the model library takes about 7 s.
 
-`make renew-arcs` judges every arc, including those that signoff/pending leaves out of build/lib/tt, with `signoff run signoff/navolt.toml -D library=full/tt --only arcs`, and then renews the `arc:` rows of signoff/pending from its report with `python -m navolt renew-arcs REPORT`. signoff empties its output folder on every run, so this run writes to build/signoff/navolt-full/ and never touches build/signoff/navolt/ of the whole `signoff run`. signoff fails the run while a listed arc still misses, so its exit status 1 is accepted there and renew-arcs gives the verdict. The command maps each delay and slew item to navolt's arc label by input, output and `when` state, and prints, for every row whose reason starts with `signoff`, the row beside the arc's worst error now (the largest error relative to ngspice among its failing items). It fails by name on such a row whose arc passes every delay and slew item (stale), on a failing arc with no `arc:` row (missing), on a row or an item that names no arc of the characterised cells, on an arc with no item, and on a report that is missing, lacks the arcs check or its items, or holds a garbled item. Rows whose reason starts with `stage-bench` or `playback` are renewed by those benches. Capacitance, leakage and energy items are not arcs and are left to the whole `signoff run`.
+`make renew-arcs` judges every arc, including those that signoff/pending leaves out of build/lib/tt, with `signoff run signoff/navolt.toml -D library=full/tt --only arcs`, and then renews the `arc:` rows of signoff/pending from its report with `python -m navolt renew-arcs REPORT`. signoff empties its output folder on every run, so this run writes to build/signoff/navolt-full/ and never touches build/signoff/navolt/ of the whole `signoff run`. signoff fails the run while a listed arc still misses, so its exit status 1 is accepted there and renew-arcs gives the verdict. The command reads the arcs from the timing groups of build/lib/full/tt, maps each delay and slew item to navolt's arc label by input, output and `when` state, and prints, for every row whose reason starts with `signoff`, the row beside the arc's worst error now (the largest error relative to ngspice among its failing items). It fails by name on such a row whose arc passes every delay and slew item (stale), on a failing arc with no `arc:` row whose reason starts with `signoff` (missing), since an arc stands once for each gate it misses, on a row or an item that names no arc of the characterised cells, on an arc with no item, and on a report that is missing, lacks the arcs check or its items, or holds a garbled item. Rows whose reason starts with `stage-bench` or `playback` are renewed by those benches. Capacitance, leakage and energy items are not arcs and are left to the whole `signoff run`.
 
 `make map` maps the 4-bit ripple-carry adder of tests/cases/map/adder4.v onto build/navolt_tt.lib with Yosys (`synth`, then `abc -liberty`), prints the count of each cell used and proves the mapped netlist equal to the source with Yosys's equiv_simple, equiv_induct and a sat miter, each bounded by a count of time steps. It fails by name on a missing or foreign library, a netlist without navolt cells or with unmapped gates, and a proof that fails or is not decided. ABC maps only onto a library that holds a buffer, an inverter and a two-input gate, which is why buf_8, inv_1 and nand2_1 are characterised beside the six cells of the statement of work.
 
