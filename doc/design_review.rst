@@ -123,7 +123,7 @@ The table below holds the twelve findings of the first review.
        starts with ``signoff`` from that report and fails on a stale or missing row. The
        stage bench renews its own rows.
      - tests/test_renewal.py (a planted row for an arc that passes and a failing arc with no
-       row each fail by name); ``make renew-arcs`` in ``make test``.
+       row each fail by name); ``make renew-arcs`` in ``make test`` (CI of commit 55b7b92).
    * - 11
      - ngspice runs at 27 C unless a deck sets it.
      - medium
@@ -926,7 +926,8 @@ time origin and level order, so that part was not checked.
        peaked at 2.1 GB, and ``make -j8 test`` at 13.9 GB with playback and the full arcs run
        added.
      - ``test_the_bank_is_stacked_before_the_workers_fork``; ``make -j8 test`` on commit
-       1eaee71 (6.5 min, 851 unit tests passed).
+       1eaee71 (6.5 min, 851 unit tests passed); .ci/run on every core of commit 7f890d8
+       (17.4 GB at the most).
    * - E2
      - buf_8 A to X rising at 5 ps into 0.5 fF passes the 1 % level at 1.62 ps, falls back
        through it at 5.76 ps, and rises at 44.89 ps, because the fast input couples to X. A

@@ -797,73 +797,74 @@ between edges, its internal energy is that much higher than the tables give.
 9 CI
 ====
 
-The CI runs of commits 4339f92 and 815a678 with the eight cells ran on two cores (``taskset
--c 0,1``) with an empty HOME, in a fresh clone beside a read-only copy of the shared folder,
-and passed in 17.0 and 17.1 minutes. Other work ran on the machine's six other cores
-meanwhile. Commit 815a678 adds the 12.5 mV Vbs step above 0.5 V (rows T3 and T5 of
-doc/design_review.rst) and the listed miss of the forward-biased band. The table below gives
-each step's own wall time beside its line in the plan's eight-cell budget. The steps of
-``make lib`` and of ``make test`` run two at a time, so each step shares the two cores with
-another, and the times of 4339f92 add up to 30.7 minutes.
+The CI runs below ran on two cores (``taskset -c 0,1``) with an empty HOME, in a fresh clone
+beside a read-only copy of the shared folder, while other work ran on the machine's six other
+cores. Commit 815a678 holds the eight cells. Commit 55b7b92 adds the ECSM groups, the playback
+bench, the full-library arcs run with ``navolt renew-arcs``, and a seventh planted fault. The
+table below gives each step's own wall time beside its line in the plan's eight-cell budget.
+The steps of ``make lib`` and of ``make test`` run two at a time, so each step shares the two
+cores with another.
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - 4339f92
      - 815a678
+     - 55b7b92
      - budget line
-   * - Python environment and extraction
-     - 0.4 min
-     - 0.4 min
-     - 0.5 min
    * - device tables, one ngspice session
-     - 2.1 min
      - 2.2 min
+     - 2.5 min
      - 3.6 min
    * - characterisation of the eight cells
-     - 4.0 min
      - 4.1 min
+     - 3.8 min
      - 6 min
    * - check-devices and check-grid
-     - 0.8 min
+     - 0.7 min
      - 0.7 min
      - 1.6 min
    * - unit tests
-     - 4.3 min (736 passed, 3 listed misses)
      - 5.6 min (744 passed, 4 listed misses)
+     - 6.8 min (859 passed, 4 listed misses)
      - 6 min
    * - check-energy (128 points in 14 sessions)
-     - 3.8 min
      - 3.2 min
+     - 3.6 min
      - 3 min
    * - stage bench (361 cases in 27 sessions)
-     - 8.1 min
      - 7.2 min
+     - 5.0 min
      - 7 min
-   * - ``signoff run`` with its six planted-fault entries
-     - 7.2 min
-     - 6.3 min
+   * - ECSM playback (128 cases in 13 sessions)
+     - none
+     - 3.0 min
+     - 3 min
+   * - ``signoff run`` with its planted-fault entries, the full-library arcs run and
+       ``renew-arcs``
+     - 6.3 min (six faults, no second run)
+     - 4.2 min (seven faults)
      - 7 min
    * - ``make map``
-     - 0.0 min
      - 0.1 min
+     - 0.0 min
      - none
    * - ``make lib`` and ``make test``, wall time
-     - 4.6 and 12.4 min
      - 4.7 and 12.4 min
+     - 4.8 and 13.6 min
      -
    * - total, wall time
-     - 17.0 min
      - 17.1 min
+     - 18.4 min
      - 60 min
 
-check-energy and the stage bench pass their lines while they share the two cores, and so did
-signoff in the first run. check-energy ran beside the unit tests, and the same command alone
-on two idle cores took 2.2 minutes (section 8). The stage bench holds 361 cases where the line
-counted about 220, because each arc and edge of the 21 groups of a221oi_1 and the 18 of fa_1
-gets a ramp and a shaped case. The whole run stays within the limit of 60 minutes by 43
-minutes.
+The unit tests and check-energy run over their lines while they share the two cores. check-energy
+ran beside the unit tests, and the same command alone on two idle cores took 2.2 minutes
+(section 8). Playback reached its line. The whole run stays within the limit of 60 minutes by
+41 minutes. The same commit's parent, 7f890d8, also passed CI with every core of the
+machine (``make -j8``) in 11.3 minutes, with 17.4 GB of the machine's 24 GB in use at the
+most. The project's CI of commit cbf6674 ran out of memory under ``make -j`` on more than two
+cores (row E1 of doc/design_review.rst).
 
 In the three-cell runs, the two solves of a characterisation took 5 to 25 s. The rest is loading the device tables
 (about 5 s), the DC solves of the truth table and the leakage run in ngspice (about 10 s,
