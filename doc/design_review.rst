@@ -924,10 +924,14 @@ time origin and level order, so that part was not checked.
      - high
      - the bank is stacked before the workers fork, so they share its pages. The bench then
        peaked at 2.1 GB, and ``make -j8 test`` at 13.9 GB with playback and the full arcs run
-       added.
+       added. A fresh build on every core still reached 19.0 GB for a few seconds while
+       several steps loaded the tables at once, each process peaking at 2.2 GB as it stacked
+       its capacitances in double precision. Each model is now cast to single precision on
+       its own, which brings that peak to 1.3 GB with the same values.
      - ``test_the_bank_is_stacked_before_the_workers_fork``; ``make -j8 test`` on commit
-       1eaee71 (6.5 min, 851 unit tests passed); .ci/run on every core of commit 7f890d8
-       (17.4 GB at the most).
+       1eaee71 (6.5 min, 851 unit tests passed); .ci/run on every core of commits 7f890d8
+       and 17cadac (17.4 GB and 19.0 GB at the most) and of the commit that casts each
+       model on its own.
    * - E2
      - buf_8 A to X rising at 5 ps into 0.5 fF passes the 1 % level at 1.62 ps, falls back
        through it at 5.76 ps, and rises at 44.89 ps, because the fast input couples to X. A

@@ -322,10 +322,15 @@ class Bank:
         self.current_flat = np.concatenate([model.current.flat[:, 0] for model in models])
         # Capacitance rows are gathered from hundreds of megabytes at random, so they are
         # kept in single precision, in fF, without the columns that are zero in every model.
-        caps = np.concatenate([model.capacitance.flat for model in models])
-        caps[:, :len(CAPACITANCES)] *= 1.0 / FEMTO
-        self.cap_columns = np.flatnonzero(np.any(caps != 0.0, axis=0))
-        self.cap_flat = np.ascontiguousarray(caps[:, self.cap_columns], dtype=np.float32)
+        # Each model is cast on its own, because a stacked copy in double precision would
+        # double the peak memory of every process that builds a bank.
+        self.cap_columns = np.flatnonzero(np.any([np.any(model.capacitance.flat != 0.0, axis=0)
+                                                  for model in models], axis=0))
+        scale = np.where(self.cap_columns < len(CAPACITANCES), 1.0 / FEMTO, 1.0)
+        self.cap_flat = np.empty((self.points * len(models), len(self.cap_columns)), dtype=np.float32)
+        for number, model in enumerate(models):
+            rows = slice(number * self.points, (number + 1) * self.points)
+            self.cap_flat[rows] = model.capacitance.flat[:, self.cap_columns] * scale
 
         # where each term sits among the kept columns: the nine capacitances, the share of
         # each that follows the drain and the source junction, and the two junction shifts
