@@ -16,7 +16,7 @@ from .. import kit
 from ..devices.netlist import SUPPLY_PORTS, NetlistError, pin_directions, read_cell
 from ..spice import SpiceError, numbered_pool, read_raw, run_deck, worker_folder
 from ..stage import measure
-from ..stage.bench import BOUND_PCT, BOUND_PS, bound_of, histogram_lines, worst
+from ..stage.bench import BOUND_PCT, BOUND_PS, Graded, bound_of, histogram_lines, worst
 from ..stage.reference import OPTIONS, probe_waves, pwl_text, tran_line
 from .ecsm import LEVELS, EcsmError, Waveform, ordered_levels, read_waveforms
 from .logic import Arc
@@ -557,7 +557,7 @@ def run_cases(cases, benches, header, runs, workers=None, log=print):
 # ==============================================================================
 
 @dataclass
-class Figure:
+class Figure(Graded):
     """One figure of one case: the reference run against the playback, in seconds."""
     case: str
     cell: str
@@ -574,14 +574,6 @@ class Figure:
     @property
     def bound(self):
         return bound_of(self.reference)
-
-    @property
-    def share(self):
-        return self.error / self.bound
-
-    @property
-    def passed(self):
-        return abs(self.share) <= 1.0
 
 
 @dataclass

@@ -41,6 +41,18 @@ def bound_of(reference):
     return max(BOUND_PCT / 100.0 * abs(reference), BOUND_PS * 1e-12)
 
 
+class Graded:
+    """A figure's error as a share of its bound; a subclass gives error and bound."""
+
+    @property
+    def share(self):
+        return self.error / self.bound
+
+    @property
+    def passed(self):
+        return abs(self.share) <= 1.0
+
+
 # ==============================================================================
 # Cases
 # ==============================================================================
@@ -229,7 +241,7 @@ def read_cases(path, vdd, netlists):
 # ==============================================================================
 
 @dataclass
-class Figure:
+class Figure(Graded):
     """One crossing or slew of one output: navolt against ngspice, in seconds."""
     case: str
     cell: str
@@ -248,14 +260,6 @@ class Figure:
     @property
     def bound(self):
         return bound_of(self.ngspice)
-
-    @property
-    def share(self):
-        return self.error / self.bound
-
-    @property
-    def passed(self):
-        return abs(self.share) <= 1.0
 
 
 @dataclass
