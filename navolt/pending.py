@@ -43,6 +43,16 @@ def gate_rows(rows):
     return [row for row in rows if GATES.search(row.key)]
 
 
+def gate_arcs(rows, gate):
+    """(cell, label) of every arc:CELL:LABEL row whose reason starts with the gate's name."""
+    found = set()
+    for row in rows:
+        parts = row.key.split(":", 2)
+        if len(parts) == 3 and parts[0] == "arc" and row.reason.startswith(gate):
+            found.add((parts[1], parts[2]))
+    return found
+
+
 def left_out_arcs(rows, cell):
     """Arc labels of a cell that stand as arc:CELL:LABEL rows."""
     labels = set()

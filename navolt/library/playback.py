@@ -14,6 +14,7 @@ import numpy as np
 
 from .. import kit
 from ..devices.netlist import SUPPLY_PORTS, NetlistError, pin_directions, read_cell
+from ..pending import gate_arcs
 from ..spice import SpiceError, numbered_pool, read_raw, run_deck, worker_folder
 from ..stage import measure
 from ..stage.bench import BOUND_PCT, BOUND_PS, Graded, bound_of, histogram_lines, worst
@@ -651,12 +652,7 @@ def compare_case(case, waves, header):
 
 def listed_arcs(rows):
     """(cell, arc) pairs of the arc rows of signoff/pending whose reason is a playback miss."""
-    listed = set()
-    for row in rows:
-        parts = row.key.split(":", 2)
-        if len(parts) == 3 and parts[0] == "arc" and row.reason.startswith("playback"):
-            listed.add((kit.full_name(parts[1]), parts[2]))
-    return listed
+    return {(kit.full_name(cell), label) for cell, label in gate_arcs(rows, "playback")}
 
 
 @dataclass

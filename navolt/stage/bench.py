@@ -13,6 +13,7 @@ import numpy as np
 
 from ..devices.netlist import pin_directions, read_cell
 from ..kit import EDGES
+from ..pending import gate_arcs
 from ..spice import SpiceError, worker_pool
 from . import measure
 from .network import Pwl, Stage, StageError, bank_of, ladder_load
@@ -513,12 +514,7 @@ def run_cases(groups, models, header, options, folded, runs, workers=None, log=p
 
 def listed_arcs(rows):
     """(cell, arc) pairs of the arc rows of signoff/pending whose reason is a miss of this bench."""
-    listed = set()
-    for row in rows:
-        parts = row.key.split(":", 2)
-        if len(parts) == 3 and parts[0] == "arc" and row.reason.startswith("stage-bench"):
-            listed.add((parts[1], parts[2]))
-    return listed
+    return gate_arcs(rows, "stage-bench")
 
 
 def histogram_lines(shares):
