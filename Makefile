@@ -35,7 +35,7 @@ define timed
     echo "make: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: lib test extract tables check-devices check-grid check-energy stage-bench playback unit signoff renew-arcs bench sample clean
+.PHONY: lib test extract tables check-devices check-grid check-energy stage-bench playback unit signoff renew-arcs bench sample path-layout clean
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -130,6 +130,24 @@ bench: $(TABLES)
 .PHONY: map
 map: build/navolt_tt.lib
 	$(call timed,$(NAVOLT) map,map)
+
+# ------------------------------------------------------------------------------
+# Layout of the path
+# ------------------------------------------------------------------------------
+# The routed chain of tests/cases/path is committed, and neither make test nor CI
+# runs this. The Liberty only links the netlist, so it is not rebuilt here.
+FLOW_HOME   ?= /opt/orfs/flow
+PATH_LAYOUT := build/path-layout
+
+path-layout:
+	test -s build/navolt_tt.lib
+	mkdir -p $(PATH_LAYOUT)
+	$(call timed,FLOW_HOME=$(FLOW_HOME) LIBERTY=build/navolt_tt.lib openroad -exit -no_init \
+	    -log $(PATH_LAYOUT)/path_layout.log sta/path_layout.tcl > /dev/null \
+	    || { tail -20 $(PATH_LAYOUT)/path_layout.log; exit 1; },path layout)
+	grep 'Number of violations' $(PATH_LAYOUT)/path_layout.log | tail -1 | grep -q ' = 0\.'
+	test -s tests/cases/path/chain.spef
+	test -s tests/cases/path/chain.def
 
 clean:
 	rm -rf build
