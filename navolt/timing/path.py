@@ -1,0 +1,593 @@
+# ------------------------------------------------------------------------------
+# path.py    waveform propagation along a chain of cells
+# ------------------------------------------------------------------------------
+
+import tomllib
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+
+from ..devices.netlist import SUPPLY_PORTS, Capacitor, Cell, Device, Resistor, pin_directions, read_cell
+from ..kit import EDGES, full_name
+from ..stage import measure
+from ..stage.command import watch_of
+from ..stage.network import GROUND, Element, Pwl, Stage, StageError
+from ..stage.solver import Options, SolveError, solve
+
+ROOT = Path(__file__).resolve().parents[2]
+EXTRACTED = ROOT / "build" / "extracted"
+
+# flat time before the input ramp, so that the operating point is the start of every stage
+LEAD = 50e-12
+
+# a propagated waveform keeps the samples that a straight line between kept ones misses by more
+THIN_VOLTS = 0.5e-3
+
+# rerun names of a stage, and the cause each one names
+RERUNS = {
+    "ramp":     "input waveform shape",
+    "lumped":   "resistive shielding",
+    "pin":      "receiver model",
+}
+TABLE_CAUSE = "table model (interpolation or effective capacitance)"
+
+
+class PathError(RuntimeError):
+    pass
+
+
+# ==============================================================================
+# Case
+# ==============================================================================
+
+@dataclass
+class Case:
+    design: Path
+    top: str
+    input: str
+    output: str
+    load: float
+    slews: list
+    edges: list
+    side: dict
+
+
+def read_case(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"missing path case {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+        case = Case(
+            design=path.parent / data["design"], top=data["top"], input=data["input"],
+            output=data["output"], load=float(data["load"]),
+            slews=[float(s) for s in data["slews"]], edges=list(data["edges"]),
+            side={name: int(value) for name, value in data["side"].items()},
+        )
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise PathError(f"{path}: {error}") from error
+    for edge in case.edges:
+        if edge not in EDGES:
+            raise PathError(f"{path}: edge {edge!r} is not rise or fall")
+    for name, value in case.side.items():
+        if value not in (0, 1):
+            raise PathError(f"{path}: side input {name} = {value} is not 0 or 1")
+    if case.load < 0.0 or not case.slews or min(case.slews) <= 0.0:
+        raise PathError(f"{path}: load and slews must be positive")
+    return case
+
+
+# ==============================================================================
+# Chain
+# ==============================================================================
+
+@dataclass
+class Hop:
+    """One net of the chain with the cell that drives it and the one it feeds.
+
+    source and sink are node names in the SPEF's form (instance:pin, or a port).
+    The first hop has no driver cell, the last no receiver.
+    """
+    net: str
+    source: str
+    sink: str
+    driver: str = None
+    driver_cell: str = None
+    timed_input: str = None
+    receiver: str = None
+    receiver_cell: str = None
+
+    @property
+    def name(self):
+        return self.driver or self.source
+
+
+def pin_node(instance, pin):
+    return f"{instance}:{pin}"
+
+
+def chain_hops(design, case, cells):
+    """Walk from the input port along the one sink of each net to the output port.
+
+    cells maps a cell name to its extracted Cell.
+    """
+    instances = {name: (cell, pins) for name, cell, pins in design.instances}
+    for name, (cell, pins) in instances.items():
+        if cell not in cells:
+            raise PathError(f"{name}: no extracted netlist of {cell}")
+    sinks = {}
+    for name, (cell, pins) in instances.items():
+        inputs, _ = pin_directions(cells[cell])
+        for pin in inputs:
+            if pin not in pins:
+                raise PathError(f"{name}: input {pin} of {cell} is not connected")
+            sinks.setdefault(pins[pin], []).append((name, pin))
+    for net in sinks:
+        if net not in case.side and net != case.input and net not in design.nets:
+            raise PathError(f"net {net} is not in the design")
+
+    hops = []
+    net, source, driver, driver_cell, timed = case.input, case.input, None, None, None
+    seen = set()
+    while True:
+        if net in seen:
+            raise PathError(f"the chain loops at net {net}")
+        seen.add(net)
+        on = sinks.get(net, [])
+        if net == case.output:
+            if on:
+                raise PathError(f"the output net {net} also feeds {on[0][0]}")
+            hops.append(Hop(net, source, case.output, driver, driver_cell, timed))
+            return hops
+        if len(on) != 1:
+            raise PathError(f"net {net} feeds {len(on)} cell inputs; a chain needs exactly one")
+        receiver, pin = on[0]
+        cell, pins = instances[receiver]
+        hops.append(Hop(net, source, pin_node(receiver, pin), driver, driver_cell, timed, receiver, cell))
+        _, outputs = pin_directions(cells[cell])
+        onward = [p for p in outputs if p in pins and (pins[p] in sinks or pins[p] == case.output)]
+        if len(onward) != 1:
+            raise PathError(f"{receiver} has {len(onward)} outputs that reach the chain; a chain needs one")
+        net, source, driver, driver_cell, timed = pins[onward[0]], pin_node(receiver, onward[0]), receiver, cell, pin
+
+
+# ==============================================================================
+# Wires
+# ==============================================================================
+
+@dataclass
+class Wire:
+    """Elements of a net's RC tree as navolt solves it, with coupling grounded."""
+    elements: list
+    capacitance: float
+    coupled: list = field(default_factory=list)
+    alias: dict = field(default_factory=dict)
+
+
+def wire_of(net, spef, hop):
+    """A net's RC tree from the SPEF, or the pins alone when there is none."""
+    if spef is None:
+        return Wire([], 0.0, alias={hop.sink: hop.source})
+    if net not in spef.nets:
+        raise PathError(f"the SPEF has no net {net}")
+    record = spef.nets[net]
+    nodes = record.nodes()
+    for pin in (hop.source, hop.sink):
+        if pin not in nodes:
+            raise PathError(f"SPEF net {net} does not reach {pin}")
+    elements = [Element("r", a, b, ohms) for a, b, ohms in record.resistors]
+    elements += [Element("c", node, GROUND, farads) for node, farads in record.grounded]
+    elements += [Element("c", node, GROUND, farads) for node, _, farads in record.coupled]
+    return Wire(elements, record.capacitance(), coupled=list(record.coupled))
+
+
+def lumped_wire(wire, hop):
+    """The same net as its total capacitance on the driving pin."""
+    return Wire([Element("c", hop.source, GROUND, wire.capacitance)] if wire.capacitance else [],
+                wire.capacitance, alias={hop.sink: hop.source})
+
+
+def net_capacitance(net, spef, design, case, pin_caps):
+    """Wire and pin capacitance of a net, with the primary output's load."""
+    total = spef.nets[net].capacitance() if spef is not None and net in spef.nets else 0.0
+    for name, cell, pins in design.instances:
+        for pin, other in pins.items():
+            if other == net and (cell, pin) in pin_caps:
+                total += pin_caps[(cell, pin)]
+    if net == case.output:
+        total += case.load
+    return total
+
+
+# ==============================================================================
+# Stage
+# ==============================================================================
+
+def renamed(cell, instance, alias):
+    """A cell's devices and parasitics with every node but the supplies under its instance."""
+    def node(name):
+        if name in SUPPLY_PORTS:
+            return name
+        qualified = pin_node(instance, name)
+        return alias.get(qualified, qualified)
+
+    devices = [replace(d, name=pin_node(instance, d.name), drain=node(d.drain), gate=node(d.gate),
+                       source=node(d.source), bulk=node(d.bulk)) for d in cell.devices]
+    capacitors = [Capacitor(pin_node(instance, c.name), node(c.node1), node(c.node2), c.value)
+                  for c in cell.capacitors]
+    resistors = [Resistor(pin_node(instance, r.name), node(r.node1), node(r.node2), r.value)
+                 for r in cell.resistors]
+    ports = [node(p) for p in cell.ports]
+    return devices, capacitors, resistors, ports
+
+
+@dataclass
+class Variant:
+    """What a rerun replaces: the input by a ramp, the tree by its total, the receiver by its pin."""
+    ramp: bool = False
+    lumped: bool = False
+    pin: bool = False
+
+
+@dataclass
+class Context:
+    design: object
+    case: Case
+    cells: dict
+    models: dict
+    header: object
+    spef: object
+    pin_caps: dict
+    options: Options = field(default_factory=Options)
+
+    @property
+    def vdd(self):
+        return self.header.vdd
+
+    def instance(self, name):
+        for instance, cell, pins in self.design.instances:
+            if instance == name:
+                return cell, pins
+        raise PathError(f"no instance {name}")
+
+    def side_value(self, instance, pin, net):
+        if net not in self.case.side:
+            raise PathError(f"{instance}:{pin} is on net {net}, which is neither the chain nor a side input")
+        return self.case.side[net] * self.vdd
+
+
+def build_stage(context, hop, drive, variant=Variant()):
+    """The driving cell, the net and the receiving cell of one hop, as one Stage.
+
+    drive is the waveform (times, volts) at the driving cell's timed input, or at the
+    input port for the first hop.
+    """
+    wire = wire_of(hop.net, context.spef, hop)
+    if variant.lumped:
+        wire = lumped_wire(wire, hop)
+    alias = dict(wire.alias)
+    devices, capacitors, resistors, ports = [], [], [], list(SUPPLY_PORTS)
+    drives, load, outputs = {}, list(wire.elements), []
+
+    # driving cell
+    if hop.driver:
+        cell, pins = context.instance(hop.driver)
+        parts = renamed(context.cells[cell], hop.driver, alias)
+        devices += parts[0]; capacitors += parts[1]; resistors += parts[2]
+        inputs, own_outputs = pin_directions(context.cells[cell])
+        for pin in inputs:
+            node = pin_node(hop.driver, pin)
+            ports.append(node)
+            if pin == hop.timed_input:
+                drives[node] = Pwl(drive[0], [drive[1]])
+            else:
+                drives[node] = Pwl([0.0], [[context.side_value(hop.driver, pin, pins[pin])]])
+        for pin in own_outputs:
+            node = pin_node(hop.driver, pin)
+            outputs.append(node)
+            if node != hop.source and pin in pins:
+                load.append(Element("c", node, GROUND, net_capacitance(
+                    pins[pin], context.spef, context.design, context.case, context.pin_caps)))
+    else:
+        ports.append(hop.source)
+        drives[hop.source] = Pwl(drive[0], [drive[1]])
+
+    # receiving cell, or its pin capacitance
+    if hop.receiver and variant.pin:
+        cell, pins = context.instance(hop.receiver)
+        pin = hop.sink.split(":", 1)[1]
+        load.append(Element("c", alias.get(hop.sink, hop.sink), GROUND, context.pin_caps[(cell, pin)]))
+    elif hop.receiver:
+        cell, pins = context.instance(hop.receiver)
+        parts = renamed(context.cells[cell], hop.receiver, alias)
+        devices += parts[0]; capacitors += parts[1]; resistors += parts[2]
+        inputs, own_outputs = pin_directions(context.cells[cell])
+        for pin in inputs:
+            node = pin_node(hop.receiver, pin)
+            if node == hop.sink:
+                continue
+            ports.append(node)
+            drives[node] = Pwl([0.0], [[context.side_value(hop.receiver, pin, pins[pin])]])
+        for pin in own_outputs:
+            node = pin_node(hop.receiver, pin)
+            outputs.append(node)
+            if pin in pins:
+                load.append(Element("c", node, GROUND, net_capacitance(
+                    pins[pin], context.spef, context.design, context.case, context.pin_caps)))
+    else:
+        load.append(Element("c", alias.get(hop.sink, hop.sink), GROUND, context.case.load))
+    if hop.driver and hop.source not in outputs:
+        raise PathError(f"{hop.source} is not an output of {hop.driver}")
+
+    cell = Cell(name=f"stage {hop.name}", ports=list(dict.fromkeys(ports)), devices=devices,
+                capacitors=capacitors, resistors=resistors)
+    try:
+        stage = Stage(cell, context.models, context.vdd, drives, load)
+    except StageError as error:
+        raise PathError(f"stage {hop.name}: {error}") from error
+    request = SimpleNamespace(cell=cell, inputs=list(drives), drives=drives, outputs=outputs, load=load)
+    return stage, request, alias
+
+
+def solve_hop(context, hop, drive, variant=Variant()):
+    """Waveforms at the hop's driving pin and receiving pin."""
+    stage, request, alias = build_stage(context, hop, drive, variant)
+    try:
+        watch = watch_of(request, context.models, context.vdd, context.options)
+        result = solve(stage, watch, context.options)
+    except (StageError, SolveError) as error:
+        raise PathError(f"stage {hop.name}: {error}") from error
+    source = result.wave(hop.source, 0)
+    sink = result.wave(alias.get(hop.sink, hop.sink), 0)
+    return source, sink
+
+
+# ==============================================================================
+# Waveforms
+# ==============================================================================
+
+def thinned(times, volts, tolerance=THIN_VOLTS):
+    """Samples of a waveform that keep it within the tolerance of straight lines between them."""
+    times = np.asarray(times, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    kept = [0]
+    anchor = 0
+    end = 2
+    while end < len(times):
+        span = slice(anchor + 1, end)
+        line = volts[anchor] + (volts[end] - volts[anchor]) * (times[span] - times[anchor]) / (
+            times[end] - times[anchor])
+        if np.max(np.abs(line - volts[span])) > tolerance:
+            anchor = end - 1
+            kept.append(anchor)
+        end += 1
+    kept.append(len(times) - 1)
+    kept = sorted(set(kept))
+    return times[kept], volts[kept]
+
+
+def edge_of(volts, vdd):
+    """The full-swing edge a waveform makes, from its first and last values."""
+    first, last = float(volts[0]), float(volts[-1])
+    if first < 0.1 * vdd and last > 0.9 * vdd:
+        return "rise"
+    if first > 0.9 * vdd and last < 0.1 * vdd:
+        return "fall"
+    raise PathError(f"waveform goes from {first:.3f} V to {last:.3f} V, not rail to rail")
+
+
+def marks(wave, header, vdd):
+    """Delay-threshold crossing, library slew and edge of a waveform."""
+    times, volts = wave
+    edge = edge_of(volts, vdd)
+    try:
+        at = measure.crossing(times, volts, header.delay_level("output", edge) * vdd, edge)
+        slew = measure.slew(times, volts, header, edge, vdd)
+    except measure.MeasureError as error:
+        raise PathError(str(error)) from error
+    return at, slew, edge
+
+
+def input_ramp(slew, edge, header, vdd):
+    corners, values = measure.ramp(LEAD, slew, edge, header, vdd)
+    return np.concatenate([[0.0], corners]), np.concatenate([[values[0]], values])
+
+
+# ==============================================================================
+# Propagation
+# ==============================================================================
+
+@dataclass
+class Point:
+    """Arrival and slew of one pin, with arrival measured from the input port's threshold."""
+    node: str
+    edge: str
+    arrival: float
+    slew: float
+
+
+@dataclass
+class Propagation:
+    slew: float
+    edge: str
+    points: list
+    drives: list
+    waves: list
+
+    def point(self, node):
+        for point in self.points:
+            if point.node == node:
+                return point
+        raise PathError(f"no pin {node} on the path")
+
+
+def propagate(context, hops, slew, edge):
+    """Solve every hop in turn, each driven by the waveform the hop before gave at its pin."""
+    vdd = context.vdd
+    drive = input_ramp(slew, edge, context.header, vdd)
+    start = measure.crossing(drive[0], drive[1], context.header.delay_level("input", edge) * vdd, edge)
+    points = [Point(context.case.input, edge, 0.0, slew)]
+    drives, waves = [], []
+    for hop in hops:
+        drives.append(drive)
+        source, sink = solve_hop(context, hop, drive)
+        waves.append((source, sink))
+        for node, wave in ((hop.source, source), (hop.sink, sink)):
+            if node == points[-1].node:
+                continue
+            at, value, wave_edge = marks(wave, context.header, vdd)
+            points.append(Point(node, wave_edge, at - start, value))
+        drive = thinned(*sink)
+    return Propagation(slew, edge, points, drives, waves)
+
+
+def hop_delay(context, hop, drive, wave):
+    """Delay of a hop from its driving cell's input (or the port) to its receiving pin."""
+    vdd = context.vdd
+    in_edge = edge_of(drive[1], vdd)
+    begin = measure.crossing(drive[0], drive[1], context.header.delay_level("input", in_edge) * vdd, in_edge)
+    end, _, _ = marks(wave, context.header, vdd)
+    return end - begin
+
+
+# ==============================================================================
+# Cause
+# ==============================================================================
+
+def ramp_like(drive, header, vdd):
+    """A straight ramp with the drive's slew and delay-threshold crossing."""
+    edge = edge_of(drive[1], vdd)
+    middle = measure.crossing(drive[0], drive[1], header.delay_level("input", edge) * vdd, edge)
+    slew = measure.slew(drive[0], drive[1], header, edge, vdd)
+    duration = header.ramp_time(slew, edge)
+    share = header.delay_level("input", edge) if edge == "rise" else 1.0 - header.delay_level("input", edge)
+    begin = middle - share * duration
+    low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    first = min(float(drive[0][0]), begin - 1e-12)
+    return np.array([first, begin, begin + duration]), np.array([low, low, high])
+
+
+def rerun_delays(context, hop, drive):
+    """The hop's delay with each of the three replacements made alone."""
+    delays = {}
+    for name in RERUNS:
+        variant = Variant(**{name: True})
+        if name == "pin" and not hop.receiver:
+            continue
+        if name == "lumped" and context.spef is None:
+            continue
+        used = ramp_like(drive, context.header, context.vdd) if variant.ramp else drive
+        _, sink = solve_hop(context, hop, used, variant)
+        delays[name] = hop_delay(context, hop, used, sink)
+    return delays
+
+
+def cause_of(navolt, opensta, reruns):
+    """The rerun that removes most of navolt's difference from OpenSTA, or the table model
+    where none removes half of it. Returns (cause, the rerun's name or None)."""
+    difference = abs(navolt - opensta)
+    if difference <= 0.0:
+        raise PathError("no difference to explain")
+    if not reruns:
+        raise PathError("no rerun to weigh")
+    removed = {name: difference - abs(delay - opensta) for name, delay in reruns.items()}
+    best = max(sorted(removed), key=lambda name: removed[name])
+    if removed[best] < 0.5 * difference:
+        return TABLE_CAUSE, None
+    return RERUNS[best], best
+
+
+# ==============================================================================
+# Library
+# ==============================================================================
+
+CAP_UNITS = {"ff": 1e-15, "pf": 1e-12}
+
+
+def pin_capacitances(library):
+    """Pin capacitance of every input of the written library, in farads, by (cell, pin)."""
+    from ..library.compare import CompareError, read_tables
+    import re
+
+    library = Path(library)
+    if not library.is_file():
+        raise PathError(f"missing library {library}; run make lib")
+    unit = re.search(r'capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(\w+)"?\s*\)', library.read_text())
+    if not unit or unit.group(2).lower() not in CAP_UNITS:
+        raise PathError(f"{library}: no capacitive_load_unit that navolt knows")
+    scale = float(unit.group(1)) * CAP_UNITS[unit.group(2).lower()]
+    try:
+        tables = read_tables(library)
+    except CompareError as error:
+        raise PathError(str(error)) from error
+    return {(cell, pin): float(table.values[0, 0]) * scale
+            for (cell, pin, _, _, kind), table in tables.items() if kind == "capacitance"}
+
+
+# ==============================================================================
+# Gates
+# ==============================================================================
+
+PATH_BOUND     = 0.10
+CAPACITY_BOUND = 0.01
+STAGE_LIMIT    = 0.05
+ELMORE_FLOOR   = 10e-12
+
+
+@dataclass
+class Check:
+    """One figure against its reference, within a share of the reference."""
+    figure: str
+    where: str
+    value: float
+    reference: float
+    bound: float
+
+    def __post_init__(self):
+        for name in ("value", "reference"):
+            number = getattr(self, name)
+            if not np.isfinite(number):
+                raise PathError(f"{self.figure} at {self.where}: {name} is not a number")
+        if self.reference <= 0.0:
+            raise PathError(f"{self.figure} at {self.where}: reference {self.reference:.4g} is not positive")
+
+    @property
+    def error(self):
+        return (self.value - self.reference) / self.reference
+
+    @property
+    def share(self):
+        return abs(self.error) / self.bound
+
+    @property
+    def passed(self):
+        return self.share <= 1.0
+
+
+def worst(checks):
+    """The check whose error takes the largest share of its bound; the first such on a tie."""
+    if not checks:
+        raise PathError("no check to judge")
+    return max(checks, key=lambda check: check.share)
+
+
+def stage_delays(points, hops):
+    """Delay of each cell from its timed input to the pin its output net feeds."""
+    arrival = {point.node: point.arrival for point in points}
+    delays = {}
+    for hop in hops:
+        if not hop.driver:
+            continue
+        start = pin_node(hop.driver, hop.timed_input)
+        for node in (start, hop.sink):
+            if node not in arrival:
+                raise PathError(f"no arrival at {node}")
+        delays[hop.driver] = arrival[hop.sink] - arrival[start]
+    return delays
+
+
+def stage_outputs(hops):
+    """The driving pin of every cell on the chain."""
+    return [hop.source for hop in hops if hop.driver]

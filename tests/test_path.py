@@ -1,0 +1,216 @@
+# ------------------------------------------------------------------------------
+# test_path.py    chain walk, propagation, gates and cause of the path
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from navolt import kit
+from navolt.devices.netlist import read_cell
+from navolt.timing import path
+from navolt.timing.path import Case, Check, PathError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "path"
+EXTRACTED = ROOT / "build" / "extracted"
+
+CHAIN = [
+    ("u1", "sky130_fd_sc_hd__buf_8", {"A": "in", "X": "n1"}),
+    ("u2", "sky130_fd_sc_hd__a221oi_1",
+     {"A1": "u2_a1", "A2": "u2_a2", "B1": "u2_b1", "B2": "n1", "C1": "u2_c1", "Y": "n2"}),
+    ("u3", "sky130_fd_sc_hd__mux2i_2", {"A0": "u3_a0", "A1": "u3_a1", "S": "n2", "Y": "n3"}),
+    ("u4", "sky130_fd_sc_hd__fa_1", {"A": "u4_a", "B": "u4_b", "CIN": "n3", "COUT": "u4_cout", "SUM": "n4"}),
+    ("u5", "sky130_fd_sc_hd__nor3_4", {"A": "u5_a", "B": "n4", "C": "u5_c", "Y": "n5"}),
+    ("u6", "sky130_fd_sc_hd__o2bb2ai_1", {"A1_N": "n5", "A2_N": "u6_a2_n", "B1": "u6_b1", "B2": "u6_b2", "Y": "out"}),
+]
+
+
+def cells_of(instances):
+    return {cell: read_cell(EXTRACTED / f"{cell}.spice", cell) for _, cell, _ in instances}
+
+
+def design_of(instances):
+    nets = {net for _, _, pins in instances for net in pins.values()}
+    return SimpleNamespace(instances=instances, nets=nets)
+
+
+# ==============================================================================
+# Case
+# ==============================================================================
+
+def test_case_reads_the_committed_chain():
+    case = path.read_case(CASES / "chain.toml")
+    assert case.input == "in" and case.output == "out"
+    assert case.load == pytest.approx(10e-15, rel=1e-12, abs=0)
+    assert case.slews == [20e-12, 400e-12]
+    assert case.side["u2_b1"] == 1 and case.side["u5_a"] == 0
+
+
+def test_case_missing_fails(tmp_path):
+    with pytest.raises(PathError, match="missing path case"):
+        path.read_case(tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("change, message", [
+    (('edges  = ["rise", "fall"]', 'edges  = ["rise", "up"]'), "not rise or fall"),
+    (("u2_b1   = 1", "u2_b1   = 2"), "not 0 or 1"),
+    (("load   = 10e-15", "load   = -1e-15"), "positive"),
+    (("top    = \"chain\"", ""), "top"),
+])
+def test_case_garbled_fails(tmp_path, change, message):
+    text = (CASES / "chain.toml").read_text().replace(*change)
+    (tmp_path / "chain.toml").write_text(text)
+    with pytest.raises(PathError, match=message):
+        path.read_case(tmp_path / "chain.toml")
+
+
+# ==============================================================================
+# Chain
+# ==============================================================================
+
+def test_chain_hops_follow_the_timed_arcs():
+    case = path.read_case(CASES / "chain.toml")
+    hops = path.chain_hops(design_of(CHAIN), case, cells_of(CHAIN))
+    assert [(h.source, h.sink) for h in hops] == [
+        ("in", "u1:A"), ("u1:X", "u2:B2"), ("u2:Y", "u3:S"), ("u3:Y", "u4:CIN"),
+        ("u4:SUM", "u5:B"), ("u5:Y", "u6:A1_N"), ("u6:Y", "out")]
+    assert [h.timed_input for h in hops] == [None, "A", "B2", "S", "CIN", "B", "A1_N"]
+
+
+def test_chain_with_a_fanout_fails():
+    case = path.read_case(CASES / "chain.toml")
+    instances = [CHAIN[0], ("u9", "sky130_fd_sc_hd__buf_8", {"A": "n1", "X": "spare"})] + CHAIN[1:]
+    with pytest.raises(PathError, match="feeds 2 cell inputs"):
+        path.chain_hops(design_of(instances), case, cells_of(instances))
+
+
+def test_chain_with_an_unconnected_input_fails():
+    case = path.read_case(CASES / "chain.toml")
+    instances = [CHAIN[0], ("u2", CHAIN[1][1], {k: v for k, v in CHAIN[1][2].items() if k != "C1"})] + CHAIN[2:]
+    with pytest.raises(PathError, match="C1"):
+        path.chain_hops(design_of(instances), case, cells_of(instances))
+
+
+def test_chain_without_a_netlist_fails():
+    case = path.read_case(CASES / "chain.toml")
+    cells = cells_of(CHAIN)
+    del cells["sky130_fd_sc_hd__fa_1"]
+    with pytest.raises(PathError, match="no extracted netlist"):
+        path.chain_hops(design_of(CHAIN), case, cells)
+
+
+# ==============================================================================
+# Waveforms
+# ==============================================================================
+
+def test_thinned_keeps_the_corners_of_a_dense_pwl():
+    corners = np.array([0.0, 10e-12, 30e-12, 35e-12, 80e-12])
+    values = np.array([0.0, 0.0, 1.2, 1.8, 1.8])
+    times = np.linspace(0.0, 80e-12, 801)
+    volts = np.interp(times, corners, values)
+    kept_times, kept_volts = path.thinned(times, volts, 1e-4)
+    assert len(kept_times) == 5
+    assert kept_times == pytest.approx(corners, rel=0, abs=1e-16)
+    assert np.max(np.abs(np.interp(times, kept_times, kept_volts) - volts)) <= 1e-4
+
+
+def test_edge_of_a_partial_swing_fails():
+    with pytest.raises(PathError, match="not rail to rail"):
+        path.edge_of(np.array([0.0, 0.5, 1.0]), 1.8)
+
+
+def test_ramp_like_matches_slew_and_crossing(header):
+    vdd = header.vdd
+    times = np.array([0.0, 100e-12, 130e-12, 220e-12, 400e-12])
+    volts = np.array([vdd, vdd, 0.6 * vdd, 0.1 * vdd, 0.0])
+    ramp = path.ramp_like((times, volts), header, vdd)
+    for wave in ((times, volts), ramp):
+        assert wave[1][-1] == pytest.approx(0.0, rel=0, abs=1e-12)
+    middle = [path.measure.crossing(*w, 0.5 * vdd, "fall") for w in ((times, volts), ramp)]
+    slews = [path.measure.slew(*w, header, "fall", vdd) for w in ((times, volts), ramp)]
+    assert middle[1] == pytest.approx(middle[0], rel=1e-9, abs=0)
+    assert slews[1] == pytest.approx(slews[0], rel=1e-9, abs=0)
+    assert len(ramp[0]) == 3
+
+
+# ==============================================================================
+# Gates
+# ==============================================================================
+
+@pytest.mark.parametrize("value, passed", [(110.01, False), (109.99, True), (89.99, False), (90.01, True)])
+def test_path_bound_edges(value, passed):
+    check = Check("path arrival", "rise 20 ps", value * 1e-12, 100e-12, path.PATH_BOUND)
+    assert check.passed is passed
+
+
+def test_capacitance_bound_edges():
+    assert Check("net capacitance", "n5", 1.0101e-15, 1e-15, path.CAPACITY_BOUND).passed is False
+    assert Check("net capacitance", "n5", 1.0099e-15, 1e-15, path.CAPACITY_BOUND).passed is True
+
+
+def test_worst_in_either_order():
+    small = Check("arrival", "u1:X", 103e-12, 100e-12, path.PATH_BOUND)
+    large = Check("arrival", "u4:SUM", 500e-12, 520e-12, path.PATH_BOUND)
+    assert path.worst([small, large]) is large
+    assert path.worst([large, small]) is large
+
+
+@pytest.mark.parametrize("value, reference, message", [
+    (float("nan"), 1e-12, "not a number"), (1e-12, 0.0, "not positive"), (1e-12, -1e-12, "not positive")])
+def test_check_with_a_bad_figure_fails(value, reference, message):
+    with pytest.raises(PathError, match=message):
+        Check("arrival", "u1:X", value, reference, path.PATH_BOUND)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(PathError, match="no check"):
+        path.worst([])
+
+
+def test_stage_delays_from_points():
+    case = path.read_case(CASES / "chain.toml")
+    hops = path.chain_hops(design_of(CHAIN), case, cells_of(CHAIN))
+    nodes = ["in", "u1:A", "u1:X", "u2:B2", "u2:Y", "u3:S", "u3:Y", "u4:CIN", "u4:SUM", "u5:B",
+             "u5:Y", "u6:A1_N", "u6:Y", "out"]
+    points = [path.Point(node, "rise", 10e-12 * number, 20e-12) for number, node in enumerate(nodes)]
+    delays = path.stage_delays(points, hops)
+    assert list(delays) == ["u1", "u2", "u3", "u4", "u5", "u6"]
+    assert all(value == pytest.approx(20e-12, rel=1e-12, abs=0) for value in delays.values())
+    with pytest.raises(PathError, match="no arrival at u3:S"):
+        path.stage_delays([p for p in points if p.node != "u3:S"], hops)
+
+
+# ==============================================================================
+# Cause
+# ==============================================================================
+
+def test_cause_picks_the_rerun_that_removes_most():
+    reruns = {"ramp": 101e-12, "lumped": 108e-12, "pin": 109e-12}
+    assert path.cause_of(110e-12, 100e-12, reruns) == ("input waveform shape", "ramp")
+    reruns = {"ramp": 109e-12, "lumped": 101e-12, "pin": 108e-12}
+    assert path.cause_of(110e-12, 100e-12, reruns) == ("resistive shielding", "lumped")
+    reruns = {"ramp": 109e-12, "lumped": 108e-12, "pin": 99e-12}
+    assert path.cause_of(110e-12, 100e-12, reruns) == ("receiver model", "pin")
+
+
+def test_cause_is_the_table_when_no_rerun_removes_half():
+    reruns = {"ramp": 106e-12, "lumped": 107e-12, "pin": 108e-12}
+    assert path.cause_of(110e-12, 100e-12, reruns) == (path.TABLE_CAUSE, None)
+    reruns = {"ramp": 104.9e-12, "lumped": 107e-12, "pin": 108e-12}
+    assert path.cause_of(110e-12, 100e-12, reruns)[1] == "ramp"
+
+
+def test_cause_over_shoot_counts_as_what_remains():
+    # a rerun that passes OpenSTA by as much as navolt was above it removes nothing
+    reruns = {"ramp": 90e-12, "lumped": 104e-12}
+    assert path.cause_of(110e-12, 100e-12, reruns)[1] == "lumped"
+
+
+def test_cause_without_reruns_or_difference_fails():
+    with pytest.raises(PathError, match="no rerun"):
+        path.cause_of(110e-12, 100e-12, {})
+    with pytest.raises(PathError, match="no difference"):
+        path.cause_of(100e-12, 100e-12, {"ramp": 1e-12})
