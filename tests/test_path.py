@@ -214,3 +214,64 @@ def test_cause_without_reruns_or_difference_fails():
         path.cause_of(110e-12, 100e-12, {})
     with pytest.raises(PathError, match="no difference"):
         path.cause_of(100e-12, 100e-12, {"ramp": 1e-12})
+
+
+# ==============================================================================
+# Cause on planted stages
+# ==============================================================================
+
+PAIR = [
+    ("u1", "sky130_fd_sc_hd__inv_1", {"A": "in", "Y": "n1"}),
+    ("u2", "sky130_fd_sc_hd__nand2_1", {"A": "n1", "B": "side_b", "Y": "out"}),
+]
+
+
+@pytest.fixture(scope="module")
+def pair_context(header, models):
+    from navolt.timing.spef import read_spef
+
+    case = path.read_case(CASES / "pair.toml")
+    design = design_of(PAIR)
+    cells = cells_of(PAIR)
+    hops = path.chain_hops(design, case, cells)
+    caps = {("sky130_fd_sc_hd__inv_1", "A"): 2.3e-15, ("sky130_fd_sc_hd__nand2_1", "A"): 2.4e-15,
+            ("sky130_fd_sc_hd__nand2_1", "B"): 2.5e-15}
+    spef = read_spef(CASES / "pair.spef", design.nets)
+    return hops, (lambda wiring: path.Context(design, case, cells, models, header,
+                                              spef if wiring else None, caps))
+
+
+def hop_figures(context, hop, drive):
+    _, sink = path.solve_hop(context, hop, drive)
+    return path.hop_delay(context, hop, drive, sink), path.rerun_delays(context, hop, drive)
+
+
+def test_cause_names_the_waveform_where_only_the_input_shape_differs(pair_context, header):
+    hops, context_of = pair_context
+    context = context_of(False)
+    vdd = header.vdd
+    # a fast start and a long tail, which a ramp of the same slew cannot hold
+    drive = (np.array([0.0, 50e-12, 65e-12, 400e-12]), np.array([0.0, 0.0, 0.7 * vdd, vdd]))
+    navolt, reruns = hop_figures(context, hops[1], drive)
+    assert set(reruns) == {"ramp", "pin"}
+    assert abs(reruns["ramp"] - navolt) > 0.05 * navolt
+    assert path.cause_of(navolt, reruns["ramp"], reruns) == ("input waveform shape", "ramp")
+
+
+def test_cause_names_shielding_where_only_the_tree_differs(pair_context, header):
+    hops, context_of = pair_context
+    context = context_of(True)
+    drive = path.input_ramp(50e-12, "rise", header, header.vdd)
+    navolt, reruns = hop_figures(context, hops[1], drive)
+    assert set(reruns) == {"ramp", "lumped", "pin"}
+    assert abs(reruns["lumped"] - navolt) > 0.1 * navolt
+    assert path.cause_of(navolt, reruns["lumped"], reruns) == ("resistive shielding", "lumped")
+
+
+def test_cause_names_the_receiver_where_only_the_receiver_differs(pair_context, header):
+    hops, context_of = pair_context
+    context = context_of(False)
+    drive = path.input_ramp(50e-12, "rise", header, header.vdd)
+    navolt, reruns = hop_figures(context, hops[1], drive)
+    assert reruns["pin"] != pytest.approx(navolt, rel=1e-3, abs=0)
+    assert path.cause_of(navolt, reruns["pin"], reruns) == ("receiver model", "pin")
