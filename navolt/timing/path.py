@@ -591,3 +591,328 @@ def stage_delays(points, hops):
 def stage_outputs(hops):
     """The driving pin of every cell on the chain."""
     return [hop.source for hop in hops if hop.driver]
+
+
+# ==============================================================================
+# Check of the three timers
+# ==============================================================================
+
+@dataclass
+class Run:
+    """One input slew and edge, timed by navolt, ngspice and OpenSTA."""
+    slew: float
+    edge: str
+    navolt: list = None
+    spice: list = None
+    sta: list = None
+    drives: list = None
+
+    @property
+    def label(self):
+        return f"{self.edge} {self.slew * 1e12:g} ps"
+
+
+def spice_points(waves, nodes, header, vdd, input_node, edge):
+    """Arrival and slew of every node of an ngspice run, from the input port's threshold."""
+    if input_node not in waves:
+        raise PathError(f"ngspice saved no {input_node}")
+    times, volts = waves[input_node]
+    start = measure.crossing(times, volts, header.delay_level("input", edge) * vdd, edge)
+    points = []
+    for node in nodes:
+        if node not in waves:
+            raise PathError(f"ngspice saved no {node}")
+        at, slew, wave_edge = marks(waves[node], header, vdd)
+        points.append(Point(node, wave_edge, at - start, slew))
+    return points
+
+
+def sta_points(points):
+    """OpenSTA's path points with SPEF-style pin names."""
+    return [Point(point.pin.replace("/", ":"), point.edge, point.arrival, point.slew) for point in points]
+
+
+def by_node(points):
+    return {point.node: point for point in points}
+
+
+def path_checks(run, hops, output):
+    """The accuracy gates of one run: both path arrivals and navolt's every stage output."""
+    spice = by_node(run.spice)
+    navolt = by_node(run.navolt)
+    sta = by_node(run.sta)
+    for name, found in (("navolt", navolt), ("OpenSTA", sta), ("ngspice", spice)):
+        if output not in found:
+            raise PathError(f"{run.label}: {name} has no arrival at {output}")
+    checks = [
+        Check("navolt path arrival", f"{run.label}, {output}", navolt[output].arrival,
+              spice[output].arrival, PATH_BOUND),
+        Check("OpenSTA path arrival", f"{run.label}, {output}", sta[output].arrival,
+              spice[output].arrival, PATH_BOUND),
+    ]
+    for node in stage_outputs(hops):
+        for name, found in (("navolt", navolt), ("ngspice", spice)):
+            if node not in found:
+                raise PathError(f"{run.label}: {name} has no arrival at {node}")
+        if navolt[node].edge != spice[node].edge:
+            raise PathError(f"{run.label}: {node} makes a {navolt[node].edge} in navolt and a "
+                            f"{spice[node].edge} in ngspice")
+        checks.append(Check("navolt stage arrival", f"{run.label}, {node}", navolt[node].arrival,
+                            spice[node].arrival, PATH_BOUND))
+    return checks
+
+
+# one context for every forked worker, set before the pool starts
+SHARED = {}
+
+
+def timed_run(job):
+    """navolt's propagation or ngspice's transient of one slew and edge."""
+    kind, slew, edge = job
+    context = SHARED["context"]
+    if kind == "navolt":
+        return propagate(context, SHARED["hops"], slew, edge)
+    from ..spice import worker_folder
+    from .reference import run_path
+
+    case = context.case
+    folder = worker_folder() / f"path_{edge}_{slew * 1e12:g}ps"
+    return run_path(SHARED["design"], context.spef, case.side, context.header, case.input, case.output,
+                    slew, edge, case.load, folder)
+
+
+def rerun_job(job):
+    """The three reruns of one stage of one run."""
+    hop_index, drive = job
+    context = SHARED["context"]
+    return rerun_delays(context, SHARED["hops"][hop_index], drive)
+
+
+def long_net(context, hops):
+    """Far-end Elmore delay of every chain net with its receiving pin, and the longest."""
+    from .spef import SpefError, elmore
+
+    delays = {}
+    for hop in hops:
+        extra = {}
+        if hop.receiver:
+            pin = hop.sink.split(":", 1)[1]
+            extra[hop.sink] = context.pin_caps[(hop.receiver_cell, pin)]
+        try:
+            delays[hop.net] = elmore(context.spef.nets[hop.net], hop.source, hop.sink, extra)
+        except SpefError as error:
+            raise PathError(str(error)) from error
+    longest = max(sorted(delays), key=lambda net: delays[net])
+    return delays, longest
+
+
+def switching_couplings(spef, hops):
+    """Coupling capacitors between two nets of the chain, once each."""
+    chain = {hop.net for hop in hops}
+    owner = {node: name for name, net in spef.nets.items() for node in net.nodes()}
+    found = {}
+    for name in sorted(chain):
+        for own, other, farads in spef.nets[name].coupled:
+            if owner.get(other) in chain:
+                found.setdefault(tuple(sorted((own, other))), farads)
+    return [(a, b, farads) for (a, b), farads in sorted(found.items())]
+
+
+def capacitance_checks(context, hops, reports):
+    """Every chain net's total as navolt reads it against OpenSTA's report_net."""
+    checks = []
+    for hop in hops:
+        if hop.net not in reports:
+            raise PathError(f"OpenSTA reported no net {hop.net}")
+        least, greatest = reports[hop.net].total
+        ours = net_capacitance(hop.net, context.spef, context.design, context.case, context.pin_caps)
+        checks.append(Check("net capacitance", hop.net, ours, 0.5 * (least + greatest), CAPACITY_BOUND))
+    return checks
+
+
+# ==============================================================================
+# Report
+# ==============================================================================
+
+def picoseconds(value):
+    return f"{value * 1e12:9.2f}"
+
+
+def run_table(run, hops):
+    """Arrival and slew of every pin of one run for the three timers."""
+    spice, navolt, sta = by_node(run.spice), by_node(run.navolt), by_node(run.sta)
+    lines = [f"path, input {run.label}",
+             f"{'pin':10s} {'edge':4s} {'ngspice':>9s} {'navolt':>9s} {'error':>7s} {'OpenSTA':>9s} "
+             f"{'error':>7s}   {'slew':>7s} {'navolt':>9s} {'OpenSTA':>9s}"]
+    nodes = [node for node in navolt if node in spice]
+    for node in nodes:
+        reference = spice[node]
+        row = f"{node:10s} {reference.edge:4s} {picoseconds(reference.arrival)}"
+        for found in (navolt, sta):
+            point = found.get(node)
+            if point is None:
+                row += f" {'':9s} {'':7s}"
+            elif reference.arrival > 0.0:
+                row += f" {picoseconds(point.arrival)} {100.0 * (point.arrival / reference.arrival - 1.0):6.2f}%"
+            else:
+                row += f" {picoseconds(point.arrival)} {'':7s}"
+        row += f"   {picoseconds(reference.slew)}"
+        for found in (navolt, sta):
+            point = found.get(node)
+            row += f" {picoseconds(point.slew) if point else '':9s}"
+        lines.append(row)
+    return lines
+
+
+@dataclass
+class StageCause:
+    run: str
+    stage: str
+    navolt: float
+    opensta: float
+    reruns: dict
+    cause: str
+
+    @property
+    def difference(self):
+        return self.navolt / self.opensta - 1.0
+
+
+def cause_lines(causes):
+    lines = ["stages where navolt and OpenSTA differ by more than 5 %",
+             f"{'input':12s} {'stage':5s} {'navolt':>9s} {'OpenSTA':>9s} {'diff':>7s} {'ramp':>9s} "
+             f"{'lumped':>9s} {'pin':>9s}  cause"]
+    for item in causes:
+        reruns = "".join(f" {picoseconds(item.reruns[name]) if name in item.reruns else '':9s}"
+                         for name in RERUNS)
+        lines.append(f"{item.run:12s} {item.stage:5s} {picoseconds(item.navolt)} {picoseconds(item.opensta)} "
+                     f"{100.0 * item.difference:6.2f}%{reruns}  {item.cause}")
+    if not causes:
+        lines.append("none")
+    return lines
+
+
+def gate_lines(checks):
+    lines = [f"{'figure':24s} {'where':28s} {'value':>9s} {'reference':>9s} {'error':>7s} {'share':>6s}",
+             "(times in ps, capacitances in fF, share of the bound)"]
+    for check in checks:
+        value, reference = check.value, check.reference
+        scale = 1e15 if "capacitance" in check.figure else 1e12
+        lines.append(f"{check.figure:24s} {check.where:28s} {value * scale:9.3f} {reference * scale:9.3f} "
+                     f"{100.0 * check.error:6.2f}% {check.share:6.2f}  {'pass' if check.passed else 'FAIL'}")
+    return lines
+
+
+# ==============================================================================
+# Command
+# ==============================================================================
+
+def check(case_path, spef_path, liberty, models, header, folder, workers, log=print):
+    """Time the chain with navolt, ngspice and OpenSTA on the SPEF and judge the gates.
+
+    Returns the number of failed gates.
+    """
+    from ..spice import SpiceError, numbered_pool
+    from ..stage.network import bank_of
+    from .design import DesignError, read_design, write_json
+    from .opensta import StaCase, StaError, run_sta
+    from .spef import SpefError, read_spef
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    case = read_case(case_path)
+    try:
+        design = read_design(write_json(case.design, case.top, folder / "design.json"), case.top)
+        spef = read_spef(Path(spef_path), design.nets)
+    except (DesignError, SpefError) as error:
+        raise PathError(str(error)) from error
+    cells = {}
+    for _, cell, _ in design.instances:
+        netlist = EXTRACTED / f"{cell}.spice"
+        if not netlist.is_file():
+            raise PathError(f"missing extracted netlist {netlist}; run make extract")
+        cells[cell] = read_cell(netlist, cell)
+    hops = chain_hops(design, case, cells)
+    context = Context(design, case, cells, models, header, spef, pin_capacitances(liberty))
+    failures = 0
+    lines = [f"path of {case.top}: {' -> '.join(hop.sink for hop in hops)}", ""]
+
+    # long net
+    delays, longest = long_net(context, hops)
+    lines.append(f"far-end Elmore delay with the receiving pin, {longest} ({dict((h.net, h) for h in hops)[longest].source}"
+                 f" to {dict((h.net, h) for h in hops)[longest].sink}): {delays[longest] * 1e12:.2f} ps, "
+                 f"at least {ELMORE_FLOOR * 1e12:g} ps needed")
+    if delays[longest] < ELMORE_FLOOR:
+        lines.append("FAIL, the long net is too short for its resistance to matter")
+        failures += 1
+    couplings = switching_couplings(spef, hops)
+    lines.append("coupling between switching nets, kept in ngspice and grounded in navolt and OpenSTA: "
+                 + (", ".join(f"{a} to {b} {farads * 1e15:.3f} fF" for a, b, farads in couplings) or "none"))
+    lines.append("")
+
+    # navolt and ngspice, every slew and edge
+    bank_of(models)
+    SHARED.update(context=context, hops=hops, design=design)
+    runs = [Run(slew, edge) for slew in case.slews for edge in case.edges]
+    jobs = [(kind, run.slew, run.edge) for run in runs for kind in ("spice", "navolt")]
+    try:
+        with numbered_pool(workers, folder / "runs") as mapped:
+            results = mapped(timed_run, jobs)
+    except SpiceError as error:
+        raise PathError(str(error)) from error
+    for number, run in enumerate(runs):
+        waves, propagation = results[2 * number], results[2 * number + 1]
+        run.navolt = propagation.points
+        run.drives = propagation.drives
+        run.spice = spice_points(waves, [p.node for p in run.navolt], header, header.vdd, case.input, run.edge)
+
+    # OpenSTA on the SPEF
+    arcs = tuple((pin_node(hop.driver, hop.timed_input).replace(":", "/"), hop.source.replace(":", "/"))
+                 for hop in hops if hop.driver)
+    nets = tuple(hop.net for hop in hops)
+    net_reports = None
+    for slew in case.slews:
+        sta_case = StaCase(case.top, case.input, case.output, dict(case.side), slew, case.load, arcs, nets)
+        try:
+            reports = run_sta(liberty, case.design, sta_case, folder / f"sta_{slew * 1e12:g}ps", spef=spef_path)
+        except StaError as error:
+            raise PathError(str(error)) from error
+        net_reports = net_reports or reports.nets
+        for run in runs:
+            if run.slew == slew:
+                run.sta = sta_points(reports.paths[run.edge])
+
+    # gates
+    checks = capacitance_checks(context, hops, net_reports)
+    for run in runs:
+        checks += path_checks(run, hops, case.output)
+        lines += run_table(run, hops) + [""]
+
+    # stages that differ, and why
+    wanted = []
+    for number, run in enumerate(runs):
+        ours, theirs = stage_delays(run.navolt, hops), stage_delays(run.sta, hops)
+        for index, hop in enumerate(hops):
+            if hop.driver and abs(ours[hop.driver] / theirs[hop.driver] - 1.0) > STAGE_LIMIT:
+                wanted.append((run, index, ours[hop.driver], theirs[hop.driver]))
+    with numbered_pool(workers, folder / "runs") as mapped:
+        reruns = mapped(rerun_job, [(index, run.drives[index]) for run, index, _, _ in wanted])
+    causes = []
+    for (run, index, ours, theirs), delays_of in zip(wanted, reruns):
+        cause, _ = cause_of(ours, theirs, delays_of)
+        causes.append(StageCause(run.label, hops[index].driver, ours, theirs, delays_of, cause))
+    lines += cause_lines(causes) + [""]
+
+    lines.append("gates")
+    lines += gate_lines(checks)
+    failed = [check for check in checks if not check.passed]
+    for figure in dict.fromkeys(check.figure for check in checks):
+        found = worst([check for check in checks if check.figure == figure])
+        lines.append(f"worst {figure}: {100.0 * found.error:+.2f} % at {found.where}, "
+                     f"{found.share:.2f} of the bound")
+    failures += len(failed)
+    (folder / "report.txt").write_text("\n".join(lines) + "\n")
+    for line in lines:
+        log(line)
+    log(f"path: {'PASS' if not failures else f'FAIL, {failures} gates missed'}")
+    return failures, runs, hops, context
