@@ -358,6 +358,12 @@ def command_solve(arguments):
     return 0
 
 
+def command_path(arguments):
+    from .timing.path import command
+    header = kit.read_header()
+    return command(arguments, load_device_models(header), header)
+
+
 def command_map(arguments):
     from .library.mapping import MappingError, map_design
     try:
@@ -437,6 +443,17 @@ def main(argv=None):
                      help="capacitance (Y=10f) or pi load (Y=pi:2f,500,8f)")
     sub.add_argument("--csv", metavar="FILE", help="waveform file, - for standard output")
 
+    sub = commands.add_parser("path", help="a chain of cells timed stage by stage, and with --check by all three timers")
+    sub.add_argument("case", help="case file naming the Verilog, side inputs, slews, edges and load")
+    sub.add_argument("--spef", metavar="FILE", help="parasitics of the nets; without, a net is its pins")
+    sub.add_argument("--slew", type=float, metavar="SECONDS", help="one input slew instead of the case's")
+    sub.add_argument("--edge", choices=("rise", "fall"), help="one input edge instead of the case's")
+    sub.add_argument("--load", type=float, metavar="FARADS", help="output load instead of the case's")
+    sub.add_argument("--liberty", default=str(ROOT / "build" / "navolt_tt.lib"), help="written library")
+    sub.add_argument("--check", action="store_true", help="against ngspice and OpenSTA, with the gates")
+    sub.add_argument("--jobs", type=int, default=None, help="workers at a time (default: every core)")
+    sub.add_argument("--folder", default=str(ROOT / "build" / "path"), help="reports, decks and runs")
+
     sub = commands.add_parser("map", help="a design mapped onto the library by Yosys, proven equal")
     sub.add_argument("--library", default=str(ROOT / "build" / "navolt_tt.lib"))
     sub.add_argument("--source", default=str(ROOT / "tests" / "cases" / "map" / "adder4.v"))
@@ -461,6 +478,7 @@ def main(argv=None):
         "stage-bench": command_stage_bench,
         "playback": command_playback,
         "map": command_map,
+        "path": command_path,
     }
     from .bench import BenchError
     from .library.characterise import CharacteriseError
@@ -478,7 +496,8 @@ def main(argv=None):
     from .stage.bench import CaseError
     from .library.playback import PlaybackError
     from .library.renewal import RenewalError
-    known = (CaseError, RenewalError, PlaybackError, BenchError, CharacteriseError, EcsmError, CheckError, TableError,
+    from .timing.path import PathError
+    known = (PathError, CaseError, RenewalError, PlaybackError, BenchError, CharacteriseError, EcsmError, CheckError, TableError,
              LogicError, MeasureError, NetlistError, SpiceError, StageError, ModelError, PendingError, CommandError)
     try:
         return handlers[arguments.command](arguments)

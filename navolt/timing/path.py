@@ -2,6 +2,7 @@
 # path.py    waveform propagation along a chain of cells
 # ------------------------------------------------------------------------------
 
+import os
 import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -807,23 +808,18 @@ def gate_lines(checks):
 # Command
 # ==============================================================================
 
-def check(case_path, spef_path, liberty, models, header, folder, workers, log=print):
-    """Time the chain with navolt, ngspice and OpenSTA on the SPEF and judge the gates.
-
-    Returns the number of failed gates.
-    """
-    from ..spice import SpiceError, numbered_pool
-    from ..stage.network import bank_of
+def load_chain(case_path, spef_path, liberty, models, header, folder, load=None):
+    """The case, its design from Yosys, the hops of the chain and a solve context."""
     from .design import DesignError, read_design, write_json
-    from .opensta import StaCase, StaError, run_sta
     from .spef import SpefError, read_spef
 
-    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     case = read_case(case_path)
+    if load is not None:
+        case = replace(case, load=load)
     try:
         design = read_design(write_json(case.design, case.top, folder / "design.json"), case.top)
-        spef = read_spef(Path(spef_path), design.nets)
+        spef = None if spef_path is None else read_spef(Path(spef_path), design.nets)
     except (DesignError, SpefError) as error:
         raise PathError(str(error)) from error
     cells = {}
@@ -834,6 +830,21 @@ def check(case_path, spef_path, liberty, models, header, folder, workers, log=pr
         cells[cell] = read_cell(netlist, cell)
     hops = chain_hops(design, case, cells)
     context = Context(design, case, cells, models, header, spef, pin_capacitances(liberty))
+    return case, design, hops, context
+
+
+def check(case_path, spef_path, liberty, models, header, folder, workers, log=print):
+    """Time the chain with navolt, ngspice and OpenSTA on the SPEF and judge the gates.
+
+    Returns the number of failed gates.
+    """
+    from ..spice import SpiceError, numbered_pool
+    from ..stage.network import bank_of
+    from .opensta import StaCase, StaError, run_sta
+
+    folder = Path(folder)
+    case, design, hops, context = load_chain(case_path, spef_path, liberty, models, header, folder)
+    spef = context.spef
     failures = 0
     lines = [f"path of {case.top}: {' -> '.join(hop.sink for hop in hops)}", ""]
 
@@ -916,3 +927,33 @@ def check(case_path, spef_path, liberty, models, header, folder, workers, log=pr
         log(line)
     log(f"path: {'PASS' if not failures else f'FAIL, {failures} gates missed'}")
     return failures, runs, hops, context
+
+
+def propagation_lines(propagation):
+    lines = [f"navolt path, input {propagation.edge} {propagation.slew * 1e12:g} ps",
+             f"{'pin':10s} {'edge':4s} {'arrival':>9s} {'slew':>9s}   (ps)"]
+    for point in propagation.points:
+        lines.append(f"{point.node:10s} {point.edge:4s} {picoseconds(point.arrival)} {picoseconds(point.slew)}")
+    return lines
+
+
+def command(arguments, models, header):
+    """navolt path: the chain of a case timed by navolt alone, or by all three timers with --check."""
+    folder = Path(arguments.folder)
+    if arguments.check:
+        if arguments.spef is None:
+            raise PathError("--check needs the SPEF of the chain")
+        failures = check(arguments.case, arguments.spef, arguments.liberty, models, header, folder,
+                         arguments.jobs or os.cpu_count())[0]
+        return 1 if failures else 0
+
+    case, design, hops, context = load_chain(arguments.case, arguments.spef, arguments.liberty, models, header,
+                                             folder, load=arguments.load)
+    slews = [arguments.slew] if arguments.slew else case.slews
+    edges = [arguments.edge] if arguments.edge else case.edges
+    for slew in slews:
+        for edge in edges:
+            for line in propagation_lines(propagate(context, hops, slew, edge)):
+                print(line)
+            print()
+    return 0
