@@ -81,11 +81,12 @@ set_load $load [get_ports $output]
 # Reports
 # ==============================================================================
 
-# the path has no clock and no input or output delay, so only -unconstrained
-# reports it
+# The path has no clock and no input or output delay, so only -unconstrained
+# reports it. The end is the output port, because fa_1's unloaded COUT can be
+# the latest endpoint.
 foreach edge {rise fall} {
     report_to path_$edge.rpt {
-        report_checks -unconstrained -${edge}_from [get_ports $input] \
+        report_checks -unconstrained -${edge}_from [get_ports $input] -to [get_ports $output] \
             -fields {slew cap input_pins} -digits 4
     }
 }

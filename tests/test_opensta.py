@@ -107,6 +107,22 @@ def test_path_fall_hand_read():
     assert points[-1].arrival == pytest.approx(1404.7e-12, rel=1e-9, abs=0)
 
 
+def test_path_with_parasitics_hand_read():
+    points = opensta.read_path(fixture("chain_spef/path_rise.rpt"))
+    by_pin = {point.pin: point for point in points}
+
+    # n5 is long: 0.0489 pF on u5/Y, slew 0.0717 ns there and 0.0782 ns at
+    # u6/A1_N after a wire delay of 0.0167 ns, out at 1.2217 ns
+    assert by_pin["u5/Y"].capacitance == pytest.approx(48.9e-15, rel=1e-9, abs=0)
+    assert by_pin["u5/Y"].slew == pytest.approx(71.7e-12, rel=1e-9, abs=0)
+    assert by_pin["u6/A1_N"].slew == pytest.approx(78.2e-12, rel=1e-9, abs=0)
+    assert by_pin["u6/A1_N"].increment == pytest.approx(16.7e-12, rel=1e-9, abs=0)
+    assert by_pin["u6/A1_N"].arrival == pytest.approx(1029.9e-12, rel=1e-9, abs=0)
+    assert points[-1].arrival == pytest.approx(1221.7e-12, rel=1e-9, abs=0)
+    assert opensta.read_path(fixture("chain_spef/path_fall.rpt"))[-1].arrival == \
+        pytest.approx(1781.9e-12, rel=1e-9, abs=0)
+
+
 def test_path_in_femtofarads_and_picoseconds():
     text = fixture("chain/path_rise.rpt")
     text = replaced(text, " time 1ns", " time 1ps")
@@ -197,6 +213,27 @@ def test_dcalc_of_an_arc_without_condition():
     assert arc.fall.delay == pytest.approx(92.2e-12, rel=1e-9, abs=0)
 
 
+def test_dcalc_with_parasitics_hand_read():
+    arc = opensta.read_dcalc(fixture("chain_spef/arc_u5_B_Y.rpt"))
+
+    # B ^ -> Y v: Ceff 0.0429 pF, delay 0.1016 ns, slew 0.0689 ns
+    # B v -> Y ^: Ceff 0.0479 pF, delay 0.4204 ns
+    assert arc.condition == "!A*!C"
+    assert arc.fall.input_edge == "rise"
+    assert arc.fall.ceff == pytest.approx(42.9e-15, rel=1e-9, abs=0)
+    assert arc.fall.load == pytest.approx(42.9e-15, rel=1e-9, abs=0)
+    assert arc.fall.delay == pytest.approx(101.6e-12, rel=1e-9, abs=0)
+    assert arc.fall.slew == pytest.approx(68.9e-12, rel=1e-9, abs=0)
+    assert arc.rise.ceff == pytest.approx(47.9e-15, rel=1e-9, abs=0)
+    assert arc.rise.delay == pytest.approx(420.4e-12, rel=1e-9, abs=0)
+
+
+def test_garbled_pi_model_fails():
+    text = fixture("chain_spef/arc_u5_B_Y.rpt").replace("Rpi=0.5969", "Rpi=O.5969", 1)
+    with pytest.raises(opensta.StaError, match="not understood"):
+        opensta.read_dcalc(text)
+
+
 def test_dcalc_with_two_enabled_groups_fails():
     text = fixture("chain/arc_u2_B2_Y.rpt")
     text = text.replace("  Disabled by constant\n", "", 1)
@@ -244,9 +281,24 @@ def test_net_hand_read():
     assert net.total == pytest.approx((10.138e-15, 10.204e-15), rel=1e-9, abs=0)
 
 
+def test_net_with_parasitics_hand_read():
+    net = opensta.read_net(fixture("chain_spef/net_n5.rpt"))
+
+    # 0.002378-0.002397 pF of pin and 0.046520 pF of wire
+    assert net.wire == pytest.approx((46.52e-15, 46.52e-15), rel=1e-9, abs=0)
+    assert net.total == pytest.approx((48.898e-15, 48.918e-15), rel=1e-9, abs=0)
+
+
 def test_net_with_one_value():
     net = opensta.read_net(fixture("chain/net_out.rpt"))
     assert net.total == pytest.approx((10e-15, 10e-15), rel=1e-9, abs=0)
+
+
+def test_net_range_in_either_order():
+    text = fixture("chain/net_n4.rpt").replace("Total capacitance: 0.010138-0.010204",
+                                               "Total capacitance: 0.010204-0.010138")
+    net = opensta.read_net(text)
+    assert net.total == pytest.approx((10.138e-15, 10.204e-15), rel=1e-9, abs=0)
 
 
 def test_net_without_total_fails():
@@ -284,6 +336,16 @@ def test_missing_sta_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(opensta, "STA", "sta-not-installed")
     with pytest.raises(opensta.StaError, match="not on the path"):
         opensta.run_sta(LIBERTY, VERILOG, chain_case(20e-12), tmp_path)
+
+
+def test_spef_and_sdf_together_fail(tmp_path):
+    with pytest.raises(opensta.StaError, match="not both"):
+        opensta.run_sta(LIBERTY, VERILOG, chain_case(20e-12), tmp_path, spef=VERILOG, sdf=VERILOG)
+
+
+def test_missing_spef_fails(tmp_path):
+    with pytest.raises(opensta.StaError, match="missing spef"):
+        opensta.run_sta(LIBERTY, VERILOG, chain_case(20e-12), tmp_path, spef=tmp_path / "none.spef")
 
 
 def test_side_input_on_a_missing_port_fails(tmp_path):

@@ -485,9 +485,9 @@ def read_net(text):
             continue
         match = NET_VALUE.match(line)
         if match:
-            low = float(match.group(2)) * units.capacitance
-            high = float(match.group(3)) * units.capacitance if match.group(3) else low
-            values[match.group(1).lower()] = (low, high)
+            first = float(match.group(2)) * units.capacitance
+            second = float(match.group(3)) * units.capacitance if match.group(3) else first
+            values[match.group(1).lower()] = (min(first, second), max(first, second))
             continue
         if NET_COUNT.match(line):
             continue
