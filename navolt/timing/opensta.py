@@ -409,9 +409,11 @@ def read_dcalc(text):
             continue
         match = TABLE_AXIS.match(line)
         if match:
-            key = "input_slew" if match.group(1) == "input_net_transition" else "load"
-            arc.setdefault(key, float(match.group(2)) * units.time
-                           if key == "input_slew" else float(match.group(2)) * units.capacitance)
+            # the slew table repeats the axes of the delay table
+            if match.group(1) == "input_net_transition":
+                arc.setdefault("input_slew", float(match.group(2)) * units.time)
+            else:
+                arc.setdefault("load", float(match.group(2)) * units.capacitance)
             continue
         match = RESULT.match(line)
         if match:
