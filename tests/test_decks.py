@@ -15,6 +15,9 @@ from navolt.stage import reference
 from navolt.kit import Header
 from navolt.devices.netlist import parse_cell
 from navolt.stage.network import Element
+from navolt.timing import reference as path_reference
+from navolt.timing.design import Design
+from navolt.timing.spef import read_spef
 
 NFET = ("sky130_fd_pr__nfet_01v8", 0.65, 0.15)
 PFET = ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)
@@ -76,6 +79,30 @@ def test_stage_transient_deck(header, tmp_path):
     drives = {"A": (np.array([0.0, 10e-12]), np.array([0.0, header.vdd]))}
     load = [Element("c", "Y", "0", 2e-15)]
     text = reference.deck_text(cell, netlist, header, drives, load, 200e-12, ["A", "Y"])
+    assert deck_temperatures(text) == [header.temperature]
+
+
+WIRE = """*SPEF "IEEE 1481-1998"
+*DESIGN "wire1"
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*D_NET in 10
+*CONN
+*P in I
+*P out O
+*CAP
+1 out 10
+*RES
+1 in out 100
+*END
+"""
+
+
+def test_path_transient_deck(header):
+    design = Design(name="wire1", instances=[], inputs=["in"], outputs=["out"], nets=["in"],
+                    ports={"in": "in", "out": "in"})
+    text, _ = path_reference.path_deck(design, read_spef(WIRE), {}, header, "in", "out", 20e-12, "rise", 1e-15)
     assert deck_temperatures(text) == [header.temperature]
 
 

@@ -179,6 +179,13 @@ def test_pin_missing_from_design(chain, header):
         chain_deck(chain, header, spef=spef)
 
 
+def test_pin_apart_from_driver(chain, header):
+    spef = read_spef(chain_spef(chain))
+    spef.nets["n4"].resistors.pop()
+    with pytest.raises(PathDeckError, match="net n4: u5:B not joined to its driver u4:SUM"):
+        chain_deck(chain, header, spef=spef)
+
+
 def test_coupling_values_disagree(chain, header):
     text = chain_spef(chain)
     old = f"3 n5:1 n4:1 {COUPLING}"

@@ -79,7 +79,27 @@ def pin_nodes(design, spef):
     for net in spef.nets:
         if net not in design.nets:
             raise PathDeckError(f"SPEF net {net} is not in the design")
+        check_connected(spef.nets[net])
     return nodes
+
+
+def check_connected(net):
+    """Every node of the net must reach its driver through the net's resistors."""
+    groups = {node: node for node in net.nodes()}
+
+    def root(node):
+        while groups[node] != node:
+            groups[node] = groups[groups[node]]
+            node = groups[node]
+        return node
+
+    for node1, node2, _ in net.resistors:
+        groups[root(node1)] = root(node2)
+    driver = root(net.driver.node)
+    apart = [node for node in net.nodes() if root(node) != driver]
+    if apart:
+        raise PathDeckError(f"net {net.name}: {', '.join(apart)} not joined to its driver {net.driver.node} "
+                            f"by resistors")
 
 
 def coupling_pairs(spef):
