@@ -8,10 +8,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from navolt import kit
 from navolt.devices.netlist import read_cell
 from navolt.timing import path
-from navolt.timing.path import Case, Check, PathError
+from navolt.timing.design import read_stimulus
+from navolt.timing.path import Check, PathError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "path"
@@ -38,41 +38,11 @@ def design_of(instances):
 
 
 # ==============================================================================
-# Case
-# ==============================================================================
-
-def test_case_reads_the_committed_chain():
-    case = path.read_case(CASES / "chain.toml")
-    assert case.input == "in" and case.output == "out"
-    assert case.load == pytest.approx(10e-15, rel=1e-12, abs=0)
-    assert case.slews == [20e-12, 400e-12]
-    assert case.side["u2_b1"] == 1 and case.side["u5_a"] == 0
-
-
-def test_case_missing_fails(tmp_path):
-    with pytest.raises(PathError, match="missing path case"):
-        path.read_case(tmp_path / "none.toml")
-
-
-@pytest.mark.parametrize("change, message", [
-    (('edges  = ["rise", "fall"]', 'edges  = ["rise", "up"]'), "not rise or fall"),
-    (("u2_b1   = 1", "u2_b1   = 2"), "not 0 or 1"),
-    (("load   = 10e-15", "load   = -1e-15"), "positive"),
-    (("top    = \"chain\"", ""), "top"),
-])
-def test_case_garbled_fails(tmp_path, change, message):
-    text = (CASES / "chain.toml").read_text().replace(*change)
-    (tmp_path / "chain.toml").write_text(text)
-    with pytest.raises(PathError, match=message):
-        path.read_case(tmp_path / "chain.toml")
-
-
-# ==============================================================================
 # Chain
 # ==============================================================================
 
 def test_chain_hops_follow_the_timed_arcs():
-    case = path.read_case(CASES / "chain.toml")
+    case = read_stimulus(CASES / "chain.toml")
     hops = path.chain_hops(design_of(CHAIN), case, cells_of(CHAIN))
     assert [(h.source, h.sink) for h in hops] == [
         ("in", "u1:A"), ("u1:X", "u2:B2"), ("u2:Y", "u3:S"), ("u3:Y", "u4:CIN"),
@@ -81,21 +51,21 @@ def test_chain_hops_follow_the_timed_arcs():
 
 
 def test_chain_with_a_fanout_fails():
-    case = path.read_case(CASES / "chain.toml")
+    case = read_stimulus(CASES / "chain.toml")
     instances = [CHAIN[0], ("u9", "sky130_fd_sc_hd__buf_8", {"A": "n1", "X": "spare"})] + CHAIN[1:]
     with pytest.raises(PathError, match="feeds 2 cell inputs"):
         path.chain_hops(design_of(instances), case, cells_of(instances))
 
 
 def test_chain_with_an_unconnected_input_fails():
-    case = path.read_case(CASES / "chain.toml")
+    case = read_stimulus(CASES / "chain.toml")
     instances = [CHAIN[0], ("u2", CHAIN[1][1], {k: v for k, v in CHAIN[1][2].items() if k != "C1"})] + CHAIN[2:]
     with pytest.raises(PathError, match="C1"):
         path.chain_hops(design_of(instances), case, cells_of(instances))
 
 
 def test_chain_without_a_netlist_fails():
-    case = path.read_case(CASES / "chain.toml")
+    case = read_stimulus(CASES / "chain.toml")
     cells = cells_of(CHAIN)
     del cells["sky130_fd_sc_hd__fa_1"]
     with pytest.raises(PathError, match="no extracted netlist"):
@@ -171,7 +141,7 @@ def test_worst_of_nothing_fails():
 
 
 def test_stage_delays_from_points():
-    case = path.read_case(CASES / "chain.toml")
+    case = read_stimulus(CASES / "chain.toml")
     hops = path.chain_hops(design_of(CHAIN), case, cells_of(CHAIN))
     nodes = ["in", "u1:A", "u1:X", "u2:B2", "u2:Y", "u3:S", "u3:Y", "u4:CIN", "u4:SUM", "u5:B",
              "u5:Y", "u6:A1_N", "u6:Y", "out"]
@@ -230,7 +200,7 @@ PAIR = [
 def pair_context(header, models):
     from navolt.timing.spef import read_spef
 
-    case = path.read_case(CASES / "pair.toml")
+    case = read_stimulus(CASES / "pair.toml")
     design = design_of(PAIR)
     cells = cells_of(PAIR)
     hops = path.chain_hops(design, case, cells)

@@ -3,15 +3,13 @@
 # ------------------------------------------------------------------------------
 
 import os
-import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 
-from ..devices.netlist import SUPPLY_PORTS, Capacitor, Cell, Device, Resistor, pin_directions, read_cell
-from ..kit import EDGES, full_name
+from ..devices.netlist import SUPPLY_PORTS, Capacitor, Cell, Resistor, pin_directions, read_cell
 from ..stage import measure
 from ..stage.command import watch_of
 from ..stage.network import GROUND, Element, Pwl, Stage, StageError
@@ -37,47 +35,6 @@ TABLE_CAUSE = "table model (interpolation or effective capacitance)"
 
 class PathError(RuntimeError):
     pass
-
-
-# ==============================================================================
-# Case
-# ==============================================================================
-
-@dataclass
-class Case:
-    design: Path
-    top: str
-    input: str
-    output: str
-    load: float
-    slews: list
-    edges: list
-    side: dict
-
-
-def read_case(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PathError(f"missing path case {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-        case = Case(
-            design=path.parent / data["design"], top=data["top"], input=data["input"],
-            output=data["output"], load=float(data["load"]),
-            slews=[float(s) for s in data["slews"]], edges=list(data["edges"]),
-            side={name: int(value) for name, value in data["side"].items()},
-        )
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise PathError(f"{path}: {error}") from error
-    for edge in case.edges:
-        if edge not in EDGES:
-            raise PathError(f"{path}: edge {edge!r} is not rise or fall")
-    for name, value in case.side.items():
-        if value not in (0, 1):
-            raise PathError(f"{path}: side input {name} = {value} is not 0 or 1")
-    if case.load < 0.0 or not case.slews or min(case.slews) <= 0.0:
-        raise PathError(f"{path}: load and slews must be positive")
-    return case
 
 
 # ==============================================================================
@@ -235,7 +192,7 @@ class Variant:
 @dataclass
 class Context:
     design: object
-    case: Case
+    case: object
     cells: dict
     models: dict
     header: object
@@ -810,14 +767,14 @@ def gate_lines(checks):
 
 def load_chain(case_path, spef_path, liberty, models, header, folder, load=None):
     """The case, its design from Yosys, the hops of the chain and a solve context."""
-    from .design import DesignError, read_design, write_json
+    from .design import DesignError, read_design, read_stimulus, write_json
     from .spef import SpefError, read_spef
 
     folder.mkdir(parents=True, exist_ok=True)
-    case = read_case(case_path)
-    if load is not None:
-        case = replace(case, load=load)
     try:
+        case = read_stimulus(case_path)
+        if load is not None:
+            case = replace(case, load=load)
         design = read_design(write_json(case.design, case.top, folder / "design.json"), case.top)
         spef = None if spef_path is None else read_spef(Path(spef_path), design.nets)
     except (DesignError, SpefError) as error:
