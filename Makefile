@@ -35,7 +35,7 @@ define timed
     echo "make: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: lib test extract tables check-devices check-grid check-energy stage-bench playback unit signoff renew-arcs bench sample path-layout clean
+.PHONY: lib test extract tables check-devices check-grid check-energy stage-bench playback path unit signoff renew-arcs bench sample path-layout clean
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -92,7 +92,7 @@ $(SAMPLE): $(TABLES) samples/buf_8.toml decks/leakage_op.sp $(wildcard navolt/*.
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: lib unit check-devices check-grid check-energy stage-bench playback signoff renew-arcs map
+test: lib unit check-devices check-grid check-energy stage-bench playback path signoff renew-arcs map
 
 unit: $(VENV)/done $(NETLISTS) $(TABLES)
 	$(call timed,$(VENV)/bin/python -m pytest -q tests,unit tests)
@@ -111,6 +111,10 @@ stage-bench: $(TABLES)
 
 playback: lib
 	$(call timed,$(NAVOLT) playback,playback)
+
+# the six-cell chain on its committed layout, timed by navolt, ngspice and OpenSTA
+path: lib
+	$(call timed,$(NAVOLT) path tests/cases/path/chain.toml --spef tests/cases/path/chain.spef --check,path)
 
 signoff: lib $(SAMPLE)
 	$(call timed,signoff run signoff/navolt.toml,signoff run)

@@ -492,16 +492,19 @@ PATH_BOUND     = 0.10
 CAPACITY_BOUND = 0.01
 STAGE_LIMIT    = 0.05
 ELMORE_FLOOR   = 10e-12
+SDF_AGREEMENT  = 1e-12
 
 
 @dataclass
 class Check:
-    """One figure against its reference, within a share of the reference."""
+    """One figure against its reference, within a share of the reference or, where absolute
+    is given, within that many seconds."""
     figure: str
     where: str
     value: float
     reference: float
     bound: float
+    absolute: float = None
 
     def __post_init__(self):
         for name in ("value", "reference"):
@@ -517,6 +520,8 @@ class Check:
 
     @property
     def share(self):
+        if self.absolute is not None:
+            return abs(self.value - self.reference) / self.absolute
         return abs(self.error) / self.bound
 
     @property
@@ -685,6 +690,73 @@ def capacitance_checks(context, hops, reports):
         least, greatest = reports[hop.net].total
         ours = net_capacitance(hop.net, context.spef, context.design, context.case, context.pin_caps)
         checks.append(Check("net capacitance", hop.net, ours, 0.5 * (least + greatest), CAPACITY_BOUND))
+    return checks
+
+
+def sta_name(node):
+    return node.replace(":", "/")
+
+
+def sdf_entries(runs, hops, design, case, conditions):
+    """IOPATH and INTERCONNECT delays of navolt's runs at one slew, rise and fall each."""
+    from .sdf import Interconnect, IoPath, SdfError, arc_condition
+
+    edges = {}
+    for run in runs:
+        arrival = by_node(run.navolt)
+        for hop in hops:
+            if hop.driver:
+                start = arrival[pin_node(hop.driver, hop.timed_input)]
+                edges.setdefault(("cell", hop.net), {})[arrival[hop.source].edge] = (
+                    arrival[hop.source].arrival - start.arrival)
+            edges.setdefault(("net", hop.net), {})[arrival[hop.sink].edge] = (
+                arrival[hop.sink].arrival - arrival[hop.source].arrival)
+    for (kind, net), found in edges.items():
+        if set(found) != {"rise", "fall"}:
+            raise PathError(f"navolt's runs give the {kind} of net {net} only a {', '.join(found)} delay")
+
+    iopaths, interconnects = [], []
+    for hop in hops:
+        if hop.driver:
+            cell, pins = next((c, p) for name, c, p in design.instances if name == hop.driver)
+            side = {pin: case.side[net] for pin, net in pins.items()
+                    if pin != hop.timed_input and net in case.side}
+            end = hop.source.split(":", 1)[1]
+            try:
+                condition = arc_condition(conditions, cell, hop.timed_input, end, side)
+            except SdfError as error:
+                raise PathError(str(error)) from error
+            delay = edges[("cell", hop.net)]
+            iopaths.append(IoPath(hop.driver, cell, hop.timed_input, end, condition, delay["rise"], delay["fall"]))
+        delay = edges[("net", hop.net)]
+        interconnects.append(Interconnect(sta_name(hop.source), sta_name(hop.sink), delay["rise"], delay["fall"]))
+    return iopaths, interconnects
+
+
+def sdf_checks(runs, hops, context, liberty, folder, conditions):
+    """navolt's SDF of each slew, read back by OpenSTA, against navolt's own path arrival."""
+    from .opensta import StaCase, StaError, run_sta
+    from .sdf import SdfError, sdf_text
+
+    case = context.case
+    checks = []
+    for slew in dict.fromkeys(run.slew for run in runs):
+        at_slew = [run for run in runs if run.slew == slew]
+        iopaths, interconnects = sdf_entries(at_slew, hops, context.design, case, conditions)
+        path = folder / f"chain_{slew * 1e12:g}ps.sdf"
+        try:
+            path.write_text(sdf_text(case.top, iopaths, interconnects, voltage=context.vdd,
+                                     temperature=context.header.temperature))
+            sta_case = StaCase(case.top, case.input, case.output, dict(case.side), slew, case.load)
+            reports = run_sta(liberty, case.design, sta_case, folder / f"sdf_{slew * 1e12:g}ps", sdf=path)
+        except (SdfError, StaError) as error:
+            raise PathError(str(error)) from error
+        for run in at_slew:
+            annotated = by_node(sta_points(reports.paths[run.edge]))
+            if case.output not in annotated:
+                raise PathError(f"OpenSTA on {path.name} has no arrival at {case.output}")
+            checks.append(Check("SDF path arrival", f"{run.label}, {case.output}", annotated[case.output].arrival,
+                                by_node(run.navolt)[case.output].arrival, PATH_BOUND, absolute=SDF_AGREEMENT))
     return checks
 
 
@@ -870,6 +942,14 @@ def check(case_path, spef_path, liberty, models, header, folder, workers, log=pr
         cause, _ = cause_of(ours, theirs, delays_of)
         causes.append(StageCause(run.label, hops[index].driver, ours, theirs, delays_of, cause))
     lines += cause_lines(causes) + [""]
+
+    # SDF of navolt's delays, read back by OpenSTA
+    from .sdf import SdfError, read_conditions
+    try:
+        conditions = read_conditions(liberty)
+    except SdfError as error:
+        raise PathError(str(error)) from error
+    checks += sdf_checks(runs, hops, context, liberty, folder, conditions)
 
     lines.append("gates")
     lines += gate_lines(checks)
