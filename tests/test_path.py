@@ -245,3 +245,122 @@ def test_cause_names_the_receiver_where_only_the_receiver_differs(pair_context, 
     navolt, reruns = hop_figures(context, hops[1], drive)
     assert reruns["pin"] != pytest.approx(navolt, rel=1e-3, abs=0)
     assert path.cause_of(navolt, reruns["pin"], reruns) == ("receiver model", "pin")
+
+
+# ==============================================================================
+# Figures of the check
+# ==============================================================================
+
+def test_sdf_agreement_edges():
+    assert Check("SDF path arrival", "rise", 1001.01e-12, 1000e-12, path.PATH_BOUND,
+                 absolute=path.SDF_AGREEMENT).passed is False
+    assert Check("SDF path arrival", "rise", 999.01e-12, 1000e-12, path.PATH_BOUND,
+                 absolute=path.SDF_AGREEMENT).passed is True
+
+
+def test_spice_points_from_hand_ramps(header):
+    vdd = header.vdd
+    times = np.array([0.0, 100e-12, 200e-12, 1e-9])
+    waves = {
+        "in": (times, np.array([0.0, 0.0, vdd, vdd])),
+        "u1:X": (times + 30e-12, np.array([vdd, vdd, 0.0, 0.0])),
+    }
+    points = path.spice_points(waves, ["in", "u1:X"], header, vdd, "in", "rise")
+    assert [p.edge for p in points] == ["rise", "fall"]
+    assert points[1].arrival == pytest.approx(30e-12, rel=1e-9, abs=0)
+    assert points[1].slew == pytest.approx(60e-12, rel=1e-9, abs=0)
+    with pytest.raises(PathError, match="saved no u2:Y"):
+        path.spice_points(waves, ["u2:Y"], header, vdd, "in", "rise")
+
+
+def run_of(navolt, spice, sta):
+    run = path.Run(20e-12, "rise")
+    run.navolt = [path.Point(n, e, a, 10e-12) for n, e, a in navolt]
+    run.spice = [path.Point(n, e, a, 10e-12) for n, e, a in spice]
+    run.sta = [path.Point(n, e, a, 10e-12) for n, e, a in sta]
+    return run
+
+
+def test_path_checks_judge_every_stage_output():
+    case = read_stimulus(CASES / "pair.toml")
+    hops = path.chain_hops(design_of(PAIR), case, cells_of(PAIR))
+    spice = [("in", "rise", 0.0), ("u1:Y", "fall", 20e-12), ("u2:A", "fall", 40e-12), ("u2:Y", "rise", 59e-12),
+             ("out", "rise", 60e-12)]
+    navolt = [("in", "rise", 0.0), ("u1:Y", "fall", 22.5e-12), ("u2:A", "fall", 41e-12), ("u2:Y", "rise", 60e-12),
+              ("out", "rise", 61e-12)]
+    sta = [("in", "rise", 0.0), ("out", "rise", 66.1e-12)]
+    checks = path.path_checks(run_of(navolt, spice, sta), hops, "out")
+    assert [(c.figure, c.where) for c in checks] == [
+        ("navolt path arrival", "rise 20 ps, out"), ("OpenSTA path arrival", "rise 20 ps, out"),
+        ("navolt stage arrival", "rise 20 ps, u1:Y"), ("navolt stage arrival", "rise 20 ps, u2:Y")]
+    failed = [(c.figure, c.where.split(", ")[1]) for c in checks if not c.passed]
+    assert failed == [("OpenSTA path arrival", "out"), ("navolt stage arrival", "u1:Y")]
+
+
+def test_path_checks_fail_on_a_missing_output_or_a_swapped_edge():
+    case = read_stimulus(CASES / "pair.toml")
+    hops = path.chain_hops(design_of(PAIR), case, cells_of(PAIR))
+    spice = [("in", "rise", 0.0), ("u1:Y", "fall", 20e-12), ("out", "rise", 60e-12)]
+    with pytest.raises(PathError, match="OpenSTA has no arrival at out"):
+        path.path_checks(run_of(spice, spice, spice[:2]), hops, "out")
+    swapped = [("in", "rise", 0.0), ("u1:Y", "rise", 20e-12), ("out", "rise", 60e-12)]
+    with pytest.raises(PathError, match="u1:Y makes a rise in navolt and a fall in ngspice"):
+        path.path_checks(run_of(swapped, spice, spice), hops, "out")
+
+
+def test_sdf_entries_take_each_edge_from_its_own_run():
+    case = read_stimulus(CASES / "pair.toml")
+    design = design_of(PAIR)
+    hops = path.chain_hops(design, case, cells_of(PAIR))
+    rising = path.Run(20e-12, "rise")
+    rising.navolt = [path.Point(n, e, a * 1e-12, 10e-12) for n, e, a in (
+        ("in", "rise", 0.0), ("u1:A", "rise", 1.0), ("u1:Y", "fall", 11.0), ("u2:A", "fall", 14.0),
+        ("u2:Y", "rise", 34.0), ("out", "rise", 35.0))]
+    falling = path.Run(20e-12, "fall")
+    falling.navolt = [path.Point(n, e, a * 1e-12, 10e-12) for n, e, a in (
+        ("in", "fall", 0.0), ("u1:A", "fall", 2.0), ("u1:Y", "rise", 22.0), ("u2:A", "rise", 27.0),
+        ("u2:Y", "fall", 67.0), ("out", "fall", 70.0))]
+    conditions = {
+        ("sky130_fd_sc_hd__inv_1", "A", "Y"): [({}, None)],
+        ("sky130_fd_sc_hd__nand2_1", "A", "Y"): [({"B": 0}, "B == 1'b0"), ({"B": 1}, "B == 1'b1")],
+    }
+    for runs in ([rising, falling], [falling, rising]):
+        iopaths, interconnects = path.sdf_entries(runs, hops, design, case, conditions)
+        assert [(p.instance, p.start, p.end, p.condition, round(p.rise * 1e12, 6), round(p.fall * 1e12, 6))
+                for p in iopaths] == [("u1", "A", "Y", None, 20.0, 10.0), ("u2", "A", "Y", "B == 1'b1", 20.0, 40.0)]
+        assert [(n.driver, n.sink, round(n.rise * 1e12, 6), round(n.fall * 1e12, 6)) for n in interconnects] == [
+            ("in", "u1/A", 1.0, 2.0), ("u1/Y", "u2/A", 5.0, 3.0), ("u2/Y", "out", 1.0, 3.0)]
+    with pytest.raises(PathError, match="only a"):
+        path.sdf_entries([rising], hops, design, case, conditions)
+
+
+def test_switching_couplings_once_each():
+    from navolt.timing.spef import read_spef
+
+    spef = read_spef(ROOT / "tests" / "cases" / "spef" / "two_nets.spef")
+    both = [path.Hop("n1", "u1:X", "u2:A"), path.Hop("n2", "u2:Y", "out")]
+    assert path.switching_couplings(spef, both) == [("n1:2", "n2:1", pytest.approx(0.5e-15, rel=1e-9, abs=0))]
+    assert path.switching_couplings(spef, both[:1]) == []
+
+
+def test_long_net_of_the_pair(pair_context):
+    hops, context_of = pair_context
+    delays, longest = path.long_net(context_of(True), hops)
+    assert longest == "n1"
+    # 500 ohm x 42.4 fF + 1500 ohm x 32.4 fF + 1000 ohm x 12.4 fF, with 2.4 fF of pin
+    assert delays["n1"] == pytest.approx(82.2e-12, rel=1e-9, abs=0)
+    assert delays["out"] == pytest.approx(5.0 * 1e-15, rel=1e-9, abs=0)
+
+
+def test_capacitance_checks_against_report_net(pair_context):
+    from navolt.timing.opensta import NetReport
+
+    hops, context_of = pair_context
+    reports = {"in": NetReport("in", (2.3e-15,) * 2, (0.5e-15,) * 2, (2.8e-15, 2.8e-15)),
+               "n1": NetReport("n1", (2.4e-15,) * 2, (40e-15,) * 2, (42.3e-15, 42.5e-15)),
+               "out": NetReport("out", (5e-15,) * 2, (1e-15,) * 2, (6.07e-15, 6.07e-15))}
+    checks = path.capacitance_checks(context_of(True), hops, reports)
+    assert [(c.where, c.passed) for c in checks] == [("in", True), ("n1", True), ("out", False)]
+    assert checks[1].value == pytest.approx(42.4e-15, rel=1e-9, abs=0)
+    with pytest.raises(PathError, match="no net out"):
+        path.capacitance_checks(context_of(True), hops, {k: v for k, v in reports.items() if k != "out"})
