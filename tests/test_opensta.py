@@ -366,9 +366,7 @@ def stage_edges(points):
 
 @pytest.mark.parametrize("slew", [20e-12, 400e-12])
 def test_chain_senses(tmp_path, slew):
-    # the SPEF comes from the layout run, so without it the chain runs unloaded by wires
-    spef = SPEF if SPEF.is_file() else None
-    reports = opensta.run_sta(LIBERTY, VERILOG, chain_case(slew), tmp_path, spef=spef)
+    reports = opensta.run_sta(LIBERTY, VERILOG, chain_case(slew), tmp_path, spef=SPEF)
 
     for input_edge in opensta.EDGES:
         points = reports.paths[input_edge]
