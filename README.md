@@ -14,6 +14,7 @@ The flow runs in the steps below. Each step reads only the files of the step bef
 | 4    | delays, slews, energies                            | navolt/stage/measure.py, library/characterise.py  |
 | 5    | build/lib/full/tt/CELL.lib, build/lib/tt/CELL.lib  | navolt/library/liberty.py                         |
 | 6    | build/navolt_tt.lib                                | navolt merge                                      |
+| 7    | build/path/report.txt, build/path/chain_*.sdf      | navolt/timing/ (path, SPEF, SDF, OpenSTA runs)    |
 
 The package holds one sub-package for each layer of the method, as the table below gives. A module imports only from its own sub-package, from the sub-packages before it in the table, and from kit.py, spice.py and pending.py at the top of the package. The command line (cli.py) and `make bench` (bench.py) sit above all four.
 
@@ -38,9 +39,10 @@ The tools below must be on the path. `.ci/run` checks their version lines and st
 |----------|-------------------------------------------------|
 | ngspice 45 | device tables, leakage, reference transients  |
 | Magic 8.3  | extraction of the kit layouts                 |
-| OpenSTA    | reading the Liberty files (through signoff)   |
-| Yosys      | reading the Liberty files (through signoff)   |
+| OpenSTA    | reading the Liberty files (through signoff), timing the path with its SPEF and SDF |
+| Yosys      | reading the Liberty files (through signoff), the path's netlist as JSON, mapping |
 | signoff    | sign-off of the written library               |
+| OpenROAD   | placing, routing and extracting the path (`make path-layout` only, not in CI) |
 
 `signoff` is a tool this project needs. It reads the library, compares it with the kit's tables and simulates its delays, slews, capacitances, leakage and energies again in ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
@@ -53,7 +55,7 @@ Two commands do all of the work on a fresh machine.
 | command     | does                                                                                     |
 |-------------|------------------------------------------------------------------------------------------|
 | `make lib`  | extraction, device tables, characterisation and the merged Liberty                      |
-| `make test` | `make lib`, the unit tests, `navolt check-devices`, `check-grid`, `check-energy`, `stage-bench`, `playback`, `map`, `signoff run` and `make renew-arcs` |
+| `make test` | `make lib`, the unit tests, `navolt check-devices`, `check-grid`, `check-energy`, `stage-bench`, `playback`, `path`, `map`, `signoff run` and `make renew-arcs` |
 
 `make bench` prints the cost per point of navolt and ngspice on nor3_4 with its input falling, for one point, for every timing group over every load at 1.5 ns, and for the whole cell (every timing group, slew and load of the edge in one solve). ngspice's cost is taken from its own account of the transient analysis and navolt's from the wall time of its solve, with every navolt solve run before ngspice starts. `python -m navolt bench --jobs N` runs N ngspice sessions at a time (every core by default). It is not run in CI. `python -m navolt refine-grid CELL` adds table points where bilinear interpolation misses by more than 2 % or 0.4 ps and rewrites cells/grids/CELL.toml, which is committed. `refine-grid CELL --start` writes a new cell's starting grid instead: 8 geometric slews from 5 ps to 1.5 ns and 7 geometric loads from 0.5 fF to the load at which the worst output transition at 5 ps reaches 1.5 ns, interpolated between navolt solves at 13 loads from 1 fF to 4.1 pF. It fails by name when 1.5 ns lies outside that range. `python -m navolt compare-libraries BEFORE AFTER` compares two builds of the libraries (two files, or two folders such as build/lib/full/tt of two commits) entry by entry. It fails when a delay or transition entry moves by more than 0.5 % or 0.5 ps, and prints the largest change of every energy table and pin capacitance without judging it. It is run by hand when the solver changes.
 
@@ -70,6 +72,12 @@ Two commands do all of the work on a fresh machine.
 The cases are written by `python -m navolt stage-cases CELL` with a fixed seed and committed. Each arc and input edge gets a ramp and a shaped input (a slow tail, a two-slope edge or a glitch shoulder), at slews and loads drawn in the middle half of a random interval of the committed grid, the shaped ones into a pi load of 10 ohm to 2 kohm. The first arc of a cell also gets fast edges into light loads, a 1 ns flat lead-in before a 5 ps edge into 0.5 fF, and a ramp into a ladder of three RC segments for each edge. fa_1 adds four cases whose case file names an inner node with `peak` (a_1091_413# with B rising and A = CIN = 1, and a_1091_47# with B falling and A = CIN = 0, at 5 ps and 20 ps into 0.5 fF on both outputs). These floating stack nodes pass the rails by up to 0.59 V, and the bench compares navolt's peak with ngspice's within 5 % of ngspice's excursion past the rail. A case file gives a load as its near capacitance with either `resistance` and `far` (a pi) or `ladder`, a list of resistance and capacitance pairs. `--study` draws from a fixed grid of 5 ps to 1.5 ns and 0.5 fF to 60 fF instead, for cells that have no committed grid.
 
 `python -m navolt playback`, which `make playback` runs in CI, plays the ECSM waveforms of build/lib/full/tt back in ngspice. Every characterised cell drives the receiver that cells/receivers.toml gives it, with the receiver's side inputs and output load (buf_8 X drives a221oi_1 C1). In one transient, the cell's extracted netlist is driven by the ramp of a grid point and loaded by that point's capacitor alone, and a unity voltage-controlled source copies its output to one copy of the receiver, which therefore never loads it. A PWL source built from the written waveform drives a second copy. The PWL is placed so that its zero falls on the ramp's crossing of the input delay threshold. Its first segment is extended back to the rail, and its last segment is continued to the other rail, where it holds. The sample holds both output edges of every timing group, 128 cases. Case n of the N cases of a cell, counted in the order of its timing groups in the Liberty file with the rising output first, is placed at slew index floor(n S / N) and load index floor(((N - n) mod N) L / N) of its S slews and L loads, so slews rise and loads fall along a cell, and case 0 is the fastest slew into the lightest load. The downstream delay (from the receiver input's delay-threshold crossing to the receiver output's), the receiver's output slew, the driver's delay (from the ramp's delay-threshold crossing to the waveform's) and the driver's own slew (the waveform's against the reference driver output's) must each agree between the two runs within 5 % or 2 ps. The report, its histograms and its listed arcs follow the stage bench, with `arc:CELL:LABEL` rows whose reason starts with `playback`, and the result of every case is written to build/playback/report.json. ngspice runs the cases of a cell in sets of up to 16 a session over `--jobs N` workers (every core by default). `playback --study` prints the downstream figures of buf_8 X rising into a221oi_1 C1 with the level set that stopped at 95 % and with a221oi_1 loading buf_8 directly, and is not gated.
+
+`python -m navolt path CASE` times a chain of library cells stage by stage. The case file (tests/cases/path/chain.toml) names the structural Verilog, the input and output ports, the value of every side input, the input slews and edges and the output load. Yosys writes the Verilog as JSON (`write_json`), which navolt reads, so navolt has no Verilog parser. `--spef FILE` gives the parasitics of the nets; without it a net is its pins alone. A stage holds the cell that drives a net, the net's RC tree from the SPEF, with every coupling capacitor grounded, and the transistors of the cell it feeds, whose outputs carry the total capacitance of their own nets (wire and the pin capacitances of the written library). The stage's input is the waveform that the stage before computed at that pin, thinned to the samples that keep it within 0.5 mV of straight lines, not a ramp. Each stage prints the arrival and slew at its driving pin and at its receiving pin, from the input's delay-threshold crossing.
+
+`make path` runs `navolt path` with `--check` on the committed layout of tests/cases/path (chain.v, the six cells of the statement of work with one arc each, and chain.spef and chain.def from `make path-layout`). For both input edges at 20 ps and 400 ps it runs navolt, ngspice on decks/path_tran.sp (the extracted cells with every R and C of the SPEF, coupling capacitors kept between their nets) and OpenSTA on sta/path.tcl (build/navolt_tt.lib with read_spef, report_dcalc of every timed arc, `report_checks -unconstrained` and report_net). The accuracy gates are navolt's and OpenSTA's path arrivals and navolt's arrival at every stage output, each within 10 % of ngspice, and the total capacitance of every net as navolt reads it within 1 % of report_net. Every stage whose delay (from its timed input to the pin its net feeds) differs between navolt and OpenSTA by more than 5 % is solved again three times, with its input replaced by a ramp of the same slew and delay-threshold crossing, with its RC tree replaced by its total capacitance, and with the receiving cell replaced by its pin capacitance. The rerun that removes most of the difference names the cause (input waveform shape, resistive shielding or receiver model), and where none removes half of it the cause is the table model. navolt then writes build/path/chain_20ps.sdf and chain_400ps.sdf, one a slew, with an IOPATH entry (with the COND of the arc's sdf_cond) for every timed arc and an INTERCONNECT entry for every net, each with the rise and fall delay of navolt's two runs. OpenSTA reads each one back with no warning and must give navolt's path arrival within 1 ps. The far-end Elmore delay of the longest net with its receiving pin must be at least 10 ps. Any warning in OpenSTA's log, "No paths found", an unparsed report line or a missing report fails the run. The report goes to build/path/report.txt.
+
+`make path-layout` rebuilds chain.spef and chain.def with OpenROAD from sta/path_layout.tcl: the cells at fixed sites, u5 and u6 540 um apart, routing on met1 and met2 with one thread, and OpenRCX with the sky130hd RC rules of the OpenROAD flow's platform. The SPEF's *DATE line changes on every run and the rest of both files stays the same. It is not run in CI, which reads the committed files.
 
 `python -m navolt solve CELL` solves one stage and writes the waveform of every signal port and load node as CSV (seconds and volts). Every input must be driven with `--drive PIN=PWL`, given as time-value pairs with SPICE scale suffixes or as one constant value. An output is loaded with `--load PIN=10f` or with a pi load `--load PIN=pi:NEAR,R,FAR`, and otherwise carries only its own capacitance. The table lists every edge of every output at the thresholds of the kit's Liberty header, with the delay from the input edge that started last before it among those whose change takes the output's DC level across its delay threshold the same way, which may be negative, or a dash where there is none. An edge that misses one of its slew thresholds, such as either edge of a pulse that turns back early, is marked runt in the last column and has no slew. Without `--csv FILE` the CSV goes to standard output and the table to standard error. A PWL that holds a negative value with a suffix (`-100m`) must be quoted as one word, because the option parser takes it for an option otherwise. The run below, a 100 ps ramp into 10 fF, printed this table on commit 4339f92.
 
