@@ -129,7 +129,8 @@ def test_worst_in_either_order():
 
 
 @pytest.mark.parametrize("value, reference, message", [
-    (float("nan"), 1e-12, "not a number"), (1e-12, 0.0, "not positive"), (1e-12, -1e-12, "not positive")])
+    (float("nan"), 1e-12, "not a number"), (1e-12, 0.0, "reference 0 is not positive"),
+    (1e-12, -1e-12, "not positive"), (0.0, 1e-12, "value 0 is not positive")])
 def test_check_with_a_bad_figure_fails(value, reference, message):
     with pytest.raises(PathError, match=message):
         Check("arrival", "u1:X", value, reference, path.PATH_BOUND)

@@ -16,7 +16,8 @@ from navolt.devices.netlist import read_cell
 from navolt.kit import Header
 from navolt.timing import pathspice
 from navolt.timing.path import Hop, long_net
-from navolt.timing.pathspice import Figure, PathSpiceError
+from navolt.timing.path import Check, PathError
+from navolt.timing.pathspice import WIRING_BOUND, PathSpiceError
 from navolt.timing.spef import elmore, read_spef
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -301,13 +302,13 @@ def test_opensta_deck_without_a_saved_node_fails(tmp_path):
 
 @pytest.mark.parametrize("value, passed", [(101.01, False), (100.99, True), (98.99, False), (99.01, True)])
 def test_wiring_bound_edges(value, passed):
-    assert Figure("path arrival", "rise", value * 1e-12, 100e-12).passed is passed
+    assert Check("path arrival", "rise", value * 1e-12, 100e-12, WIRING_BOUND).passed is passed
 
 
 @pytest.mark.parametrize("value, reference", [(0.0, 1e-12), (1e-12, -1e-12), (float("nan"), 1e-12)])
 def test_figure_that_is_not_a_time_fails(value, reference):
-    with pytest.raises(PathSpiceError, match="not a positive time"):
-        Figure("path arrival", "rise", value, reference)
+    with pytest.raises(PathError, match="not positive|not a number"):
+        Check("path arrival", "rise", value, reference, WIRING_BOUND)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -414,7 +415,7 @@ def chain_check(header, tmp_path_factory):
 
 def test_chain_arrivals_through_opensta_deck(chain_check):
     failed, figures, lines, _ = chain_check
-    arrivals = {item.where: item for item in figures if item.name == "path arrival"}
+    arrivals = {item.where: item for item in figures if item.figure == "path arrival"}
     assert sorted(arrivals) == ["fall 20 ps, out", "rise 20 ps, out"]
     for item in arrivals.values():
         assert item.passed, "\n".join(lines)
@@ -423,7 +424,7 @@ def test_chain_arrivals_through_opensta_deck(chain_check):
 
 def test_chain_long_net_alone(chain_check, header):
     failed, figures, lines, _ = chain_check
-    item, = [item for item in figures if item.name == "long net far-end 50 %"]
+    item, = [item for item in figures if item.figure == "long net far-end 50 %"]
     assert item.where == "n5, 1 kohm step"
     assert item.passed, "\n".join(lines)
 

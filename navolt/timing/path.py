@@ -511,8 +511,8 @@ class Check:
             number = getattr(self, name)
             if not np.isfinite(number):
                 raise PathError(f"{self.figure} at {self.where}: {name} is not a number")
-        if self.reference <= 0.0:
-            raise PathError(f"{self.figure} at {self.where}: reference {self.reference:.4g} is not positive")
+            if number <= 0.0:
+                raise PathError(f"{self.figure} at {self.where}: {name} {number:.4g} is not positive")
 
     @property
     def error(self):
@@ -569,6 +569,7 @@ class Run:
     spice: list = None
     sta: list = None
     drives: list = None
+    waves: dict = None
 
     @property
     def label(self):
@@ -592,7 +593,7 @@ def spice_points(waves, nodes, header, vdd, input_node, edge):
 
 def sta_points(points):
     """OpenSTA's path points with SPEF-style pin names."""
-    return [Point(point.pin.replace("/", ":"), point.edge, point.arrival, point.slew) for point in points]
+    return [Point(point.pin.replace("/", ":", 1), point.edge, point.arrival, point.slew) for point in points]
 
 
 def by_node(points):
@@ -694,7 +695,8 @@ def capacitance_checks(context, hops, reports):
 
 
 def sta_name(node):
-    return node.replace(":", "/")
+    """OpenSTA's name of a port or instance pin in SPEF form (u5:Y becomes u5/Y)."""
+    return node.replace(":", "/", 1)
 
 
 def sdf_entries(runs, hops, design, case, conditions):
@@ -905,9 +907,10 @@ def check(case_path, spef_path, liberty, models, header, folder, workers, log=pr
         run.navolt = propagation.points
         run.drives = propagation.drives
         run.spice = spice_points(waves, [p.node for p in run.navolt], header, header.vdd, case.input, run.edge)
+        run.waves = waves
 
     # OpenSTA on the SPEF
-    arcs = tuple((pin_node(hop.driver, hop.timed_input).replace(":", "/"), hop.source.replace(":", "/"))
+    arcs = tuple((sta_name(pin_node(hop.driver, hop.timed_input)), sta_name(hop.source))
                  for hop in hops if hop.driver)
     nets = tuple(hop.net for hop in hops)
     net_reports = None
@@ -962,7 +965,6 @@ def check(case_path, spef_path, liberty, models, header, folder, workers, log=pr
     (folder / "report.txt").write_text("\n".join(lines) + "\n")
     for line in lines:
         log(line)
-    log(f"path: {'PASS' if not failures else f'FAIL, {failures} gates missed'}")
     return failures, runs, hops, context
 
 
@@ -980,8 +982,22 @@ def command(arguments, models, header):
     if arguments.check:
         if arguments.spef is None:
             raise PathError("--check needs the SPEF of the chain")
-        failures = check(arguments.case, arguments.spef, arguments.liberty, models, header, folder,
-                         arguments.jobs or os.cpu_count())[0]
+        from .pathspice import PathSpiceError
+        from .pathspice import check as second_route
+
+        workers = arguments.jobs or os.cpu_count()
+        failures, runs, _, context = check(arguments.case, arguments.spef, arguments.liberty, models, header,
+                                           folder, workers)
+        print()
+        slew = context.case.slews[0]
+        try:
+            failed, _ = second_route(arguments.case, arguments.spef, arguments.liberty, header,
+                                     folder / "path_spice", slew=slew, workers=workers,
+                                     navolt_waves={run.edge: run.waves for run in runs if run.slew == slew})
+        except PathSpiceError as error:
+            raise PathError(f"second route: {error}") from error
+        failures += len(failed)
+        print(f"path: {'PASS' if not failures else f'FAIL, {failures} gates missed'}")
         return 1 if failures else 0
 
     case, design, hops, context = load_chain(arguments.case, arguments.spef, arguments.liberty, models, header,

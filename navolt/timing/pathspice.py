@@ -19,11 +19,9 @@ from ..stage.measure import MeasureError
 from ..stage.network import GROUND, Element, Pwl, Stage, StageError
 from ..stage.reference import OPTIONS, pwl_text, tran_line
 from ..stage.solver import Options, SolveError, Watch, solve
-from .design import DesignError, read_design, write_json
 from .opensta import STA, StaCase, StaError, case_lines, check_log
-from .path import Context, PathError, chain_hops, edge_of, long_net, pin_capacitances, read_case
+from .path import Check, PathError, edge_of, gate_lines, load_chain, long_net, sta_name
 from .reference import EXTRACTED, MAX_STEP, PathDeckError, netlist_paths, run_path
-from .spef import SpefError, read_spef
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "sta" / "path_spice.tcl"
@@ -42,11 +40,6 @@ PATH_RAW = "path.raw"
 
 class PathSpiceError(RuntimeError):
     pass
-
-
-def sta_name(node):
-    """OpenSTA's name of a port or instance pin in SPEF form (u5:Y becomes u5/Y)."""
-    return node.replace(":", "/", 1)
 
 
 # ==============================================================================
@@ -470,38 +463,6 @@ def navolt_step(record, source, sink, header, options=Options()):
 # Gates
 # ==============================================================================
 
-@dataclass
-class Figure:
-    """One figure of the second route against navolt's own, within WIRING_BOUND of it."""
-    name: str
-    where: str
-    value: float        # by way of OpenSTA's deck
-    reference: float    # navolt's deck or navolt's solve
-
-    def __post_init__(self):
-        for label in ("value", "reference"):
-            number = getattr(self, label)
-            if not np.isfinite(number) or number <= 0.0:
-                raise PathSpiceError(f"{self.name} at {self.where}: {label} {number:.4g} is not a positive time")
-
-    @property
-    def error(self):
-        return self.value / self.reference - 1.0
-
-    @property
-    def passed(self):
-        return abs(self.error) <= WIRING_BOUND
-
-
-def figure_lines(figures):
-    lines = [f"{'figure':30s} {'where':22s} {'OpenSTA':>10s} {'navolt':>10s} {'error':>8s}",
-             "(times in ps; OpenSTA's deck in ngspice against navolt's own)"]
-    for item in figures:
-        lines.append(f"{item.name:30s} {item.where:22s} {item.value * 1e12:10.3f} {item.reference * 1e12:10.3f} "
-                     f"{100.0 * item.error:7.3f}%  {'pass' if item.passed else 'FAIL'}")
-    return lines
-
-
 # ==============================================================================
 # Check
 # ==============================================================================
@@ -515,21 +476,20 @@ def transient(job):
     return run_path(*payload, folder)
 
 
-def check(case_path, spef_path, liberty, header, folder, slew=20e-12, workers=2, log=print):
+def check(case_path, spef_path, liberty, header, folder, slew=20e-12, workers=2, log=print, navolt_waves=None):
     """Path arrival through OpenSTA's deck against navolt's deck for each input edge, and
     the long net's far-end 50 % time in ngspice on OpenSTA's elements against navolt's
-    solve of its own SPEF reading. Returns the failed figures and all figures."""
+    solve of its own SPEF reading. Returns the failed figures and all figures.
+
+    navolt_waves, by input edge, holds runs of navolt's deck at this slew that were made
+    already, so that they are not run again."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        case = read_case(case_path)
-        design = read_design(write_json(case.design, case.top, folder / "design.json"), case.top)
-        spef = read_spef(Path(spef_path), design.nets)
-        cells = {cell: read_cell(EXTRACTED / f"{cell}.spice", cell) for _, cell, _ in design.instances}
-        hops = chain_hops(design, case, cells)
-        context = Context(design, case, cells, None, header, spef, pin_capacitances(liberty))
+        case, design, hops, context = load_chain(case_path, spef_path, liberty, None, header, folder)
+        spef = context.spef
         _, longest = long_net(context, hops)
-    except (DesignError, SpefError, PathError, NetlistError) as error:
+    except (PathError, NetlistError) as error:
         raise PathSpiceError(str(error)) from error
     path_nodes = [sta_name(node) for node in dict.fromkeys(n for hop in hops for n in (hop.source, hop.sink))]
     input_node, output_node = sta_name(case.input), sta_name(case.output)
@@ -544,27 +504,27 @@ def check(case_path, spef_path, liberty, header, folder, slew=20e-12, workers=2,
                                     input_node, output_node, case.load, path_nodes)
 
     # both decks of every edge, at most two ngspice runs at once
-    jobs = []
-    for edge in case.edges:
-        jobs.append(("sta", edge, decks[edge]))
-        jobs.append(("navolt", edge, (design, spef, case.side, header, case.input, case.output, slew, edge,
-                                      case.load)))
+    made = dict(navolt_waves or {})
+    jobs = [("sta", edge, decks[edge]) for edge in case.edges]
+    jobs += [("navolt", edge, (design, spef, case.side, header, case.input, case.output, slew, edge, case.load))
+             for edge in case.edges if edge not in made]
     try:
         with numbered_pool(min(workers, 2), folder / "runs") as mapped:
-            results = mapped(transient, jobs)
+            results = dict(zip(((kind, edge) for kind, edge, _ in jobs), mapped(transient, jobs)))
     except (SpiceError, PathDeckError) as error:
         raise PathSpiceError(f"ngspice: {error}") from error
 
     figures = []
     lines = [f"path of {case.top} through OpenSTA's write_path_spice, input slew {slew * 1e12:g} ps", ""]
-    for number, edge in enumerate(case.edges):
-        theirs, ours = results[2 * number], results[2 * number + 1]
+    for edge in case.edges:
+        theirs = results[("sta", edge)]
+        ours = made[edge] if edge in made else results[("navolt", edge)]
         value, their_edge = arrival(theirs, input_node, output_node, header, edge)
         reference, our_edge = arrival(ours, case.input, case.output, header, edge)
         if their_edge != our_edge:
             raise PathSpiceError(f"{edge} input: the output makes a {their_edge} in OpenSTA's deck and a "
                                  f"{our_edge} in navolt's")
-        figures.append(Figure("path arrival", f"{edge} {slew * 1e12:g} ps, {case.output}", value, reference))
+        figures.append(Check("path arrival", f"{edge} {slew * 1e12:g} ps, {case.output}", value, reference, WIRING_BOUND))
         (their_middle, their_slew), (our_middle, our_slew) = (input_shape(theirs[input_node], header, edge),
                                                               input_shape(ours[case.input], header, edge))
         corners = decks[edge].source[0]
@@ -580,13 +540,14 @@ def check(case_path, spef_path, liberty, header, folder, slew=20e-12, workers=2,
     theirs = spice_step(elements, sta_name(hop.source), sta_name(hop.sink), header, longest,
                         folder / "long_net")
     ours = navolt_step(spef.nets[longest], hop.source, hop.sink, header)
-    figures.append(Figure("long net far-end 50 %", f"{longest}, {SOURCE_OHMS / 1e3:g} kohm step", theirs, ours))
+    figures.append(Check("long net far-end 50 %", f"{longest}, {SOURCE_OHMS / 1e3:g} kohm step", theirs, ours,
+                         WIRING_BOUND))
     lines.append(f"long net {longest} ({hop.source} to {hop.sink}): {len(elements)} elements in OpenSTA's "
                  f"deck, {len(spef.nets[longest].resistors)} resistors and "
                  f"{len(spef.nets[longest].grounded) + len(spef.nets[longest].coupled)} capacitors in navolt's "
                  f"reading, far end loaded by nothing else")
 
-    lines += ["", *figure_lines(figures)]
+    lines += ["", "OpenSTA's deck in ngspice against navolt's own", *gate_lines(figures)]
     failed = [item for item in figures if not item.passed]
     lines.append(f"path spice: {'PASS' if not failed else f'FAIL, {len(failed)} figures outside 1 %'}")
     (folder / "report.txt").write_text("\n".join(lines) + "\n")
