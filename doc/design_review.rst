@@ -704,20 +704,24 @@ pending row that carries it.
    * - 16
      - report_checks prints "No paths found" on the unclocked chain.
      - medium
-     - not built yet. sta/path.tcl uses -unconstrained, and navolt fails on that line.
-     - pending ``path:chain``.
+     - sta/path.tcl runs ``report_checks -unconstrained`` for each input edge, and navolt's
+       report reader fails on that line.
+     - ``test_no_paths_found_fails`` on a captured report; ``make path``.
    * - 17
      - 300 um of met1 gives under 10 ps of Elmore delay.
      - low
-     - not built yet. Routing on met1 and met2, the two cells at least 500 um apart, and the
-       far-end Elmore delay of at least 10 ps read from the SPEF.
-     - pending ``path:chain``.
+     - routing on met1 and met2 only, u5 and u6 placed 540 um apart, and the far-end Elmore
+       delay of the longest net with its receiving pin read from the committed SPEF, which
+       must be at least 10 ps. n5 gives 17.34 ps.
+     - ``make path``, which fails below 10 ps; ``test_long_net_of_the_pair``.
    * - 18
      - inv_1 into nor3_4 A came out 9.7 % late in OpenSTA, because the pin capacitance is
        the charge over the whole swing.
      - medium
-     - not built yet. A third rerun replaces the receiver by its pin capacitance.
-     - pending ``path:chain``.
+     - a third rerun replaces the receiving cell by its pin capacitance in the written
+       library and names the receiver model where it removes most of the difference. On the
+       chain it names a221oi_1 (u2) at both slews of the rising input.
+     - ``test_cause_names_the_receiver_where_only_the_receiver_differs``; ``make path``.
    * - 19
      - a playback reference that makes up the grid load would need -1.75 fF at buf_8's
        lightest point.
@@ -1002,3 +1006,86 @@ time origin and level order, so that part was not checked.
      - not changed. The bump is bounded by the 5 % level, past which the build fails. Its
        height is not reported.
      - ``test_a_bump_past_the_second_level_fails``.
+
+12 Findings of the path work
+============================
+
+Rows P1 to P9 were found while the path of use case 4 was built: the routed chain, the SPEF
+reader, navolt's ngspice deck of the path, OpenSTA's runs with the SPEF and the SDF, and the
+second route through OpenSTA's write_path_spice. Each was shown by a run of the tool named in
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - OpenSTA's write_path_spice reads its subcircuit file itself and takes the last word of
+       each of Magic's capacitor lines (0.00239f) for a subcircuit it cannot find.
+     - medium
+     - OpenSTA is given a stub of each cell, its .subckt line in the extracted port order and
+       .ends, and navolt puts the extracted netlists in place of the stubs in the deck it
+       writes.
+     - ``test_stub_text_holds_only_subckt_lines_in_extracted_order``,
+       ``test_rewrite_puts_the_extracted_cells_in_place_of_the_stubs``; ``make path``.
+   * - P2
+     - the deck of write_path_spice leaves out the set_load of the output port, so the
+       chain's path arrival through it came out 4.8 % (rising input) and 4.5 % (falling)
+       short of navolt's deck, for a reason that has nothing to do with the wiring.
+     - medium
+     - navolt adds the case's 10 fF on the output port to OpenSTA's deck.
+     - ``test_rewrite_adds_the_output_load``; ``make path`` (both edges within 0.01 %).
+   * - P3
+     - on the SDF-annotated chain the worst path from ``in`` ended at fa_1's unloaded
+       u4/COUT and not at ``out``.
+     - medium
+     - sta/path.tcl reports the path from the input to the output port.
+     - ``make path``, whose SDF figures read the arrival at ``out``.
+   * - P4
+     - report_dcalc prints every when group of an arc without its condition, so the enabled
+       group cannot be told from its text.
+     - medium
+     - sta/path.tcl writes report_edges, with the conditions and disabled flags, before
+       report_dcalc in the same file, and the reader pairs the two lists by their delays and
+       takes the one enabled group.
+     - ``test_dcalc_picks_the_enabled_when_group`` and the tests beside it.
+   * - P5
+     - report_net with four digits in pF steps by 0.1 fF, which is 3 % of n1's 3 fF, too
+       coarse for the 1 % net capacitance gate.
+     - low
+     - report_net is run with six digits.
+     - ``test_net_with_parasitics_hand_read``; ``make path``.
+   * - P6
+     - ngspice folds case, so a pin node written u2_A1 would be the port u2_a1.
+     - medium
+     - SPEF nodes are written instance.pin and net.index in ngspice, and a deck fails by name
+       where two nodes would share a name.
+     - ``tests/test_path_deck.py``.
+   * - P7
+     - OpenRCX writes every coupling capacitor in both of its nets, five of them with a value
+       of exactly 0.
+     - low
+     - the reader accepts a zero capacitor, and navolt's deck writes each pair once and fails
+       where the two listings differ. In navolt's solve a coupling is grounded in the net
+       that lists it.
+     - ``tests/test_path_deck.py``; ``test_switching_couplings_once_each``.
+   * - P8
+     - two runs of ``make path-layout`` write SPEF files that differ in the *DATE line, which
+       OpenROAD stamps with the time of the run.
+     - low
+     - not changed, because the files are never edited after they are written. The rest of
+       the SPEF and the whole DEF are the same from run to run.
+     - tests/cases/path/README.
+   * - P9
+     - the path gates had no planted fault. A SPEF capacitance unit misread by navolt's
+       reader moves navolt and its own ngspice deck alike, so the two still agree.
+     - medium
+     - a [[fault]] entry plants that bug (PF read as FF) and runs ``navolt path --check``.
+       The net capacitance gate (n5 at 2.43 fF against 48.91 fF), OpenSTA's path arrivals
+       against ngspice (up to 30.7 %) and the long net's Elmore floor fail.
+     - signoff's faults check.
