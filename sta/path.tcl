@@ -109,4 +109,10 @@ if {$sdf eq ""} {
             report_net -digits 6 $net
         }
     }
+} else {
+    # every arc and net that the SDF annotated, because an arc it missed falls back to
+    # the library without a warning
+    report_to annotated.rpt {
+        report_annotated_delay -report_annotated
+    }
 }

@@ -389,3 +389,30 @@ def test_chain_senses(tmp_path, slew):
         assert arc.sense == ("positive_unate" if positive else "negative_unate")
         assert arc.rise.input_edge == ("rise" if positive else "fall")
     assert set(reports.nets) == set(NETS)
+
+
+# ==============================================================================
+# report_annotated_delay
+# ==============================================================================
+
+def test_annotated_hand_read():
+    arcs = opensta.read_annotated(fixture("chain_sdf/annotated.rpt"))
+    assert len(arcs) == 13
+    assert ("in", "u1/A", None) in arcs
+    assert ("u1/A", "u1/X", None) in arcs
+    assert ("u5/Y", "u6/A1_N", None) in arcs
+    assert ("u4/CIN", "u4/SUM", "A == 1'b1 && B == 1'b0") in arcs
+    assert ("u6/Y", "out", None) in arcs
+
+
+def test_annotated_without_its_section_fails():
+    text = fixture("chain_sdf/annotated.rpt").replace("Annotated Arcs", "Arcs")
+    with pytest.raises(opensta.StaError, match="no Annotated Arcs section"):
+        opensta.read_annotated(text)
+
+
+def test_garbled_annotated_line_fails():
+    text = fixture("chain_sdf/annotated.rpt").replace(" internal net       u1/X -> u2/B2",
+                                                      " internal net u1/X u2/B2", 1)
+    with pytest.raises(opensta.StaError, match="not understood"):
+        opensta.read_annotated(text)

@@ -165,6 +165,10 @@ def test_cause_picks_the_rerun_that_removes_most():
     assert path.cause_of(110e-12, 100e-12, reruns) == ("resistive shielding", "lumped")
     reruns = {"ramp": 109e-12, "lumped": 108e-12, "pin": 99e-12}
     assert path.cause_of(110e-12, 100e-12, reruns) == ("receiver model", "pin")
+    reruns = {"ramp": 105e-12, "slew": 100.5e-12, "lumped": 108e-12, "pin": 109e-12}
+    assert path.cause_of(110e-12, 100e-12, reruns) == ("input slew from the stage before", "slew")
+    reruns = {"ramp": 100.5e-12, "slew": 105e-12, "lumped": 108e-12, "pin": 109e-12}
+    assert path.cause_of(110e-12, 100e-12, reruns) == ("input waveform shape", "ramp")
 
 
 def test_cause_is_the_table_when_no_rerun_removes_half():
@@ -365,3 +369,142 @@ def test_capacitance_checks_against_report_net(pair_context):
     assert checks[1].value == pytest.approx(42.4e-15, rel=1e-9, abs=0)
     with pytest.raises(PathError, match="no net out"):
         path.capacitance_checks(context_of(True), hops, {k: v for k, v in reports.items() if k != "out"})
+
+
+# ==============================================================================
+# Limits
+# ==============================================================================
+
+def test_elmore_floor_edges():
+    assert path.too_short(9.99e-12) is True
+    assert path.too_short(10.01e-12) is False
+
+
+@pytest.mark.parametrize("navolt, opensta, differ", [
+    (105.01, 100.0, True), (104.99, 100.0, False), (94.99, 100.0, True), (95.01, 100.0, False)])
+def test_stage_limit_edges(navolt, opensta, differ):
+    assert path.differs(navolt * 1e-12, opensta * 1e-12) is differ
+
+
+def test_a_net_whose_pins_no_resistor_joins_fails(tmp_path):
+    from navolt.timing.spef import read_spef
+
+    text = (CASES / "pair.spef").read_text()
+    tree = ("*CAP\n1 *2:1 10.0\n2 *2:2 20.0\n3 *5:A 10.0\n"
+            "*RES\n1 *4:Y *2:1 500.0\n2 *2:1 *2:2 1500.0\n3 *2:2 *5:A 1000.0\n")
+    assert tree in text
+    lumped = text.replace(tree, "*CAP\n1 *4:Y 20.0\n2 *5:A 20.0\n")
+    spef = read_spef(lumped, {"in", "n1", "out", "side_b"})
+    hop = path.Hop("n1", "u1:Y", "u2:A", "u1", "sky130_fd_sc_hd__inv_1", "A", "u2", "sky130_fd_sc_hd__nand2_1")
+    with pytest.raises(PathError, match="not joined to its driver u1:Y"):
+        path.wire_of("n1", spef, hop)
+
+
+def test_check_refuses_a_slew_edge_or_load_of_its_own(capsys):
+    from navolt.cli import main
+
+    for option in (["--slew", "20e-12"], ["--edge", "rise"], ["--load", "1e-15"]):
+        status = main(["path", str(CASES / "chain.toml"), "--spef", str(CASES / "chain.spef"), "--check",
+                       *option])
+        assert status == 1
+        assert f"{option[0]} cannot be given" in capsys.readouterr().out
+
+
+# ==============================================================================
+# SDF read back
+# ==============================================================================
+
+def test_unannotated_names_each_missing_entry():
+    from navolt.timing.sdf import IoPath
+
+    case = read_stimulus(CASES / "pair.toml")
+    hops = path.chain_hops(design_of(PAIR), case, cells_of(PAIR))
+    iopaths = [IoPath("u1", "inv", "A", "Y", None, 1e-12, 2e-12),
+               IoPath("u2", "nand", "A", "Y", "B == 1'b1", 1e-12, 2e-12)]
+    listed = [("u2/A", "u2/Y", "B == 1'b0"), ("in", "u1/A", None), ("u2/Y", "out", None)]
+    assert path.unannotated(hops, iopaths, listed) == ["u1/A -> u1/Y", "u1/Y -> u2/A",
+                                                       "u2/A -> u2/Y (B == 1'b1)"]
+    listed += [("u1/A", "u1/Y", None), ("u2/A", "u2/Y", "B == 1'b1"), ("u1/Y", "u2/A", None)]
+    assert path.unannotated(hops, iopaths, listed) == []
+    assert path.unannotated(hops, iopaths[1:], listed) == []
+
+
+@pytest.fixture(scope="module")
+def pair_runs(pair_context):
+    hops, context_of = pair_context
+    rising = path.Run(20e-12, "rise")
+    rising.navolt = [path.Point(n, e, a * 1e-12, 10e-12) for n, e, a in (
+        ("in", "rise", 0.0), ("u1:A", "rise", 1.0), ("u1:Y", "fall", 11.0), ("u2:A", "fall", 14.0),
+        ("u2:Y", "rise", 34.0), ("out", "rise", 35.0))]
+    falling = path.Run(20e-12, "fall")
+    falling.navolt = [path.Point(n, e, a * 1e-12, 10e-12) for n, e, a in (
+        ("in", "fall", 0.0), ("u1:A", "fall", 2.0), ("u1:Y", "rise", 22.0), ("u2:A", "rise", 27.0),
+        ("u2:Y", "fall", 67.0), ("out", "fall", 70.0))]
+    return hops, context_of(True), [rising, falling]
+
+
+LIBERTY = ROOT / "build" / "navolt_tt.lib"
+
+
+@pytest.fixture(scope="module")
+def conditions():
+    from navolt.timing.sdf import read_conditions
+
+    return read_conditions(LIBERTY)
+
+
+def test_sdf_read_back_matches_every_pin(pair_runs, tmp_path, conditions):
+    hops, context, runs = pair_runs
+    checks = path.sdf_checks(runs, hops, context, LIBERTY, tmp_path, conditions)
+    assert len(checks) == 10
+    assert all(check.passed for check in checks)
+    assert (tmp_path / "chain_20ps.sdf").is_file()
+
+
+def test_sdf_with_a_net_delay_moved_into_the_cell_fails_at_the_pin(pair_runs, tmp_path, monkeypatch, conditions):
+    hops, context, runs = pair_runs
+    entries = path.sdf_entries
+
+    def moved(*arguments):
+        iopaths, interconnects = entries(*arguments)
+        net = interconnects[1]
+        iopaths[0] = path.replace(iopaths[0], rise=iopaths[0].rise + net.rise, fall=iopaths[0].fall + net.fall)
+        interconnects[1] = path.replace(net, rise=0.0, fall=0.0)
+        return iopaths, interconnects
+
+    monkeypatch.setattr(path, "sdf_entries", moved)
+    checks = path.sdf_checks(runs, hops, context, LIBERTY, tmp_path, conditions)
+    failed = [(c.figure, c.where) for c in checks if not c.passed]
+    assert failed == [("SDF pin arrival", "rise 20 ps, u1:Y"), ("SDF pin arrival", "fall 20 ps, u1:Y")]
+    assert all(c.passed for c in checks if c.figure == "SDF path arrival")
+
+
+def test_sdf_with_a_missing_iopath_fails_by_name(pair_runs, tmp_path, monkeypatch, conditions):
+    hops, context, runs = pair_runs
+    entries = path.sdf_entries
+    monkeypatch.setattr(path, "sdf_entries", lambda *arguments: (entries(*arguments)[0][1:],
+                                                                 entries(*arguments)[1]))
+    with pytest.raises(PathError, match="did not annotate u1/A -> u1/Y"):
+        path.sdf_checks(runs, hops, context, LIBERTY, tmp_path, conditions)
+
+
+def test_cause_names_the_upstream_slew_where_only_the_input_slew_differs(pair_context, header):
+    hops, context_of = pair_context
+    context = context_of(False)
+    drive = path.input_ramp(50e-12, "rise", header, header.vdd)
+    _, sink = path.solve_hop(context, hops[1], drive)
+    navolt = path.hop_delay(context, hops[1], drive, sink)
+    reruns = path.rerun_delays(context, hops[1], drive, opensta_slew=100e-12)
+    assert set(reruns) == {"ramp", "slew", "pin"}
+    assert reruns["ramp"] == pytest.approx(navolt, rel=1e-3, abs=0)
+    assert abs(reruns["slew"] - navolt) > 0.05 * navolt
+    assert path.cause_of(navolt, reruns["slew"], reruns) == ("input slew from the stage before", "slew")
+
+
+def test_ramp_like_takes_a_slew_of_its_own(header):
+    vdd = header.vdd
+    drive = path.input_ramp(50e-12, "fall", header, vdd)
+    ramp = path.ramp_like(drive, header, vdd, slew=80e-12)
+    assert path.measure.slew(*ramp, header, "fall", vdd) == pytest.approx(80e-12, rel=1e-9, abs=0)
+    middle = [path.measure.crossing(*w, 0.5 * vdd, "fall") for w in (drive, ramp)]
+    assert middle[1] == pytest.approx(middle[0], rel=1e-9, abs=0)

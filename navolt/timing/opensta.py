@@ -88,6 +88,7 @@ class Reports:
     paths: dict = field(default_factory=dict)    # input edge -> list of Point
     arcs: dict = field(default_factory=dict)     # (from pin, to pin) -> Dcalc
     nets: dict = field(default_factory=dict)     # net -> NetReport
+    annotated: list = field(default_factory=list)  # (from pin, to pin, condition) of every SDF arc
 
 
 # ==============================================================================
@@ -221,6 +222,8 @@ def run_sta(liberty, verilog, case, folder, spef=None, sdf=None):
             reports.arcs[(start, end)] = read_dcalc(read_report(folder, arc_report_name(start, end)))
         for net in case.nets:
             reports.nets[net] = read_net(read_report(folder, f"net_{net}.rpt"))
+    else:
+        reports.annotated = read_annotated(read_report(folder, "annotated.rpt"))
     return reports
 
 
@@ -505,3 +508,31 @@ def read_net(text):
     if missing:
         raise StaError(f"net {name} lacks the {', '.join(missing)} capacitance")
     return NetReport(net=name, **values)
+
+
+ANNOTATED_HEAD = re.compile(r"^Annotated Arcs$")
+ANNOTATED_ARC = re.compile(r"^ (delay|internal net|primary input net|primary output net)\s+(\S+) -> (\S+)\s*(.*?)\s*$")
+ANNOTATED_COUNT = re.compile(r"^(cell arcs|internal net arcs|net arcs from primary inputs|net arcs to primary outputs"
+                             r"|)\s+\d+\s+\d+\s+\d+$")
+ANNOTATED_TABLE = re.compile(r"^(\s*Not\s*|Delay type\s+Total\s+Annotated\s+Annotated|-+)$")
+
+
+def read_annotated(text):
+    """(from pin, to pin, condition or None) of every arc that report_annotated_delay lists as
+    annotated."""
+    lines = body_lines(text)
+    heads = [number for number, line in enumerate(lines) if ANNOTATED_HEAD.match(line)]
+    if len(heads) != 1:
+        raise StaError("report_annotated_delay has no Annotated Arcs section")
+    for line in lines[:heads[0]]:
+        if line.strip() and not (ANNOTATED_COUNT.match(line) or ANNOTATED_TABLE.match(line)):
+            raise StaError(f"report_annotated_delay line not understood: {line!r}")
+    arcs = []
+    for line in lines[heads[0] + 1:]:
+        if not line.strip():
+            continue
+        match = ANNOTATED_ARC.match(line)
+        if match is None:
+            raise StaError(f"report_annotated_delay line not understood: {line!r}")
+        arcs.append((match.group(2), match.group(3), match.group(4) or None))
+    return arcs

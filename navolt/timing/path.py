@@ -14,6 +14,7 @@ from ..stage import measure
 from ..stage.command import watch_of
 from ..stage.network import GROUND, Element, Pwl, Stage, StageError
 from ..stage.solver import Options, SolveError, solve
+from .spef import SpefError, check_joined, elmore, read_spef
 
 ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -27,6 +28,7 @@ THIN_VOLTS = 0.5e-3
 # rerun names of a stage, and the cause each one names
 RERUNS = {
     "ramp":     "input waveform shape",
+    "slew":     "input slew from the stage before",
     "lumped":   "resistive shielding",
     "pin":      "receiver model",
 }
@@ -131,6 +133,10 @@ def wire_of(net, spef, hop):
     if net not in spef.nets:
         raise PathError(f"the SPEF has no net {net}")
     record = spef.nets[net]
+    try:
+        check_joined(record)
+    except SpefError as error:
+        raise PathError(str(error)) from error
     nodes = record.nodes()
     for pin in (hop.source, hop.sink):
         if pin not in nodes:
@@ -183,8 +189,10 @@ def renamed(cell, instance, alias):
 
 @dataclass
 class Variant:
-    """What a rerun replaces: the input by a ramp, the tree by its total, the receiver by its pin."""
+    """What a rerun replaces: the input by a ramp of its own slew or of OpenSTA's, the tree by
+    its total, the receiver by its pin."""
     ramp: bool = False
+    slew: bool = False
     lumped: bool = False
     pin: bool = False
 
@@ -414,11 +422,12 @@ def hop_delay(context, hop, drive, wave):
 # Cause
 # ==============================================================================
 
-def ramp_like(drive, header, vdd):
-    """A straight ramp with the drive's slew and delay-threshold crossing."""
+def ramp_like(drive, header, vdd, slew=None):
+    """A straight ramp with the drive's delay-threshold crossing and its slew, or the slew given."""
     edge = edge_of(drive[1], vdd)
     middle = measure.crossing(drive[0], drive[1], header.delay_level("input", edge) * vdd, edge)
-    slew = measure.slew(drive[0], drive[1], header, edge, vdd)
+    if slew is None:
+        slew = measure.slew(drive[0], drive[1], header, edge, vdd)
     duration = header.ramp_time(slew, edge)
     share = header.delay_level("input", edge) if edge == "rise" else 1.0 - header.delay_level("input", edge)
     begin = middle - share * duration
@@ -427,8 +436,9 @@ def ramp_like(drive, header, vdd):
     return np.array([first, begin, begin + duration]), np.array([low, low, high])
 
 
-def rerun_delays(context, hop, drive):
-    """The hop's delay with each of the three replacements made alone."""
+def rerun_delays(context, hop, drive, opensta_slew=None):
+    """The hop's delay with each replacement made alone. The slew rerun needs OpenSTA's slew
+    at the driving cell's input."""
     delays = {}
     for name in RERUNS:
         variant = Variant(**{name: True})
@@ -436,7 +446,12 @@ def rerun_delays(context, hop, drive):
             continue
         if name == "lumped" and context.spef is None:
             continue
-        used = ramp_like(drive, context.header, context.vdd) if variant.ramp else drive
+        if name == "slew" and opensta_slew is None:
+            continue
+        if variant.ramp or variant.slew:
+            used = ramp_like(drive, context.header, context.vdd, opensta_slew if variant.slew else None)
+        else:
+            used = drive
         _, sink = solve_hop(context, hop, used, variant)
         delays[name] = hop_delay(context, hop, used, sink)
     return delays
@@ -551,6 +566,16 @@ def stage_delays(points, hops):
     return delays
 
 
+def too_short(elmore_delay):
+    """A long net whose far-end Elmore delay is under the floor cannot show its resistance."""
+    return elmore_delay < ELMORE_FLOOR
+
+
+def differs(navolt, opensta):
+    """A stage whose delays differ by more than the limit gets its cause found."""
+    return abs(navolt / opensta - 1.0) > STAGE_LIMIT
+
+
 def stage_outputs(hops):
     """The driving pin of every cell on the chain."""
     return [hop.source for hop in hops if hop.driver]
@@ -646,16 +671,14 @@ def timed_run(job):
 
 
 def rerun_job(job):
-    """The three reruns of one stage of one run."""
-    hop_index, drive = job
+    """The reruns of one stage of one run."""
+    hop_index, drive, opensta_slew = job
     context = SHARED["context"]
-    return rerun_delays(context, SHARED["hops"][hop_index], drive)
+    return rerun_delays(context, SHARED["hops"][hop_index], drive, opensta_slew)
 
 
 def long_net(context, hops):
     """Far-end Elmore delay of every chain net with its receiving pin, and the longest."""
-    from .spef import SpefError, elmore
-
     delays = {}
     for hop in hops:
         extra = {}
@@ -753,13 +776,41 @@ def sdf_checks(runs, hops, context, liberty, folder, conditions):
             reports = run_sta(liberty, case.design, sta_case, folder / f"sdf_{slew * 1e12:g}ps", sdf=path)
         except (SdfError, StaError) as error:
             raise PathError(str(error)) from error
+        missing = unannotated(hops, iopaths, reports.annotated)
+        if missing:
+            raise PathError(f"OpenSTA did not annotate {', '.join(missing)} from {path.name}")
         for run in at_slew:
             annotated = by_node(sta_points(reports.paths[run.edge]))
+            ours = by_node(run.navolt)
             if case.output not in annotated:
                 raise PathError(f"OpenSTA on {path.name} has no arrival at {case.output}")
-            checks.append(Check("SDF path arrival", f"{run.label}, {case.output}", annotated[case.output].arrival,
-                                by_node(run.navolt)[case.output].arrival, PATH_BOUND, absolute=SDF_AGREEMENT))
+            for node in ours:
+                if node == case.input:
+                    continue
+                if node not in annotated:
+                    raise PathError(f"OpenSTA on {path.name} has no arrival at {node}")
+                figure = "SDF path arrival" if node == case.output else "SDF pin arrival"
+                checks.append(Check(figure, f"{run.label}, {node}", annotated[node].arrival, ours[node].arrival,
+                                    PATH_BOUND, absolute=SDF_AGREEMENT))
     return checks
+
+
+def unannotated(hops, iopaths, annotated):
+    """Every timed arc and chain net that OpenSTA's list of annotated arcs lacks, and every
+    written IOPATH whose condition it lacks."""
+    listed = {(start, end, condition) for start, end, condition in annotated}
+    pairs = {(start, end) for start, end, _ in annotated}
+    expected = []
+    for hop in hops:
+        if hop.driver:
+            expected.append((sta_name(pin_node(hop.driver, hop.timed_input)), sta_name(hop.source)))
+        expected.append((sta_name(hop.source), sta_name(hop.sink)))
+    missing = [f"{start} -> {end}" for start, end in expected if (start, end) not in pairs]
+    for entry in iopaths:
+        start, end = f"{entry.instance}/{entry.start}", f"{entry.instance}/{entry.end}"
+        if (start, end) in pairs and (start, end, entry.condition) not in listed:
+            missing.append(f"{start} -> {end} ({entry.condition or 'no condition'})")
+    return missing
 
 
 # ==============================================================================
@@ -804,6 +855,7 @@ class StageCause:
     opensta: float
     reruns: dict
     cause: str
+    slews: tuple = (None, None)
 
     @property
     def difference(self):
@@ -811,14 +863,16 @@ class StageCause:
 
 
 def cause_lines(causes):
-    lines = ["stages where navolt and OpenSTA differ by more than 5 %",
-             f"{'input':12s} {'stage':5s} {'navolt':>9s} {'OpenSTA':>9s} {'diff':>7s} {'ramp':>9s} "
-             f"{'lumped':>9s} {'pin':>9s}  cause"]
+    lines = ["stages where navolt and OpenSTA differ by more than 5 %, with the stage delay of each "
+             "rerun and the input slew of each timer (ps)",
+             f"{'input':12s} {'stage':5s} {'navolt':>9s} {'OpenSTA':>9s} {'diff':>7s}"
+             + "".join(f" {name:>9s}" for name in RERUNS) + f" {'in navolt':>9s} {'in STA':>9s}  cause"]
     for item in causes:
         reruns = "".join(f" {picoseconds(item.reruns[name]) if name in item.reruns else '':9s}"
                          for name in RERUNS)
+        slews = "".join(f" {picoseconds(value) if value is not None else '':9s}" for value in item.slews)
         lines.append(f"{item.run:12s} {item.stage:5s} {picoseconds(item.navolt)} {picoseconds(item.opensta)} "
-                     f"{100.0 * item.difference:6.2f}%{reruns}  {item.cause}")
+                     f"{100.0 * item.difference:6.2f}%{reruns}{slews}  {item.cause}")
     if not causes:
         lines.append("none")
     return lines
@@ -842,7 +896,6 @@ def gate_lines(checks):
 def load_chain(case_path, spef_path, liberty, models, header, folder, load=None):
     """The case, its design from Yosys, the hops of the chain and a solve context."""
     from .design import DesignError, read_design, read_stimulus, write_json
-    from .spef import SpefError, read_spef
 
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -884,7 +937,7 @@ def check(case_path, spef_path, liberty, models, header, folder, workers, log=pr
     lines.append(f"far-end Elmore delay with the receiving pin, {longest} ({dict((h.net, h) for h in hops)[longest].source}"
                  f" to {dict((h.net, h) for h in hops)[longest].sink}): {delays[longest] * 1e12:.2f} ps, "
                  f"at least {ELMORE_FLOOR * 1e12:g} ps needed")
-    if delays[longest] < ELMORE_FLOOR:
+    if too_short(delays[longest]):
         lines.append("FAIL, the long net is too short for its resistance to matter")
         failures += 1
     couplings = switching_couplings(spef, hops)
@@ -898,7 +951,7 @@ def check(case_path, spef_path, liberty, models, header, folder, workers, log=pr
     runs = [Run(slew, edge) for slew in case.slews for edge in case.edges]
     jobs = [(kind, run.slew, run.edge) for run in runs for kind in ("spice", "navolt")]
     try:
-        with numbered_pool(workers, folder / "runs") as mapped:
+        with numbered_pool(min(workers, len(jobs)), folder / "runs") as mapped:
             results = mapped(timed_run, jobs)
     except SpiceError as error:
         raise PathError(str(error)) from error
@@ -933,17 +986,19 @@ def check(case_path, spef_path, liberty, models, header, folder, workers, log=pr
 
     # stages that differ, and why
     wanted = []
-    for number, run in enumerate(runs):
+    for run in runs:
         ours, theirs = stage_delays(run.navolt, hops), stage_delays(run.sta, hops)
         for index, hop in enumerate(hops):
-            if hop.driver and abs(ours[hop.driver] / theirs[hop.driver] - 1.0) > STAGE_LIMIT:
-                wanted.append((run, index, ours[hop.driver], theirs[hop.driver]))
-    with numbered_pool(workers, folder / "runs") as mapped:
-        reruns = mapped(rerun_job, [(index, run.drives[index]) for run, index, _, _ in wanted])
+            if hop.driver and differs(ours[hop.driver], theirs[hop.driver]):
+                start = pin_node(hop.driver, hop.timed_input)
+                slews = (by_node(run.navolt)[start].slew, by_node(run.sta)[start].slew)
+                wanted.append((run, index, ours[hop.driver], theirs[hop.driver], slews))
+    with numbered_pool(max(1, min(workers, len(wanted))), folder / "runs") as mapped:
+        reruns = mapped(rerun_job, [(index, run.drives[index], slews[1]) for run, index, _, _, slews in wanted])
     causes = []
-    for (run, index, ours, theirs), delays_of in zip(wanted, reruns):
+    for (run, index, ours, theirs, slews), delays_of in zip(wanted, reruns):
         cause, _ = cause_of(ours, theirs, delays_of)
-        causes.append(StageCause(run.label, hops[index].driver, ours, theirs, delays_of, cause))
+        causes.append(StageCause(run.label, hops[index].driver, ours, theirs, delays_of, cause, slews))
     lines += cause_lines(causes) + [""]
 
     # SDF of navolt's delays, read back by OpenSTA
@@ -982,10 +1037,14 @@ def command(arguments, models, header):
     if arguments.check:
         if arguments.spef is None:
             raise PathError("--check needs the SPEF of the chain")
+        given = [f"--{name}" for name in ("slew", "edge", "load") if getattr(arguments, name) is not None]
+        if given:
+            raise PathError(f"--check times the case's own slews, edges and load, so {', '.join(given)} "
+                            f"cannot be given with it")
         from .pathspice import PathSpiceError
         from .pathspice import check as second_route
 
-        workers = arguments.jobs or os.cpu_count()
+        workers = arguments.jobs or len(os.sched_getaffinity(0))
         failures, runs, _, context = check(arguments.case, arguments.spef, arguments.liberty, models, header,
                                            folder, workers)
         print()

@@ -11,6 +11,7 @@ from ..devices.netlist import SUPPLY_PORTS, NetlistError, read_cell
 from ..spice import SpiceError, read_raw, run_deck
 from ..stage import measure
 from ..stage.reference import OPTIONS, pwl_text, tran_line
+from .spef import SpefError, check_joined
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "decks" / "path_tran.sp"
@@ -79,27 +80,11 @@ def pin_nodes(design, spef):
     for net in spef.nets:
         if net not in design.nets:
             raise PathDeckError(f"SPEF net {net} is not in the design")
-        check_connected(spef.nets[net])
+        try:
+            check_joined(spef.nets[net])
+        except SpefError as error:
+            raise PathDeckError(str(error)) from error
     return nodes
-
-
-def check_connected(net):
-    """Every node of the net must reach its driver through the net's resistors."""
-    groups = {node: node for node in net.nodes()}
-
-    def root(node):
-        while groups[node] != node:
-            groups[node] = groups[groups[node]]
-            node = groups[node]
-        return node
-
-    for node1, node2, _ in net.resistors:
-        groups[root(node1)] = root(node2)
-    driver = root(net.driver.node)
-    apart = [node for node in net.nodes() if root(node) != driver]
-    if apart:
-        raise PathDeckError(f"net {net.name}: {', '.join(apart)} not joined to its driver {net.driver.node} "
-                            f"by resistors")
 
 
 def coupling_pairs(spef):

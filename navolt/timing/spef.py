@@ -383,6 +383,25 @@ def read_spef(path_or_text, nets=None):
     return Reader(where, None if nets is None else set(nets)).read(text)
 
 
+def check_joined(net):
+    """Every node of the net must reach its driver through the net's resistors."""
+    groups = {node: node for node in net.nodes()}
+
+    def root(node):
+        while groups[node] != node:
+            groups[node] = groups[groups[node]]
+            node = groups[node]
+        return node
+
+    for node1, node2, _ in net.resistors:
+        groups[root(node1)] = root(node2)
+    driver = root(net.driver.node)
+    apart = [node for node in net.nodes() if root(node) != driver]
+    if apart:
+        raise SpefError(f"net {net.name}: {', '.join(apart)} not joined to its driver {net.driver.node} "
+                        f"by resistors")
+
+
 # ==============================================================================
 # Elmore delay
 # ==============================================================================
