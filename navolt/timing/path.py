@@ -943,6 +943,8 @@ def check(case_path, spef_path, liberty, models, header, folder, workers, log=pr
     couplings = switching_couplings(spef, hops)
     lines.append("coupling between switching nets, kept in ngspice and grounded in navolt and OpenSTA: "
                  + (", ".join(f"{a} to {b} {farads * 1e15:.3f} fF" for a, b, farads in couplings) or "none"))
+    lines.append("OpenSTA's slew at a pin is the larger of the min:max pair that report_checks keeps there, "
+                 "which can exceed report_dcalc's slew of the enabled arc")
     lines.append("")
 
     # navolt and ngspice, every slew and edge
