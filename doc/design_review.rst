@@ -1013,7 +1013,16 @@ time origin and level order, so that part was not checked.
 Rows P1 to P9 were found while the path of use case 4 was built: the routed chain, the SPEF
 reader, navolt's ngspice deck of the path, OpenSTA's runs with the SPEF and the SDF, and the
 second route through OpenSTA's write_path_spice. Each was shown by a run of the tool named in
-it.
+it. Rows V1 to V6 come from a review of commits e311e8a to 7aef36d by a reviewer who had no
+part in them and who showed each finding with a run. Row V2 adds a fourth rerun to the three
+of the architecture's Section 7.4. The reviewer also found sound: the layout run again (no
+violation, files the same but for the *DATE line), the chain's arcs, side inputs and senses
+against the architecture's Section 7.1, the stage model (driver, tree, receiver with its own
+net's total, fa_1's COUT loaded), the time origin of the three timers, the waveform thinning
+(0.5 mV moves the path end by 0.46 ps against no thinning), the cause rule against Section
+7.4, the independence of the second route, and the planted SPEF fault. It did not run .ci/run,
+the second route at 400 ps, or a chain with coupling between two switching nets, which the
+committed layout does not have.
 
 .. list-table::
    :header-rows: 1
@@ -1089,3 +1098,61 @@ it.
        The net capacitance gate (n5 at 2.43 fF against 48.91 fF), OpenSTA's path arrivals
        against ngspice (up to 30.7 %) and the long net's Elmore floor fail.
      - signoff's faults check.
+   * - V1
+     - the SDF gate compared only the arrival at ``out``. With u1's IOPATH dropped OpenSTA fell
+       back to the library and moved ``out`` by 0.4 ps, and with n5's INTERCONNECT delay moved
+       into u5's IOPATH the arrival was unchanged, so both passed.
+     - high
+     - every timed arc, with its COND, and every chain net must be in OpenSTA's
+       report_annotated_delay list, and the annotated arrival at every pin of the path must be
+       navolt's within 1 ps.
+     - ``test_sdf_with_a_net_delay_moved_into_the_cell_fails_at_the_pin``,
+       ``test_sdf_with_a_missing_iopath_fails_by_name``,
+       ``test_unannotated_names_each_missing_entry``; ``make path``.
+   * - V2
+     - u6 at the rising 20 ps input (navolt 202.90 ps, OpenSTA 191.80 ps) was put down to the
+       input waveform's shape, since a ramp of navolt's own slew gave 196.91 ps. But OpenSTA's
+       slew at u6:A1_N is 78.2 ps against 89.6 ps in navolt and 89.8 ps in ngspice, and a ramp
+       of OpenSTA's slew gave 191.62 ps, so OpenSTA's slew at the far end of n5 is the cause.
+     - medium
+     - a fourth rerun drives the stage with a ramp of OpenSTA's slew at its input and the same
+       delay-threshold crossing, and names the input slew from the stage before. The cause
+       table prints both input slews. On the chain it now names that cause for u6.
+     - ``test_cause_names_the_upstream_slew_where_only_the_input_slew_differs``; ``make path``.
+   * - V3
+     - on the reviewed commits signoff/pending still held ``path:chain`` and
+       ``read:spef-sdf``, rows 16 to 18 above still said not built, and doc/ held no table of
+       the path.
+     - medium
+     - the rows were removed, rows 16 to 18 name their tests and runs, and the results'
+       section 14 holds the per-stage and cause tables with the run that made them.
+     - ``navolt check-pending`` in CI; doc/results.rst, section 14.
+   * - V4
+     - the 10 ps floor of the long net's Elmore delay and the 5 % limit that starts the
+       reruns had no test just inside and just past them.
+     - low
+     - both are small functions with such tests.
+     - ``test_elmore_floor_edges``, ``test_stage_limit_edges``.
+   * - V5
+     - a SPEF net whose two pins no resistor joins was read, and ``navolt path`` then stopped in
+       numpy with "Singular matrix".
+     - low
+     - the solve checks that every node of a net reaches its driver through resistors, and
+       fails by name, with the same check as navolt's ngspice deck.
+     - ``test_a_net_whose_pins_no_resistor_joins_fails``.
+   * - V6
+     - the default number of workers was the machine's core count, 8 under ``taskset`` to two
+       cores, and ``--slew``, ``--edge`` and ``--load`` were dropped without a word with
+       ``--check``.
+     - low
+     - the workers follow the process's CPU affinity, as the other benches do, and those
+       options are refused with ``--check``.
+     - ``test_check_refuses_a_slew_edge_or_load_of_its_own``.
+   * - V7
+     - OpenSTA's report_checks prints, at a pin, the larger of its min:max slew pair. At u6/Y
+       rising it gives 300.9 ps, where report_dcalc gives 159.7 ps for the enabled arc and
+       ngspice 159.9 ps.
+     - low
+     - not changed, because no gate reads OpenSTA's slew at the output. The report says so
+       above its tables.
+     - build/path/report.txt.
