@@ -1171,3 +1171,406 @@ times the bound, which the 1 % and 99 % levels and the continued last segment re
 directly loaded receiver also moves buf_8's own delay from 53.74 ps to 56.56 ps (+5.24 %), a
 Miller effect that no waveform characterised into a linear load holds, so that arrangement is
 printed and not gated (the architecture, Section 6.3).
+
+14 Path
+=======
+
+The six cells of the statement of work are chained as in the architecture's Section 7.1
+(tests/cases/path/chain.v), each output driving the timed input of the next, with every side
+input held at a primary input. OpenROAD places them in one row and routes the nets on met1
+and met2 (``make path-layout``). u5 and u6 stand 540 um apart, so n5 is 540.8 um of met1 with
+675.8 ohm and 46.5 fF, and its far-end Elmore delay with the 2.39 fF of u6's A1_N pin is
+17.34 ps. The other nets are a few microns each, under 1.4 fF of wire. Every coupling capacitor
+of the SPEF joins a chain net to a held net or to the output port, so no two switching nets are
+coupled. The last stage drives 10 fF.
+
+navolt, ngspice on the extracted cells with every R and C of the SPEF, and OpenSTA with
+build/navolt_tt.lib and the SPEF time the chain from a ramp at ``in`` for both edges at 20 ps
+and 400 ps. Each arrival is taken from the input's delay-threshold crossing. The figures of
+this section come from ``navolt path tests/cases/path/chain.toml --spef
+tests/cases/path/chain.spef --check --jobs 3`` on commit 70c018f. The table below gives the
+gated figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - worst
+     - where
+   * - navolt's path arrival against ngspice
+     - 10 %
+     - +0.15 %
+     - input falling at 20 ps (1742.83 ps against 1740.28 ps)
+   * - OpenSTA's path arrival against ngspice
+     - 10 %
+     - +2.39 %
+     - input falling at 20 ps (1781.90 ps against 1740.28 ps)
+   * - navolt's arrival at every stage output against ngspice
+     - 10 %
+     - +0.16 %
+     - u3:Y, input falling at 20 ps
+   * - total capacitance of every net, navolt's reading against report_net
+     - 1 %
+     - +0.01 %
+     - n1 (2.977 fF)
+   * - OpenSTA on navolt's SDF against navolt, at every pin
+     - 1 ps
+     - 0.05 ps
+     - u2:Y, input falling at 20 ps
+   * - OpenSTA's write_path_spice deck against navolt's deck, path arrival
+     - 1 %
+     - -0.01 %
+     - input falling at 20 ps (1740.165 ps against 1740.283 ps)
+   * - long net alone, far-end 50 % time, OpenSTA's elements in ngspice against navolt
+     - 1 %
+     - -0.06 %
+     - n5 from a step through 1 kohm (45.373 ps against 45.400 ps)
+
+The table below gives every stage output with the input rising at a 20 ps slew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - edge
+     - ngspice arrival (ps)
+     - navolt arrival (ps)
+     - OpenSTA arrival (ps)
+     - ngspice slew (ps)
+     - navolt slew (ps)
+     - OpenSTA slew (ps)
+   * - u1:X
+     - rise
+     - 62.26
+     - 62.34 (+0.13 %)
+     - 62.70 (+0.70 %)
+     - 18.65
+     - 18.67
+     - 18.60
+   * - u2:Y
+     - fall
+     - 142.90
+     - 143.11 (+0.14 %)
+     - 149.40 (+4.55 %)
+     - 82.64
+     - 82.73
+     - 102.80
+   * - u3:Y
+     - fall
+     - 312.93
+     - 313.39 (+0.15 %)
+     - 319.30 (+2.04 %)
+     - 48.74
+     - 48.76
+     - 86.00
+   * - u4:SUM
+     - rise
+     - 889.55
+     - 890.81 (+0.14 %)
+     - 911.30 (+2.44 %)
+     - 129.72
+     - 128.54
+     - 134.80
+   * - u5:Y
+     - fall
+     - 995.21
+     - 995.91 (+0.07 %)
+     - 1013.20 (+1.81 %)
+     - 85.71
+     - 85.42
+     - 71.70
+   * - u6:Y
+     - fall
+     - 1214.08
+     - 1214.99 (+0.07 %)
+     - 1221.30 (+0.59 %)
+     - 107.05
+     - 107.16
+     - 104.10
+   * - out
+     - fall
+     - 1214.45
+     - 1215.36 (+0.07 %)
+     - 1221.70 (+0.60 %)
+     - 107.05
+     - 107.17
+     - 104.10
+
+The table below gives every stage output with the input falling at a 20 ps slew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - edge
+     - ngspice arrival (ps)
+     - navolt arrival (ps)
+     - OpenSTA arrival (ps)
+     - ngspice slew (ps)
+     - navolt slew (ps)
+     - OpenSTA slew (ps)
+   * - u1:X
+     - fall
+     - 92.50
+     - 92.54 (+0.05 %)
+     - 93.10 (+0.65 %)
+     - 19.03
+     - 19.04
+     - 19.10
+   * - u2:Y
+     - rise
+     - 374.40
+     - 374.95 (+0.15 %)
+     - 382.70 (+2.22 %)
+     - 314.10
+     - 314.67
+     - 393.90
+   * - u3:Y
+     - rise
+     - 613.90
+     - 614.90 (+0.16 %)
+     - 634.90 (+3.42 %)
+     - 134.12
+     - 134.31
+     - 149.30
+   * - u4:SUM
+     - fall
+     - 1070.95
+     - 1072.61 (+0.15 %)
+     - 1100.80 (+2.79 %)
+     - 90.25
+     - 90.36
+     - 120.40
+   * - u5:Y
+     - rise
+     - 1478.85
+     - 1480.99 (+0.14 %)
+     - 1521.60 (+2.89 %)
+     - 466.58
+     - 467.54
+     - 449.30
+   * - u6:Y
+     - rise
+     - 1739.92
+     - 1742.46 (+0.15 %)
+     - 1781.50 (+2.39 %)
+     - 159.93
+     - 160.15
+     - 300.90
+   * - out
+     - rise
+     - 1740.28
+     - 1742.83 (+0.15 %)
+     - 1781.90 (+2.39 %)
+     - 159.93
+     - 160.15
+     - 300.90
+
+The table below gives every stage output with the input rising at a 400 ps slew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - edge
+     - ngspice arrival (ps)
+     - navolt arrival (ps)
+     - OpenSTA arrival (ps)
+     - ngspice slew (ps)
+     - navolt slew (ps)
+     - OpenSTA slew (ps)
+   * - u1:X
+     - rise
+     - 146.33
+     - 146.26 (-0.05 %)
+     - 145.30 (-0.70 %)
+     - 28.41
+     - 28.47
+     - 28.30
+   * - u2:Y
+     - fall
+     - 229.23
+     - 229.30 (+0.03 %)
+     - 235.10 (+2.56 %)
+     - 82.77
+     - 82.85
+     - 102.80
+   * - u3:Y
+     - fall
+     - 399.26
+     - 399.62 (+0.09 %)
+     - 405.00 (+1.44 %)
+     - 48.74
+     - 48.76
+     - 86.00
+   * - u4:SUM
+     - rise
+     - 975.89
+     - 977.02 (+0.12 %)
+     - 997.00 (+2.16 %)
+     - 129.72
+     - 128.53
+     - 134.80
+   * - u5:Y
+     - fall
+     - 1081.55
+     - 1082.11 (+0.05 %)
+     - 1098.90 (+1.60 %)
+     - 85.72
+     - 85.42
+     - 71.70
+   * - u6:Y
+     - fall
+     - 1300.42
+     - 1301.19 (+0.06 %)
+     - 1307.00 (+0.51 %)
+     - 107.05
+     - 107.17
+     - 104.10
+   * - out
+     - fall
+     - 1300.79
+     - 1301.55 (+0.06 %)
+     - 1307.40 (+0.51 %)
+     - 107.05
+     - 107.18
+     - 104.10
+
+The table below gives every stage output with the input falling at a 400 ps slew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - edge
+     - ngspice arrival (ps)
+     - navolt arrival (ps)
+     - OpenSTA arrival (ps)
+     - ngspice slew (ps)
+     - navolt slew (ps)
+     - OpenSTA slew (ps)
+   * - u1:X
+     - fall
+     - 249.31
+     - 249.35 (+0.02 %)
+     - 248.40 (-0.37 %)
+     - 27.43
+     - 27.49
+     - 27.40
+   * - u2:Y
+     - rise
+     - 533.66
+     - 534.24 (+0.11 %)
+     - 541.20 (+1.41 %)
+     - 314.11
+     - 314.69
+     - 393.90
+   * - u3:Y
+     - rise
+     - 773.17
+     - 774.22 (+0.14 %)
+     - 793.40 (+2.62 %)
+     - 134.12
+     - 134.32
+     - 149.30
+   * - u4:SUM
+     - fall
+     - 1230.22
+     - 1231.93 (+0.14 %)
+     - 1259.30 (+2.36 %)
+     - 90.25
+     - 90.39
+     - 120.40
+   * - u5:Y
+     - rise
+     - 1638.12
+     - 1640.31 (+0.13 %)
+     - 1680.00 (+2.56 %)
+     - 466.58
+     - 467.54
+     - 449.30
+   * - u6:Y
+     - rise
+     - 1899.18
+     - 1901.81 (+0.14 %)
+     - 1940.00 (+2.15 %)
+     - 159.93
+     - 160.18
+     - 300.90
+   * - out
+     - rise
+     - 1899.55
+     - 1902.17 (+0.14 %)
+     - 1940.40 (+2.15 %)
+     - 159.93
+     - 160.18
+     - 300.90
+
+navolt's stage delay is within 0.2 % of ngspice's at every stage, because each stage solves the
+driving cell, the net's RC tree and the receiving cell's transistors together, driven by the
+waveform that the stage before gave at that pin. OpenSTA's slews at several pins differ from
+ngspice's by far more than its arrivals do, because report_checks prints the larger of the
+min:max pair it keeps at a pin (u6:Y rising reads 300.9 ps, where report_dcalc gives 159.7 ps
+for the enabled arc).
+
+The stage delay is taken from a cell's timed input to the pin that its output net feeds. Where
+navolt's and OpenSTA's differ by more than 5 %, the stage is solved again four times, each
+with one part replaced by what OpenSTA assumes, and the rerun that removes most of the
+difference names the cause. The table below gives every such stage. The falling input gives
+none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - stage
+     - navolt
+     - OpenSTA
+     - ramp of navolt's slew
+     - ramp of OpenSTA's slew
+     - tree lumped
+     - receiver as its pin
+     - cause
+   * - rising, 20 ps
+     - u2 (a221oi_1 B2 to Y, into mux2i_2 S)
+     - 80.89 ps
+     - 86.90 ps (-6.92 %)
+     - 79.27 ps
+     - 79.24 ps
+     - 80.79 ps
+     - 88.64 ps
+     - receiver model
+   * - rising, 20 ps
+     - u6 (o2bb2ai_1 A1_N to Y)
+     - 202.90 ps
+     - 191.80 ps (+5.79 %)
+     - 196.91 ps
+     - 191.62 ps
+     - 202.84 ps
+     - none, no receiver
+     - input slew from the stage before
+   * - rising, 400 ps
+     - u2
+     - 83.16 ps
+     - 90.00 ps (-7.60 %)
+     - 82.35 ps
+     - 82.30 ps
+     - 83.09 ps
+     - 90.95 ps
+     - receiver model
+   * - rising, 400 ps
+     - u6
+     - 202.90 ps
+     - 191.80 ps (+5.79 %)
+     - 196.91 ps
+     - 191.62 ps
+     - 202.83 ps
+     - none, no receiver
+     - input slew from the stage before
+
+At u2, mux2i_2's S pin drawn as its library capacitance makes a221oi_1's falling output 7.75
+ps slower than its transistors do, which is the receiver effect of the design review's finding
+18. At u6, OpenSTA's slew at the far end of n5 is 78.2 ps against 89.6 ps in navolt and 89.8
+ps in ngspice, and a ramp of OpenSTA's slew brings navolt to 191.62 ps, within 0.1 % of
+OpenSTA. Both causes lie outside the NLDM tables themselves.
