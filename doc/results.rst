@@ -1180,7 +1180,7 @@ The six cells of the statement of work are chained as in the architecture's Sect
 input held at a primary input. OpenROAD places them in one row and routes the nets on met1
 and met2 (``make path-layout``). u5 and u6 stand 540 um apart, so n5 is 540.8 um of met1 with
 675.8 ohm and 46.5 fF, and its far-end Elmore delay with the 2.39 fF of u6's A1_N pin is
-17.34 ps. The other nets are a few microns each, under 1.4 fF of wire. Every coupling capacitor
+17.34 ps. The other nets are a few microns each, under 1.8 fF of wire. Every coupling capacitor
 of the SPEF joins a chain net to a held net or to the output port, so no two switching nets are
 coupled. The last stage drives 10 fF.
 
@@ -1507,7 +1507,7 @@ The table below gives every stage output with the input falling at a 400 ps slew
      - 160.18
      - 300.90
 
-navolt's stage delay is within 0.2 % of ngspice's at every stage, because each stage solves the
+navolt's arrival is within 0.2 % of ngspice's at every stage output, because each stage solves the
 driving cell, the net's RC tree and the receiving cell's transistors together, driven by the
 waveform that the stage before gave at that pin. OpenSTA's slews at several pins differ from
 ngspice's by far more than its arrivals do, because report_checks prints the larger of the
