@@ -172,11 +172,29 @@ def read_report(folder, name):
     return path.read_text()
 
 
-def run_sta(liberty, verilog, case, folder, spef=None, sdf=None):
-    """Time the path of a case with sta/path.tcl and read every report it writes."""
+def run_script(script, folder, variables, log_name):
+    """Run an OpenSTA script in its folder with the given environment variables, keep its log
+    there and fail on any warning or error in it."""
     sta = shutil.which(STA)
     if sta is None:
         raise StaError("sta is not on the path")
+    env = os.environ.copy()
+    env.update(variables)
+    try:
+        done = subprocess.run([sta, "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
+                              cwd=folder, env=env, capture_output=True, text=True, timeout=RUN_TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise StaError(f"sta timed out after {RUN_TIMEOUT} s in {folder}") from error
+    log = done.stdout + done.stderr
+    (Path(folder) / log_name).write_text(log)
+    check_log(log)
+    if done.returncode != 0:
+        raise StaError(f"sta exited with {done.returncode}, see {Path(folder) / log_name}")
+    return log
+
+
+def run_sta(liberty, verilog, case, folder, spef=None, sdf=None):
+    """Time the path of a case with sta/path.tcl and read every report it writes."""
     if spef is not None and sdf is not None:
         raise StaError("a run takes SPEF or SDF, not both")
     inputs = {"NAVOLT_LIBERTY": liberty, "NAVOLT_VERILOG": verilog, "NAVOLT_SPEF": spef, "NAVOLT_SDF": sdf}
@@ -191,23 +209,10 @@ def run_sta(liberty, verilog, case, folder, spef=None, sdf=None):
     case_file = folder / "case.tcl"
     case_file.write_text("\n".join(case_lines(case, liberty)) + "\n")
 
-    env = os.environ.copy()
-    for name, path in inputs.items():
-        env.pop(name, None)
-        if path is not None:
-            env[name] = str(Path(path).resolve())
-    env["NAVOLT_CASE"] = str(case_file)
-    env["NAVOLT_REPORT"] = str(folder)
-    try:
-        done = subprocess.run([sta, "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)],
-                              cwd=folder, env=env, capture_output=True, text=True, timeout=RUN_TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise StaError(f"sta timed out after {RUN_TIMEOUT} s in {folder}") from error
-    log = done.stdout + done.stderr
-    (folder / "sta.log").write_text(log)
-    if done.returncode != 0:
-        raise StaError(f"sta exited with {done.returncode}, see {folder / 'sta.log'}")
-    check_log(log)
+    variables = {name: str(Path(path).resolve()) for name, path in inputs.items() if path is not None}
+    variables.update({name: "" for name, path in inputs.items() if path is None})
+    variables.update({"NAVOLT_CASE": str(case_file), "NAVOLT_REPORT": str(folder)})
+    log = run_script(SCRIPT, folder, variables, "sta.log")
 
     # the reports must be in the Liberty's units, in which the case was written
     reports = Reports(folder=folder, log=log)

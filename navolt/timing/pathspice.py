@@ -2,10 +2,7 @@
 # pathspice.py    the path's wiring by way of OpenSTA's deck
 # ------------------------------------------------------------------------------
 
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,19 +10,18 @@ import numpy as np
 
 from .. import kit
 from ..devices.netlist import Cell, NetlistError, parse_value, read_cell
-from ..spice import SpiceError, numbered_pool, read_raw, run_deck, worker_folder
+from ..spice import SpiceError, numbered_pool, worker_folder
 from ..stage import measure
 from ..stage.measure import MeasureError
 from ..stage.network import GROUND, Element, Pwl, Stage, StageError
 from ..stage.reference import OPTIONS, pwl_text, tran_line
 from ..stage.solver import Options, SolveError, Watch, solve
-from .opensta import STA, StaCase, StaError, case_lines, check_log
+from .opensta import StaCase, StaError, case_lines, run_script
 from .path import Check, PathError, edge_of, gate_lines, load_chain, long_net, sta_name
-from .reference import EXTRACTED, MAX_STEP, PathDeckError, netlist_paths, run_path
+from .reference import EXTRACTED, MAX_STEP, PathDeckError, netlist_paths, run_path, run_waves
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "sta" / "path_spice.tcl"
-RUN_TIMEOUT = 600
 
 WIRING_BOUND = 0.01
 SOURCE_OHMS  = 1e3
@@ -88,9 +84,6 @@ def written_deck(folder, stem):
 def write_path_deck(liberty, verilog, spef, case, edge, cells, folder, netlists=EXTRACTED):
     """Run sta/path_spice.tcl for one input edge. Returns the deck and subcircuit file paths."""
     kit.check_edge(edge)
-    sta = shutil.which(STA)
-    if sta is None:
-        raise PathSpiceError("sta is not on the path")
     inputs = {"NAVOLT_LIBERTY": liberty, "NAVOLT_VERILOG": verilog, "NAVOLT_SPEF": spef}
     for name, path in inputs.items():
         if not Path(path).is_file():
@@ -112,23 +105,13 @@ def write_path_deck(liberty, verilog, spef, case, edge, cells, folder, netlists=
 
     # Names inside the folder are given relative to it, so the deck reads the same
     # wherever it was written.
-    env = os.environ.copy()
-    env.update({name: str(Path(path).resolve()) for name, path in inputs.items()})
-    env.update({"NAVOLT_CASE": "case.tcl", "NAVOLT_EDGE": edge, "NAVOLT_DECK": stem,
-                "NAVOLT_STUBS": STUBS, "NAVOLT_MODELS": MODELS})
+    variables = {name: str(Path(path).resolve()) for name, path in inputs.items()}
+    variables.update({"NAVOLT_CASE": "case.tcl", "NAVOLT_EDGE": edge, "NAVOLT_DECK": stem,
+                      "NAVOLT_STUBS": STUBS, "NAVOLT_MODELS": MODELS})
     try:
-        done = subprocess.run([sta, "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)],
-                              cwd=folder, env=env, capture_output=True, text=True, timeout=RUN_TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise PathSpiceError(f"sta timed out after {RUN_TIMEOUT} s in {folder}") from error
-    log = done.stdout + done.stderr
-    (folder / f"{stem}.log").write_text(log)
-    try:
-        check_log(log)
+        run_script(SCRIPT, folder, variables, f"{stem}.log")
     except StaError as error:
-        raise PathSpiceError(f"{error} ({folder / f'{stem}.log'})") from error
-    if done.returncode != 0:
-        raise PathSpiceError(f"sta exited with {done.returncode}, see {folder / f'{stem}.log'}")
+        raise PathSpiceError(str(error)) from error
     return written_deck(folder, stem)
 
 
@@ -306,23 +289,6 @@ def runnable_deck(text, subckts, subckts_name, header, input_node, output_node, 
 # ==============================================================================
 # Runs
 # ==============================================================================
-
-def run_waves(text, nodes, folder, name, raw):
-    """Waveform of every named node of one ngspice run, as (times, volts)."""
-    run_deck(text, folder, name=name)
-    path = Path(folder) / raw
-    vectors = read_raw(path)[-1]["vectors"]
-    if "time" not in vectors:
-        raise SpiceError(f"{path}: transient has no time vector")
-    times = np.real(vectors["time"])
-    waves = {}
-    for node in nodes:
-        key = f"v({node.lower()})"
-        if key not in vectors:
-            raise SpiceError(f"{path}: transient lacks {key}")
-        waves[node] = (times, np.real(vectors[key]))
-    return waves
-
 
 def run_sta_deck(deck, folder):
     try:

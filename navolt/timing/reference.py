@@ -237,16 +237,22 @@ def run_path(design, spef, side, header, input_port, output_port, slew, edge, lo
     text, probes = path_deck(design, spef, side, header, input_port, output_port, slew, edge, load,
                              netlists, stop)
     nodes = pin_nodes(design, spef)
-    run_deck(text, folder, name="path")
-    path = Path(folder) / "path.raw"
+    waves = run_waves(text, [spice_node(nodes[probe]) for probe in probes], folder, "path", "path.raw")
+    return {probe: waves[spice_node(nodes[probe])] for probe in probes}
+
+
+def run_waves(text, nodes, folder, name, raw):
+    """Waveform of every named node of one ngspice run, as (times, volts)."""
+    run_deck(text, folder, name=name)
+    path = Path(folder) / raw
     vectors = read_raw(path)[-1]["vectors"]
     if "time" not in vectors:
         raise SpiceError(f"{path}: transient has no time vector")
     times = np.real(vectors["time"])
     waves = {}
-    for probe in probes:
-        key = f"v({spice_node(nodes[probe]).lower()})"
+    for node in nodes:
+        key = f"v({node.lower()})"
         if key not in vectors:
             raise SpiceError(f"{path}: transient lacks {key}")
-        waves[probe] = (times, np.real(vectors[key]))
+        waves[node] = (times, np.real(vectors[key]))
     return waves
