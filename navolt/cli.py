@@ -361,7 +361,7 @@ def command_solve(arguments):
 def command_path(arguments):
     from .timing.path import command
     header = kit.read_header()
-    return command(arguments, load_device_models(header), header)
+    return command(arguments, lambda: load_device_models(header), header)
 
 
 def command_map(arguments):

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import math
-import time
 from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
@@ -404,29 +403,15 @@ def test_far_end_without_a_crossing_fails(header):
 # The chain
 # ==============================================================================
 
-@pytest.fixture(scope="module")
-def chain_check(header, tmp_path_factory):
-    lines = []
-    started = time.monotonic()
-    failed, figures = pathspice.check(CASES / "chain.toml", CASES / "chain.spef", LIBERTY, header,
-                                      tmp_path_factory.mktemp("path_spice"), log=lines.append)
-    return failed, figures, lines, time.monotonic() - started
-
-
-def test_chain_arrivals_through_opensta_deck(chain_check):
-    failed, figures, lines, _ = chain_check
-    arrivals = {item.where: item for item in figures if item.figure == "path arrival"}
-    assert sorted(arrivals) == ["fall 20 ps, out", "rise 20 ps, out"]
-    for item in arrivals.values():
-        assert item.passed, "\n".join(lines)
-    assert lines[-1] == "path spice: PASS"
-
-
-def test_chain_long_net_alone(chain_check, header):
-    failed, figures, lines, _ = chain_check
-    item, = [item for item in figures if item.figure == "long net far-end 50 %"]
-    assert item.where == "n5, 1 kohm step"
-    assert item.passed, "\n".join(lines)
+def test_chain_long_net_alone(header, tmp_path):
+    # The whole check, both path arrivals included, runs in make path; this is the long net
+    # of the captured deck against navolt's reading of the committed SPEF.
+    record = read_spef(CASES / "chain.spef").nets["n5"]
+    elements = pathspice.net_elements(captured()[0], "n5")
+    theirs = pathspice.spice_step(elements, "u5/Y", "u6/A1_N", header, "n5", tmp_path)
+    ours = pathspice.navolt_step(record, "u5:Y", "u6:A1_N", header)
+    item = Check("long net far-end 50 %", "n5", theirs, ours, WIRING_BOUND)
+    assert item.passed
 
     # hand bounds of a step into an RC tree, the 1 kohm included: ln 2 of the Elmore delay
     # below and the Elmore delay itself above

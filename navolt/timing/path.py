@@ -1033,8 +1033,10 @@ def propagation_lines(propagation):
     return lines
 
 
-def command(arguments, models, header):
-    """navolt path: the chain of a case timed by navolt alone, or by all three timers with --check."""
+def command(arguments, load_models, header):
+    """navolt path: the chain of a case timed by navolt alone, or by all three timers with --check.
+
+    load_models gives the device models, which take seconds to load, once the arguments hold."""
     folder = Path(arguments.folder)
     if arguments.check:
         if arguments.spef is None:
@@ -1047,8 +1049,8 @@ def command(arguments, models, header):
         from .pathspice import check as second_route
 
         workers = arguments.jobs or len(os.sched_getaffinity(0))
-        failures, runs, _, context = check(arguments.case, arguments.spef, arguments.liberty, models, header,
-                                           folder, workers)
+        failures, runs, _, context = check(arguments.case, arguments.spef, arguments.liberty, load_models(),
+                                           header, folder, workers)
         print()
         slew = context.case.slews[0]
         try:
@@ -1061,8 +1063,8 @@ def command(arguments, models, header):
         print(f"path: {'PASS' if not failures else f'FAIL, {failures} gates missed'}")
         return 1 if failures else 0
 
-    case, design, hops, context = load_chain(arguments.case, arguments.spef, arguments.liberty, models, header,
-                                             folder, load=arguments.load)
+    case, design, hops, context = load_chain(arguments.case, arguments.spef, arguments.liberty, load_models(),
+                                             header, folder, load=arguments.load)
     slews = [arguments.slew] if arguments.slew else case.slews
     edges = [arguments.edge] if arguments.edge else case.edges
     for slew in slews:
