@@ -415,7 +415,6 @@ def test_chain_long_net_alone(header, tmp_path):
 
     # hand bounds of a step into an RC tree, the 1 kohm included: ln 2 of the Elmore delay
     # below and the Elmore delay itself above
-    record = read_spef(CASES / "chain.spef").nets["n5"]
     total = pathspice.SOURCE_OHMS * record.capacitance() + elmore(record, "u5:Y", "u6:A1_N")
     for value in (item.value, item.reference):
         assert math.log(2.0) * total < value < total
