@@ -1120,7 +1120,7 @@ committed layout does not have.
        table prints both input slews. On the chain it now names that cause for u6.
      - ``test_cause_names_the_upstream_slew_where_only_the_input_slew_differs``; ``make path``.
    * - V3
-     - on the reviewed commits signoff/pending still held ``path:chain`` and
+     - at commit 7aef36d signoff/pending still held ``path:chain`` and
        ``read:spef-sdf``, rows 16 to 18 above still said not built, and doc/ held no table of
        the path.
      - medium
