@@ -236,7 +236,7 @@ def test_cause_names_the_waveform_where_only_the_input_shape_differs(pair_contex
 def test_cause_names_shielding_where_only_the_tree_differs(pair_context, header):
     hops, context_of = pair_context
     context = context_of(True)
-    drive = path.input_ramp(50e-12, "rise", header, header.vdd)
+    drive = path.input_ramp(50e-12, "rise", header)
     navolt, reruns = hop_figures(context, hops[1], drive)
     assert set(reruns) == {"ramp", "lumped", "pin"}
     assert abs(reruns["lumped"] - navolt) > 0.1 * navolt
@@ -246,7 +246,7 @@ def test_cause_names_shielding_where_only_the_tree_differs(pair_context, header)
 def test_cause_names_the_receiver_where_only_the_receiver_differs(pair_context, header):
     hops, context_of = pair_context
     context = context_of(False)
-    drive = path.input_ramp(50e-12, "rise", header, header.vdd)
+    drive = path.input_ramp(50e-12, "rise", header)
     navolt, reruns = hop_figures(context, hops[1], drive)
     assert reruns["pin"] != pytest.approx(navolt, rel=1e-3, abs=0)
     assert path.cause_of(navolt, reruns["pin"], reruns) == ("receiver model", "pin")
@@ -491,7 +491,7 @@ def test_sdf_with_a_missing_iopath_fails_by_name(pair_runs, tmp_path, monkeypatc
 def test_cause_names_the_upstream_slew_where_only_the_input_slew_differs(pair_context, header):
     hops, context_of = pair_context
     context = context_of(False)
-    drive = path.input_ramp(50e-12, "rise", header, header.vdd)
+    drive = path.input_ramp(50e-12, "rise", header)
     _, sink = path.solve_hop(context, hops[1], drive)
     navolt = path.hop_delay(context, hops[1], drive, sink)
     reruns = path.rerun_delays(context, hops[1], drive, opensta_slew=100e-12)
@@ -503,7 +503,7 @@ def test_cause_names_the_upstream_slew_where_only_the_input_slew_differs(pair_co
 
 def test_ramp_like_takes_a_slew_of_its_own(header):
     vdd = header.vdd
-    drive = path.input_ramp(50e-12, "fall", header, vdd)
+    drive = path.input_ramp(50e-12, "fall", header)
     ramp = path.ramp_like(drive, header, vdd, slew=80e-12)
     assert path.measure.slew(*ramp, header, "fall", vdd) == pytest.approx(80e-12, rel=1e-9, abs=0)
     middle = [path.measure.crossing(*w, 0.5 * vdd, "fall") for w in (drive, ramp)]

@@ -14,13 +14,11 @@ from ..stage import measure
 from ..stage.command import watch_of
 from ..stage.network import GROUND, Element, Pwl, Stage, StageError
 from ..stage.solver import Options, SolveError, solve
+from .reference import input_ramp
 from .spef import SpefError, check_joined, elmore, read_spef
 
 ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
-
-# flat time before the input ramp, so that the operating point is the start of every stage
-LEAD = 50e-12
 
 # a propagated waveform keeps the samples that a straight line between kept ones misses by more
 THIN_VOLTS = 0.5e-3
@@ -122,7 +120,6 @@ class Wire:
     """Elements of a net's RC tree as navolt solves it, with coupling grounded."""
     elements: list
     capacitance: float
-    coupled: list = field(default_factory=list)
     alias: dict = field(default_factory=dict)
 
 
@@ -144,7 +141,7 @@ def wire_of(net, spef, hop):
     elements = [Element("r", a, b, ohms) for a, b, ohms in record.resistors]
     elements += [Element("c", node, GROUND, farads) for node, farads in record.grounded]
     elements += [Element("c", node, GROUND, farads) for node, _, farads in record.coupled]
-    return Wire(elements, record.capacitance(), coupled=list(record.coupled))
+    return Wire(elements, record.capacitance())
 
 
 def lumped_wire(wire, hop):
@@ -356,11 +353,6 @@ def marks(wave, header, vdd):
     return at, slew, edge
 
 
-def input_ramp(slew, edge, header, vdd):
-    corners, values = measure.ramp(LEAD, slew, edge, header, vdd)
-    return np.concatenate([[0.0], corners]), np.concatenate([[values[0]], values])
-
-
 # ==============================================================================
 # Propagation
 # ==============================================================================
@@ -380,33 +372,25 @@ class Propagation:
     edge: str
     points: list
     drives: list
-    waves: list
-
-    def point(self, node):
-        for point in self.points:
-            if point.node == node:
-                return point
-        raise PathError(f"no pin {node} on the path")
 
 
 def propagate(context, hops, slew, edge):
     """Solve every hop in turn, each driven by the waveform the hop before gave at its pin."""
     vdd = context.vdd
-    drive = input_ramp(slew, edge, context.header, vdd)
+    drive = input_ramp(slew, edge, context.header)
     start = measure.crossing(drive[0], drive[1], context.header.delay_level("input", edge) * vdd, edge)
     points = [Point(context.case.input, edge, 0.0, slew)]
-    drives, waves = [], []
+    drives = []
     for hop in hops:
         drives.append(drive)
         source, sink = solve_hop(context, hop, drive)
-        waves.append((source, sink))
         for node, wave in ((hop.source, source), (hop.sink, sink)):
             if node == points[-1].node:
                 continue
             at, value, wave_edge = marks(wave, context.header, vdd)
             points.append(Point(node, wave_edge, at - start, value))
         drive = thinned(*sink)
-    return Propagation(slew, edge, points, drives, waves)
+    return Propagation(slew, edge, points, drives)
 
 
 def hop_delay(context, hop, drive, wave):
