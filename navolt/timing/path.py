@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 from types import SimpleNamespace
@@ -10,11 +11,16 @@ from types import SimpleNamespace
 import numpy as np
 
 from ..devices.netlist import SUPPLY_PORTS, Capacitor, Cell, Resistor, pin_directions, read_cell
+from ..library.compare import CompareError, read_tables
+from ..spice import SpiceError, numbered_pool, worker_folder
 from ..stage import measure
 from ..stage.command import watch_of
-from ..stage.network import GROUND, Element, Pwl, Stage, StageError
+from ..stage.network import GROUND, Element, Pwl, Stage, StageError, bank_of
 from ..stage.solver import Options, SolveError, solve
-from .reference import input_ramp
+from .design import DesignError, read_design, read_stimulus, write_json
+from .opensta import StaCase, StaError, run_sta
+from .reference import input_ramp, run_path
+from .sdf import Interconnect, IoPath, SdfError, arc_condition, read_conditions, sdf_text
 from .spef import SpefError, check_joined, elmore, read_spef
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -82,9 +88,6 @@ def chain_hops(design, case, cells):
             if pin not in pins:
                 raise PathError(f"{name}: input {pin} of {cell} is not connected")
             sinks.setdefault(pins[pin], []).append((name, pin))
-    for net in sinks:
-        if net not in case.side and net != case.input and net not in design.nets:
-            raise PathError(f"net {net} is not in the design")
 
     hops = []
     net, source, driver, driver_cell, timed = case.input, case.input, None, None, None
@@ -180,8 +183,7 @@ def renamed(cell, instance, alias):
                   for c in cell.capacitors]
     resistors = [Resistor(pin_node(instance, r.name), node(r.node1), node(r.node2), r.value)
                  for r in cell.resistors]
-    ports = [node(p) for p in cell.ports]
-    return devices, capacitors, resistors, ports
+    return devices, capacitors, resistors
 
 
 @dataclass
@@ -231,14 +233,15 @@ def build_stage(context, hop, drive, variant=Variant()):
     if variant.lumped:
         wire = lumped_wire(wire, hop)
     alias = dict(wire.alias)
-    devices, capacitors, resistors, ports = [], [], [], list(SUPPLY_PORTS)
+    parts = ([], [], [])
+    ports = list(SUPPLY_PORTS)
     drives, load, outputs = {}, list(wire.elements), []
 
     # driving cell
     if hop.driver:
         cell, pins = context.instance(hop.driver)
-        parts = renamed(context.cells[cell], hop.driver, alias)
-        devices += parts[0]; capacitors += parts[1]; resistors += parts[2]
+        for part, more in zip(parts, renamed(context.cells[cell], hop.driver, alias)):
+            part.extend(more)
         inputs, own_outputs = pin_directions(context.cells[cell])
         for pin in inputs:
             node = pin_node(hop.driver, pin)
@@ -264,8 +267,8 @@ def build_stage(context, hop, drive, variant=Variant()):
         load.append(Element("c", alias.get(hop.sink, hop.sink), GROUND, context.pin_caps[(cell, pin)]))
     elif hop.receiver:
         cell, pins = context.instance(hop.receiver)
-        parts = renamed(context.cells[cell], hop.receiver, alias)
-        devices += parts[0]; capacitors += parts[1]; resistors += parts[2]
+        for part, more in zip(parts, renamed(context.cells[cell], hop.receiver, alias)):
+            part.extend(more)
         inputs, own_outputs = pin_directions(context.cells[cell])
         for pin in inputs:
             node = pin_node(hop.receiver, pin)
@@ -284,6 +287,7 @@ def build_stage(context, hop, drive, variant=Variant()):
     if hop.driver and hop.source not in outputs:
         raise PathError(f"{hop.source} is not an output of {hop.driver}")
 
+    devices, capacitors, resistors = parts
     cell = Cell(name=f"stage {hop.name}", ports=list(dict.fromkeys(ports)), devices=devices,
                 capacitors=capacitors, resistors=resistors)
     try:
@@ -465,9 +469,6 @@ CAP_UNITS = {"ff": 1e-15, "pf": 1e-12}
 
 def pin_capacitances(library):
     """Pin capacitance of every input of the written library, in farads, by (cell, pin)."""
-    from ..library.compare import CompareError, read_tables
-    import re
-
     library = Path(library)
     if not library.is_file():
         raise PathError(f"missing library {library}; run make lib")
@@ -645,8 +646,6 @@ def timed_run(job):
     context = SHARED["context"]
     if kind == "navolt":
         return propagate(context, SHARED["hops"], slew, edge)
-    from ..spice import worker_folder
-    from .reference import run_path
 
     case = context.case
     folder = worker_folder() / f"path_{edge}_{slew * 1e12:g}ps"
@@ -708,7 +707,6 @@ def sta_name(node):
 
 def sdf_entries(runs, hops, design, case, conditions):
     """IOPATH and INTERCONNECT delays of navolt's runs at one slew, rise and fall each."""
-    from .sdf import Interconnect, IoPath, SdfError, arc_condition
 
     edges = {}
     for run in runs:
@@ -744,8 +742,6 @@ def sdf_entries(runs, hops, design, case, conditions):
 
 def sdf_checks(runs, hops, context, liberty, folder, conditions):
     """navolt's SDF of each slew, read back by OpenSTA, against navolt's own path arrival."""
-    from .opensta import StaCase, StaError, run_sta
-    from .sdf import SdfError, sdf_text
 
     case = context.case
     checks = []
@@ -879,7 +875,6 @@ def gate_lines(checks):
 
 def load_chain(case_path, spef_path, liberty, models, header, folder, load=None):
     """The case, its design from Yosys, the hops of the chain and a solve context."""
-    from .design import DesignError, read_design, read_stimulus, write_json
 
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -906,9 +901,6 @@ def check(case_path, spef_path, liberty, models, header, folder, workers, log=pr
 
     Returns the number of failed gates.
     """
-    from ..spice import SpiceError, numbered_pool
-    from ..stage.network import bank_of
-    from .opensta import StaCase, StaError, run_sta
 
     folder = Path(folder)
     case, design, hops, context = load_chain(case_path, spef_path, liberty, models, header, folder)
@@ -988,7 +980,6 @@ def check(case_path, spef_path, liberty, models, header, folder, workers, log=pr
     lines += cause_lines(causes) + [""]
 
     # SDF of navolt's delays, read back by OpenSTA
-    from .sdf import SdfError, read_conditions
     try:
         conditions = read_conditions(liberty)
     except SdfError as error:
