@@ -35,7 +35,7 @@ define timed
     echo "make: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: lib test extract tables check-devices check-grid check-energy stage-bench playback path unit signoff renew-arcs bench sample path-layout clean
+.PHONY: lib test extract tables check-devices check-grid check-energy stage-bench playback path skew unit signoff renew-arcs bench sample path-layout clean
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -92,7 +92,7 @@ $(SAMPLE): $(TABLES) samples/buf_8.toml decks/leakage_op.sp $(wildcard navolt/*.
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: lib unit check-devices check-grid check-energy stage-bench playback path signoff renew-arcs map
+test: lib unit check-devices check-grid check-energy stage-bench playback path skew signoff renew-arcs map
 
 unit: $(VENV)/done $(NETLISTS) $(TABLES)
 	$(call timed,$(VENV)/bin/python -m pytest -q tests,unit tests)
@@ -115,6 +115,10 @@ playback: lib
 # the six-cell chain on its committed layout, timed by navolt, ngspice and OpenSTA
 path: lib
 	$(call timed,$(NAVOLT) path tests/cases/path/chain.toml --spef tests/cases/path/chain.spef --check,path)
+
+# a221oi_1 with two inputs switching together, 272 skew points against ngspice
+skew: lib
+	$(call timed,$(NAVOLT) skew,skew curves)
 
 signoff: lib $(SAMPLE)
 	$(call timed,signoff run signoff/navolt.toml,signoff run)

@@ -364,6 +364,12 @@ def command_path(arguments):
     return command(arguments, lambda: load_device_models(header), header)
 
 
+def command_skew(arguments):
+    from .timing.skew import command
+    header = kit.read_header()
+    return command(arguments, lambda: load_device_models(header), header)
+
+
 def command_map(arguments):
     from .library.mapping import MappingError, map_design
     try:
@@ -454,6 +460,11 @@ def main(argv=None):
     sub.add_argument("--jobs", type=int, default=None, help="workers at a time (default: every core)")
     sub.add_argument("--folder", default=str(ROOT / "build" / "path"), help="reports, decks and runs")
 
+    sub = commands.add_parser("skew", help="delay against skew of two inputs of a221oi_1, against ngspice")
+    sub.add_argument("--write-cases", action="store_true", help="write the committed case list and stop")
+    sub.add_argument("--jobs", type=int, default=None, help="workers at a time (default: every core)")
+    sub.add_argument("--folder", default=str(ROOT / "build" / "skew"), help="report and ngspice runs")
+
     sub = commands.add_parser("map", help="a design mapped onto the library by Yosys, proven equal")
     sub.add_argument("--library", default=str(ROOT / "build" / "navolt_tt.lib"))
     sub.add_argument("--source", default=str(ROOT / "tests" / "cases" / "map" / "adder4.v"))
@@ -479,6 +490,7 @@ def main(argv=None):
         "playback": command_playback,
         "map": command_map,
         "path": command_path,
+        "skew": command_skew,
     }
     from .bench import BenchError
     from .library.characterise import CharacteriseError
@@ -497,7 +509,8 @@ def main(argv=None):
     from .library.playback import PlaybackError
     from .library.renewal import RenewalError
     from .timing.path import PathError
-    known = (PathError, CaseError, RenewalError, PlaybackError, BenchError, CharacteriseError, EcsmError, CheckError, TableError,
+    from .timing.skew import SkewError
+    known = (SkewError, PathError, CaseError, RenewalError, PlaybackError, BenchError, CharacteriseError, EcsmError, CheckError, TableError,
              LogicError, MeasureError, NetlistError, SpiceError, StageError, ModelError, PendingError, CommandError)
     try:
         return handlers[arguments.command](arguments)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 # signoff's accuracy checks and navolt's own gates are never waived by a row
 GATES = re.compile(r"^navolt[^:]*:(arcs|reference)(:|$)|^(check-devices|gate):"
-                   r"|^(stage-bench|bench:stage|playback|bench:playback|path|bench:path)(:|$)")
+                   r"|^(stage-bench|bench:stage|playback|bench:playback|path|bench:path|skew|bench:skew)(:|$)")
 
 
 class PendingError(ValueError):

@@ -18,7 +18,7 @@ def write(tmp_path, text):
     "navolt:arcs", "navolt:arcs:sky130_fd_sc_hd__nor3_4/tt/delay/A-Y/fall",
     "navolt-tt:reference", "navolt:reference:tt/extracted", "check-devices:pfet", "gate:playback",
     "bench:stage", "bench:stage:buf_8", "stage-bench:nor3_4", "bench:playback", "playback:buf_8",
-    "path:chain", "path:arrival", "bench:path",
+    "path:chain", "path:arrival", "bench:path", "skew:a221oi_1", "bench:skew",
 ])
 def test_gate_rows_fail(tmp_path, key):
     path = write(tmp_path, f"# header\n\n{key}    measured 6.1 %\n")
@@ -29,7 +29,7 @@ def test_gate_rows_fail(tmp_path, key):
 @pytest.mark.parametrize("key", [
     "navolt:arcsx", "navolt:liberty:sky130_fd_sc_hd__fa_1/tt/present",
     "arc:sky130_fd_sc_hd__nor3_4:A->Y[B=0,C=0]", "bench:stage-histograms", "bench:playback-study", "next:crosstalk",
-    "pathway:x", "bench:paths",
+    "pathway:x", "bench:paths", "skewed:x",
 ])
 def test_other_rows_pass(tmp_path, key):
     path = write(tmp_path, f"{key}    not built yet\n")
@@ -39,7 +39,7 @@ def test_other_rows_pass(tmp_path, key):
 
 def test_row_without_reason_fails(tmp_path):
     with pytest.raises(PendingError, match=":2:"):
-        read_rows(write(tmp_path, "skew:a221oi_1  not built\nmap:yosys\n"))
+        read_rows(write(tmp_path, "next:crosstalk  not built\nmap:yosys\n"))
 
 
 def test_row_without_key_fails(tmp_path):
