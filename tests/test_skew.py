@@ -242,3 +242,13 @@ def test_single_delays_read_each_arc_and_fail_on_a_missing_one():
     assert found["A2"] == pytest.approx(2.0 * found["A1"], rel=1e-12, abs=0)
     with pytest.raises(SkewError, match="no cell_rise of cell A1 to Y when A2&!B1&!B2&!C1"):
         skew.single_delays(tables, units, "cell", INPUTS, curve, "rise")
+
+
+def test_zero_skew_stands_beside_the_arc_that_decides():
+    singles = {"C1": 40e-12, "A1": 90e-12}
+    stacks = skew.Curve(family("stacks"), 50e-12, 5e-15, (-25e-12, 0.0, 25e-12))
+    assert skew.alone(stacks, "A1", 0.0, singles) == "C1"
+    assert skew.alone(stacks, "A1", -25e-12, singles) == "A1"
+    series = skew.Curve(family("series"), 50e-12, 5e-15, (0.0,))
+    assert skew.alone(series, "A1", 0.0, {"A1": 85e-12, "A2": 88e-12}) == "A2"
+    assert skew.alone(series, "A1", 0.0, {"A1": 88e-12, "A2": 85e-12}) == "A1"

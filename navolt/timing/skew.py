@@ -381,7 +381,8 @@ def curve_lines(curve, ours, theirs, singles, figures):
              f" {'slew ng':>8s} {'navolt':>8s} {'share':>6s}   (ps)"]
     for skew, (pin, delay, slew), (_, their_delay, their_slew) in zip(curve.skews, ours, theirs):
         lines.append(f"{skew * 1e12:7.0f} {pin:4s} {their_delay * 1e12:8.2f} {delay * 1e12:8.2f} "
-                     f"{share[(skew, 'delay')]:6.2f} {singles[pin] * 1e12:8.2f} {their_slew * 1e12:8.2f} "
+                     f"{share[(skew, 'delay')]:6.2f} {singles[alone(curve, pin, skew, singles)] * 1e12:8.2f} "
+                     f"{their_slew * 1e12:8.2f} "
                      f"{slew * 1e12:8.2f} {share[(skew, 'slew')]:6.2f}")
 
     # text plot: n navolt, s ngspice, * both, | the single-input delay of the deciding input
@@ -395,7 +396,7 @@ def curve_lines(curve, ours, theirs, singles, figures):
     lines.append(f"{'':12s}{low * 1e12:<{PLOT_WIDTH // 2}.1f}{high * 1e12:>{PLOT_WIDTH - PLOT_WIDTH // 2}.1f} ps")
     for skew, (pin, delay, _), (_, their_delay, _) in zip(curve.skews, ours, theirs):
         row = [" "] * PLOT_WIDTH
-        row[column(singles[pin])] = "|"
+        row[column(singles[alone(curve, pin, skew, singles)])] = "|"
         ours_at, theirs_at = column(delay), column(their_delay)
         row[theirs_at] = "s"
         row[ours_at] = "*" if ours_at == theirs_at else "n"
@@ -408,10 +409,23 @@ def curve_lines(curve, ours, theirs, singles, figures):
     return lines
 
 
+def alone(curve, pin, skew, singles):
+    """The input whose single-input delay a point is set beside. At zero skew both inputs cross
+    together, so the faster arc stands for an output that the earlier input decides and the
+    slower for one that the later input decides."""
+    if skew != 0.0:
+        return pin
+    pick = min if curve.family.decides == "earlier" else max
+    return pick(sorted(curve.family.inputs), key=lambda name: singles[name])
+
+
 def multiple_input_effect(curve, points, singles):
     """The largest difference between a curve and the single-input delay of each point's
     deciding input, with its skew and that input; the earlier skew on a tie."""
-    effect = [(delay - singles[pin], skew, pin) for skew, (pin, delay, _) in zip(curve.skews, points)]
+    effect = []
+    for skew, (pin, delay, _) in zip(curve.skews, points):
+        pin = alone(curve, pin, skew, singles)
+        effect.append((delay - singles[pin], skew, pin))
     return max(effect, key=lambda item: (abs(item[0]), -item[1]))
 
 
