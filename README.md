@@ -55,7 +55,7 @@ Two commands do all of the work on a fresh machine.
 | command     | does                                                                                     |
 |-------------|------------------------------------------------------------------------------------------|
 | `make lib`  | extraction, device tables, characterisation and the merged Liberty                      |
-| `make test` | `make lib`, the unit tests, `navolt check-devices`, `check-grid`, `check-energy`, `stage-bench`, `playback`, `path`, `map`, `signoff run` and `make renew-arcs` |
+| `make test` | `make lib`, the unit tests, `navolt check-devices`, `check-grid`, `check-energy`, `stage-bench`, `playback`, `path`, `skew`, `map`, `signoff run` and `make renew-arcs` |
 
 `make bench` prints the cost per point of navolt and ngspice on nor3_4 with its input falling, for one point, for every timing group over every load at 1.5 ns, and for the whole cell (every timing group, slew and load of the edge in one solve). ngspice's cost is taken from its own account of the transient analysis and navolt's from the wall time of its solve, with every navolt solve run before ngspice starts. `python -m navolt bench --jobs N` runs N ngspice sessions at a time (every core by default). It is not run in CI. `python -m navolt refine-grid CELL` adds table points where bilinear interpolation misses by more than 2 % or 0.4 ps and rewrites cells/grids/CELL.toml, which is committed. `refine-grid CELL --start` writes a new cell's starting grid instead: 8 geometric slews from 5 ps to 1.5 ns and 7 geometric loads from 0.5 fF to the load at which the worst output transition at 5 ps reaches 1.5 ns, interpolated between navolt solves at 13 loads from 1 fF to 4.1 pF. It fails by name when 1.5 ns lies outside that range. `python -m navolt compare-libraries BEFORE AFTER` compares two builds of the libraries (two files, or two folders such as build/lib/full/tt of two commits) entry by entry. It fails when a delay or transition entry moves by more than 0.5 % or 0.5 ps, and prints the largest change of every energy table and pin capacitance without judging it. It is run by hand when the solver changes.
 
@@ -78,6 +78,17 @@ The cases are written by `python -m navolt stage-cases CELL` with a fixed seed a
 `make path` runs `navolt path` with `--check` on the committed layout of tests/cases/path (chain.v, the six cells of the statement of work with one arc each, and chain.spef and chain.def from `make path-layout`). For both input edges at 20 ps and 400 ps it runs navolt, ngspice on decks/path_tran.sp (the extracted cells with every R and C of the SPEF, coupling capacitors kept between their nets) and OpenSTA on sta/path.tcl (build/navolt_tt.lib with read_spef, report_dcalc of every timed arc, `report_checks -unconstrained` and report_net). The accuracy gates are navolt's and OpenSTA's path arrivals and navolt's arrival at every stage output, each within 10 % of ngspice, and the total capacitance of every net as navolt reads it within 1 % of report_net. Every stage whose delay (from its timed input to the pin its net feeds) differs between navolt and OpenSTA by more than 5 % is solved again four times: with its input replaced by a ramp of the same slew and delay-threshold crossing, with its input replaced by a ramp of OpenSTA's slew at that pin and the same crossing, with its RC tree replaced by its total capacitance, and with the receiving cell replaced by its pin capacitance. The rerun that removes most of the difference names the cause (input waveform shape, input slew from the stage before, resistive shielding or receiver model), and where none removes half of it the cause is the table model. navolt then writes build/path/chain_20ps.sdf and chain_400ps.sdf, one a slew, with an IOPATH entry (with the COND of the arc's sdf_cond) for every timed arc and an INTERCONNECT entry for every net, each with the rise and fall delay of navolt's two runs. OpenSTA reads each one back with no warning. Every timed arc, with its condition, and every net must be in OpenSTA's list of annotated arcs (report_annotated_delay), and its arrival at every pin of the path must be navolt's within 1 ps. The far-end Elmore delay of the longest net with its receiving pin must be at least 10 ps. The wiring is also checked by a second route that does not pass through navolt's SPEF reader. OpenSTA's write_path_spice writes the 20 ps path of each edge as a SPICE deck from the SPEF it read, given a stub of each cell (its .subckt line and .ends), because it takes the last word of Magic's capacitor lines for a missing subcircuit. navolt puts the extracted netlists in place of the stubs, the kit's `.lib ... tt` line, `.temp` from the header and the 10 fF output load, which OpenSTA's deck leaves out, and runs it in ngspice. Its path arrival must agree with that of decks/path_tran.sp within 1 % for each edge, and the long net alone, with OpenSTA's elements in ngspice and with navolt's reading in navolt's solver, each driven by a step through 1 kohm, must give the same far-end 50 % time within 1 %. Any warning in OpenSTA's log, "No paths found", an unparsed report line or a missing report fails the run. The report goes to build/path/report.txt.
 
 `make path-layout` rebuilds chain.spef and chain.def with OpenROAD from sta/path_layout.tcl: the cells at fixed sites, u5 and u6 540 um apart, routing on met1 and met2 with one thread, and OpenRCX with the sky130hd RC rules of the OpenROAD flow's platform. The SPEF's *DATE line changes on every run and the rest of both files stays the same. It is not run in CI, which reads the committed files.
+
+`make skew` runs `python -m navolt skew`, which switches two inputs of a221oi_1 together with a skew between them. The committed cases (tests/cases/skew/a221oi_1.toml, written by `navolt skew --write-cases`) hold the four families of the table below, each swept from -200 ps to +200 ps in 17 steps at input slews of 50 ps and 400 ps and loads of 5 fF and 40 fF, 272 points in 16 curves. A positive skew means that the second input switches later.
+
+| family         | switching inputs | edge | held inputs            | delay measured from |
+|----------------|------------------|------|------------------------|---------------------|
+| series         | A1, A2           | rise | B1 = B2 = C1 = 0       | the later input     |
+| both           | A1, B1           | fall | A2 = B2 = 1, C1 = 0    | the later input     |
+| either         | A1, B1           | rise | A2 = B2 = 1, C1 = 0    | the earlier input   |
+| stacks         | C1, A1           | rise | A2 = 1, B1 = B2 = 0    | the earlier input   |
+
+navolt solves the 17 skews of a curve as one batch, each member with its own PWL corners, and ngspice runs them in one session (decks/stage_tran.sp, with `alter` lines between points, as the stage bench does). The delay runs from the delay-threshold crossing of the input that decides the output, found from the two crossings whatever their order, to the output's. Every point's delay and output slew must agree with ngspice within 5 % or 2 ps, whichever is larger. The report (build/skew/report.txt) gives each curve as a table and a text plot beside the single-input delay of the deciding input's arc, read from build/navolt_tt.lib by bilinear interpolation at the curve's slew and load with the other switching input at the value it holds meanwhile. At zero skew the faster of the two arcs stands beside a curve decided by the earlier input and the slower beside one decided by the later. The zero-skew speed-up of the either family at 50 ps and 5 fF is compared with a second ngspice run in which the two inputs are tied to one source. An output that two inputs leave static, or that never completes its edge, fails by name.
 
 `python -m navolt solve CELL` solves one stage and writes the waveform of every signal port and load node as CSV (seconds and volts). Every input must be driven with `--drive PIN=PWL`, given as time-value pairs with SPICE scale suffixes or as one constant value. An output is loaded with `--load PIN=10f` or with a pi load `--load PIN=pi:NEAR,R,FAR`, and otherwise carries only its own capacitance. The table lists every edge of every output at the thresholds of the kit's Liberty header, with the delay from the input edge that started last before it among those whose change takes the output's DC level across its delay threshold the same way, which may be negative, or a dash where there is none. An edge that misses one of its slew thresholds, such as either edge of a pulse that turns back early, is marked runt in the last column and has no slew. Without `--csv FILE` the CSV goes to standard output and the table to standard error. A PWL that holds a negative value with a suffix (`-100m`) must be quoted as one word, because the option parser takes it for an option otherwise. The run below, a 100 ps ramp into 10 fF, printed this table on commit 4339f92.
 
