@@ -1594,3 +1594,549 @@ ps slower than its transistors do, which is the receiver effect of the design re
 18. At u6, OpenSTA's slew at the far end of n5 is 78.2 ps against 89.6 ps in navolt and 89.8
 ps in ngspice, and a ramp of OpenSTA's slew brings navolt to 191.62 ps, within 0.1 % of
 OpenSTA. Both causes lie outside the NLDM tables themselves.
+
+15 Multiple input switching
+===========================
+
+a221oi_1 is solved with two of its inputs switching together, with a skew between them, in
+the four families of the architecture's Section 8 (README, section 3). Each family is swept
+from -200 ps to +200 ps in 17 steps at input slews of 50 ps and 400 ps and loads of 5 fF and
+40 fF, 272 points in 16 curves. A positive skew means that the second input switches later.
+The delay of a point runs from the delay-threshold crossing of the input that decides the
+output to the output's. The figures of this section come from ``navolt skew --jobs 4`` on
+commit 317b1a2, in which navolt spent 14 s in its 16 batches and the run took 51 s of wall
+time. The table below gives the gated figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - worst
+     - where
+   * - delay of every point against ngspice
+     - 5 % or 2 ps
+     - 0.05 of the bound
+     - parallel, both needed, 50 ps, 5 fF, at -25 ps (283.97 ps against 283.29 ps)
+   * - output slew of every point against ngspice
+     - 5 % or 2 ps
+     - 0.08 of the bound
+     - parallel, both needed, 400 ps, 5 fF, at 175 ps (282.45 ps against 281.33 ps)
+   * - speed-up at zero skew against a second ngspice run with the inputs tied
+     - 5 % or 2 ps
+     - 0.00 of the bound
+     - parallel, either, 50 ps, 5 fF (32.43 ps in both)
+
+In the tied check, ngspice gives A1 alone 82.92 ps and the two inputs tied to one source
+50.49 ps. navolt gives 50.56 ps at zero skew against the library's 82.98 ps for A1 alone.
+
+The tables below give each curve's delays, ngspice first and navolt second.
+
+The table below gives the series stack family, ngspice and navolt delays in ps at each input slew and load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - skew (ps)
+     - 50 ps, 5 fF
+     - 50 ps, 40 fF
+     - 400 ps, 5 fF
+     - 400 ps, 40 fF
+   * - -200
+     - 85.91 / 86.00
+     - 284.64 / 284.85
+     - 192.27 / 192.29
+     - 411.37 / 411.57
+   * - -175
+     - 86.05 / 86.15
+     - 284.74 / 284.94
+     - 193.96 / 194.02
+     - 412.44 / 412.64
+   * - -150
+     - 86.23 / 86.32
+     - 284.84 / 285.04
+     - 196.27 / 196.41
+     - 413.91 / 414.10
+   * - -125
+     - 86.45 / 86.55
+     - 284.95 / 285.15
+     - 199.23 / 199.34
+     - 415.89 / 416.08
+   * - -100
+     - 86.73 / 86.83
+     - 285.08 / 285.28
+     - 202.78 / 202.90
+     - 418.57 / 418.80
+   * - -75
+     - 87.09 / 87.20
+     - 285.24 / 285.45
+     - 207.26 / 207.40
+     - 422.23 / 422.46
+   * - -50
+     - 87.62 / 87.72
+     - 285.56 / 285.77
+     - 213.04 / 213.19
+     - 427.20 / 427.43
+   * - -25
+     - 89.02 / 89.12
+     - 286.85 / 287.06
+     - 220.53 / 220.70
+     - 433.88 / 434.13
+   * - 0
+     - 95.18 / 95.29
+     - 293.04 / 293.27
+     - 230.10 / 230.24
+     - 442.65 / 442.88
+   * - 25
+     - 89.57 / 89.69
+     - 287.52 / 287.76
+     - 217.03 / 217.19
+     - 428.88 / 429.08
+   * - 50
+     - 88.38 / 88.51
+     - 286.52 / 286.76
+     - 206.44 / 206.59
+     - 417.78 / 418.08
+   * - 75
+     - 87.81 / 87.95
+     - 286.12 / 286.36
+     - 198.15 / 198.30
+     - 409.37 / 409.73
+   * - 100
+     - 87.53 / 87.67
+     - 285.91 / 286.16
+     - 191.83 / 192.13
+     - 403.41 / 403.74
+   * - 125
+     - 87.40 / 87.53
+     - 285.80 / 286.05
+     - 187.02 / 187.18
+     - 399.43 / 399.74
+   * - 150
+     - 87.32 / 87.44
+     - 285.72 / 285.97
+     - 183.27 / 183.34
+     - 396.76 / 397.13
+   * - 175
+     - 87.28 / 87.40
+     - 285.65 / 285.90
+     - 180.43 / 180.54
+     - 394.90 / 395.25
+   * - 200
+     - 87.25 / 87.38
+     - 285.59 / 285.84
+     - 178.49 / 178.55
+     - 393.53 / 393.90
+
+The table below gives the parallel, both needed family, ngspice and navolt delays in ps at each input slew and load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - skew (ps)
+     - 50 ps, 5 fF
+     - 50 ps, 40 fF
+     - 400 ps, 5 fF
+     - 400 ps, 40 fF
+   * - -200
+     - 271.02 / 271.61
+     - 1089.15 / 1091.20
+     - 390.14 / 390.52
+     - 1209.38 / 1211.35
+   * - -175
+     - 270.48 / 270.93
+     - 1090.20 / 1092.29
+     - 392.40 / 392.81
+     - 1211.53 / 1213.52
+   * - -150
+     - 270.06 / 270.51
+     - 1091.69 / 1093.97
+     - 395.34 / 395.77
+     - 1214.32 / 1216.26
+   * - -125
+     - 270.00 / 270.48
+     - 1093.73 / 1096.02
+     - 399.31 / 399.73
+     - 1218.09 / 1219.97
+   * - -100
+     - 270.69 / 271.15
+     - 1096.45 / 1098.74
+     - 404.71 / 405.09
+     - 1223.23 / 1224.96
+   * - -75
+     - 272.72 / 273.16
+     - 1099.95 / 1101.88
+     - 411.89 / 412.23
+     - 1230.14 / 1232.35
+   * - -50
+     - 276.73 / 277.21
+     - 1104.26 / 1106.59
+     - 421.17 / 421.53
+     - 1239.18 / 1241.10
+   * - -25
+     - 283.29 / 283.97
+     - 1109.47 / 1111.79
+     - 432.68 / 433.10
+     - 1250.51 / 1252.71
+   * - 0
+     - 293.47 / 294.11
+     - 1118.43 / 1120.71
+     - 446.34 / 446.76
+     - 1264.10 / 1266.20
+   * - 25
+     - 283.39 / 284.02
+     - 1109.41 / 1111.43
+     - 436.93 / 437.38
+     - 1254.75 / 1256.89
+   * - 50
+     - 276.66 / 277.25
+     - 1103.64 / 1105.89
+     - 429.22 / 429.67
+     - 1247.20 / 1248.94
+   * - 75
+     - 273.92 / 274.32
+     - 1100.22 / 1102.48
+     - 422.99 / 423.42
+     - 1241.17 / 1243.35
+   * - 100
+     - 273.02 / 273.45
+     - 1097.85 / 1100.12
+     - 418.01 / 418.40
+     - 1236.42 / 1238.65
+   * - 125
+     - 272.71 / 273.14
+     - 1095.98 / 1098.25
+     - 414.10 / 414.52
+     - 1232.71 / 1235.04
+   * - 150
+     - 272.60 / 273.03
+     - 1094.47 / 1096.73
+     - 411.07 / 411.48
+     - 1229.83 / 1231.61
+   * - 175
+     - 272.56 / 272.99
+     - 1093.23 / 1095.17
+     - 408.71 / 409.18
+     - 1227.58 / 1229.35
+   * - 200
+     - 272.54 / 272.97
+     - 1092.22 / 1094.14
+     - 406.89 / 407.36
+     - 1225.80 / 1227.61
+
+The table below gives the parallel, either family, ngspice and navolt delays in ps at each input slew and load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - skew (ps)
+     - 50 ps, 5 fF
+     - 50 ps, 40 fF
+     - 400 ps, 5 fF
+     - 400 ps, 40 fF
+   * - -200
+     - 79.95 / 80.03
+     - 245.86 / 245.94
+     - 169.62 / 169.75
+     - 348.62 / 348.70
+   * - -175
+     - 79.95 / 80.03
+     - 233.20 / 233.29
+     - 166.74 / 166.80
+     - 340.04 / 340.11
+   * - -150
+     - 79.95 / 80.03
+     - 220.58 / 220.68
+     - 162.35 / 162.41
+     - 330.98 / 331.05
+   * - -125
+     - 79.95 / 80.03
+     - 207.99 / 208.09
+     - 156.47 / 156.52
+     - 321.36 / 321.41
+   * - -100
+     - 80.89 / 80.98
+     - 195.41 / 195.51
+     - 149.21 / 149.29
+     - 311.21 / 311.25
+   * - -75
+     - 80.68 / 80.74
+     - 182.84 / 182.93
+     - 140.71 / 140.77
+     - 300.56 / 300.60
+   * - -50
+     - 73.51 / 73.56
+     - 170.28 / 170.39
+     - 131.09 / 131.14
+     - 289.41 / 289.45
+   * - -25
+     - 62.63 / 62.69
+     - 157.87 / 157.97
+     - 120.44 / 120.46
+     - 277.80 / 277.84
+   * - 0
+     - 50.49 / 50.56
+     - 145.91 / 146.02
+     - 108.86 / 108.90
+     - 265.74 / 265.73
+   * - 25
+     - 63.94 / 64.00
+     - 159.32 / 159.41
+     - 121.38 / 121.45
+     - 278.22 / 278.25
+   * - 50
+     - 75.95 / 76.01
+     - 172.42 / 172.53
+     - 132.99 / 133.03
+     - 290.25 / 290.30
+   * - 75
+     - 84.59 / 84.65
+     - 185.36 / 185.47
+     - 143.63 / 143.68
+     - 301.81 / 301.87
+   * - 100
+     - 85.38 / 85.49
+     - 198.32 / 198.43
+     - 153.21 / 153.27
+     - 312.88 / 312.91
+   * - 125
+     - 82.92 / 83.01
+     - 211.29 / 211.39
+     - 161.65 / 161.74
+     - 323.43 / 323.51
+   * - 150
+     - 82.92 / 83.00
+     - 224.25 / 224.36
+     - 168.81 / 168.87
+     - 333.45 / 333.55
+   * - 175
+     - 82.92 / 83.00
+     - 237.21 / 237.32
+     - 174.58 / 174.63
+     - 342.94 / 343.02
+   * - 200
+     - 82.92 / 83.00
+     - 250.15 / 250.25
+     - 178.88 / 179.04
+     - 351.98 / 352.07
+
+The table below gives the different stacks family, ngspice and navolt delays in ps at each input slew and load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - skew (ps)
+     - 50 ps, 5 fF
+     - 50 ps, 40 fF
+     - 400 ps, 5 fF
+     - 400 ps, 40 fF
+   * - -200
+     - 85.33 / 85.42
+     - 242.15 / 242.19
+     - 164.18 / 164.26
+     - 332.48 / 332.49
+   * - -175
+     - 85.33 / 85.42
+     - 225.55 / 225.59
+     - 159.02 / 158.99
+     - 321.26 / 321.28
+   * - -150
+     - 85.33 / 85.42
+     - 208.92 / 208.95
+     - 152.19 / 152.17
+     - 309.36 / 309.36
+   * - -125
+     - 85.52 / 85.63
+     - 192.26 / 192.31
+     - 143.66 / 143.67
+     - 296.83 / 296.80
+   * - -100
+     - 83.88 / 83.97
+     - 175.60 / 175.69
+     - 133.58 / 133.60
+     - 283.69 / 283.65
+   * - -75
+     - 78.77 / 78.81
+     - 158.98 / 159.09
+     - 122.10 / 122.08
+     - 269.98 / 269.94
+   * - -50
+     - 68.08 / 68.10
+     - 142.49 / 142.54
+     - 109.37 / 109.37
+     - 255.73 / 255.71
+   * - -25
+     - 54.42 / 54.44
+     - 126.20 / 126.32
+     - 95.50 / 95.47
+     - 240.94 / 240.89
+   * - 0
+     - 39.48 / 39.50
+     - 110.12 / 110.23
+     - 80.56 / 80.53
+     - 225.63 / 225.55
+   * - 25
+     - 47.10 / 47.12
+     - 119.31 / 119.36
+     - 89.54 / 89.55
+     - 234.78 / 234.71
+   * - 50
+     - 50.94 / 50.95
+     - 128.70 / 128.73
+     - 97.39 / 97.38
+     - 243.40 / 243.35
+   * - 75
+     - 50.60 / 50.62
+     - 138.15 / 138.16
+     - 103.99 / 104.00
+     - 251.46 / 251.42
+   * - 100
+     - 50.22 / 50.24
+     - 147.63 / 147.62
+     - 109.25 / 109.22
+     - 258.94 / 258.89
+   * - 125
+     - 50.22 / 50.24
+     - 156.52 / 156.49
+     - 113.07 / 113.07
+     - 265.82 / 265.75
+   * - 150
+     - 50.22 / 50.24
+     - 162.54 / 162.49
+     - 115.47 / 115.40
+     - 272.07 / 272.05
+   * - 175
+     - 50.22 / 50.24
+     - 163.73 / 163.71
+     - 116.65 / 116.61
+     - 277.66 / 277.61
+   * - 200
+     - 50.22 / 50.24
+     - 163.12 / 163.10
+     - 117.02 / 116.96
+     - 282.55 / 282.51
+
+The table below gives, for each curve, the largest difference between the ngspice curve and
+the library's single-input delay of the arc that decides each point, with the other switching
+input at the value it holds meanwhile.
+
+.. list-table::
+   :header-rows: 1
+
+   * - family
+     - 50 ps, 5 fF
+     - 50 ps, 40 fF
+     - 400 ps, 5 fF
+     - 400 ps, 40 fF
+   * - series stack
+     - +6.76 ps (+7.6 %) at 0 ps
+     - +6.93 ps (+2.4 %) at 0 ps
+     - +43.07 ps (+23.0 %) at 0 ps
+     - +37.59 ps (+9.6 %) at 25 ps
+   * - parallel, both needed
+     - -24.14 ps (-8.2 %) at -125 ps
+     - -21.47 ps (-1.9 %) at -200 ps
+     - +35.14 ps (+8.7 %) at 25 ps
+     - +35.47 ps (+2.9 %) at 25 ps
+   * - parallel, either
+     - -29.52 ps (-36.9 %) at 0 ps
+     - -124.02 ps (-45.9 %) at 0 ps
+     - -60.53 ps (-35.7 %) at 0 ps
+     - -128.91 ps (-32.7 %) at 0 ps
+   * - different stacks
+     - -30.97 ps (-36.3 %) at -25 ps
+     - -156.78 ps (-55.4 %) at -25 ps
+     - -91.52 ps (-48.9 %) at -25 ps
+     - -166.55 ps (-40.9 %) at -25 ps
+
+The series stack and the parallel pair that must both turn off are slowest at zero skew, where
+the deciding input starts while the other is still in its edge. The parallel pair of which
+either input suffices and the different stacks are fastest near zero skew, because both paths
+conduct at once. With the pair that must both turn off, at 50 ps and 5 fF, a B1 that fell 125 ps
+before A1 leaves Y 24.14 ps sooner than the library's delay of A1 alone (270.00 ps against
+294.14 ps), whose other input has rested at its value for ever. The text plots below give the 50 ps, 5 fF curve
+of each family as the report prints them: s is ngspice, n is navolt, * both on the same
+column, and | the single-input delay.
+
+::
+
+    series 50 ps 5 fF: inputs A1 then A2 rise, held B1=0, B2=0, C1=0, decided by the later input
+                85.4                                                95.3 ps
+       -200 ps  |  *
+       -175 ps  |   *
+       -150 ps  |    *
+       -125 ps  |     *
+       -100 ps  |      sn
+        -75 ps  |        sn
+        -50 ps  |           sn
+        -25 ps  |                   sn
+          0 ps                   |                                    sn
+         25 ps                   |     sn
+         50 ps                   *
+         75 ps               sn  |
+        100 ps              sn   |
+        125 ps             sn    |
+        150 ps             *     |
+        175 ps            sn     |
+        200 ps            sn     |
+
+    both 50 ps 5 fF: inputs A1 then B1 fall, held A2=1, B2=1, C1=0, decided by the later input
+                270.0                                              294.1 ps
+       -200 ps    s n                                                  |
+       -175 ps   sn                                                    |
+       -150 ps  sn                                                     |
+       -125 ps  sn                                                     |
+       -100 ps    sn                                                   |
+        -75 ps        sn                                               |
+        -50 ps                 sn                                      |
+        -25 ps                                s n                      |
+          0 ps                                                       s n
+         25 ps         |                       sn
+         50 ps         |       s n
+         75 ps         | sn
+        100 ps         sn
+        125 ps        sn
+        150 ps        sn
+        175 ps        sn
+        200 ps        sn
+
+    either 50 ps 5 fF: inputs A1 then B1 rise, held A2=1, B2=1, C1=0, decided by the earlier input
+                50.5                                                85.5 ps
+       -200 ps                                                *
+       -175 ps                                                *
+       -150 ps                                                *
+       -125 ps                                                *
+       -100 ps                                                | *
+        -75 ps                                                |sn
+        -50 ps                                      *         |
+        -25 ps                     *                          |
+          0 ps  *                                             |
+         25 ps                       *                             |
+         50 ps                                          *          |
+         75 ps                                                     |  *
+        100 ps                                                     |   *
+        125 ps                                                     *
+        150 ps                                                     *
+        175 ps                                                     *
+        200 ps                                                     *
+
+    stacks 50 ps 5 fF: inputs C1 then A1 rise, held A2=1, B1=0, B2=0, decided by the earlier input
+                39.5                                                85.6 ps
+       -200 ps                                                         *
+       -175 ps                                                         *
+       -150 ps                                                         *
+       -125 ps                                                         *
+       -100 ps                                                       * |
+        -75 ps                                                 *       |
+        -50 ps                                    *                    |
+        -25 ps                    *                                    |
+          0 ps  *            |
+         25 ps           *   |
+         50 ps               |*
+         75 ps               *
+        100 ps               *
+        125 ps               *
+        150 ps               *
+        175 ps               *
+        200 ps               *
+
