@@ -699,8 +699,12 @@ pending row that carries it.
      - a series-stack skew point measured from the earlier input reads 283 ps, with a bound
        3.4 times that of the gate delay.
      - medium
-     - not built yet. Every point is measured from the input that decides the output.
-     - pending ``skew:a221oi_1``.
+     - every point is measured from the input that decides the output, the later one in the
+       series and both-needed families and the earlier one in the either and different-stacks
+       families, found from the two crossings whatever their order. The skew line of the
+       budget counts 272 points.
+     - ``test_deciding_input_in_either_order``, ``test_point_figures_from_hand_ramps``;
+       ``make skew``.
    * - 16
      - report_checks prints "No paths found" on the unclocked chain.
      - medium
