@@ -462,6 +462,8 @@ def main(argv=None):
 
     sub = commands.add_parser("skew", help="delay against skew of two inputs of a221oi_1, against ngspice")
     sub.add_argument("--write-cases", action="store_true", help="write the committed case list and stop")
+    sub.add_argument("--cases", default=str(ROOT / "tests" / "cases" / "skew" / "a221oi_1.toml"),
+                     help="case list instead of the committed one")
     sub.add_argument("--jobs", type=int, default=None, help="workers at a time (default: every core)")
     sub.add_argument("--folder", default=str(ROOT / "build" / "skew"), help="report and ngspice runs")
 

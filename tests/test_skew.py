@@ -53,6 +53,12 @@ def test_missing_cases_fail(tmp_path):
     ("slew   = 5e-11", "slew   = -5e-11", "positive slew"),
     ("skews  = [-2e-10, -1.75e-10", "skews  = [-1.75e-10, -2e-10", "rising skews"),
     ('edge    = "rise"', 'edge    = up', "Invalid value"),
+    ("slew   = 5e-11", "slew   = nan", "positive slew"),
+    ("load   = 5e-15", "load   = inf", "positive slew"),
+    ("held    = { B1 = 0, B2 = 0, C1 = 0 }", "held    = { B1 = false, B2 = 0, C1 = 0 }", "neither 0 nor 1"),
+    ("held    = { B1 = 0, B2 = 0, C1 = 0 }", "held    = { A1 = 1, B1 = 0, B2 = 0, C1 = 0 }",
+     "both switches and holds"),
+    ("skews  = [-2e-10, -1.75e-10", "skews  = [-9e-10, -1.75e-10", "past the skew span"),
 ])
 def test_garbled_cases_fail(tmp_path, old, new, message):
     text = skew.CASES.read_text()
@@ -252,3 +258,54 @@ def test_zero_skew_stands_beside_the_arc_that_decides():
     series = skew.Curve(family("series"), 50e-12, 5e-15, (0.0,))
     assert skew.alone(series, "A1", 0.0, {"A1": 85e-12, "A2": 88e-12}) == "A2"
     assert skew.alone(series, "A1", 0.0, {"A1": 88e-12, "A2": 85e-12}) == "A1"
+
+
+def test_deciding_input_at_equal_crossings_is_one_of_them_by_name():
+    crossings = {"B1": 10e-12, "A1": 10e-12}
+    assert skew.deciding(crossings, "earlier") == ("A1", 10e-12)
+    assert skew.deciding(crossings, "later") == ("B1", 10e-12)
+
+
+def test_point_figures_of_falling_inputs(header):
+    vdd = header.vdd
+    inputs = {"A1": ramp(100e-12, 50e-12, vdd, rising=False), "B1": ramp(40e-12, 50e-12, vdd, rising=False)}
+    output = ramp(200e-12, 100e-12, vdd)
+    pin, delay, slew = skew.point_figures(inputs, output, family("both"), header, vdd)
+    assert (pin, delay) == ("A1", pytest.approx(250e-12 - 125e-12, rel=1e-9, abs=0))
+    assert slew == pytest.approx(60e-12, rel=1e-9, abs=0)
+
+
+def test_tied_curve_is_the_fastest_lightest_either_curve_in_any_order():
+    curves = [skew.Curve(family("either"), slew, load, (0.0,)) for slew, load in
+              ((400e-12, 5e-15), (50e-12, 40e-15), (50e-12, 5e-15))]
+    others = [skew.Curve(family("stacks"), 10e-12, 1e-15, (0.0,))]
+    for order in (curves, curves[::-1]):
+        chosen = skew.tied_curve(others + order)
+        assert (chosen.slew, chosen.load) == (50e-12, 5e-15)
+    with pytest.raises(SkewError, match="no curve of the either family"):
+        skew.tied_curve(others)
+
+
+def test_largest_effect_either_sign_in_any_order():
+    effects = [("a", (-30e-12, 0.0, "A1")), ("b", (20e-12, 25e-12, "B1")), ("c", (29e-12, 0.0, "C1"))]
+    assert skew.largest_effect(effects)[0] == "a"
+    assert skew.largest_effect(effects[::-1])[0] == "a"
+    with pytest.raises(SkewError, match="no curve"):
+        skew.largest_effect([])
+
+
+def test_multiple_input_effect_tie_takes_the_earlier_skew():
+    curve = skew.Curve(family("series"), 50e-12, 5e-15, (-25e-12, 25e-12))
+    singles = {"A1": 80e-12, "A2": 80e-12}
+    points = [("A1", 90e-12, 0.0), ("A2", 90e-12, 0.0)]
+    assert skew.multiple_input_effect(curve, points, singles)[1] == -25e-12
+    assert skew.multiple_input_effect(curve, points[::-1], singles)[1] == -25e-12
+
+
+def test_a_point_that_fails_names_its_curve_skew_and_timer(header):
+    curve = skew.Curve(family("series"), 50e-12, 5e-15, (25e-12,))
+    vdd = header.vdd
+    flat = (np.array([0.0, 1e-9]), np.array([vdd, vdd]))
+    inputs = {"A1": ramp(100e-12, 50e-12, vdd), "A2": ramp(160e-12, 50e-12, vdd)}
+    with pytest.raises(SkewError, match="series 50 ps 5 fF at 25 ps in ngspice: Y never completes"):
+        skew.named(curve, 25e-12, "ngspice", skew.point_figures, inputs, flat, curve.family, header, vdd)

@@ -122,8 +122,10 @@ def read_cases(path=CASES):
             family = Family(name, tuple(entry["inputs"]), entry["edge"], dict(entry["held"]), entry["decides"])
             if len(family.inputs) != 2 or family.edge not in kit.EDGES or family.decides not in ("later", "earlier"):
                 raise SkewError(f"{path}: family {name} is not two inputs, an edge and later or earlier")
-            if any(value not in (0, 1) for value in family.held.values()):
+            if any(type(value) is not int or value not in (0, 1) for value in family.held.values()):
                 raise SkewError(f"{path}: family {name} holds an input at neither 0 nor 1")
+            if set(family.inputs) & set(family.held) or family.inputs[0] == family.inputs[1]:
+                raise SkewError(f"{path}: family {name} both switches and holds an input")
             families[name] = family
         curves = []
         for entry in data["curve"]:
@@ -131,8 +133,13 @@ def read_cases(path=CASES):
                 raise SkewError(f"{path}: curve of unknown family {entry['family']}")
             skews = tuple(float(skew) for skew in entry["skews"])
             curve = Curve(families[entry["family"]], float(entry["slew"]), float(entry["load"]), skews)
-            if curve.slew <= 0.0 or curve.load <= 0.0 or not skews or list(skews) != sorted(set(skews)):
+            numbers = (curve.slew, curve.load) + skews
+            if not all(np.isfinite(numbers)) or curve.slew <= 0.0 or curve.load <= 0.0 or not skews \
+                    or list(skews) != sorted(set(skews)):
                 raise SkewError(f"{path}: curve {curve.label} needs a positive slew and load and rising skews")
+            if max(abs(skew) for skew in skews) > SKEW_SPAN * (1.0 + 1e-9):
+                raise SkewError(f"{path}: curve {curve.label} reaches past the skew span of "
+                                f"{SKEW_SPAN * 1e12:g} ps, for which its inputs are placed")
             curves.append(curve)
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
         if isinstance(error, SkewError):
@@ -235,19 +242,20 @@ def navolt_curve(curve, cell, models, header, options=Options()):
     """navolt's delay and slew at every skew of a curve, solved as one batch."""
     inputs, _ = pin_directions(cell)
     edge = output_edge(cell, models, header, curve.family, options)
-    drives, rows = drives_of(curve, header, inputs)
     members = len(curve.skews)
     load = [Element("c", OUTPUT, GROUND, np.full(members, curve.load))]
     try:
+        drives, rows = drives_of(curve, header, inputs)
         stage = Stage(cell, models, header.vdd, drives, load, members=members)
         result = solve(stage, Watch(edges={OUTPUT: [edge] * members}, quiet=True), options)
     except (StageError, SolveError) as error:
         raise SkewError(f"{curve.label}: {error}") from error
     figures, stops = [], []
-    for member in range(members):
+    for member, skew in enumerate(curve.skews):
         waves = {pin: (rows[pin][0][member], rows[pin][1][member]) for pin in curve.family.inputs}
         output = result.wave(OUTPUT, member)
-        figures.append(point_figures(waves, output, curve.family, header, header.vdd))
+        figures.append(named(curve, skew, "navolt", point_figures, waves, output, curve.family, header,
+                             header.vdd))
         stops.append(float(output[0][-1]))
     return figures, stops, edge
 
@@ -267,8 +275,17 @@ def spice_curve(curve, cell, netlist, header, stops, folder):
     figures = []
     for member, wave in enumerate(waves):
         inputs_of = {pin: (rows[pin][0][member], rows[pin][1][member]) for pin in curve.family.inputs}
-        figures.append(point_figures(inputs_of, (wave["time"], wave[OUTPUT]), curve.family, header, vdd))
+        figures.append(named(curve, curve.skews[member], "ngspice", point_figures, inputs_of,
+                             (wave["time"], wave[OUTPUT]), curve.family, header, vdd))
     return figures
+
+
+def named(curve, skew, timer, function, *arguments):
+    """A point's measure, whose failure names the curve, the skew and the timer."""
+    try:
+        return function(*arguments)
+    except (SkewError, measure.MeasureError) as error:
+        raise SkewError(f"{curve.label} at {skew * 1e12:g} ps in {timer}: {error}") from error
 
 
 # ==============================================================================
@@ -527,10 +544,7 @@ def check(models, header, folder, workers, cases=CASES, library=LIBRARY, log=pri
     lines.insert(1, "")
 
     # tied inputs at zero skew, the lightest point of the either family
-    either = [curve for curve in curves if curve.family.name == "either"]
-    if not either:
-        raise SkewError("the cases hold no curve of the either family for the tied-input check")
-    curve = min(either, key=lambda curve: (curve.slew, curve.load))
+    curve = tied_curve(curves)
     ours, _, _, _, stop = results[curves.index(curve)]
     zero = curve.skews.index(0.0) if 0.0 in curve.skews else None
     if zero is None:
@@ -553,7 +567,7 @@ def check(models, header, folder, workers, cases=CASES, library=LIBRARY, log=pri
         lines.append(f"worst {kind}: {found.curve} at {found.skew * 1e12:g} ps, navolt "
                      f"{found.value * 1e12:.2f} ps against {found.reference * 1e12:.2f} ps, "
                      f"{found.share:+.2f} of the bound")
-    largest = max(effects, key=lambda item: abs(item[1][0]))
+    largest = largest_effect(effects)
     lines.append(f"largest multiple-input effect: {largest[0].label}, {largest[1][0] * 1e12:+.2f} ps at "
                  f"{largest[1][1] * 1e12:g} ps skew")
     for figure in failed:
@@ -566,6 +580,21 @@ def check(models, header, folder, workers, cases=CASES, library=LIBRARY, log=pri
     return failed
 
 
+def tied_curve(curves):
+    """The either-family curve of the fastest slew and, among those, the lightest load."""
+    either = [curve for curve in curves if curve.family.name == "either"]
+    if not either:
+        raise SkewError("the cases hold no curve of the either family for the tied-input check")
+    return min(either, key=lambda curve: (curve.slew, curve.load))
+
+
+def largest_effect(effects):
+    """The (curve, effect) whose multiple-input effect is largest either way; the first on a tie."""
+    if not effects:
+        raise SkewError("no curve to weigh")
+    return max(effects, key=lambda item: abs(item[1][0]))
+
+
 def command(arguments, load_models, header):
     """navolt skew: the committed curves against ngspice, or --write-cases to write them."""
     if arguments.write_cases:
@@ -574,6 +603,6 @@ def command(arguments, load_models, header):
         print(f"skew: wrote {CASES.relative_to(ROOT)}")
         return 0
     workers = arguments.jobs or len(os.sched_getaffinity(0))
-    failed = check(load_models(), header, Path(arguments.folder), workers)
+    failed = check(load_models(), header, Path(arguments.folder), workers, cases=Path(arguments.cases))
     print(f"skew: {'pass' if not failed else f'FAIL, {len(failed)} figures outside 5 % or 2 ps'}")
     return 1 if failed else 0
