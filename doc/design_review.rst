@@ -1160,3 +1160,81 @@ committed layout does not have.
      - not changed, because no gate reads OpenSTA's slew at the output. The report says so
        above its tables.
      - build/path/report.txt.
+
+13 Findings of the multiple-input switching work
+================================================
+
+Row M1 was found while the skew bench of a221oi_1 was built. Rows W1 to W6 come from a review
+of commits 8e25514 and 002c478 by a reviewer who had no part in them and who showed each
+finding with a run. The reviewer also found sound: the four families against the
+architecture's Section 8 (inputs, edge, held inputs, deciding rule, and the output edges at
+DC), the sign of the skew, the delay measured from the deciding input's crossing whatever the
+order, the single-input reference (arc, when vector, table, units and interpolation, read
+again from the Liberty on its own), the tied-input check as a second ngspice deck that would
+catch a factor of 2 in the speed-up, and the ngspice stop time. It did not run .ci/run, signoff
+or points away from the committed ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - a skew deck of its own would repeat decks/stage_tran.sp line for line, because the
+       stage bench's sets already run any members of one cell in one session with ``alter``
+       lines between them.
+     - low
+     - the skew points run through the stage bench's set runner on decks/stage_tran.sp, and
+       no decks/skew_tran.sp is written.
+     - ``make skew``.
+   * - W1
+     - at commit 002c478 doc/ held no skew curves, row 15 above still said not built, and
+       the README did not say that the stage deck is reused.
+     - medium
+     - the results' section 15, row 15 and the README's section 3 were written.
+     - doc/results.rst, section 15.
+   * - W2
+     - at zero skew both inputs cross together, and the single-input reference was picked by
+       pin name. The different-stacks curve at 50 ps and 5 fF then reported -45.92 ps beside A1
+       alone, where C1 alone, the faster arc, decides the output.
+     - medium
+     - at zero skew the faster of the two arcs stands beside a curve that the earlier input
+       decides and the slower beside one that the later input decides.
+     - ``test_zero_skew_stands_beside_the_arc_that_decides``.
+   * - W3
+     - signoff runs a fault's command on a clean copy and on the patched one, so the skew fault
+       ran the whole bench twice, about 6 minutes on two cores beside a 4-minute line, and the
+       path fault the whole path twice.
+     - low
+     - the skew fault runs one curve (tests/cases/skew/either.toml, with ``--cases``) and the
+       path fault one input slew (tests/cases/path/chain_20ps.toml). Each still fails on the
+       patched copy.
+     - signoff's faults check.
+   * - W4
+     - a case file with a NaN slew, an infinite load, a held input of false, a held input that
+       also switches, or a skew of -900 ps was read, and the last stopped in the solver with a
+       message that named no curve.
+     - low
+     - each fails by name when the cases are read.
+     - ``test_garbled_cases_fail``.
+   * - W5
+     - an error at one point named neither its curve nor its skew, and the patch of the skew
+       fault said that the 5 % or 2 ps bound catches it, where a negative delay stops the run
+       first.
+     - low
+     - every point's measure names its curve, skew and timer when it fails, and the patch says
+       what catches it.
+     - ``test_a_point_that_fails_names_its_curve_skew_and_timer``.
+   * - W6
+     - the choice of the tied-input curve, of the largest effect, the tie of two equal crossings
+       and a falling-input family had no test.
+     - low
+     - each has a test with unequal values in both orders.
+     - ``test_tied_curve_is_the_fastest_lightest_either_curve_in_any_order``,
+       ``test_largest_effect_either_sign_in_any_order``,
+       ``test_deciding_input_at_equal_crossings_is_one_of_them_by_name``,
+       ``test_point_figures_of_falling_inputs``.
