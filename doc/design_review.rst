@@ -1020,7 +1020,7 @@ second route through OpenSTA's write_path_spice. Each was shown by a run of the 
 it. Rows V1 to V6 come from a review of commits e311e8a to 7aef36d by a reviewer who had no
 part in them and who showed each finding with a run. Row V2 adds a fourth rerun to the three
 of the architecture's Section 7.4. The reviewer also found sound: the layout run again (no
-violation, files the same but for the *DATE line), the chain's arcs, side inputs and senses
+violation, files the same but for the ``*DATE`` line), the chain's arcs, side inputs and senses
 against the architecture's Section 7.1, the stage model (driver, tree, receiver with its own
 net's total, fa_1's COUT loaded), the time origin of the three timers, the waveform thinning
 (0.5 mV moves the path end by 0.46 ps against no thinning), the cause rule against Section
@@ -1088,7 +1088,7 @@ committed layout does not have.
        that lists it.
      - ``tests/test_path_deck.py``; ``test_switching_couplings_once_each``.
    * - P8
-     - two runs of ``make path-layout`` write SPEF files that differ in the *DATE line, which
+     - two runs of ``make path-layout`` write SPEF files that differ in the ``*DATE`` line, which
        OpenROAD stamps with the time of the run.
      - low
      - not changed, because the files are never edited after they are written. The rest of

@@ -77,7 +77,7 @@ The cases are written by `python -m navolt stage-cases CELL` with a fixed seed a
 
 `make path` runs `navolt path` with `--check` on the committed layout of tests/cases/path (chain.v, the six cells of the statement of work with one arc each, and chain.spef and chain.def from `make path-layout`). For both input edges at 20 ps and 400 ps it runs navolt, ngspice on decks/path_tran.sp (the extracted cells with every R and C of the SPEF, coupling capacitors kept between their nets) and OpenSTA on sta/path.tcl (build/navolt_tt.lib with read_spef, report_dcalc of every timed arc, `report_checks -unconstrained` and report_net). The accuracy gates are navolt's and OpenSTA's path arrivals and navolt's arrival at every stage output, each within 10 % of ngspice, and the total capacitance of every net as navolt reads it within 1 % of report_net. Every stage whose delay (from its timed input to the pin its net feeds) differs between navolt and OpenSTA by more than 5 % is solved again four times: with its input replaced by a ramp of the same slew and delay-threshold crossing, with its input replaced by a ramp of OpenSTA's slew at that pin and the same crossing, with its RC tree replaced by its total capacitance, and with the receiving cell replaced by its pin capacitance. The rerun that removes most of the difference names the cause (input waveform shape, input slew from the stage before, resistive shielding or receiver model), and where none removes half of it the cause is the table model. navolt then writes build/path/chain_20ps.sdf and chain_400ps.sdf, one a slew, with an IOPATH entry (with the COND of the arc's sdf_cond) for every timed arc and an INTERCONNECT entry for every net, each with the rise and fall delay of navolt's two runs. OpenSTA reads each one back with no warning. Every timed arc, with its condition, and every net must be in OpenSTA's list of annotated arcs (report_annotated_delay), and its arrival at every pin of the path must be navolt's within 1 ps. The far-end Elmore delay of the longest net with its receiving pin must be at least 10 ps. The wiring is also checked by a second route that does not pass through navolt's SPEF reader. OpenSTA's write_path_spice writes the 20 ps path of each edge as a SPICE deck from the SPEF it read, given a stub of each cell (its .subckt line and .ends), because it takes the last word of Magic's capacitor lines for a missing subcircuit. navolt puts the extracted netlists in place of the stubs, the kit's `.lib ... tt` line, `.temp` from the header and the 10 fF output load, which OpenSTA's deck leaves out, and runs it in ngspice. Its path arrival must agree with that of decks/path_tran.sp within 1 % for each edge, and the long net alone, with OpenSTA's elements in ngspice and with navolt's reading in navolt's solver, each driven by a step through 1 kohm, must give the same far-end 50 % time within 1 %. Any warning in OpenSTA's log, "No paths found", an unparsed report line or a missing report fails the run. The report goes to build/path/report.txt.
 
-`make path-layout` rebuilds chain.spef and chain.def with OpenROAD from sta/path_layout.tcl: the cells at fixed sites, u5 and u6 540 um apart, routing on met1 and met2 with one thread, and OpenRCX with the sky130hd RC rules of the OpenROAD flow's platform. The SPEF's *DATE line changes on every run and the rest of both files stays the same. It is not run in CI, which reads the committed files.
+`make path-layout` rebuilds chain.spef and chain.def with OpenROAD from sta/path_layout.tcl: the cells at fixed sites, u5 and u6 540 um apart, routing on met1 and met2 with one thread, and OpenRCX with the sky130hd RC rules of the OpenROAD flow's platform. The SPEF's `*DATE` line changes on every run and the rest of both files stays the same. It is not run in CI, which reads the committed files.
 
 `make skew` runs `python -m navolt skew`, which switches two inputs of a221oi_1 together with a skew between them. The committed cases (tests/cases/skew/a221oi_1.toml, written by `navolt skew --write-cases`) hold the four families of the table below, each swept from -200 ps to +200 ps in 17 steps at input slews of 50 ps and 400 ps and loads of 5 fF and 40 fF, 272 points in 16 curves. A positive skew means that the second input switches later.
 
