@@ -802,9 +802,10 @@ beside a read-only copy of the shared folder, while other work ran on the machin
 cores. Commit 815a678 holds the eight cells. Commit 55b7b92 adds the ECSM groups, the playback
 bench, the full-library arcs run with ``navolt renew-arcs``, and a seventh planted fault.
 Commit 4507a23 adds the path of section 14 and an eighth planted fault, whose command runs the
-whole path check. The table below gives each step's own wall time beside its line in the
-plan's eight-cell budget. The steps of ``make lib`` and of ``make test`` run two at a time, so
-each step shares the two cores with another.
+whole path check. Commit c520950 adds the skew curves of section 15 and a ninth planted fault,
+and runs the path and skew faults on one input slew and one curve. The table below gives each
+step's own wall time beside its line in the plan's eight-cell budget. The steps of ``make lib``
+and of ``make test`` run two at a time, so each step shares the two cores with another.
 
 .. list-table::
    :header-rows: 1
@@ -813,78 +814,100 @@ each step shares the two cores with another.
      - 815a678
      - 55b7b92
      - 4507a23
+     - c520950
      - budget line
    * - device tables, one ngspice session
      - 2.2 min
      - 2.5 min
      - 2.1 min
+     - 2.3 min
      - 3.6 min
    * - characterisation of the eight cells
      - 4.1 min
      - 3.8 min
      - 4.5 min
+     - 3.7 min
      - 6 min
    * - check-devices and check-grid
      - 0.7 min
      - 0.7 min
      - 0.9 min
+     - 0.7 min
      - 1.6 min
    * - unit tests
      - 5.6 min (744 passed, 4 listed misses)
      - 6.8 min (859 passed, 4 listed misses)
      - 7.0 min (1106 passed, 4 listed misses)
+     - 7.1 min (1165 passed, 4 listed misses)
      - 6 min
    * - check-energy (128 points in 14 sessions)
      - 3.2 min
      - 3.6 min
      - 3.1 min
+     - 3.4 min
      - 3 min
    * - stage bench (361 cases in 27 sessions)
      - 7.2 min
      - 5.0 min
      - 6.2 min
+     - 5.3 min
      - 7 min
    * - ECSM playback (128 cases in 13 sessions)
      - none
      - 3.0 min
      - 4.0 min
+     - 3.9 min
      - 3 min
    * - path (``make path``, four runs of three timers and the second route)
      - none
      - none
      - 2.5 min
+     - 2.8 min
      - 3 min
+   * - skew curves (272 points in 16 sessions, the tied-input check in two more)
+     - none
+     - none
+     - none
+     - 3.8 min
+     - 4 min
    * - ``signoff run`` with its planted-fault entries, the full-library arcs run and
        ``renew-arcs``
      - 6.3 min (six faults, no second run)
      - 4.2 min (seven faults)
      - 7.9 min (eight faults)
+     - 7.2 min (nine faults)
      - 7 min
    * - ``make map``
      - 0.1 min
      - 0.0 min
+     - 0.1 min
      - 0.0 min
      - none
    * - ``make lib`` and ``make test``, wall time
      - 4.7 and 12.4 min
      - 4.8 and 13.6 min
      - 4.7 and 19.3 min
+     - 4.7 and 19.7 min
      -
    * - total, wall time
      - 17.1 min
      - 18.4 min
      - 24.0 min
+     - 24.5 min
      - 60 min
 
-In the run of 4507a23 the unit tests, check-energy, playback and the signoff line ran over
-their lines while they shared the two cores. The eighth fault runs the whole path check on the
-patched copy, and signoff's faults check took 419 s for the eight faults. check-energy alone on two idle cores took 2.2 minutes (section 8). The whole run
-stays within the limit of 60 minutes by 36 minutes. The same commit passed CI on six cores
-(``taskset -c 2-7``, ``make -j6``) in 11.2 minutes, beside the two-core run, with 10.5 GB of
-the machine's 24 GB in use at the most by both runs together, sampled every second. The
-project's CI of commit cbf6674 ran out of memory under ``make -j`` on more than two cores (row
-E1 of doc/design_review.rst). Commit 7f890d8, the parent of 55b7b92, passed CI with every core
-of the machine (``make -j8``) in 11.3 minutes, with 17.4 GB in use at the most.
+In the run of c520950 the unit tests, check-energy, playback and the signoff line ran over
+their lines while they shared the two cores. signoff runs a fault's command on a clean copy and
+on the patched one, so each of the path and skew faults times the chain or a curve twice.
+signoff's faults check took 419 s for eight faults in the run of 4507a23, where the path fault
+timed the chain at both slews, and 362 s for nine in the run of c520950. check-energy alone on
+two idle cores took 2.2 minutes (section 8). The run of c520950 stays within the limit of 60
+minutes by 35 minutes. Commit 4507a23 passed CI on six cores (``taskset -c 2-7``, ``make -j6``)
+in 11.2 minutes, beside the two-core run, with 10.5 GB of the machine's 24 GB in use at the
+most by both runs together, sampled every second. The project's CI of commit cbf6674 ran out of
+memory under ``make -j`` on more than two cores (row E1 of doc/design_review.rst). Commit
+7f890d8, the parent of 55b7b92, passed CI with every core of the machine (``make -j8``) in 11.3
+minutes, with 17.4 GB in use at the most.
 
 In the three-cell runs, the two solves of a characterisation took 5 to 25 s. The rest is loading the device tables
 (about 5 s), the DC solves of the truth table and the leakage run in ngspice (about 10 s,
