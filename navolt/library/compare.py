@@ -50,17 +50,23 @@ def text_of(value):
     return str(value).strip().strip('"').strip()
 
 
-def read_tables(path):
-    """Every timing and power table and every pin capacitance of a library, by cell, pin,
-    related pin, when and kind."""
+def parse_library(path):
+    """A Liberty file parsed whole by liberty-parser."""
     from liberty.parser import parse_liberty
     path = Path(path)
     if not path.is_file():
         raise CompareError(f"missing library {path}")
     try:
-        library = parse_liberty(path.read_text())
+        return parse_liberty(path.read_text())
     except Exception as error:
         raise CompareError(f"{path} does not parse: {error}") from error
+
+
+def read_tables(path):
+    """Every timing and power table and every pin capacitance of a library, by cell, pin,
+    related pin, when and kind."""
+    path = Path(path)
+    library = parse_library(path)
     tables = {}
     for cell in library.get_groups("cell"):
         name = text_of(cell.args[0])

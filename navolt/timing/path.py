@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import os
-import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 from types import SimpleNamespace
@@ -18,7 +17,7 @@ from ..stage.command import watch_of
 from ..stage.network import GROUND, Element, Pwl, Stage, StageError, bank_of
 from ..stage.solver import Options, SolveError, solve
 from .design import DesignError, read_design, read_stimulus, write_json
-from .opensta import StaCase, StaError, run_sta
+from .opensta import StaCase, StaError, library_units, run_sta
 from .reference import input_ramp, run_path
 from .sdf import Interconnect, IoPath, SdfError, arc_condition, read_conditions, sdf_text
 from .spef import SpefError, check_joined, elmore, read_spef
@@ -464,18 +463,15 @@ def cause_of(navolt, opensta, reruns):
 # Library
 # ==============================================================================
 
-CAP_UNITS = {"ff": 1e-15, "pf": 1e-12}
-
-
 def pin_capacitances(library):
     """Pin capacitance of every input of the written library, in farads, by (cell, pin)."""
     library = Path(library)
     if not library.is_file():
         raise PathError(f"missing library {library}; run make lib")
-    unit = re.search(r'capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(\w+)"?\s*\)', library.read_text())
-    if not unit or unit.group(2).lower() not in CAP_UNITS:
-        raise PathError(f"{library}: no capacitive_load_unit that navolt knows")
-    scale = float(unit.group(1)) * CAP_UNITS[unit.group(2).lower()]
+    try:
+        scale = library_units(library).capacitance
+    except StaError as error:
+        raise PathError(str(error)) from error
     try:
         tables = read_tables(library)
     except CompareError as error:

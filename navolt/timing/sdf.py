@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from ..library.compare import CompareError, parse_library, text_of
 
 SDF_VERSION = "3.0"
 TIMESCALES = {"1ps": 1e-12, "1ns": 1e-9}
@@ -41,10 +41,6 @@ class Interconnect:
 # Conditions from the Liberty
 # ==============================================================================
 
-def text_of(value):
-    return str(value).strip().strip('"').strip()
-
-
 def when_values(when):
     """Pin values of a when made of single literals joined by &."""
     values = {}
@@ -70,12 +66,10 @@ def sdf_cond_values(condition):
 def read_conditions(liberty):
     """Timing groups of every cell as (cell, related pin, output) -> [(when values, sdf_cond)]."""
     path = Path(liberty)
-    if not path.is_file():
-        raise SdfError(f"missing Liberty file {path}")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise SdfError(f"{path} does not parse: {error}") from error
+        library = parse_library(path)
+    except CompareError as error:
+        raise SdfError(str(error)) from error
 
     conditions = {}
     for cell in library.get_groups("cell"):
